@@ -1,0 +1,74 @@
+* func.sp : whole macro released by its sequencer, divider against tank
+* ============================================================================
+* func.sp                 whole-macro function at code 8, VTUNE 0.55 V
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Include
+* ----------------------------------------------------------------------------
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include spice/core.sp
+.include spice/analog.sp
+.include spice/sequencer.sp
+.include spice/skavco.sp
+.include benches/mirror.sp
+
+* output delay near the kit flop's clock-to-output time
+.model sequencer_rtl d_cosim (simulation="ivlng"
++                             sim_args=["$ROOT/build/rtl/sequencer.vvp"]
++                             delay=200p)
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+VDDC    vddc_in   0  {vdd}
+RDDC    vddc_in   vddc  0.5
+VDD12   vdd12_in  0  {vdd12}
+RDD12   vdd12_in  vdd12  0.5
+XIB     ibias  vdd12  0  ibias_mirror
+
+* ----------------------------------------------------------------------------
+* Stimulus
+* ----------------------------------------------------------------------------
+* PD is released at 20 ns, clear of a REFCLK edge
+VPD     pd_in      0  pwl(0 {vdd12} 20n {vdd12} 20.05n 0)
+RPD     pd_in      pd  1k
+VREF    refclk_in  0  pulse(0 {vdd12} 5n 50p 50p 15.575n 31.25n)
+RREF    refclk_in  refclk  1k
+VVT     vt_in      0  0.55
+RVT     vt_in      vtune  1k
+VC0     c0_in      0  0
+VC1     c1_in      0  0
+VC2     c2_in      0  0
+VC3     c3_in      0  {vdd12}
+RC0     c0_in      code0  1k
+RC1     c1_in      code1  1k
+RC2     c2_in      code2  1k
+RC3     c3_in      code3  1k
+
+* ----------------------------------------------------------------------------
+* Device under test
+* ----------------------------------------------------------------------------
+Xdut    vddc  vdd12  0  ibias  pd  refclk  code0  code1  code2  code3  vtune  ckp  ckn  ready  skavco
+
+* ----------------------------------------------------------------------------
+* Loads
+* ----------------------------------------------------------------------------
+Xdivp   ckp    divp   vdd12  0  tspc
+Xdivn   ckn    divn   vdd12  0  tspc
+Xready  ready_load  ready  vdd12  0  sg13g2_inv_1
+
+* ----------------------------------------------------------------------------
+* Analysis
+* ----------------------------------------------------------------------------
+* READY rises near 20 ns + 17 REFCLK periods (about 560 ns); the divider is
+* measured over the last 100 ns.
+.tran 2p 700n 0 4p
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xdut.xanalog.tankp) v(xdut.xanalog.tankn) v(divp) v(ready) v(xdut.buf_en)
+run
+wrdata func.txt v(xdut.xanalog.tankp) v(xdut.xanalog.tankn) v(divp) v(ready) v(xdut.buf_en)
+.endc
+.end

@@ -1,0 +1,87 @@
+* power.sp : steady-state power at codes 0 and 15
+* ============================================================================
+* power.sp                core, buffer and bias power in steady oscillation
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Include
+* ----------------------------------------------------------------------------
+.include spice/core.sp
+.include spice/analog.sp
+.include benches/mirror.sp
+.param code=0
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+* The dividers have a rail of their own, so VDD12 carries the macro alone.
+VDDC    vddc_in   0  {vdd}
+RDDC    vddc_in   vddc  0.5
+VDD12   vdd12_in  0  {vdd12}
+RDD12   vdd12_in  vdd12  0.5
+VLOAD   vload     0  {vdd12}
+XIB     ibias_src  vload  0  ibias_mirror
+* zero-volt probe of the IBIAS pin current, inside the bench source
+VIB     ibias_src  ibias  0
+
+* ----------------------------------------------------------------------------
+* Inputs
+* ----------------------------------------------------------------------------
+VPD     pd_in   0  0
+RPD     pd_in   pd  1k
+VEN     en_in   0  {vdd12}
+REN     en_in   buf_en  1k
+VVT     vt_in   0  0.55
+RVT     vt_in   vtune  1k
+VC0     c0_in   0  {vdd12*(code - 2*floor(code/2))}
+VC1     c1_in   0  {vdd12*(floor(code/2) - 2*floor(code/4))}
+VC2     c2_in   0  {vdd12*(floor(code/4) - 2*floor(code/8))}
+VC3     c3_in   0  {vdd12*floor(code/8)}
+RC0     c0_in   code0  1k
+RC1     c1_in   code1  1k
+RC2     c2_in   code2  1k
+RC3     c3_in   code3  1k
+
+* ----------------------------------------------------------------------------
+* Device under test
+* ----------------------------------------------------------------------------
+Xdut    vddc  vdd12  0  ibias  pd  buf_en  code0  code1  code2  code3  vtune  ckp  ckn  analog
+
+* ----------------------------------------------------------------------------
+* Loads
+* ----------------------------------------------------------------------------
+Xdivp   ckp  divp  vload  0  tspc
+Xdivn   ckn  divn  vload  0  tspc
+
+* ----------------------------------------------------------------------------
+* Analysis and measures
+* ----------------------------------------------------------------------------
+* started near steady state, averaged over the last 20 ns of 60 ns
+.ic v(xdut.tankp)=0.6 v(xdut.tankn)=0 v(xdut.xcore.bias)=0.47
++   v(xdut.xcore.gatep)=0.47 v(xdut.xcore.gaten)=0.47
+.control
+save i(VDDC) i(VDD12) i(VIB)
+let worst = 0
+foreach c 0 15
+  alterparam code = $c
+  reset
+  tran 2p 60n 0 4p
+  meas tran idd_core avg i(VDDC) from=40n to=60n
+  meas tran idd_12 avg i(VDD12) from=40n to=60n
+  meas tran idd_bias avg i(VIB) from=40n to=60n
+  let core_mw = -idd_core * @VDDC[dc] * 1e3
+  let bias_mw = idd_bias * @VDD12[dc] * 1e3
+  let rail12_mw = -idd_12 * @VDD12[dc] * 1e3
+  let total = core_mw + bias_mw + rail12_mw
+  echo "core_mw_code$c = $&core_mw"
+  echo "vdd12_mw_code$c = $&rail12_mw"
+  echo "ibias_mw_code$c = $&bias_mw"
+  echo "total_mw_code$c = $&total"
+  if total > worst
+    let worst = total
+  end
+  destroy all
+end
+echo "total_mw = $&worst"
+.endc
+.end

@@ -1,0 +1,126 @@
+=============================================
+skavco plan review
+=============================================
+
+1. Review table
+===============
+
+The plan was reviewed before any design work by reviewers who had only the
+requirements and the plan. Each finding below was shown with a failing case,
+and the plan was fixed before the circuits were drawn up. The table gives the
+case, its severity, the fix, and the bench or row of ``signoff/skavco.toml``
+that covers it, with its state in the current design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - DR-1
+     - Slow corner, code 15. Charging the bias decoupling and both gate nodes
+       from a 10 uA IBIAS, plus three Rg time constants at rhigh's worst
+       corner and -20 C, gave a wake-up time of 300 to 740 ns, and READY could
+       rise before the tank oscillated.
+     - high
+     - IBIAS 40 uA, Rg near 20 kohm, bias decoupling 0.5 pF, time line redone
+       at -20 C with rhigh at its worst corner. A release boost is added if
+       the margin at the slow corner falls under 100 ns.
+     - Rows wake_up and wake_up_mismatch (bench wake), which also prints the
+       bias-node and gate settling times. See section 3 for the figures.
+   * - DR-2
+     - A varactor with its gate on the tank only inverts while the tank
+       exceeds VTUNE plus its threshold, so at the slow corner it never
+       tunes, and adjacent codes leave gaps of about one LSB.
+     - high
+     - Each varactor is AC-coupled to its tank node through a MIM, its gate
+       biased near 0.9 V from VDD12 through rhigh, source and drain at VTUNE.
+     - Row tuning_gap (bench tune) at every corner. The VTUNE sweep at the
+       crossings outside CI and the model's agreement are not built yet.
+   * - DR-3
+     - Slow corner, 0.26 V, 85 C, code 15. A diode replica at 0.5 V drain
+       set the pair 25 percent low through DIBL, and the margin came to 1.5
+       to 1.9.
+     - high
+     - Pair idles near 0.4 mA per side, replica drain held near VDDC by a
+       level-shift resistor, loss budgeted at the slow code-15 frequency
+       with the pair's own output conductance.
+     - Row startup_margin (bench startup), which also prints the pair's idle
+       current.
+   * - DR-4
+     - With uncoupled coil halves the common-mode resonance equals the
+       differential one, the class-D tank runs at 0.77 of its LC resonance,
+       and code 0 at the slow corner lands near 2.0 GHz.
+     - high
+     - Coil model of two coupled halves, k = 0.6, 11 nH and Q = 12
+       differential. Fixed MIM set from a typical transient, typical range
+       widened to 2.23 to 2.67 GHz.
+     - Rows tuning_high, tuning_low and function (benches tune and func).
+       The model's agreement is not built yet.
+   * - DR-5
+     - Fast corner, code 15. An on switch node held at VSS followed the drain
+       common mode below ground while its gate sat at 1.32 V, about 1.5 V
+       across the oxide.
+     - medium
+     - Switch nodes held at VDDC through rhigh in both states; the stress
+       bench prints every thin-oxide device's peak.
+     - Bench stress at every corner, project goals on the array switches,
+       varactors, footer and buffer inputs at 1.32 V.
+   * - DR-6
+     - Fast corner, PD high, REFCLK at 32 MHz. Flops held in reset still
+       toggled their clock pins, near 4.6 uA against 1 uA.
+     - medium
+     - PD closes a clock gate at the sequencer's input; REFCLK enters through
+       a kit AND cell gated by PD, so nothing behind it toggles.
+     - Row power_down_current (bench pdown, REFCLK running). The sequencer's
+       own flops enter the bench only with the flow's netlist, which is
+       pending.
+   * - DR-7
+     - An ideal IBIAS source into an open switch either climbed to several
+       volts or clamped into VDD12 in power-down, and dumped charge into the
+       bias node at release.
+     - medium
+     - Every bench feeds IBIAS from a PMOS mirror of kit devices on VDD12.
+     - Row power_down_current; the wake bench prints the IBIAS pin voltage
+       before release.
+
+2. Second review
+================
+
+A second reading of the plan raised the two cases below. Each was run on the
+shortest bench that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 50
+
+   * - Case
+     - Failing case
+     - Severity
+     - Result
+   * - 1
+     - A die that never oscillates passes the wake-up row. After the 1 mV
+       kick dies, the injected tank noise leaves an envelope near 0.1 mV,
+       which reaches 90 percent of its own final value within tens of
+       nanoseconds.
+     - high
+     - Held for the plan, fixed in the measurement. The final amplitude is
+       taken from a settled window 450 to 600 ns after release, and the run
+       fails unless that window is flat within 5 percent and at least 0.5 V
+       differential peak. The measurement tests include a dead oscillator
+       and a still-growing one, and both must fail.
+   * - 2
+     - The array's MIM-switch-MIM bits float between the tank nodes, so in a
+       class-D tank, where one node is always grounded, each bit would count
+       only half, and code 15 would run near 2.40 GHz.
+     - medium
+     - Did not hold. In a transient of the pair and coil at the typical
+       corner, two 200 fF MIMs in series between the tank nodes moved the
+       frequency exactly as 200 fF from each node to ground did (2.643 and
+       2.634 GHz, from 3.175 GHz without them). The tank's resonance is set
+       by its differential mode, in which a floating capacitor counts twice
+       per side. The array is sized on transients of the whole tank, so the
+       figures already include the effect either way.

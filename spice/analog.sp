@@ -1,0 +1,27 @@
+* ============================================================================
+* analog.sp               analog top: core, coil and output buffers
+* ============================================================================
+.subckt analog vddc vdd12 vss ibias pd buf_en code0 code1 code2 code3 vtune ckp ckn
+
+* ----------------------------------------------------------------------------
+* Tank
+* ----------------------------------------------------------------------------
+Xcore  tankp  tankn  vddc  vdd12  vss  ibias  pd  code0  code1  code2  code3  vtune  core
+Xcoil  tankp  tankn  vddc  coil
+
+* ----------------------------------------------------------------------------
+* Buffers
+* ----------------------------------------------------------------------------
+Xbufp  tankp  ckp  buf_en  vdd12  vss  buffer
+Xbufn  tankn  ckn  buf_en  vdd12  vss  buffer
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+* coil feeds run about 100 um from the core's edge to the pads
+Cw_coilp  tankp  vss  15f
+Cw_coiln  tankn  vss  15f
+Cw_ckp    ckp    vss  5f
+Cw_ckn    ckn    vss  5f
+Cw_buf_en buf_en vss  5f
+.ends analog

@@ -1,0 +1,29 @@
+* ============================================================================
+* bias.sp                 threshold-tracking gate bias of the pair
+* ============================================================================
+.subckt bias ibias bias pd pdb vdd12 vss
+
+* ----------------------------------------------------------------------------
+* IBIAS switch
+* ----------------------------------------------------------------------------
+* a full transmission gate, because the pin sits near 0.5 V where neither
+* device alone conducts well at the slow corner
+XMSN  ibias  pdb  bias  vss    sg13_lv_nmos  w=4u  l=0.13u  ng=1  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
+XMSP  ibias  pd   bias  vdd12  sg13_lv_pmos  w=8u  l=0.13u  ng=2  ad=1.52p  as=2.72p  pd=8.76u  ps=17.36u
+
+* ----------------------------------------------------------------------------
+* Replica
+* ----------------------------------------------------------------------------
+* The drop across RLS holds the replica's drain near VDDC rather than at its
+* gate voltage, so DIBL does not set the pair below its intended current.
+XRLS  bias  drain  vss  rhigh  w=1u  l=3.4u
+* a tenth of one pair switch, so the pair idles at 10 x IBIAS per side
+XMR   drain  bias  vss  vss  sg13_lv_nmos  w=10u  l=0.13u  ng=2  ad=1.9p  as=3.4p  pd=10.76u  ps=21.36u
+
+* ----------------------------------------------------------------------------
+* Power-down pull-down and decoupling
+* ----------------------------------------------------------------------------
+XMPD  bias  pd  vss  vss  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+* 0.5 pF at most, so IBIAS charges it well inside the wake-up time
+XCD   bias  vss  cap_cmim  w=18.2u  l=18.2u
+.ends bias

@@ -1,0 +1,31 @@
+* ============================================================================
+* core.sp                 drawn VCO core without the coil
+* ============================================================================
+.subckt core tankp tankn vddc vdd12 vss ibias pd code0 code1 code2 code3 vtune
+
+* ----------------------------------------------------------------------------
+* Blocks
+* ----------------------------------------------------------------------------
+Xpair    tankp  tankn  gatep  gaten  bias  cs  vss                     pair
+Xbias    ibias  bias   pd     pdb    vdd12 vss                         bias
+Xfooter  cs     pd     pdb    vdd12  vss                               footer
+Xarray   tankp  tankn  code0  code1  code2  code3  vddc  vdd12  vss    array
+Xvar     tankp  tankn  vtune  pd     vdd12  vss                        varactor
+
+* ----------------------------------------------------------------------------
+* Fixed tank capacitance
+* ----------------------------------------------------------------------------
+* sets code 0 at the top of the band once the other blocks are counted
+XCFP  tankp  vss  cap_cmim  w=13.2u  l=13.2u
+XCFN  tankn  vss  cap_cmim  w=13.2u  l=13.2u
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+Cw_tankp  tankp  vss  30f
+Cw_tankn  tankn  vss  30f
+Cw_gatep  gatep  vss  5f
+Cw_gaten  gaten  vss  5f
+Cw_cs     cs     vss  20f
+Cw_bias   bias   vss  5f
+.ends core
