@@ -59,7 +59,8 @@ save v(xdut.tankp) v(xdut.tankn) v(xdut.xcore.gatep) v(xdut.xcore.gaten)
 + v(xdut.xcore.xarray.gate1) v(xdut.xcore.xarray.sw1p) v(xdut.xcore.xarray.sw1n)
 + v(xdut.xcore.xarray.gate2) v(xdut.xcore.xarray.sw2p) v(xdut.xcore.xarray.sw2n)
 + v(xdut.xcore.xarray.gate3) v(xdut.xcore.xarray.sw3p) v(xdut.xcore.xarray.sw3n)
-+ v(xdut.xbufp.x1.gate) v(xdut.xbufn.x1.gate) v(vdd12)
++ v(xdut.xbufp.gate) v(xdut.xbufp.x1.out1) v(xdut.xbufp.x1.head)
++ v(xdut.xbufn.gate) v(xdut.xbufn.x1.out1) v(xdut.xbufn.x1.head)
 run
 
 * larger of two values is (a + b + |a - b|) / 2
@@ -108,13 +109,17 @@ let next = vecmax(abs(v(xdut.xcore.pdb)))
 let foot = (foot + next + abs(foot - next)) / 2
 echo "vgs_footer_v = $&foot"
 
-* buffer input inverters, gate to either rail
-let buf = vecmax(abs(v(xdut.xbufp.x1.gate)))
-let next = vecmax(abs(v(xdut.xbufn.x1.gate)))
+* buffer first inverters, gate to each terminal of MN1 and MP1
+let buf = vecmax(abs(v(xdut.xbufp.gate)))
+let next = vecmax(abs(v(xdut.xbufp.gate) - v(xdut.xbufp.x1.out1)))
 let buf = (buf + next + abs(buf - next)) / 2
-let next = vecmax(abs(v(vdd12) - v(xdut.xbufp.x1.gate)))
+let next = vecmax(abs(v(xdut.xbufp.gate) - v(xdut.xbufp.x1.head)))
 let buf = (buf + next + abs(buf - next)) / 2
-let next = vecmax(abs(v(vdd12) - v(xdut.xbufn.x1.gate)))
+let next = vecmax(abs(v(xdut.xbufn.gate)))
+let buf = (buf + next + abs(buf - next)) / 2
+let next = vecmax(abs(v(xdut.xbufn.gate) - v(xdut.xbufn.x1.out1)))
+let buf = (buf + next + abs(buf - next)) / 2
+let next = vecmax(abs(v(xdut.xbufn.gate) - v(xdut.xbufn.x1.head)))
 let buf = (buf + next + abs(buf - next)) / 2
 echo "vgs_buffer_v = $&buf"
 
