@@ -365,6 +365,50 @@ def wake_up(time_s, differential_v, release_s: float, settled_start_s: float,
 
 
 # ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+def period_average(time_s, signal, period_s: float) -> tuple[np.ndarray, np.ndarray]:
+    """Mean over the period that ends at each sample, from one period on."""
+    time_s, signal = _checked(time_s, signal)
+    if not period_s > 0:
+        raise MeasurementError("the averaging period must be positive")
+    if time_s[-1] - time_s[0] < period_s:
+        raise MeasurementError("the record is shorter than one averaging period")
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time_s) * (signal[1:] + signal[:-1]) / 2)))
+    kept = time_s - period_s >= time_s[0]
+    earlier = np.interp(time_s[kept] - period_s, time_s, integral)
+    return time_s[kept], (integral[kept] - earlier) / period_s
+
+
+def settling_time_s(time_s, signal, start_s: float, settled_start_s: float,
+                    settled_stop_s: float, fraction: float = 0.02) -> float:
+    """Time from start until the signal stays within fraction of its settled mean.
+
+    The settled mean is taken between settled_start_s and settled_stop_s,
+    both absolute times. A signal that leaves its band inside that window
+    has not settled, and a mean of 0 V gives no band.
+    """
+    time_s, signal = _checked(time_s, signal)
+    _check_window(time_s, settled_start_s, settled_stop_s)
+    if not time_s[0] <= start_s < settled_start_s:
+        raise MeasurementError("the start must lie in the record, before the settled window")
+    settled = (time_s >= settled_start_s) & (time_s <= settled_stop_s)
+    final = float(np.mean(signal[settled]))
+    if final == 0:
+        raise MeasurementError("the signal settles at 0 V, so a fraction of it is no band")
+
+    inside = (time_s >= start_s) & (time_s <= settled_stop_s)
+    time_s, signal = time_s[inside], signal[inside]
+    outside = np.flatnonzero(np.abs(signal - final) > fraction * abs(final))
+    if outside.size == 0:
+        return 0.0
+    last = int(outside[-1])
+    if time_s[last] >= settled_start_s:
+        raise MeasurementError("the signal leaves its band inside the settled window")
+    return float(time_s[last + 1] - start_s)
+
+
+# ----------------------------------------------------------------------------
 # Worst cases
 # ----------------------------------------------------------------------------
 def _items(values) -> list[tuple[object, float]]:

@@ -9,9 +9,6 @@
 * slow edges are fine, PD is static against the carrier
 XMN  pdb  pd  vss    vss    sg13_lv_nmos  w=2u  l=0.13u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 XMP  pdb  pd  vdd12  vdd12  sg13_lv_pmos  w=4u  l=0.13u  ng=1  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
-* The switch's overlap couples the common-source ripple onto its gate. 100 fF
-* to VSS keeps the gate from ringing above the VDD12 rail.
-XCG  pdb  vss  cap_cmim  w=8u  l=8u
 
 * ----------------------------------------------------------------------------
 * Switch

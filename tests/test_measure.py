@@ -393,3 +393,49 @@ def test_overlap_rejects_a_code_running_higher():
         measure.tuning_overlaps_mhz(edges_hz)
     with pytest.raises(MeasurementError):
         measure.tuning_overlaps_mhz([(2.4e9, 2.5e9)])
+
+
+# ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+def test_settling_time_of_exponential():
+    time_s = np.linspace(0, 600e-9, 60001)
+    tau_s = 20e-9
+    rising = 0.5 * (1 - np.exp(-np.clip(time_s - 10e-9, 0, None) / tau_s))
+    falling = 0.5 + 0.5 * np.exp(-np.clip(time_s - 10e-9, 0, None) / tau_s)
+    expected_s = tau_s * math.log(50)
+    for signal in (rising, falling):
+        settled_s = measure.settling_time_s(time_s, signal, 10e-9, 400e-9, 600e-9, 0.02)
+        assert settled_s == pytest.approx(expected_s, abs=0.05e-9)
+
+
+def test_settling_time_is_the_last_exit_from_the_band():
+    time_s = np.linspace(0, 600e-9, 6001)
+    signal = np.ones_like(time_s)
+    signal[time_s < 50e-9] = 0.0
+    signal[(time_s > 100e-9) & (time_s < 150e-9)] = 0.5
+    assert measure.settling_time_s(time_s, signal, 0.0, 400e-9, 600e-9) == \
+        pytest.approx(150e-9, abs=0.2e-9)
+
+
+def test_settling_fails_inside_window_or_at_zero():
+    time_s = np.linspace(0, 600e-9, 6001)
+    moving = np.where(time_s > 500e-9, 2.0, 1.0)
+    with pytest.raises(MeasurementError, match="inside the settled window"):
+        measure.settling_time_s(time_s, moving, 0.0, 400e-9, 600e-9)
+    with pytest.raises(MeasurementError, match="0 V"):
+        measure.settling_time_s(time_s, np.zeros_like(time_s), 0.0, 400e-9, 600e-9)
+    with pytest.raises(MeasurementError):
+        measure.settling_time_s(time_s, moving, 450e-9, 400e-9, 600e-9)
+
+
+def test_period_average_removes_the_carrier():
+    time_s = np.linspace(0, 20e-9, 20001)
+    signal = 0.47 + 0.3 * np.sin(2 * np.pi * 2.4e9 * time_s)
+    average_s, average_v = measure.period_average(time_s, signal, 1 / 2.4e9)
+    assert average_s[0] == pytest.approx(1 / 2.4e9, abs=2e-12)
+    assert np.max(np.abs(average_v - 0.47)) < 1e-4
+    with pytest.raises(MeasurementError):
+        measure.period_average(time_s, signal, 0.0)
+    with pytest.raises(MeasurementError):
+        measure.period_average(time_s[:10], signal[:10], 1e-9)

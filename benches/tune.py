@@ -1,0 +1,113 @@
+# ============================================================================
+# tune.py                 band coverage figures from the tune runs
+# ============================================================================
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from skavco import measure  # noqa: E402
+
+CODES              = 16
+ENDS               = ("lo", "hi")
+BAND_HZ            = (2.36e9, 2.52e9)
+WINDOW_S           = 15e-9
+SETTLED_LIMIT      = 0.002
+MINIMUM_AMPLITUDE  = 0.1
+HYSTERESIS_V       = 0.05
+
+
+def oscillation_hz(path: Path) -> float:
+    """Frequency over the last 15 ns, checked for settling and amplitude."""
+    waves = measure.read_wrdata(path, ["v(xdut.tankp)", "v(xdut.tankn)"])
+    time = waves["time"]
+    tank = measure.differential(waves, "v(xdut.tankp)", "v(xdut.tankn)")
+    stop = time[-1]
+    start = stop - WINDOW_S
+    middle = stop - WINDOW_S / 2
+
+    # A dead tank still rings at its own numerical noise, so the swing and
+    # the hysteresis both demand a real oscillation.
+    inside = time >= start
+    amplitude = (np.max(tank[inside]) - np.min(tank[inside])) / 2
+    if amplitude < MINIMUM_AMPLITUDE:
+        raise measure.MeasurementError(
+            f"{path.name}: differential amplitude {amplitude:.3g} V, the tank is not oscillating")
+
+    whole = measure.frequency_hz(time, tank, start, stop, hysteresis=HYSTERESIS_V)
+    first = measure.frequency_hz(time, tank, start, middle, hysteresis=HYSTERESIS_V)
+    second = measure.frequency_hz(time, tank, middle, stop, hysteresis=HYSTERESIS_V)
+    drift = abs(second - first) / whole
+    if drift > SETTLED_LIMIT:
+        raise measure.MeasurementError(
+            f"{path.name}: frequency moves {100 * drift:.2f}% between the halves of the "
+            f"window, more than {100 * SETTLED_LIMIT:.1f}%, so it has not settled")
+    return whole
+
+
+def least_overlap_in_band(edges: np.ndarray) -> tuple[int, float]:
+    """Least overlap of adjacent codes whose junction falls inside the band.
+
+    The junction of codes k and k + 1 spans the bottom of k and the top of
+    k + 1, in either order. A gap or an overlap counts once any part of it
+    lies inside the band.
+    """
+    overlaps = measure.tuning_overlaps_mhz(edges)
+    bottom, top = edges.min(axis=1), edges.max(axis=1)
+    low = np.minimum(bottom[:-1], top[1:])
+    high = np.maximum(bottom[:-1], top[1:])
+    counted = {code: overlaps[code] for code in range(CODES - 1)
+               if low[code] <= BAND_HZ[1] and high[code] >= BAND_HZ[0]}
+    if not counted:
+        raise measure.MeasurementError("no adjacent codes meet inside the band")
+    code, overlap = measure.lowest(counted)
+    return int(code), float(overlap)
+
+
+def main() -> int:
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError:
+        print("error: SIGNOFF_DIR is not set")
+        return 1
+
+    # frequencies
+    edges = np.empty((CODES, len(ENDS)))
+    try:
+        for code in range(CODES):
+            for column, end in enumerate(ENDS):
+                edges[code, column] = oscillation_hz(folder / f"tune_code{code}_{end}.dat")
+    except measure.MeasurementError as error:
+        print(f"error: {error}")
+        return 1
+
+    for code in range(CODES):
+        for column, end in enumerate(ENDS):
+            print(f"f_code{code}_{end}_ghz = {edges[code, column] / 1e9:.5f}")
+
+    # band figures
+    try:
+        overlap_code, overlap = least_overlap_in_band(edges)
+        ranges_mhz = {code: abs(edges[code, 1] - edges[code, 0]) / 1e6 for code in range(CODES)}
+        range_code, range_mhz = measure.lowest(ranges_mhz)
+    except measure.MeasurementError as error:
+        print(f"error: {error}")
+        return 1
+    centre = edges.mean(axis=1)
+    lsb_mhz = (centre[0] - centre[-1]) / (CODES - 1) / 1e6
+
+    print(f"fmin_ghz = {edges.min() / 1e9:.5f}")
+    print(f"fmax_ghz = {edges.max() / 1e9:.5f}")
+    print(f"overlap_mhz = {overlap:.2f}")
+    print(f"overlap_code = {overlap_code}")
+    print(f"lsb_mhz = {lsb_mhz:.2f}")
+    print(f"vtune_range_mhz = {range_mhz:.2f}")
+    print(f"vtune_range_code = {range_code}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

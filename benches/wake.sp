@@ -1,0 +1,140 @@
+* ============================================================================
+* wake.sp                 wake-up from power-down release at code 15
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Include
+* ----------------------------------------------------------------------------
+.include spice/core.sp
+.include spice/analog.sp
+.include benches/mirror.sp
+
+* ----------------------------------------------------------------------------
+* Start-up excitation
+* ----------------------------------------------------------------------------
+* Placeholders only. The control block sizes all three from the tank's own .ac
+* and .noise with PD high, then sets them with alterparam before the transient.
+.param kick_ua        = 40
+.param noise_sigma_ua = 1
+.param noise_step     = 40p
+
+* ----------------------------------------------------------------------------
+* Supplies and bias
+* ----------------------------------------------------------------------------
+VDDC   vddc   0  {vdd}
+VDD12  vdd12  0  {vdd12}
+XIB    ibias  vdd12  0  ibias_mirror
+
+* ----------------------------------------------------------------------------
+* Controls
+* ----------------------------------------------------------------------------
+* PD released at 20 ns, BUF_EN raised at the same edge
+VPD    pd_in  0  PULSE({vdd12} 0 20n 50p 50p 1 2)
+RPD    pd_in  pd  1k
+VEN    en_in  0  PULSE(0 {vdd12} 20n 50p 50p 1 2)
+REN    en_in  buf_en  1k
+
+* code 15 and VTUNE 0.2 V, the lowest frequency
+VC0    c0_in  0  {vdd12}
+VC1    c1_in  0  {vdd12}
+VC2    c2_in  0  {vdd12}
+VC3    c3_in  0  {vdd12}
+RC0    c0_in  code0  1k
+RC1    c1_in  code1  1k
+RC2    c2_in  code2  1k
+RC3    c3_in  code3  1k
+VVT    vt_in  0  0.2
+RVT    vt_in  vtune  1k
+
+* ----------------------------------------------------------------------------
+* Device under test
+* ----------------------------------------------------------------------------
+Xdut   vddc  vdd12  0  ibias  pd  buf_en  code0  code1  code2  code3  vtune  ckp  ckn  analog
+
+* ----------------------------------------------------------------------------
+* Loads
+* ----------------------------------------------------------------------------
+Xdivp  ckp  divp  vdd12  0  tspc
+Xdivn  ckn  divn  vdd12  0  tspc
+
+* ----------------------------------------------------------------------------
+* Tank excitation
+* ----------------------------------------------------------------------------
+* IKICK carries the 1 A test current of .ac and .noise, and in the transient
+* a 10 ps pulse at release that steps the differential tank voltage by 1 mV.
+* Its charge is 1 mV times the differential capacitance, which the control
+* block takes from the susceptance slope (0.40 to 0.45 pF over the corners,
+* so 40 to 45 uA for 10 ps).
+IKICK   xdut.tankn  xdut.tankp  dc 0  ac 1  PULSE(0 {kick_ua*1u} 20n 1p 1p 9p 1 2)
+* Transient devices are silent, so the tank's own thermal noise is added as
+* a seeded held gaussian current. trnoise would ignore the seed, and
+* TRRANDOM in a current source stopped drawing new values after a few
+* nanoseconds here, so a voltage source drives a 1 uA/V transconductance.
+VNOISE  noise  0  TRRANDOM(2 {noise_step} 0 {noise_sigma_ua} 0)
+GNOISE  xdut.tankn  xdut.tankp  noise  0  1u
+
+* ----------------------------------------------------------------------------
+* Analysis
+* ----------------------------------------------------------------------------
+* KLU must stay off, because it breaks .noise.
+.control
+set wr_singlescale
+set wr_vecnames
+
+* tank impedance, PD high
+ac lin 401 1.6e9 3.2e9
+let zdiff = v(xdut.tankp) - v(xdut.tankn)
+let zreal = real(zdiff)
+let zimag = imag(zdiff)
+let bdiff = imag(1 / zdiff)
+meas ac tank_f_hz when zimag=0 cross=1
+meas ac tank_r_ohm find zreal at=tank_f_hz
+let f_low  = tank_f_hz - 20e6
+let f_high = tank_f_hz + 20e6
+meas ac tank_b_low_s  find bdiff at=$&f_low
+meas ac tank_b_high_s find bdiff at=$&f_high
+
+* A parallel LC has dB/dw = 2 C at resonance.
+let ctank    = (tank_b_high_s - tank_b_low_s) / (2 * pi * (f_high - f_low)) / 2
+let kick     = 1e-3 * ctank / 10e-12
+let ctank_ff = ctank * 1e15
+let kick_ua  = kick * 1e6
+echo "tank_c_ff = $&ctank_ff"
+echo "kick_ua = $&kick_ua"
+set kick_value   = "$&kick_ua"
+set rtank_value  = "$&tank_r_ohm"
+set f_low_value  = "$&f_low"
+set f_high_value = "$&f_high"
+
+* noise current density at resonance
+* Each held value is a breakpoint that cuts the time step, so values are
+* held for 40 ps. The held spectrum is still flat within 3% at the carrier.
+let step = 40e-12
+set step_value = "$&step"
+noise v(xdut.tankp, xdut.tankn) ikick lin 3 $f_low_value $f_high_value
+setplot noise1
+let density = onoise_spectrum[1] ^ 2 / $rtank_value ^ 2
+let sigma   = sqrt(density / (2 * $step_value))
+let noise_pa_rthz  = sqrt(density) * 1e12
+let noise_sigma_ua = sigma * 1e6
+echo "noise_pa_rthz = $&noise_pa_rthz"
+echo "noise_sigma_ua = $&noise_sigma_ua"
+set sigma_value = "$&noise_sigma_ua"
+
+* release transient
+alterparam kick_ua = $kick_value
+alterparam noise_sigma_ua = $sigma_value
+alterparam noise_step = $step_value
+reset
+save v(xdut.tankp) v(xdut.tankn) v(xdut.xcore.bias) v(xdut.xcore.gatep) v(ibias)
+* an 8 ps step still gives over 50 points a period at 2.4 GHz
+tran 4p 650n 0 8p
+meas tran ibias_pin_v find v(ibias) at=19.9n
+
+* waveform on a 4 ps grid
+* The raw record repeats time points at the release breakpoint, which the
+* waveform reader refuses, so the vectors are resampled before writing.
+linearize v(xdut.tankp) v(xdut.tankn) v(xdut.xcore.bias) v(xdut.xcore.gatep) v(ibias)
+wrdata wake.txt v(xdut.tankp) v(xdut.tankn) v(xdut.xcore.bias) v(xdut.xcore.gatep) v(ibias)
+.endc
+.end
