@@ -53,7 +53,7 @@ Xdivn   ckn  divn  vdd12  0  tspc
 .tran 2p 380n 0 4p
 .control
 save v(xdut.tankp) v(xdut.tankn) v(xdut.xcore.gatep) v(xdut.xcore.gaten)
-+ v(xdut.xcore.cs) v(xdut.xcore.pdb) v(vtune)
++ v(xdut.xcore.cs) v(xdut.xcore.xfooter.gate) v(vtune)
 + v(xdut.xcore.xvar.gatep) v(xdut.xcore.xvar.gaten)
 + v(xdut.xcore.xarray.gate0) v(xdut.xcore.xarray.sw0p) v(xdut.xcore.xarray.sw0n)
 + v(xdut.xcore.xarray.gate1) v(xdut.xcore.xarray.sw1p) v(xdut.xcore.xarray.sw1n)
@@ -104,8 +104,8 @@ let var = (var + next + abs(var - next)) / 2
 echo "vgs_varactor_v = $&var"
 
 * footer, gate to drain and to source
-let foot = vecmax(abs(v(xdut.xcore.pdb) - v(xdut.xcore.cs)))
-let next = vecmax(abs(v(xdut.xcore.pdb)))
+let foot = vecmax(abs(v(xdut.xcore.xfooter.gate) - v(xdut.xcore.cs)))
+let next = vecmax(abs(v(xdut.xcore.xfooter.gate)))
 let foot = (foot + next + abs(foot - next)) / 2
 echo "vgs_footer_v = $&foot"
 

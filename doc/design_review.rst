@@ -117,10 +117,14 @@ shortest bench that shows it.
        class-D tank, where one node is always grounded, each bit would count
        only half, and code 15 would run near 2.40 GHz.
      - medium
-     - Did not hold. In a transient of the pair and coil at the typical
-       corner, two 200 fF MIMs in series between the tank nodes moved the
-       frequency exactly as 200 fF from each node to ground did (2.643 and
-       2.634 GHz, from 3.175 GHz without them). The tank's resonance is set
-       by its differential mode, in which a floating capacitor counts twice
-       per side. The array is sized on transients of the whole tank, so the
-       figures already include the effect either way.
+     - Did not hold. The floatcap bench runs three copies of the core and
+       coil at code 0: as drawn, with a 200 fF MIM from each tank node to
+       ground, and with two 200 fF MIMs in series between the tank nodes.
+       At the typical corner (``signoff sim signoff/skavco.toml floatcap
+       --corner tt``) they run at 2.6858, 2.3389 and 2.3452 GHz, so the
+       floating pair moves the frequency 0.98 times as far as the grounded
+       pair. The tank's resonance is set by its differential mode, in which
+       a floating capacitor counts twice per side. The array is sized on
+       transients of the whole tank, so its figures include the effect
+       either way, and the model will take its capacitances from the same
+       kind of block simulation.

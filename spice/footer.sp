@@ -13,8 +13,12 @@ XMP  pdb  pd  vdd12  vdd12  sg13_lv_pmos  w=4u  l=0.13u  ng=1  ad=1.36p  as=1.36
 * ----------------------------------------------------------------------------
 * Switch
 * ----------------------------------------------------------------------------
+* The driver's own overlap couples the PD edge onto its output, which lifted
+* the switch's gate 3 mV above VDD12. 10 kohm against the gate's 0.5 pF
+* filters that kick and still switches within tens of nanoseconds.
+XRG  pdb  gate  vss  rhigh  w=1u  l=7u
 * 400 um holds the footer near a quarter of a pair switch's on-resistance
-XMF  cs  pdb  vss  vss  sg13_lv_nmos  w=400u  l=0.13u  ng=80  ad=76p  as=77.5p  pd=430.4u  ps=441u
+XMF  cs  gate  vss  vss  sg13_lv_nmos  w=400u  l=0.13u  ng=80  ad=76p  as=77.5p  pd=430.4u  ps=441u
 
 * ----------------------------------------------------------------------------
 * Common-source bypass
