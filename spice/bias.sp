@@ -23,6 +23,7 @@ XMR   drain  bias  vss  vss  sg13_lv_nmos  w=10u  l=0.13u  ng=2  ad=1.9p  as=3.4
 * ----------------------------------------------------------------------------
 * Power-down pull-down and decoupling
 * ----------------------------------------------------------------------------
+* small, it only drains the bias node once IBIAS is cut off
 XMPD  bias  pd  vss  vss  sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 * 0.5 pF at most, so IBIAS charges it well inside the wake-up time
 XCD   bias  vss  cap_cmim  w=18.2u  l=18.2u
