@@ -5,11 +5,12 @@ skavco plan review
 1. Review table
 ===============
 
-The plan was reviewed before any design work by reviewers who had only the
-requirements and the plan. Each finding below was shown with a failing case,
-and the plan was fixed before the circuits were drawn up. The table gives the
-case, its severity, the fix, and the bench or row of ``signoff/skavco.toml``
-that covers it, with its state in the current design.
+Before any design work the plan was checked against the requirements alone.
+Each finding below was shown with a failing case, and the plan was fixed
+before the circuits were written. The table gives the
+case, its severity, the fix, and the bench or row of the sign-off
+configuration that covers it, with its state in the current design. The
+figures come from ``signoff run signoff/skavco.toml`` on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +31,9 @@ that covers it, with its state in the current design.
        at -20 C with rhigh at its worst corner. A release boost is added if
        the margin at the slow corner falls under 100 ns.
      - Rows wake_up and wake_up_mismatch (bench wake), which also prints the
-       bias-node and gate settling times. See section 3 for the figures.
+       bias-node and gate settling times. Met on the schematic: 118.8 ns at
+       the slow corner and 124.3 ns for the worst of 20 seeds. The margin is
+       well over 100 ns, so no release boost is added.
    * - DR-2
      - A varactor with its gate on the tank only inverts while the tank
        exceeds VTUNE plus its threshold, so at the slow corner it never
@@ -38,8 +41,10 @@ that covers it, with its state in the current design.
      - high
      - Each varactor is AC-coupled to its tank node through a MIM, its gate
        biased near 0.9 V from VDD12 through rhigh, source and drain at VTUNE.
-     - Row tuning_gap (bench tune) at every corner. The VTUNE sweep at the
-       crossings outside CI and the model's agreement are not built yet.
+     - Row tuning_gap (bench tune) at every corner, met on the schematic
+       with 8.9 MHz of least overlap at the fast corner. The VTUNE sweep at
+       the crossings outside CI and the model's agreement are not built
+       yet.
    * - DR-3
      - Slow corner, 0.26 V, 85 C, code 15. A diode replica at 0.5 V drain
        set the pair 25 percent low through DIBL, and the margin came to 1.5
@@ -49,7 +54,8 @@ that covers it, with its state in the current design.
        level-shift resistor, loss budgeted at the slow code-15 frequency
        with the pair's own output conductance.
      - Row startup_margin (bench startup), which also prints the pair's idle
-       current.
+       current. Met on the schematic: 3.21 at 85 C and 3.84 at -20 C, with
+       the pair idling at 360 uA per side at 85 C.
    * - DR-4
      - With uncoupled coil halves the common-mode resonance equals the
        differential one, the class-D tank runs at 0.77 of its LC resonance,
@@ -58,8 +64,10 @@ that covers it, with its state in the current design.
      - Coil model of two coupled halves, k = 0.6, 11 nH and Q = 12
        differential. Fixed MIM set from a typical transient, typical range
        widened to 2.23 to 2.67 GHz.
-     - Rows tuning_high, tuning_low and function (benches tune and func).
-       The model's agreement is not built yet.
+     - Rows tuning_high, tuning_low and function (benches tune and func),
+       met on the schematic: 2.620 GHz at the slow corner's top, 2.310 GHz
+       at the fast corner's bottom, divide ratio 0.5000 at every corner. The
+       model's agreement is not built yet.
    * - DR-5
      - Fast corner, code 15. An on switch node held at VSS followed the drain
        common mode below ground while its gate sat at 1.32 V, about 1.5 V
@@ -67,17 +75,20 @@ that covers it, with its state in the current design.
      - medium
      - Switch nodes held at VDDC through rhigh in both states; the stress
        bench prints every thin-oxide device's peak.
-     - Bench stress at every corner, project goals on the array switches,
-       varactors, footer and buffer inputs at 1.32 V.
+     - Bench stress at every corner, with project rows on the array
+       switches, varactors, footer and buffer inputs at 1.32 V. The array
+       switches peak at 1.044 V at the fast corner. The footer's gate reads
+       1.3201 V there, because it is driven to the VDD12 rail, and stays
+       pending.
    * - DR-6
      - Fast corner, PD high, REFCLK at 32 MHz. Flops held in reset still
        toggled their clock pins, near 4.6 uA against 1 uA.
      - medium
      - PD closes a clock gate at the sequencer's input; REFCLK enters through
        a kit AND cell gated by PD, so nothing behind it toggles.
-     - Row power_down_current (bench pdown, REFCLK running). The sequencer's
-       own flops enter the bench only with the flow's netlist, which is
-       pending.
+     - Row power_down_current (bench pdown, REFCLK running), met on the
+       schematic with 0.294 uA at the fast corner. The sequencer's own flops
+       enter the bench only with the flow's netlist, which is pending.
    * - DR-7
      - An ideal IBIAS source into an open switch either climbed to several
        volts or clamped into VDD12 in power-down, and dumped charge into the
@@ -85,7 +96,8 @@ that covers it, with its state in the current design.
      - medium
      - Every bench feeds IBIAS from a PMOS mirror of kit devices on VDD12.
      - Row power_down_current; the wake bench prints the IBIAS pin voltage
-       before release.
+       before release, which sits at the VDD12 rail as the mirror's current
+       collapses.
 
 2. Second review
 ================

@@ -23,7 +23,56 @@ This first cut works at transistor level with a bench for every transistor row o
 
 ## 2. Results
 
-RESULTS_TABLE
+The rows of the specification are judged by `signoff run signoff/skavco.toml` (the sign-off step of `make test`) at the corners of the lock: tt (0.28 V, 1.2 V, 27 C), slow (ss, 0.26 V, 1.08 V, -20 C, worst-case passives) and fast (ff, 0.30 V, 1.32 V, 85 C, best-case passives). Each figure below is the worst over those runs, taken from that command's table, and every one comes from the schematic, because the core is not drawn yet.
+
+| Row | Limit | Result | Where | Source |
+|---|---|---|---|---|
+| function_typical, divider over tank frequency | 0.4975 to 0.5025 | 0.5000 | tt | schematic, bench func |
+| function, every corner | 0.4975 to 0.5025 | 0.5000 | tt, slow, fast | schematic, bench func |
+| tuning_low, lowest frequency | at most 2.36 GHz | 2.310 GHz | fast | schematic, bench tune |
+| tuning_high, highest frequency | at least 2.52 GHz | 2.620 GHz | slow | schematic, bench tune |
+| tuning_gap, least overlap of adjacent codes | at least 0 MHz | 8.9 MHz | fast | schematic, bench tune |
+| startup_margin, negative conductance over tank loss | at least 2 | 3.21 | slow, 85 C | schematic, bench startup |
+| stress_vgs, pair gate-source peak | at most 1.32 V | 0.829 V | slow | schematic, bench stress |
+| stress_vds, pair drain-source peak | at most 1.32 V | 0.682 V | fast | schematic, bench stress |
+| wake_up, release to 90% amplitude | at most 400 ns | 118.8 ns | slow | schematic, bench wake |
+| wake_up_mismatch, 20 seeds | at most 400 ns | 124.3 ns | slow, sample 1 | schematic, bench wake |
+| power, core, buffers and bias | at most 1.4 mW | 0.463 mW | tt, code 15 | schematic, bench power |
+| power_down_current | at most 1 uA | 0.294 uA | fast | schematic, bench pdown |
+| buffer_stability, phase margin | at least 60 deg | 78.5 deg | slow | schematic, bench bufloop |
+| model_frequency, phase_noise, fom | | not built | | model |
+| sequencer_bench, sequencer_reset, slack and routing | | not built | | RTL and flow |
+
+The project adds rows of its own to the same run. The thin-oxide devices other than the pair are held at 1.32 V, and the settled wake-up amplitude must reach 0.5 V differential peak, so that a die that never oscillates cannot pass the wake-up row on its noise floor.
+
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| stress_pair_gate_drain | at most 1.32 V | 0.830 V | slow |
+| stress_array | at most 1.32 V | 1.044 V | fast |
+| stress_varactor | at most 1.32 V | 1.036 V | fast |
+| stress_buffer | at most 1.32 V | 1.173 V | fast |
+| stress_footer | at most 1.32 V | 1.3201 V, not met | fast |
+| wake_amplitude | at least 0.5 V | 0.560 V | slow |
+| wake_amplitude_mismatch, 20 seeds | at least 0.5 V | 0.556 V | slow, sample 1 |
+
+The footer's gate is driven to the VDD12 rail, so it sits at 1.32 V at the fast corner and misses the project's goal by the common source's 0.1 mV dip below VSS. It stays on the pending list.
+
+The typical report below comes from one run, `signoff sim signoff/skavco.toml report --corner tt`, at 0.28 V, 1.2 V and 27 C.
+
+| Figure | Value |
+|---|---|
+| Code 0, VTUNE 0.2 / 0.9 V | 2.6201 / 2.6767 GHz |
+| Code 8, VTUNE 0.2 / 0.9 V | 2.3919 / 2.4368 GHz |
+| Code 15, VTUNE 0.2 / 0.9 V | 2.2353 / 2.2720 GHz |
+| Differential amplitude, code 8, VTUNE 0.55 V | 0.619 V peak |
+| Drain peak over VDDC | 2.21 |
+| Power from VDDC (core) | 0.212 mW |
+| Power from VDD12 (buffers, array drivers, varactor bias) | 0.192 mW |
+| Power of IBIAS at 1.2 V | 0.048 mW |
+| Total | 0.451 mW |
+| Pushing, code 8, VDDC 0.26 to 0.30 V | 138 MHz/V |
+
+The drain peaks at 2.2 times VDDC rather than the 3.5 of an ideal class-D tank, because the AC-coupled gate swing leaves each switch near 15 ohm. The phase-noise estimate of the model will use this amplitude.
 
 ## 3. Set-up
 

@@ -4,4 +4,4 @@ The wake-up testbench injects the tank's thermal noise as a seeded, held gaussia
 
 The held values of a TRRANDOM source are advanced from its own chain of breakpoints. In the current source that chain is apparently lost when an accepted time point misses the expected multiple of the hold time, which the dense breakpoints around the release edge make likely. A standalone test of the same source on a resistor kept running but skipped about 3% of its updates.
 
-The noise is now drawn by a TRRANDOM voltage source that drives a 1 uA/V transconductance across the tank. Its value changes every 20 ps to the end of the run, with a standard deviation within 1% of the one set.
+The noise is now drawn by a TRRANDOM voltage source that drives a 1 uA/V transconductance across the tank. Its value changes every 40 ps to the end of the run, with a standard deviation within 1% of the one set.
