@@ -52,6 +52,13 @@ RC3     c3_in      code3  1k
 Xdut    vddc  vdd12  0  ibias  pd  refclk  code0  code1  code2  code3  vtune  ckp  ckn  ready  skavco
 
 * ----------------------------------------------------------------------------
+* Start-up kick
+* ----------------------------------------------------------------------------
+* 40 uA for 10 ps at release is 0.4 fC, about 1 mV across the tank's 0.4 pF
+* differential capacitance.
+IKICK   xdut.xanalog.tankn  xdut.xanalog.tankp  PULSE(0 40u 20n 1p 1p 9p 1 2)
+
+* ----------------------------------------------------------------------------
 * Loads
 * ----------------------------------------------------------------------------
 Xdivp   ckp    divp   vdd12  0  tspc

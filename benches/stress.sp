@@ -48,6 +48,13 @@ Xdivp   ckp  divp  vdd12  0  tspc
 Xdivn   ckn  divn  vdd12  0  tspc
 
 * ----------------------------------------------------------------------------
+* Start-up kick
+* ----------------------------------------------------------------------------
+* 40 uA for 10 ps at release is 0.4 fC, about 1 mV across the tank's 0.4 pF
+* differential capacitance.
+IKICK   xdut.tankn  xdut.tankp  PULSE(0 40u 10n 1p 1p 9p 1 2)
+
+* ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
 .tran 2p 380n 0 4p
@@ -123,5 +130,12 @@ let next = vecmax(abs(v(xdut.xbufn.gate) - v(xdut.xbufn.x1.head)))
 let buf = (buf + next + abs(buf - next)) / 2
 echo "vgs_buffer_v = $&buf"
 
+* Peaks only count from a running oscillator, so stress.py checks the steady
+* amplitude at both codes. The record is resampled because ngspice repeats
+* time points at breakpoints.
+set wr_singlescale
+set wr_vecnames
+linearize v(xdut.tankp) v(xdut.tankn)
+wrdata stress.txt v(xdut.tankp) v(xdut.tankn)
 .endc
 .end

@@ -78,8 +78,7 @@ figures come from ``signoff run signoff/skavco.toml`` on the schematic.
      - Bench stress at every corner, with project rows on the array
        switches, varactors, footer and buffer inputs at 1.32 V. The array
        switches peak at 1.044 V at the fast corner. The footer's gate reads
-       1.3201 V there, because it is driven to the VDD12 rail, and stays
-       pending.
+       1.3199 V there, because it is driven to the VDD12 rail.
    * - DR-6
      - Fast corner, PD high, REFCLK at 32 MHz. Flops held in reset still
        toggled their clock pins, near 4.6 uA against 1 uA.

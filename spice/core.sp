@@ -3,6 +3,9 @@
 * ============================================================================
 .subckt core tankp tankn vddc vdd12 vss ibias pd code0 code1 code2 code3 vtune
 
+* The startup bench repeats these instances with probes in the pair's tank
+* connections, so a change here must be made there too.
+
 * ----------------------------------------------------------------------------
 * Blocks
 * ----------------------------------------------------------------------------

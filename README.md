@@ -51,11 +51,12 @@ The project adds rows of its own to the same run. The thin-oxide devices other t
 | stress_array | at most 1.32 V | 1.044 V | fast |
 | stress_varactor | at most 1.32 V | 1.036 V | fast |
 | stress_buffer | at most 1.32 V | 1.173 V | fast |
-| stress_footer | at most 1.32 V | 1.3201 V, not met | fast |
+| stress_footer | at most 1.32 V | 1.3199 V | fast |
+| stress_amplitude, steady amplitude behind the peaks | at least 0.5 V | 0.558 V | slow |
 | wake_amplitude | at least 0.5 V | 0.560 V | slow |
 | wake_amplitude_mismatch, 20 seeds | at least 0.5 V | 0.556 V | slow, sample 1 |
 
-The footer's gate is driven to the VDD12 rail, so it sits at 1.32 V at the fast corner and misses the project's goal by the common source's 0.1 mV dip below VSS. It stays on the pending list.
+The footer's gate is driven to the VDD12 rail, so it sits at 1.32 V at the fast corner and meets the project's goal by only 0.1 mV. The stress peaks count only from a running oscillator, so the same run also holds the steady amplitude at codes 0 and 15.
 
 The typical report below comes from one run, `signoff sim signoff/skavco.toml report --corner tt`, at 0.28 V, 1.2 V and 27 C.
 
