@@ -56,19 +56,30 @@ Xdivn   ckn  divn  vload  0  tspc
 * ----------------------------------------------------------------------------
 * Analysis and measures
 * ----------------------------------------------------------------------------
-* started near steady state, averaged over the last 20 ns of 60 ns
+* Started near steady state, the core current still drifts by about 2% until
+* 80 ns, so the average is taken over the last 40 ns of 120 ns.
 .ic v(xdut.tankp)=0.6 v(xdut.tankn)=0 v(xdut.xcore.bias)=0.47
 +   v(xdut.xcore.gatep)=0.47 v(xdut.xcore.gaten)=0.47
 .control
 save i(VDDC) i(VDD12) i(VIB)
 let worst = 0
+let steady = 1
 foreach c 0 15
   alterparam code = $c
   reset
-  tran 2p 60n 0 4p
-  meas tran idd_core avg i(VDDC) from=40n to=60n
-  meas tran idd_12 avg i(VDD12) from=40n to=60n
-  meas tran idd_bias avg i(VIB) from=40n to=60n
+  tran 2p 120n 0 4p
+  meas tran idd_core avg i(VDDC) from=80n to=120n
+  meas tran idd_12 avg i(VDD12) from=80n to=120n
+  meas tran idd_bias avg i(VIB) from=80n to=120n
+
+  * the two halves of the window must agree, or the run was not steady
+  meas tran core_first avg i(VDDC) from=80n to=100n
+  meas tran core_last avg i(VDDC) from=100n to=120n
+  let drift = abs(core_first - core_last) / abs(core_last)
+  if drift > 0.02
+    echo "error: code $c core current drifts by more than 2% across the window"
+    let steady = 0
+  end
   let core_mw = -idd_core * @VDDC[dc] * 1e3
   let bias_mw = idd_bias * @VDD12[dc] * 1e3
   let rail12_mw = -idd_12 * @VDD12[dc] * 1e3
@@ -82,6 +93,8 @@ foreach c 0 15
   end
   destroy all
 end
-echo "total_mw = $&worst"
+if steady > 0
+  echo "total_mw = $&worst"
+end
 .endc
 .end

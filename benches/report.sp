@@ -86,10 +86,12 @@ foreach c 0 8 15
 end
 
 * swing and power at mid tune
+* The core current still drifts by about 2% until 80 ns, so this run is
+* 120 ns long and its last 15 ns are measured.
 alterparam code = 8
 alterparam tuning = 0.55
 reset
-tran 2p 40n 24n 4p
+tran 2p 120n 80n 4p
 wrdata report_code8_mid.dat v(xdut.tankp) v(xdut.tankn) i(VDDC) i(VDD12) i(VIB)
 destroy all
 

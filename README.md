@@ -37,7 +37,7 @@ The rows of the specification are judged by `signoff run signoff/skavco.toml` (t
 | stress_vds, pair drain-source peak | at most 1.32 V | 0.682 V | fast | schematic, bench stress |
 | wake_up, release to 90% amplitude | at most 400 ns | 118.8 ns | slow | schematic, bench wake |
 | wake_up_mismatch, 20 seeds | at most 400 ns | 124.3 ns | slow, sample 1 | schematic, bench wake |
-| power, core, buffers and bias | at most 1.4 mW | 0.463 mW | tt, code 15 | schematic, bench power |
+| power, core, buffers and bias | at most 1.4 mW | 0.459 mW | tt, code 15 | schematic, bench power |
 | power_down_current | at most 1 uA | 0.294 uA | fast | schematic, bench pdown |
 | buffer_stability, phase margin | at least 60 deg | 78.5 deg | slow | schematic, bench bufloop |
 | model_frequency, phase_noise, fom | | not built | | model |
@@ -66,11 +66,11 @@ The typical report below comes from one run, `signoff sim signoff/skavco.toml re
 | Code 8, VTUNE 0.2 / 0.9 V | 2.3919 / 2.4368 GHz |
 | Code 15, VTUNE 0.2 / 0.9 V | 2.2353 / 2.2720 GHz |
 | Differential amplitude, code 8, VTUNE 0.55 V | 0.619 V peak |
-| Drain peak over VDDC | 2.21 |
-| Power from VDDC (core) | 0.212 mW |
+| Drain peak over VDDC | 2.22 |
+| Power from VDDC (core) | 0.214 mW |
 | Power from VDD12 (buffers, array drivers, varactor bias) | 0.192 mW |
 | Power of IBIAS at 1.2 V | 0.048 mW |
-| Total | 0.451 mW |
+| Total | 0.453 mW |
 | Pushing, code 8, VDDC 0.26 to 0.30 V | 138 MHz/V |
 
 The drain peaks at 2.2 times VDDC rather than the 3.5 of an ideal class-D tank, because the AC-coupled gate swing leaves each switch near 15 ohm. The phase-noise estimate of the model will use this amplitude.
