@@ -6,7 +6,7 @@ PYTHON   ?= python3
 CONFIG   := signoff/skavco.toml
 CORNER   ?= tt
 
-.PHONY: all rtl typical unit test sim clean
+.PHONY: all rtl typical unit test sim crossings clean
 
 # ----------------------------------------------------------------------------
 # Typical whole-macro simulation
@@ -38,6 +38,29 @@ test: rtl unit
 # one bench at one corner while working: make sim BENCH=wake CORNER=slow
 sim: rtl
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Crossings, outside CI
+# ----------------------------------------------------------------------------
+# Each crossing is its own run, so that every row gets a verdict at each one.
+# A crossing whose sim exits non-zero is still tabled, with its failures and
+# the verdicts kept in its log.
+CROSSINGS_CONFIG := crossings/skavco-crossings.toml
+CROSSINGS_JOBS   ?= 3
+TOML_NAMES        = $(PYTHON) -c 'import sys, tomllib; \
+                    print(*(item["name"] for item in tomllib.load(open(sys.argv[1], "rb"))[sys.argv[2]]))'
+
+crossings: rtl
+	mkdir -p build/crossings
+	@for crossing in $$($(TOML_NAMES) $(CROSSINGS_CONFIG) corner); do \
+	  $(SIGNOFF) sim $(CROSSINGS_CONFIG) $$($(TOML_NAMES) $(CROSSINGS_CONFIG) bench) \
+	    --corner $$crossing -j $(CROSSINGS_JOBS) --out build/crossings/$$crossing \
+	    > build/crossings/$$crossing.log 2>&1; \
+	  status=$$?; cat build/crossings/$$crossing.log; \
+	  [ $$status -eq 0 ] || echo "crossing $$crossing: signoff sim exited with $$status"; \
+	done
+	$(PYTHON) crossings/table.py $(CROSSINGS_CONFIG) build/crossings \
+	  --command "make crossings" --out doc/crossings.md
 
 clean:
 	rm -rf build

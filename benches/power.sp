@@ -61,8 +61,9 @@ Xdivn   ckn  divn  vload  0  tspc
 .ic v(xdut.tankp)=0.6 v(xdut.tankn)=0 v(xdut.xcore.bias)=0.47
 +   v(xdut.xcore.gatep)=0.47 v(xdut.xcore.gaten)=0.47
 .control
-save i(VDDC) i(VDD12) i(VIB)
+save i(VDDC) i(VDD12) i(VIB) v(ibias) v(xdut.xcore.bias)
 let worst = 0
+let pin_worst = 0
 let steady = 1
 foreach c 0 15
   alterparam code = $c
@@ -71,6 +72,8 @@ foreach c 0 15
   meas tran idd_core avg i(VDDC) from=80n to=120n
   meas tran idd_12 avg i(VDD12) from=80n to=120n
   meas tran idd_bias avg i(VIB) from=80n to=120n
+  meas tran pin avg v(ibias) from=80n to=120n
+  meas tran bias avg v(xdut.xcore.bias) from=80n to=120n
 
   * the two halves of the window must agree, or the run was not steady
   meas tran core_first avg i(VDDC) from=80n to=100n
@@ -88,6 +91,18 @@ foreach c 0 15
   echo "vdd12_mw_code$c = $&rail12_mw"
   echo "ibias_mw_code$c = $&bias_mw"
   echo "total_mw_code$c = $&total"
+
+  * IBIAS pin compliance, the pin against the bias node behind its switch
+  let ibias_ua = idd_bias * 1e6
+  let switch_mv = (pin - bias) * 1e3
+  echo "ibias_pin_v_code$c = $&pin"
+  echo "ibias_ua_code$c = $&ibias_ua"
+  echo "ibias_switch_mv_code$c = $&switch_mv"
+  if pin > pin_worst
+    let pin_worst = pin
+    let switch_worst = switch_mv
+    let current_worst = ibias_ua
+  end
   if total > worst
     let worst = total
   end
@@ -95,6 +110,9 @@ foreach c 0 15
 end
 if steady > 0
   echo "total_mw = $&worst"
+  echo "ibias_pin_v = $&pin_worst"
+  echo "ibias_switch_mv = $&switch_worst"
+  echo "ibias_ua = $&current_worst"
 end
 .endc
 .end

@@ -1,4 +1,4 @@
-* startup.sp : small-signal negative conductance of the pair over tank loss
+startup: negative conductance at the core's tank ports over tank loss
 * ============================================================================
 * startup.sp              start-up margin of every code at VTUNE 0.2 V
 * ============================================================================
@@ -7,8 +7,9 @@
 * Include
 * ----------------------------------------------------------------------------
 .include spice/core.sp
+.include spice/analog.sp
 .include benches/mirror.sp
-.param code=15
+.param code = 15
 
 * ----------------------------------------------------------------------------
 * Supplies and inputs
@@ -34,68 +35,65 @@ RC3    c3_in  code3  1k
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
-* The core's blocks as in the core, with zero-volt probes in the pair's tank
-* connections. The pair's current, coupling caps and gate resistors included,
-* is the active admittance; all else on the tank is its loss.
-Xpair    pairp  pairn  gatep  gaten  bias  cs  0                     pair
-VPRP     tankp  pairp  0
-VPRN     tankn  pairn  0
-Xbias    ibias  bias   pd     pdb    vdd12 0                         bias
-Xfooter  cs     pd     pdb    vdd12  0                               footer
-Xarray   tankp  tankn  code0  code1  code2  code3  vddc  vdd12  0    array
-Xvar     tankp  tankn  vtune  pd     vdd12  0                        varactor
-XCFP     tankp  0  cap_cmim  w=13.2u  l=13.2u
-XCFN     tankn  0  cap_cmim  w=13.2u  l=13.2u
-Cw_tankp tankp  0  30f
-Cw_tankn tankn  0  30f
-Cw_gatep gatep  0  5f
-Cw_gaten gaten  0  5f
-Cw_cs    cs     0  20f
-Cw_bias  bias   0  5f
-Xcoil    tankp  tankn  vddc  coil
-Cw_coilp tankp  0  15f
-Cw_coiln tankn  0  15f
-Xbufp    tankp  ckp  buf_en  vdd12  0  buffer
-Xbufn    tankn  ckn  buf_en  vdd12  0  buffer
+Xdut   vddc  vdd12  0  ibias  pd  buf_en  code0  code1  code2  code3  vtune  ckp  ckn  analog
 
 * ----------------------------------------------------------------------------
 * Loads
 * ----------------------------------------------------------------------------
-Xdivp    ckp  divp  vdd12  0  tspc
-Xdivn    ckn  divn  vdd12  0  tspc
+Xdivp  ckp  divp  vdd12  0  tspc
+Xdivn  ckn  divn  vdd12  0  tspc
 
 * ----------------------------------------------------------------------------
 * Differential test current
 * ----------------------------------------------------------------------------
-IAC      tankn  tankp  dc 0 ac 1
+* into the core's tank ports, where the coil and the buffers join them
+IAC    xdut.tankn  xdut.tankp  dc 0  ac 1
 
 * ----------------------------------------------------------------------------
 * Analysis and measures
 * ----------------------------------------------------------------------------
+* Each code is run twice with PD low, once biased and once with the bench's
+* IBIAS reference cut to zero, so that only the pair's bias changes. The coil,
+* buffers and the rest of the core load both runs alike, so the difference of
+* the real parts is the pair's active conductance and the unbiased real part
+* is the whole tank loss, both read where the biased tank resonates.
 .control
 let worst = 1e9
 let worst_code = -1
-let codes = vector(16)
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $c
   reset
+
+  * biased
   op
-  let idle = i(VPRP)
+  let idle = -i(VDDC) / 2
+  set idle_plot = $curplot
   ac lin 401 1.6e9 3.6e9
-  let vdiff = v(tankp) - v(tankn)
-  let ytotal = 1 / vdiff
-  let ypair = (i(VPRP) - i(VPRN)) / 2 / vdiff
-  let gpair = -real(ypair)
-  let gtank = real(ytotal) - real(ypair)
-  let btotal = imag(ytotal)
-  meas ac fres when btotal=0 cross=1
-  meas ac g_active find gpair at=fres
-  meas ac g_tank find gtank at=fres
+  let ybiased = 1 / (v(xdut.tankp) - v(xdut.tankn))
+  set biased_plot = $curplot
+
+  * reference cut
+  alter i.xib.iref dc = 0
+  op
+  let bias_off = v(xdut.xcore.bias)
+  set off_plot = $curplot
+  ac lin 401 1.6e9 3.6e9
+  let yoff = 1 / (v(xdut.tankp) - v(xdut.tankn))
+  let yon = {$biased_plot}.ybiased
+  let b_on = imag(yon)
+  let g_pair = real(yoff) - real(yon)
+  let g_loss = real(yoff)
+  meas ac fres when b_on=0 cross=1
+  meas ac g_active find g_pair at=fres
+  meas ac g_tank find g_loss at=fres
+
   let ratio = g_active / g_tank
   let fres_ghz = fres / 1e9
+  let gactive_ms = g_active * 1e3
   let gtank_ms = g_tank * 1e3
-  let idle_ua = op1.idle * 1e6
-  echo "code $c: fres_ghz=$&fres_ghz gtank_ms=$&gtank_ms ratio=$&ratio idle_ua=$&idle_ua"
+  let idle_ua = {$idle_plot}.idle * 1e6
+  let bias_off_mv = {$off_plot}.bias_off * 1e3
+  echo "code $c: fres_ghz=$&fres_ghz gactive_ms=$&gactive_ms gtank_ms=$&gtank_ms ratio=$&ratio idle_ua=$&idle_ua bias_off_mv=$&bias_off_mv"
   if ratio < worst
     let worst = ratio
     let worst_code = $c

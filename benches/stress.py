@@ -1,5 +1,5 @@
 # ============================================================================
-# stress.py               steady amplitude behind the stress peaks
+# stress.py               steady amplitude and enable step of the stress run
 # ============================================================================
 import os
 import sys
@@ -10,7 +10,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from skavco import measure  # noqa: E402
 
 # steady stretches at code 0 and code 15, before each code change
-WINDOWS_S = {"code0": (150e-9, 195e-9), "code15": (290e-9, 325e-9)}
+WINDOWS_S = {"code0": (450e-9, 495e-9), "code15": (590e-9, 625e-9)}
+
+# code 0 just before and after BUF_EN rises at 433 ns
+DISABLED_S = (385e-9, 430e-9)
+ENABLED_S  = (440e-9, 495e-9)
 
 
 def main() -> int:
@@ -25,6 +29,8 @@ def main() -> int:
             if inside.sum() < measure.MINIMUM_PERIODS:
                 raise measure.MeasurementError(f"the tank is not oscillating at {code}")
             amplitude[code] = float(amplitude_v[inside].mean())
+        disabled_hz = measure.frequency_hz(time, tank, *DISABLED_S)
+        enabled_hz = measure.frequency_hz(time, tank, *ENABLED_S)
     except (measure.MeasurementError, KeyError) as error:
         print(f"error: {error}")
         return 1
@@ -32,6 +38,9 @@ def main() -> int:
     for code, value in amplitude.items():
         print(f"amp_{code}_v = {value:.4f}")
     print(f"amp_min_v = {min(amplitude.values()):.4f}")
+    print(f"f_disabled_ghz = {disabled_hz / 1e9:.5f}")
+    print(f"f_enabled_ghz = {enabled_hz / 1e9:.5f}")
+    print(f"enable_step_mhz = {(enabled_hz - disabled_hz) / 1e6:.2f}")
     return 0
 
 

@@ -22,15 +22,17 @@ XIB     ibias  vdd12  0  ibias_mirror
 * ----------------------------------------------------------------------------
 * Stimulus
 * ----------------------------------------------------------------------------
-* release at 10 ns with code 0, code 15 from 200 ns, power-down at 330 ns.
+* Release at 10 ns with code 0. BUF_EN rises 423 ns later, when the sequencer
+* raises it into the settled tank, code 15 follows at 500 ns, and power-down
+* at 630 ns resets BUF_EN 0.3 ns behind PD, the sequencer's reset path.
 * VTUNE at 0.2 V puts the largest swing across the varactors.
-VPD     pd_in   0  pwl(0 {vdd12} 10n {vdd12} 10.05n 0 330n 0 330.05n {vdd12})
+VPD     pd_in   0  pwl(0 {vdd12} 10n {vdd12} 10.05n 0 630n 0 630.05n {vdd12})
 RPD     pd_in   pd  1k
-VEN     en_in   0  pwl(0 0 10n 0 10.05n {vdd12})
+VEN     en_in   0  pwl(0 0 433n 0 433.05n {vdd12} 630.3n {vdd12} 630.35n 0)
 REN     en_in   buf_en  1k
 VVT     vt_in   0  0.2
 RVT     vt_in   vtune  1k
-VCODE   c_in    0  pwl(0 0 200n 0 200.05n {vdd12})
+VCODE   c_in    0  pwl(0 0 500n 0 500.05n {vdd12})
 RC0     c_in    code0  1k
 RC1     c_in    code1  1k
 RC2     c_in    code2  1k
@@ -57,7 +59,7 @@ IKICK   xdut.tankn  xdut.tankp  PULSE(0 40u 10n 1p 1p 9p 1 2)
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
-.tran 2p 380n 0 4p
+.tran 2p 680n 0 4p
 .control
 save v(xdut.tankp) v(xdut.tankn) v(xdut.xcore.gatep) v(xdut.xcore.gaten)
 + v(xdut.xcore.cs) v(xdut.xcore.xfooter.gate) v(vtune)
@@ -67,7 +69,10 @@ save v(xdut.tankp) v(xdut.tankn) v(xdut.xcore.gatep) v(xdut.xcore.gaten)
 + v(xdut.xcore.xarray.gate2) v(xdut.xcore.xarray.sw2p) v(xdut.xcore.xarray.sw2n)
 + v(xdut.xcore.xarray.gate3) v(xdut.xcore.xarray.sw3p) v(xdut.xcore.xarray.sw3n)
 + v(xdut.xbufp.gate) v(xdut.xbufp.x1.out1) v(xdut.xbufp.x1.head)
++ v(xdut.xbufp.x1.enb) v(xdut.xbufp.x1.head2)
 + v(xdut.xbufn.gate) v(xdut.xbufn.x1.out1) v(xdut.xbufn.x1.head)
++ v(xdut.xbufn.x1.enb) v(xdut.xbufn.x1.head2)
++ v(ckp) v(ckn) v(buf_en) v(pd) v(vdd12)
 run
 
 * larger of two values is (a + b + |a - b|) / 2
@@ -116,19 +121,50 @@ let next = vecmax(abs(v(xdut.xcore.xfooter.gate)))
 let foot = (foot + next + abs(foot - next)) / 2
 echo "vgs_footer_v = $&foot"
 
-* buffer first inverters, gate to each terminal of MN1 and MP1
-let buf = vecmax(abs(v(xdut.xbufp.gate)))
-let next = vecmax(abs(v(xdut.xbufp.gate) - v(xdut.xbufp.x1.out1)))
-let buf = (buf + next + abs(buf - next)) / 2
-let next = vecmax(abs(v(xdut.xbufp.gate) - v(xdut.xbufp.x1.head)))
-let buf = (buf + next + abs(buf - next)) / 2
-let next = vecmax(abs(v(xdut.xbufn.gate)))
-let buf = (buf + next + abs(buf - next)) / 2
-let next = vecmax(abs(v(xdut.xbufn.gate) - v(xdut.xbufn.x1.out1)))
-let buf = (buf + next + abs(buf - next)) / 2
-let next = vecmax(abs(v(xdut.xbufn.gate) - v(xdut.xbufn.x1.head)))
-let buf = (buf + next + abs(buf - next)) / 2
+* buffers, every terminal pair of every device
+* Each entry of the two lists names one side of a pair that some device of
+* the buffer holds between its terminals, zero standing for VSS.
+set first  = ( gate  gate  gate  gate  out1  out1  out1  out1  out1  out1 )
+set first  = ( $first  head  head2 out   out   en    en    en    enb   enb )
+set first  = ( $first  enb   enb   pd    pd    pd    out )
+set second = ( out1  head  vdd12 zero  head  vdd12 zero  out   head2 pd   )
+set second = ( $second vdd12 vdd12 head2 vdd12 enb   vdd12 zero  vdd12 zero )
+set second = ( $second head2 out   head  vdd12 zero  zero )
+let buf = 0
+let input = 0
+foreach side p n
+  let gate  = v(xdut.xbuf{$side}.gate)
+  let out1  = v(xdut.xbuf{$side}.x1.out1)
+  let head  = v(xdut.xbuf{$side}.x1.head)
+  let enb   = v(xdut.xbuf{$side}.x1.enb)
+  let head2 = v(xdut.xbuf{$side}.x1.head2)
+  let out   = v(ck{$side})
+  let en    = v(buf_en)
+  let pd    = v(pd)
+  let vdd12 = v(vdd12)
+  let zero  = 0 * time
+  let k = 1
+  while k <= 25
+    let next = vecmax(abs($first[$&k] - $second[$&k]))
+    if next > buf
+      let buf = next
+      set worst = "$side $first[$&k] $second[$&k]"
+    end
+    if k <= 4
+      let input = (input + next + abs(input - next)) / 2
+    end
+    let k = k + 1
+  end
+end
 echo "vgs_buffer_v = $&buf"
+echo "vgs_buffer_input_v = $&input"
+echo "buffer_worst_pair = $worst"
+
+* CKP and CKN held low while the tank runs before BUF_EN rises
+meas tran ckp_off max v(ckp) from=10n to=432n
+meas tran ckn_off max v(ckn) from=10n to=432n
+let ck_off = (ckp_off + ckn_off + abs(ckp_off - ckn_off)) / 2
+echo "ck_disabled_max_v = $&ck_off"
 
 * Peaks only count from a running oscillator, so stress.py checks the steady
 * amplitude at both codes. The record is resampled because ngspice repeats

@@ -3,6 +3,7 @@
 # ============================================================================
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -11,18 +12,49 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from skavco import measure  # noqa: E402
 
-CODES              = 16
-ENDS               = ("lo", "hi")
-BAND_HZ            = (2.36e9, 2.52e9)
-WINDOW_S           = 15e-9
-SETTLED_LIMIT      = 0.002
-MINIMUM_AMPLITUDE  = 0.1
-HYSTERESIS_V       = 0.05
+CODES                  = 16
+ENDS                   = ("lo", "hi")
+SIDES                  = ("p", "n")
+COLUMNS                = ("v(xdut.tankp)", "v(xdut.tankn)", "v(ckp)", "v(ckn)",
+                          "v(divp)", "v(divn)")
+BAND_HZ                = (2.36e9, 2.52e9)
+WINDOW_S               = 15e-9
+SETTLED_LIMIT          = 0.002
+MINIMUM_AMPLITUDE      = 0.1
+HYSTERESIS_V           = 0.05
+LOGIC_HYSTERESIS       = 0.1
+MINIMUM_LOGIC_SWING_V  = 0.3
 
 
-def oscillation_hz(path: Path) -> float:
-    """Frequency over the last 15 ns, checked for settling and amplitude."""
-    waves = measure.read_wrdata(path, ["v(xdut.tankp)", "v(xdut.tankn)"])
+@dataclass(frozen=True)
+class Run:
+    tank_hz:  float
+    division: dict[str, float]
+    duty:     dict[str, float]
+
+
+def logic_level(signal: np.ndarray) -> tuple[float, float]:
+    """Mid level and hysteresis of a logic waveform from its own swing."""
+    low, high = float(np.min(signal)), float(np.max(signal))
+    return (low + high) / 2, LOGIC_HYSTERESIS * (high - low)
+
+
+def divided_hz(time: np.ndarray, signal: np.ndarray, start: float, stop: float) -> float:
+    """Divider output frequency, 0 for an output that does not toggle."""
+    inside = time >= start
+    if np.ptp(signal[inside]) < MINIMUM_LOGIC_SWING_V:
+        return 0.0
+    level, hysteresis = logic_level(signal[inside])
+    try:
+        return measure.frequency_hz(time, signal, start, stop, level=level, hysteresis=hysteresis)
+    except measure.MeasurementError:
+        return 0.0
+
+
+def one_run(path: Path) -> Run:
+    """Tank frequency over the last 15 ns, checked for settling and amplitude,
+    with the buffers' duty cycle and the dividers' ratio to it."""
+    waves = measure.read_wrdata(path, COLUMNS)
     time = waves["time"]
     tank = measure.differential(waves, "v(xdut.tankp)", "v(xdut.tankn)")
     stop = time[-1]
@@ -45,7 +77,19 @@ def oscillation_hz(path: Path) -> float:
         raise measure.MeasurementError(
             f"{path.name}: frequency moves {100 * drift:.2f}% between the halves of the "
             f"window, more than {100 * SETTLED_LIMIT:.1f}%, so it has not settled")
-    return whole
+
+    # A buffer that does not toggle fails its duty cycle, and a divider that
+    # does not toggle reads a ratio of 0, so both fail their figures.
+    division, duty = {}, {}
+    for side in SIDES:
+        division[side] = divided_hz(time, waves[f"v(div{side})"], start, stop) / whole
+        clock = waves[f"v(ck{side})"]
+        if np.ptp(clock[inside]) < MINIMUM_LOGIC_SWING_V:
+            raise measure.MeasurementError(f"{path.name}: CK{side.upper()} does not toggle")
+        level, hysteresis = logic_level(clock[inside])
+        duty[side] = measure.duty_cycle(time, clock, start, stop, level=level,
+                                        hysteresis=hysteresis)
+    return Run(whole, division, duty)
 
 
 def least_overlap_in_band(edges: np.ndarray) -> tuple[int, float]:
@@ -74,12 +118,17 @@ def main() -> int:
         print("error: SIGNOFF_DIR is not set")
         return 1
 
-    # frequencies
+    # frequencies, duty cycles and divide ratios
     edges = np.empty((CODES, len(ENDS)))
+    division, duty = {}, {}
     try:
         for code in range(CODES):
             for column, end in enumerate(ENDS):
-                edges[code, column] = oscillation_hz(folder / f"tune_code{code}_{end}.dat")
+                run = one_run(folder / f"tune_code{code}_{end}.dat")
+                edges[code, column] = run.tank_hz
+                for side in SIDES:
+                    division[f"code{code}_{end}_{side}"] = run.division[side]
+                    duty[f"code{code}_{end}_{side}"] = run.duty[side]
     except measure.MeasurementError as error:
         print(f"error: {error}")
         return 1
@@ -106,6 +155,20 @@ def main() -> int:
     print(f"lsb_mhz = {lsb_mhz:.2f}")
     print(f"vtune_range_mhz = {range_mhz:.2f}")
     print(f"vtune_range_code = {range_code}")
+
+    # dividers and buffers
+    low_run, low = measure.lowest(division)
+    high_run, high = measure.highest(division)
+    print(f"div_ratio_min = {low:.5f}")
+    print(f"div_ratio_min_run = {low_run}")
+    print(f"div_ratio_max = {high:.5f}")
+    print(f"div_ratio_max_run = {high_run}")
+    low_run, low = measure.lowest(duty)
+    high_run, high = measure.highest(duty)
+    print(f"duty_min = {low:.4f}")
+    print(f"duty_min_run = {low_run}")
+    print(f"duty_max = {high:.4f}")
+    print(f"duty_max_run = {high_run}")
     return 0
 
 

@@ -62,7 +62,7 @@ Xdivn  ckn  divn  vdd12  0  tspc
 * Runs
 * ----------------------------------------------------------------------------
 * 40 ns each, stored from 24 ns on. tune.py takes the frequency from the last
-* 15 ns and checks that it has settled.
+* 15 ns, checks that it has settled, and counts the dividers against it.
 * A 4 ps step reads a code about 2 MHz away from a 2 ps step, at half the
 * run time.
 .control
@@ -70,7 +70,7 @@ set wr_singlescale
 set wr_vecnames
 set ends    = ( lo  hi  )
 set tunings = ( 0.2 0.9 )
-save v(xdut.tankp) v(xdut.tankn)
+save v(xdut.tankp) v(xdut.tankn) v(ckp) v(ckn) v(divp) v(divn)
 
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $c
@@ -78,7 +78,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     alterparam tuning = $tunings[$k]
     reset
     tran 2p 40n 24n 4p
-    wrdata tune_code{$c}_$ends[$k].dat v(xdut.tankp) v(xdut.tankn)
+    wrdata tune_code{$c}_$ends[$k].dat v(xdut.tankp) v(xdut.tankn) v(ckp) v(ckn) v(divp) v(divn)
     destroy all
   end
 end

@@ -24,6 +24,36 @@ TANKP = "v(xdut.tankp)"
 TANKN = "v(xdut.tankn)"
 BIAS  = "v(xdut.xcore.bias)"
 GATE  = "v(xdut.xcore.gatep)"
+GATEN = "v(xdut.xcore.gaten)"
+IBIAS = "v(ibias)"
+VDDC  = "v(vddc)"
+VDD12 = "v(vdd12)"
+
+# ----------------------------------------------------------------------------
+# Power-down state at release
+# ----------------------------------------------------------------------------
+# The operating point of the power-down state may converge only through
+# ngspice's transient fallback, so the state that the release starts from is
+# checked and a run that misses is void.
+# The bias node and both gates must sit within 5 mV of VSS, 1% of the bias
+# that IBIAS charges after release and under 1 ns of wake-up. The gates carry
+# only 0.1 mV of tank noise through the coupling caps.
+# Each tank node must sit within 1 mV of VDDC. The release kick is 1 mV
+# differential and the tank's own noise about 0.05 mV rms a node, so a larger
+# offset would start the growth on its own.
+# The IBIAS pin must sit within 20 mV of VDD12, under 4% of the 0.5 to 0.9 V
+# that it falls at release, whose charge the bias node takes. Leakage leaves
+# only microvolts.
+STATE_S = RELEASE_S - 0.1e-9
+RELEASE_STATE = (
+    #                 name       node    power-down value   bound
+    measure.StateBound("bias",  BIAS,   0.0,               0.005),
+    measure.StateBound("gatep", GATE,   0.0,               0.005),
+    measure.StateBound("gaten", GATEN,  0.0,               0.005),
+    measure.StateBound("tankp", TANKP,  VDDC,              0.001),
+    measure.StateBound("tankn", TANKN,  VDDC,              0.001),
+    measure.StateBound("ibias", IBIAS,  VDD12,             0.020),
+)
 
 
 # ----------------------------------------------------------------------------
@@ -36,7 +66,9 @@ def main() -> int:
         return 1
 
     try:
-        waves = measure.read_wrdata(Path(folder) / "wake.txt", (TANKP, TANKN, BIAS, GATE))
+        waves = measure.read_wrdata(Path(folder) / "wake.txt",
+                                    (TANKP, TANKN, BIAS, GATE, GATEN, IBIAS, VDDC, VDD12))
+        state_v = measure.state_deviations(waves, STATE_S, RELEASE_STATE)
         time_s = waves["time"]
         differential_v = measure.differential(waves, TANKP, TANKN)
 
@@ -60,6 +92,9 @@ def main() -> int:
     except MeasurementError as error:
         print(f"error: {error}")
         return 1
+
+    for name, offset_v in state_v.items():
+        print(f"release_{name}_mv = {offset_v * 1e3:.4f}")
 
     print(f"t90_ns = {result.t90_s * 1e9:.2f}")
     print(f"final_amp_v = {result.final_amplitude_v:.4f}")

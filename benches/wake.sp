@@ -126,7 +126,8 @@ alterparam kick_ua = $kick_value
 alterparam noise_sigma_ua = $sigma_value
 alterparam noise_step = $step_value
 reset
-save v(xdut.tankp) v(xdut.tankn) v(xdut.xcore.bias) v(xdut.xcore.gatep) v(ibias)
+save v(xdut.tankp) v(xdut.tankn) v(xdut.xcore.bias) v(xdut.xcore.gatep)
++    v(xdut.xcore.gaten) v(ibias) v(vddc) v(vdd12)
 * an 8 ps step still gives over 50 points a period at 2.4 GHz
 tran 4p 650n 0 8p
 meas tran ibias_pin_v find v(ibias) at=19.9n
@@ -134,7 +135,9 @@ meas tran ibias_pin_v find v(ibias) at=19.9n
 * waveform on a 4 ps grid
 * The raw record repeats time points at the release breakpoint, which the
 * waveform reader refuses, so the vectors are resampled before writing.
-linearize v(xdut.tankp) v(xdut.tankn) v(xdut.xcore.bias) v(xdut.xcore.gatep) v(ibias)
-wrdata wake.txt v(xdut.tankp) v(xdut.tankn) v(xdut.xcore.bias) v(xdut.xcore.gatep) v(ibias)
+linearize v(xdut.tankp) v(xdut.tankn) v(xdut.xcore.bias) v(xdut.xcore.gatep)
++    v(xdut.xcore.gaten) v(ibias) v(vddc) v(vdd12)
+wrdata wake.txt v(xdut.tankp) v(xdut.tankn) v(xdut.xcore.bias) v(xdut.xcore.gatep)
++    v(xdut.xcore.gaten) v(ibias) v(vddc) v(vdd12)
 .endc
 .end

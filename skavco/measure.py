@@ -195,6 +195,38 @@ def frequency_hz(time_s, signal, start_s: float, stop_s: float, level: float = 0
     return float(periods / (crossings[-1] - crossings[0]))
 
 
+def settled_frequency_hz(time_s, signal, window_s: float, minimum_amplitude_v: float,
+                         settled_limit: float, hysteresis: float = 0.0) -> float:
+    """Frequency over the last window_s of a record, checked for swing and drift.
+
+    The half peak-to-peak swing in the window must reach minimum_amplitude_v,
+    and the frequencies of the window's two halves must agree within
+    settled_limit of the whole window's.
+    """
+    time_s, signal = _checked(time_s, signal)
+    stop_s = float(time_s[-1])
+    start_s = stop_s - window_s
+    _check_window(time_s, start_s, stop_s)
+
+    # A dead tank still rings at its own numerical noise.
+    inside = time_s >= start_s
+    amplitude_v = float(np.ptp(signal[inside])) / 2
+    if amplitude_v < minimum_amplitude_v:
+        raise MeasurementError(f"amplitude {amplitude_v:.3g} V is below "
+                               f"{minimum_amplitude_v:.3g} V, so it is not oscillating")
+
+    middle_s = stop_s - window_s / 2
+    whole = frequency_hz(time_s, signal, start_s, stop_s, hysteresis=hysteresis)
+    first = frequency_hz(time_s, signal, start_s, middle_s, hysteresis=hysteresis)
+    second = frequency_hz(time_s, signal, middle_s, stop_s, hysteresis=hysteresis)
+    drift = abs(second - first) / whole
+    if drift > settled_limit:
+        raise MeasurementError(
+            f"frequency moves {100 * drift:.2f}% between the halves of the window, "
+            f"more than {100 * settled_limit:.2f}%, so it has not settled")
+    return whole
+
+
 def duty_cycle(time_s, signal, start_s: float, stop_s: float, level: float = 0.0,
                hysteresis: float = 0.0, minimum_periods: int = MINIMUM_PERIODS) -> float:
     """Fraction of the whole periods in a window that the signal spends above level."""
@@ -406,6 +438,65 @@ def settling_time_s(time_s, signal, start_s: float, settled_start_s: float,
     if time_s[last] >= settled_start_s:
         raise MeasurementError("the signal leaves its band inside the settled window")
     return float(time_s[last + 1] - start_s)
+
+
+# ----------------------------------------------------------------------------
+# State at an instant
+# ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class StateBound:
+    """How far a node may stray from its expected value, which is a column or a voltage."""
+
+    name:        str
+    column:      str
+    expected:    str | float
+    tolerance_v: float
+
+
+def _column(waveforms: Mapping[str, np.ndarray], name: str) -> np.ndarray:
+    try:
+        return waveforms[name]
+    except KeyError:
+        raise MeasurementError(f"no column {name!r}") from None
+
+
+def value_at(time_s, signal, at_s: float) -> float:
+    """Signal interpolated at one instant inside the record."""
+    time_s, signal = _checked(time_s, signal)
+    if not time_s[0] <= at_s <= time_s[-1]:
+        raise MeasurementError(
+            f"instant {at_s:.4g} s is outside the record {time_s[0]:.4g} to {time_s[-1]:.4g} s")
+    return float(np.interp(at_s, time_s, signal))
+
+
+def state_deviations(waveforms: Mapping[str, np.ndarray], at_s: float,
+                     bounds: Sequence[StateBound]) -> dict[str, float]:
+    """Each node's offset from its expected value at at_s, checked against its bound.
+
+    Every node is read before any miss is raised, so the error names all of them.
+    """
+    if not bounds:
+        raise MeasurementError("no nodes to check")
+    time_s = _column(waveforms, "time")
+    deviations, misses = {}, []
+    for bound in bounds:
+        if not bound.tolerance_v > 0:
+            raise MeasurementError(f"{bound.name}: tolerance must be positive")
+        value_v = value_at(time_s, _column(waveforms, bound.column), at_s)
+        if isinstance(bound.expected, str):
+            expected_v = value_at(time_s, _column(waveforms, bound.expected), at_s)
+            against = bound.expected
+        else:
+            expected_v = float(bound.expected)
+            against = f"{expected_v:.4g} V"
+        deviation_v = value_v - expected_v
+        deviations[bound.name] = deviation_v
+        if abs(deviation_v) > bound.tolerance_v:
+            misses.append(f"{bound.name} is {1e3 * deviation_v:+.2f} mV from {against}, "
+                          f"outside +/-{1e3 * bound.tolerance_v:.2f} mV")
+    if misses:
+        raise MeasurementError(f"state at {at_s:.4g} s: " + "; ".join(misses))
+    return deviations
 
 
 # ----------------------------------------------------------------------------

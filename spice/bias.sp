@@ -6,10 +6,15 @@
 * ----------------------------------------------------------------------------
 * IBIAS switch
 * ----------------------------------------------------------------------------
-* a full transmission gate, because the pin sits near 0.5 V where neither
-* device alone conducts well at the slow corner
-XMSN  ibias  pdb  bias  vss    sg13_lv_nmos  w=4u  l=0.13u  ng=1  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
-XMSP  ibias  pd   bias  vdd12  sg13_lv_pmos  w=8u  l=0.13u  ng=2  ad=1.52p  as=2.72p  pd=8.76u  ps=17.36u
+* The PMOS carries the current at the slow corner, where the pin sits near
+* 0.6 V and the NMOS, lifted by its body effect, hardly conducts. Its n-well
+* is tied to the pin rather than VDD12 for the same reason, which halves the
+* drop. The NMOS carries it at the fast corner, where the pin sits near 0.4 V.
+* 4 um keeps the drop near 10 mV at the fast corner
+XMSN  ibias  pdb  bias  vss    sg13_lv_nmos  w=4u   l=0.13u  ng=1  ad=1.36p  as=1.36p  pd=8.68u   ps=8.68u
+* 32 um drops about 30 mV at the slow corner, and 0.25 um leaks less in
+* power-down than the minimum length at the same drop
+XMSP  ibias  pd   bias  ibias  sg13_lv_pmos  w=32u  l=0.25u  ng=8  ad=6.08p  as=7.28p  pd=35.04u  ps=43.64u
 
 * ----------------------------------------------------------------------------
 * Replica
@@ -17,8 +22,9 @@ XMSP  ibias  pd   bias  vdd12  sg13_lv_pmos  w=8u  l=0.13u  ng=2  ad=1.52p  as=2
 * The drop across RLS holds the replica's drain near VDDC rather than at its
 * gate voltage, so DIBL does not set the pair below its intended current.
 XRLS  bias  drain  vss  rhigh  w=1u  l=3.4u
-* a tenth of one pair switch, so the pair idles at 10 x IBIAS per side
-XMR   drain  bias  vss  vss  sg13_lv_nmos  w=10u  l=0.13u  ng=2  ad=1.9p  as=3.4p  pd=10.76u  ps=21.36u
+* 15 um idles the pair near 6.7 x IBIAS per side. A denser replica raised
+* the gate bias, the crossover conduction and the pair's noise.
+XMR   drain  bias  vss  vss  sg13_lv_nmos  w=15u  l=0.13u  ng=3  ad=3.6p  as=3.6p  pd=21.44u  ps=21.44u
 
 * ----------------------------------------------------------------------------
 * Power-down pull-down and decoupling

@@ -13,11 +13,15 @@ XMP  pdb  pd  vdd12  vdd12  sg13_lv_pmos  w=4u  l=0.13u  ng=1  ad=1.36p  as=1.36
 * ----------------------------------------------------------------------------
 * Switch
 * ----------------------------------------------------------------------------
-* The driver's own overlap couples the PD edge onto its output, which lifted
-* the switch's gate 3 mV above VDD12. 10 kohm against the gate's 0.5 pF
-* filters that kick and still switches within tens of nanoseconds.
-XRG  pdb  gate  vss  rhigh  w=1u  l=7u
-* 400 um holds the footer near a quarter of a pair switch's on-resistance
+* The gate is held at four fifths of VDD12, because at the rail it met the
+* 1.32 V oxide goal by only 0.1 mV at the fast corner. The divider's 16 kohm
+* against the gate's 0.5 pF also filters the PD edge that the driver's own
+* overlap couples onto its output, and still switches within 10 ns.
+* 20 kohm over 80 kohm, 13 uA from VDD12 while running
+XRG  pdb   gate  vss  rhigh  w=1u  l=14.2u
+XRD  gate  vss   vss  rhigh  w=1u  l=57u
+* 400 um holds the footer near a quarter of a pair switch's on-resistance,
+* with its gate at 0.86 V at the slow corner
 XMF  cs  gate  vss  vss  sg13_lv_nmos  w=400u  l=0.13u  ng=80  ad=76p  as=77.5p  pd=430.4u  ps=441u
 
 * ----------------------------------------------------------------------------

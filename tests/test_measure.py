@@ -177,6 +177,28 @@ def test_frequency_needs_whole_periods():
         measure.frequency_hz(time_s, np.full_like(time_s, 0.3), 1e-9, 19e-9)
 
 
+def test_settled_frequency_of_the_last_window():
+    time_s = np.arange(0, 40e-9, STEP_S)
+    phase = 2 * np.pi * np.where(time_s < 20e-9, 2.0e9 * time_s,
+                                 2.0e9 * 20e-9 + 2.4e9 * (time_s - 20e-9))
+    frequency = measure.settled_frequency_hz(time_s, 0.5 * np.sin(phase), 15e-9, 0.1, 0.002, 0.05)
+    assert frequency == pytest.approx(2.4e9, rel=1e-5)
+
+
+def test_settled_frequency_fails_on_drift_swing_or_length():
+    time_s = np.arange(0, 40e-9, STEP_S)
+    # 1e15 Hz/s moves the halves of a 15 ns window 0.31% apart
+    chirp = 0.5 * np.sin(2 * np.pi * (2.4e9 * time_s + 0.5 * 1e15 * time_s ** 2))
+    with pytest.raises(MeasurementError, match="moves 0.3"):
+        measure.settled_frequency_hz(time_s, chirp, 15e-9, 0.1, 0.002)
+    assert measure.settled_frequency_hz(time_s, chirp, 15e-9, 0.1, 0.004) == pytest.approx(
+        2.4e9 + 1e15 * 32.5e-9, rel=1e-4)
+    with pytest.raises(MeasurementError, match="not oscillating"):
+        measure.settled_frequency_hz(time_s, sine(time_s, 0.09), 15e-9, 0.1, 0.002)
+    with pytest.raises(MeasurementError, match="outside the record"):
+        measure.settled_frequency_hz(time_s, sine(time_s, 0.5), 50e-9, 0.1, 0.002)
+
+
 def test_bad_samples_raise():
     time_s = np.arange(0, 5e-9, STEP_S)
     signal = sine(time_s, 0.8)
@@ -439,3 +461,79 @@ def test_period_average_removes_the_carrier():
         measure.period_average(time_s, signal, 0.0)
     with pytest.raises(MeasurementError):
         measure.period_average(time_s[:10], signal[:10], 1e-9)
+
+
+# ----------------------------------------------------------------------------
+# State at an instant
+# ----------------------------------------------------------------------------
+STATE_HEADER = " time  v(bias)  v(tankp)  v(vddc)  v(ibias)  v(vdd12)\n"
+STATE_BOUNDS = (
+    measure.StateBound("bias",  "v(bias)",  0.0,       0.010),
+    measure.StateBound("tankp", "v(tankp)", "v(vddc)", 0.001),
+    measure.StateBound("ibias", "v(ibias)", "v(vdd12)", 0.050),
+)
+
+
+def state_file(tmp_path, bias_v=0.002, tankp_v=0.2802, ibias_v=1.075):
+    """Nodes that hold still to 19 ns and then start to move."""
+    rows = [(0.0,    bias_v, tankp_v, 0.28, ibias_v, 1.08),
+            (19e-9,  bias_v, tankp_v, 0.28, ibias_v, 1.08),
+            (21e-9,  0.3,    0.3,     0.28, 0.6,     1.08)]
+    text = STATE_HEADER + "".join(" " + "  ".join(f"{value:.6e}" for value in row) + "\n"
+                                  for row in rows)
+    return measure.read_wrdata(write(tmp_path, text))
+
+
+def test_state_deviations_are_signed_offsets(tmp_path):
+    deviations = measure.state_deviations(state_file(tmp_path), 18e-9, STATE_BOUNDS)
+    assert deviations["bias"] == pytest.approx(0.002, abs=1e-9)
+    assert deviations["tankp"] == pytest.approx(0.0002, abs=1e-9)
+    assert deviations["ibias"] == pytest.approx(-0.005, abs=1e-9)
+
+
+def test_state_is_read_at_the_instant(tmp_path):
+    waves = state_file(tmp_path)
+    assert measure.value_at(waves["time"], waves["v(bias)"], 20e-9) == pytest.approx(0.151)
+    with pytest.raises(MeasurementError, match="bias is \\+151.00 mV"):
+        measure.state_deviations(waves, 20e-9, STATE_BOUNDS)
+
+
+@pytest.mark.parametrize("node, values, message", [
+    ("bias",  {"bias_v": 0.0105},   "bias is \\+10.50 mV from 0 V"),
+    ("bias",  {"bias_v": -0.0105},  "bias is -10.50 mV from 0 V"),
+    ("tankp", {"tankp_v": 0.2812},  "tankp is \\+1.20 mV from v\\(vddc\\)"),
+    ("tankp", {"tankp_v": 0.2788},  "tankp is -1.20 mV from v\\(vddc\\)"),
+    ("ibias", {"ibias_v": 1.135},   "ibias is \\+55.00 mV from v\\(vdd12\\)"),
+    ("ibias", {"ibias_v": 1.0},     "ibias is -80.00 mV from v\\(vdd12\\)"),
+])
+def test_state_out_of_bounds_on_either_side(tmp_path, node, values, message):
+    with pytest.raises(MeasurementError, match=message):
+        measure.state_deviations(state_file(tmp_path, **values), 18e-9, STATE_BOUNDS)
+
+
+def test_state_names_every_miss(tmp_path):
+    waves = state_file(tmp_path, bias_v=0.5, ibias_v=0.5)
+    with pytest.raises(MeasurementError, match="bias is .*; ibias is"):
+        measure.state_deviations(waves, 18e-9, STATE_BOUNDS)
+
+
+def test_state_fails_on_missing_or_bad_input(tmp_path):
+    waves = state_file(tmp_path)
+    with pytest.raises(MeasurementError, match="v\\(gatep\\)"):
+        measure.state_deviations(waves, 18e-9, STATE_BOUNDS + (
+            measure.StateBound("gatep", "v(gatep)", 0.0, 0.010),))
+    with pytest.raises(MeasurementError, match="v\\(vss\\)"):
+        measure.state_deviations(waves, 18e-9, (
+            measure.StateBound("bias", "v(bias)", "v(vss)", 0.010),))
+    with pytest.raises(MeasurementError, match="outside the record"):
+        measure.state_deviations(waves, 25e-9, STATE_BOUNDS)
+    with pytest.raises(MeasurementError, match="tolerance"):
+        measure.state_deviations(waves, 18e-9, (measure.StateBound("bias", "v(bias)", 0.0, 0.0),))
+    with pytest.raises(MeasurementError, match="no nodes"):
+        measure.state_deviations(waves, 18e-9, ())
+    with pytest.raises(MeasurementError, match="no column"):
+        measure.state_deviations({"v(bias)": np.zeros(3)}, 18e-9, STATE_BOUNDS[:1])
+    garbled = {name: np.array(column) for name, column in waves.items()}
+    garbled["v(bias)"][1] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        measure.state_deviations(garbled, 18e-9, STATE_BOUNDS)

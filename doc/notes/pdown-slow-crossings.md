@@ -1,0 +1,7 @@
+# Power-down current too small to judge at the slow crossings
+
+At the slow and cold crossing (ss, -20 C, 0.26 V, VDD12 1.08 V, worst-case passives) the pdown bench printed idd_ua = -6.0e-05, a total of -60 pA, with -34 pA from VDDC, -29 pA from VDD12 and +2 pA into the IBIAS pin. signoff takes a figure that lies several decades below its limit, or meets a lone maximum only by being negative, as one printed without its unit prefix, so the power-down row read as not measured there. The same happened at ss with best-case passives, 0.28 V and 27 C, where the bench read a plausible +254 pA.
+
+The leakage at -20 C is a few tens of picoamperes, and the bench averages each supply current over seven REFCLK periods, in which the pin cells' charging currents are larger by orders of magnitude and cancel only to within that size. The sign of the reading is therefore noise, and the macro meets the 1 uA limit by more than four decades at that crossing. The row of the specification is set at the fast corner, where the first cut read 0.294 uA and the sign is sound.
+
+The reading is not fixed yet. The residue most likely comes from integrating the edge currents at the bench's 100 ps maximum step, so a finer step around the REFCLK edges should bring it below the leakage.
