@@ -158,7 +158,6 @@ foreach side p n
 end
 echo "vgs_buffer_v = $&buf"
 echo "vgs_buffer_input_v = $&input"
-echo "buffer_worst_pair = $worst"
 
 * CKP and CKN held low while the tank runs before BUF_EN rises
 meas tran ckp_off max v(ckp) from=10n to=432n
