@@ -6,7 +6,7 @@ PYTHON   ?= python3
 CONFIG   := signoff/skavco.toml
 CORNER   ?= tt
 
-.PHONY: all rtl typical unit test sim crossings clean
+.PHONY: all rtl layout typical unit test sim crossings clean
 
 # ----------------------------------------------------------------------------
 # Typical whole-macro simulation
@@ -27,13 +27,25 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	iverilog -g2012 -Wall -s sequencer -o $@ $<
 
 # ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+# The kit's PCells load only in the EDA Python that carries the klayout module.
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py
+	$(LAYOUT_PYTHON) layout/core.py
+
+# ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: rtl unit
+test: rtl layout unit
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/core.toml
 
 # one bench at one corner while working: make sim BENCH=wake CORNER=slow
 sim: rtl

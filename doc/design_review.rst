@@ -139,3 +139,99 @@ shortest bench that shows it.
        transients of the whole tank, so its figures include the effect
        either way, and the model will take its capacitances from the same
        kind of block simulation.
+
+3. Review of the first working macro
+====================================
+
+The landed schematic was read block by block and bench by bench, and one
+short bench was run where a case needed it. The table gives each case, its
+severity, the repair and the run or row that covers it. Figures name the
+bench and corner that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Label
+     - Failing case
+     - Severity
+     - Repair
+     - Covered by, and state
+   * - R1
+     - At tt, code 8, the drains peaked at 2.22 times VDDC and sat within
+       50 mV of ground for 29 percent of the period.
+     - high
+     - Three attempts to harden the switching (gate bias raised, a wider
+       pair with a larger coupling cap, gate bias lowered) and a first
+       phase-noise estimate at tt, slow and fast. The AC-coupled gate
+       turns each switch off before the opposite drain returns to ground,
+       and a higher bias keeps both switches conducting through the
+       crossover, where their noise counts most. The replica was widened
+       from 10 to 15 um, which keeps the typical figure of merit at 188
+       dBc/Hz and gives the best worst-corner estimate.
+     - The note on the pair's operating point. Aim not reached: 2.15 times
+       VDDC at tt, estimate -120.6 dBc/Hz at fast. Listed in the pending
+       list; the phase-noise row itself comes with the model.
+   * - R2
+     - At slow, 4 of the 20 wake seeds reached their power-down operating
+       point only through the transient fallback, and the release state
+       was not checked.
+     - medium
+     - The wake measurement checks the bias node, both gates, both tank
+       nodes and the IBIAS pin 0.1 ns before release against their
+       power-down values, and voids a run that misses.
+     - Rows wake_up and wake_up_mismatch. ``signoff sim
+       signoff/skavco.toml wake --corner slow --samples 20`` voided no run
+       (largest offset 0.13 mV) before the replica change.
+   * - R3
+     - The start-up bench repeated the core's instances, so it would judge
+       the schematic after drawing.
+     - medium
+     - The margin is measured at the core's tank ports, biased against
+       IBIAS cut at the bench source. On the schematic it reads 1 to 3
+       percent below the old figure at slow, codes 0 and 15, at both
+       temperatures.
+     - Row startup_margin, met on the schematic. The note on start-up at
+       the core's ports has the comparison.
+   * - R4
+     - At fast, the footer's gate met its 1.32 V goal by 0.1 mV at the
+       VDD12 rail, and missed it by 0.4 mV at ff, -20 C, 0.30 V.
+     - low
+     - The footer's gate is held at four fifths of VDD12 by a rhigh
+       divider, which also filters the PD edge.
+     - Project row stress_footer, 1.050 V at fast (``signoff sim
+       signoff/skavco.toml stress --corner fast``).
+   * - R5
+     - The band holds by 8.9 MHz of overlap at fast and 50 MHz at its
+       bottom, and the drawn wiring adds capacitance.
+     - low
+     - The fixed MIMs are re-centred on the extracted core.
+     - Rows tuning_low, tuning_high and tuning_gap on the schematic. Open
+       until the core is extracted.
+   * - R6
+     - BUF_EN rising into a running tank at fast took the buffer's first
+       PMOS to 1.415 V, which the stress bench could not see because it
+       enabled at release.
+     - medium
+     - The stress bench follows the sequencer's timing and reads every
+       terminal pair of the buffers. A buffer with its first inverter
+       running whenever PD is low was tried and still reached 1.384 V at
+       power-down entry, so the first-cut buffer stays.
+     - Project row stress_buffer, open and listed in the pending list.
+   * - R7
+     - The buffer and divider were checked only on ideal half sines, and
+       the divider never at the band's top at slow.
+     - medium
+     - The tune bench saves both dividers and prints the worst divide
+       ratio and duty cycle over every code at both VTUNE ends.
+     - Bench tune. At slow the divide ratio reads 0.117 at codes 0 to 3,
+       VTUNE 0.9 V, so the buffer's output stage must be strengthened.
+       Listed in the pending list.
+   * - R8
+     - At slow the IBIAS pin sat 136 mV above the bias node, leaving 0.39 V
+       of the 1.08 V rail to the bias generator.
+     - low
+     - The switch's PMOS is 32 um at 0.25 um with its n-well on the pin.
+       A DC sweep put the drop at 31, 16 and 9 mV at slow, tt and fast.
+     - The power bench prints the pin voltage, the switch drop and the
+       delivered current; row power_down_current at fast.

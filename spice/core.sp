@@ -1,10 +1,13 @@
 * ============================================================================
 * core.sp                 drawn VCO core without the coil
 * ============================================================================
-.subckt core tankp tankn vddc vdd12 vss ibias pd code0 code1 code2 code3 vtune
+.include pair.sp
+.include bias.sp
+.include footer.sp
+.include array.sp
+.include varactor.sp
 
-* The startup bench repeats these instances with probes in the pair's tank
-* connections, so a change here must be made there too.
+.subckt core tankp tankn vddc vdd12 vss ibias pd code0 code1 code2 code3 vtune
 
 * ----------------------------------------------------------------------------
 * Blocks
@@ -22,13 +25,4 @@ Xvar     tankp  tankn  vtune  pd     vdd12  vss                        varactor
 XCFP  tankp  vss  cap_cmim  w=13.2u  l=13.2u
 XCFN  tankn  vss  cap_cmim  w=13.2u  l=13.2u
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-Cw_tankp  tankp  vss  30f
-Cw_tankn  tankn  vss  30f
-Cw_gatep  gatep  vss  5f
-Cw_gaten  gaten  vss  5f
-Cw_cs     cs     vss  20f
-Cw_bias   bias   vss  5f
 .ends core

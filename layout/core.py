@@ -1,0 +1,842 @@
+# ============================================================================
+# core.py                 layout of the skavco VCO core
+# ============================================================================
+import os
+import sys
+
+KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout"
+os.environ.setdefault("KLAYOUT_PATH", KIT)
+sys.path[:0] = [KIT + "/python", KIT + "/python/pycell4klayout-api/source/python"]
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+GDS = os.path.join(ROOT, "build", "layout", "core.gds")
+PNG = os.path.join(ROOT, "doc", "core_layout.png")
+
+# ----------------------------------------------------------------------------
+# Device sizes, as in spice/*.sp
+# ----------------------------------------------------------------------------
+PAIR_W       = 100.0    # per side, um
+PAIR_NG      = 20
+PAIR_L       = 0.13
+REPLICA_W    = 15.0
+REPLICA_NG   = 3
+CC_SIDE      = 26.0     # coupling MIM
+RG_W, RG_L   = 0.5, 7.4
+
+SWN_W        = 4.0      # IBIAS switch, NMOS
+SWP_W, SWP_L, SWP_NG = 32.0, 0.25, 8   # IBIAS switch, PMOS, its n-well on IBIAS
+RLS_W, RLS_L = 1.0, 3.4
+PULL_W       = 1.0
+CD_SIDE      = 18.2
+
+DRV_N_W      = 2.0      # footer driver
+DRV_P_W      = 4.0
+RGF_W, RGF_L = 1.0, 14.2   # footer gate divider, upper
+RGD_W, RGD_L = 1.0, 57.0   # footer gate divider, lower
+FOOT_W       = 400.0
+FOOT_NG      = 80
+CF_SIDE      = 26.0
+
+UNIT_SIDE    = 3.65     # array unit MIM
+ARRAY_SW_W   = 8.0      # per unit
+ARRAY_RB_W, ARRAY_RB_L = 0.5, 20.0
+INV_N_W, INV_P_W = 0.5, 1.0
+
+VAR_SW_W     = 1.0
+VAR_R_W, VAR_R_L = 0.5, 33.8
+VAR_CB_SIDE  = 8.0
+VAR_CC_SIDE  = 10.0
+VAR_W, VAR_L, VAR_NG = 4.0, 1.0, 2
+
+FIXED_SIDE   = 13.2
+
+# ----------------------------------------------------------------------------
+# Layers and cuts
+# ----------------------------------------------------------------------------
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0),
+    "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0),
+    "tm1": (126, 0), "tv2": (133, 0), "tm2": (134, 0),
+}
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
+# cut layer, size, space, enclosure by both metals
+CUTS = {
+    "m1": ("v1", 0.19, 0.29, 0.05),
+    "m2": ("v2", 0.19, 0.29, 0.05),
+    "m3": ("v3", 0.19, 0.29, 0.05),
+    "m4": ("v4", 0.19, 0.29, 0.05),
+    "m5": ("tv1", 0.42, 0.42, 0.42),
+    "tm1": ("tv2", 0.9, 1.06, 0.5),
+}
+MIN_WIDTH = {"m1": 0.16, "m2": 0.2, "m3": 0.2, "m4": 0.2, "m5": 0.2, "tm1": 1.64, "tm2": 2.0}
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("core")
+index = {name: layout.layer(*ld) for name, ld in LAYERS.items()}
+
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(index[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def cuts(layer, size, space, x1, y1, x2, y2):
+    pitch = size + space
+    nx = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
+    ny = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
+    x0 = (x1 + x2 - (nx - 1) * pitch - size) / 2
+    y0 = (y1 + y2 - (ny - 1) * pitch - size) / 2
+    for i in range(nx):
+        for j in range(ny):
+            x, y = snap(x0 + i * pitch), snap(y0 + j * pitch)
+            box(layer, x, y, x + size, y + size)
+
+
+def snap(v):
+    return round(v * 200) / 200
+
+
+def stack(x1, y1, x2, y2, low, high):
+    """Metal on every level from low to high over the box, with cuts between."""
+    levels = METALS[METALS.index(low):METALS.index(high) + 1]
+    for metal in levels:
+        grow = max(0.0, (MIN_WIDTH[metal] - min(x2 - x1, y2 - y1)) / 2)
+        box(metal, x1 - grow, y1 - grow, x2 + grow, y2 + grow)
+    for metal in levels[:-1]:
+        cut, size, space, enclosure = CUTS[metal]
+        upper = levels[levels.index(metal) + 1]
+        grow = max(0.0, (MIN_WIDTH[upper] - min(x2 - x1, y2 - y1)) / 2)
+        cuts(cut, size, space, x1 - grow + enclosure, y1 - grow + enclosure,
+             x2 + grow - enclosure, y2 + grow - enclosure)
+
+
+def label(net, layer, x, y, port=False):
+    number = LAYERS[layer][0]
+    text = db.DText(net, db.DTrans(db.DVector(x, y)))
+    top.shapes(layout.layer(number, 2 if port else 25)).insert(text)
+    if port:
+        top.shapes(layout.layer(number, 2)).insert(db.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+
+
+def hwire(layer, x1, x2, y, width):
+    box(layer, x1, y - width / 2, x2, y + width / 2)
+
+
+def vwire(layer, x, y1, y2, width):
+    box(layer, x - width / 2, y1, x + width / 2, y2)
+
+
+# ----------------------------------------------------------------------------
+# Kit cells
+# ----------------------------------------------------------------------------
+def um(value):
+    return "%gu" % value
+
+
+class Device:
+    """A placed PCell with its shapes in core coordinates."""
+
+    def __init__(self, kind, params, x, y, rotation=0):
+        cell = layout.create_cell(kind, "SG13_dev", {k: (um(v) if isinstance(v, float) else v)
+                                                       for k, v in params.items()})
+        trans = db.DCplxTrans(1, rotation, False, x, y)
+        top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        self.shapes = {}
+        for name in ("activ", "poly", "m1", "m5", "tm1"):
+            region = db.Region(cell.begin_shapes_rec(index[name])).merged()
+            boxes = sorted({(p.bbox().left, p.bbox().bottom, p.bbox().right, p.bbox().top)
+                            for p in region.each()})
+            self.shapes[name] = [db.DBox(*[v * layout.dbu for v in b]).transformed(trans)
+                                 for b in boxes]
+
+    def strips(self):
+        return sorted(self.shapes["m1"], key=lambda b: (b.left, b.bottom))
+
+    def gates(self):
+        active = self.active()
+        return sorted([g for g in self.shapes["poly"] if g.top > active.top], key=lambda b: b.left)
+
+    def active(self):
+        return max(self.shapes["activ"], key=lambda b: b.area())
+
+
+def mos_width(l, ng):
+    return ng * (l + 0.38) + 0.30
+
+
+def mos(kind, w, l, ng, x, y):
+    return Device(kind, {"w": float(w), "l": float(l), "ng": str(ng)}, x, y)
+
+
+def gate_bar(dev, side="top", extend=0.0, extend_right=None):
+    """Poly bar joining every finger, contacts on it and a Metal1 bar; returns the Metal1 bar."""
+    if extend_right is None:
+        extend_right = extend
+    active, gates = dev.active(), dev.gates()
+    left, right = gates[0].center().x - 0.22, gates[-1].center().x + 0.22
+    if side == "top":
+        y0, sign = active.top, 1
+    else:
+        y0, sign = active.bottom, -1
+    box("poly", left, y0 + sign * 0.10, right, y0 + sign * 0.55)
+    for g in gates:
+        cx = g.center().x
+        box("cont", cx - 0.08, y0 + sign * 0.30, cx + 0.08, y0 + sign * 0.46)
+    bar = db.DBox(left + 0.02 - extend, min(y0 + sign * 0.25, y0 + sign * 0.51),
+                  right - 0.02 + extend_right, max(y0 + sign * 0.25, y0 + sign * 0.51))
+    box("m1", bar.left, bar.bottom, bar.right, bar.top)
+    return bar
+
+
+def strip_via(strip, y1, y2):
+    """Metal1 patch and Via1 column on a source or drain strip between y1 and y2."""
+    cx = strip.center().x
+    box("m1", cx - 0.13, y1, cx + 0.13, y2)
+    cuts("v1", 0.19, 0.29, cx - 0.095, y1 + 0.05, cx + 0.095, y2 - 0.05)
+
+
+def ptap(x1, y1, x2, y2):
+    Device("ptap1", {"w": float(x2 - x1), "l": float(y2 - y1)}, x1, y1)
+
+
+def ntap(x1, y1, x2, y2):
+    Device("ntap1", {"w": float(x2 - x1), "l": float(y2 - y1)}, x1, y1)
+
+
+def mim(side, x, y):
+    """cap_cmim with its lower left MIM corner at x, y."""
+    return Device("cmim", {"w": float(side), "l": float(side)}, x, y)
+
+
+def rhigh(w, l, x, y, rotation=0, bends=0):
+    params = {"w": float(w), "l": float(l)}
+    if bends:
+        params["b"] = str(bends)
+    return Device("rhigh", params, x, y, rotation)
+
+
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+# The tank's axis is x = 0, TANKP on the left and TANKN on the right. From
+# the top edge down: coil pins and the footer's MIM, footer, pair, gate
+# buses, coupling MIMs, varactors and fixed MIMs, array, logic row, pins.
+INNER      = []       # labels of inner nets, placed at the end
+UNIT_PITCH = 1.92
+SPINE_X    = 26.0     # substrate spines, Metal3
+VDDC_X     = 30.0     # array bias rails, Metal3
+TRACK_BIAS, TRACK_PDB, TRACK_TOP, TRACK_VTUNE, TRACK_VDD12 = -48.0, -49.5, -51.0, -52.5, -54.5
+TRACK_BIAS_RIGHT = 33.0
+PAIR_Y     = 0.0
+FOOT_Y     = PAIR_Y + 7.2
+
+# ----------------------------------------------------------------------------
+# Pair
+# ----------------------------------------------------------------------------
+finger = PAIR_W / PAIR_NG
+units = PAIR_NG // 2
+half = [("A" if i % 4 in (0, 3) else "B") for i in range(units)]
+pattern = ["D"] + half + half[::-1] + ["D"]
+assert pattern.count("A") == pattern.count("B") == units
+
+count = len(pattern)
+centers = [(i - (count - 1) / 2) * UNIT_PITCH for i in range(count)]
+pair = []
+for kind, cx in zip(pattern, centers):
+    dev = mos("nmos", 2 * finger, PAIR_L, 2, cx - 0.66, PAIR_Y)
+    pair.append((kind, dev))
+active = pair[1][1].active()
+height = active.height()
+
+# bus rows over the fingers, offsets from the bottom of the active
+TANKP_ROW = (height - 1.45, height - 0.15)
+CS_ROW    = (height / 2 - 0.65, height / 2 + 0.65)
+TANKN_ROW = (0.15, 1.45)
+GATEP_ROW = (-0.55, -0.21)
+GATEN_ROW = (-1.75, -1.35)
+
+first = pair[1][1].active().left
+last = pair[-2][1].active().right
+left_exit = (pair[0][1].active().left - 2.5, pair[0][1].active().right + 0.05)
+right_exit = (pair[-1][1].active().left - 0.05, pair[-1][1].active().right + 2.5)
+
+box("m2", left_exit[0], PAIR_Y + TANKP_ROW[0], last + 0.1, PAIR_Y + TANKP_ROW[1])
+box("m2", first - 0.1, PAIR_Y + CS_ROW[0], last + 0.1, PAIR_Y + CS_ROW[1])
+box("m2", first - 0.1, PAIR_Y + TANKN_ROW[0], right_exit[1], PAIR_Y + TANKN_ROW[1])
+box("m2", left_exit[0], PAIR_Y + TANKN_ROW[0], left_exit[1], PAIR_Y + TANKP_ROW[1])
+box("m2", right_exit[0], PAIR_Y + TANKN_ROW[0], right_exit[1], PAIR_Y + TANKP_ROW[1])
+box("m2", left_exit[0], PAIR_Y + GATEP_ROW[0], right_exit[1] - 2.5, PAIR_Y + GATEP_ROW[1])
+box("m3", left_exit[0], PAIR_Y + GATEN_ROW[0], right_exit[1] - 2.5, PAIR_Y + GATEN_ROW[1])
+
+for kind, dev in pair:
+    strips = dev.strips()
+    bar = gate_bar(dev, "bottom", 0.2 if kind == "D" else 0.0)
+    if kind == "D":
+        for s in strips:
+            box("m1", s.left, s.top, s.right, PAIR_Y + height + 0.75)
+        s = strips[0]
+        box("m1", s.left, bar.top - 0.05, s.right, s.bottom)
+        continue
+    drain = TANKP_ROW if kind == "A" else TANKN_ROW
+    strip_via(strips[1], PAIR_Y + drain[0] + 0.05, PAIR_Y + drain[1] - 0.05)
+    for s in (strips[0], strips[2]):
+        strip_via(s, PAIR_Y + CS_ROW[0] + 0.05, PAIR_Y + CS_ROW[1] - 0.05)
+    cx = dev.active().center().x
+    if kind == "A":
+        cuts("v1", 0.19, 0.29, bar.left + 0.05, bar.bottom + 0.035, bar.right - 0.05, bar.top - 0.035)
+    else:
+        box("m1", cx - 0.2, PAIR_Y + GATEN_ROW[0], cx + 0.2, bar.top)
+        stack(cx - 0.2, PAIR_Y + GATEN_ROW[0], cx + 0.2, PAIR_Y + GATEN_ROW[1], "m1", "m3")
+
+# substrate ties above and below the row
+PAIR_TIE = (PAIR_Y + height + 0.6, PAIR_Y + height + 1.6)
+ptap(-SPINE_X - 0.6, PAIR_TIE[0], SPINE_X + 2.2, PAIR_TIE[1])
+PAIR_LOW_TIE = (PAIR_Y - 3.1, PAIR_Y - 2.3)
+ptap(-SPINE_X - 0.6, PAIR_LOW_TIE[0], SPINE_X + 0.6, PAIR_LOW_TIE[1])
+
+# coil connections, TANKP at the left end and TANKN at the right
+stack(left_exit[0], PAIR_Y + TANKN_ROW[0], left_exit[1], PAIR_Y + TANKP_ROW[1], "m2", "tm2")
+stack(right_exit[0], PAIR_Y + TANKN_ROW[0], right_exit[1], PAIR_Y + TANKP_ROW[1], "m2", "tm2")
+
+# ----------------------------------------------------------------------------
+# Footer
+# ----------------------------------------------------------------------------
+footer = mos("nmos", FOOT_W, PAIR_L, FOOT_NG, -mos_width(PAIR_L, FOOT_NG) / 2, FOOT_Y)
+fact = footer.active()
+FOOT_VSS_ROW = (0.15, fact.height() / 2 - 0.2)
+FOOT_CS_ROW  = (fact.height() / 2 + 0.2, fact.height() - 0.15)
+box("m2", fact.left - 0.1, FOOT_Y + FOOT_CS_ROW[0], fact.right + 0.1, FOOT_Y + FOOT_CS_ROW[1])
+box("m2", fact.left - 0.1, PAIR_Y + height + 0.75, fact.right + 0.1, FOOT_Y + FOOT_VSS_ROW[1])
+for i, s in enumerate(footer.strips()):
+    row = FOOT_VSS_ROW if i % 2 == 0 else FOOT_CS_ROW
+    strip_via(s, FOOT_Y + row[0] + 0.05, FOOT_Y + row[1] - 0.05)
+cuts("v1", 0.19, 0.29, fact.left, PAIR_Y + height + 0.8, fact.right, PAIR_Y + height + 1.45)
+foot_bar = gate_bar(footer, "top")
+box("m2", foot_bar.left, foot_bar.bottom - 0.04, foot_bar.right, foot_bar.top + 0.04)
+cuts("v1", 0.19, 0.29, foot_bar.left + 0.05, foot_bar.bottom, foot_bar.right - 0.05, foot_bar.top)
+FOOT_TOP = fact.top + 0.6
+FOOT_TIE = (FOOT_TOP + 0.6, FOOT_TOP + 1.6)
+ptap(-SPINE_X - 0.6, FOOT_TIE[0], SPINE_X + 0.6, FOOT_TIE[1])
+
+# common source between the pair and the footer
+for k in range(-4, 5):
+    x = k * 4.3
+    box("m3", x - 0.4, PAIR_Y + CS_ROW[0], x + 0.4, FOOT_Y + FOOT_CS_ROW[1])
+    cuts("v2", 0.19, 0.29, x - 0.35, PAIR_Y + CS_ROW[0] + 0.05, x + 0.35, PAIR_Y + CS_ROW[1] - 0.05)
+    cuts("v2", 0.19, 0.29, x - 0.35, FOOT_Y + FOOT_CS_ROW[0] + 0.05, x + 0.35, FOOT_Y + FOOT_CS_ROW[1] - 0.05)
+
+
+# ----------------------------------------------------------------------------
+# Replica, beside the pair
+# ----------------------------------------------------------------------------
+RES_TOP = PAIR_Y - 4.0      # upper terminals of the gate and replica resistors
+BIAS_Y = (PAIR_Y - 12.24, PAIR_Y - 11.94)
+
+rep_x = right_exit[1] + 0.9
+replica = mos("nmos", REPLICA_W, PAIR_L, REPLICA_NG, rep_x, PAIR_Y)
+rep_dummy = mos("nmos", 2 * finger, PAIR_L, 2, rep_x + mos_width(PAIR_L, REPLICA_NG) + 0.6, PAIR_Y)
+for dev in (replica, rep_dummy):
+    for i, s in enumerate(dev.strips()):
+        if dev is rep_dummy or i % 2 == 0:
+            box("m1", s.left, s.top, s.right, PAIR_TIE[0] + 0.15)
+bar = gate_bar(rep_dummy, "bottom", 0.2)
+s = rep_dummy.strips()[0]
+box("m1", s.left, bar.top - 0.05, s.right, s.bottom)
+
+rep_bar = gate_bar(replica, "bottom", 0.8, 0.0)
+rep_drain = replica.strips()[1].center().x
+drains = replica.strips()[1::2]
+for s in drains:
+    strip_via(s, PAIR_Y + 2.0, PAIR_Y + 3.0)
+box("m2", rep_drain - 0.15, PAIR_Y + 2.0, drains[-1].center().x + 0.15, PAIR_Y + 3.0)
+rls = rhigh(RLS_W, RLS_L, rep_drain - RLS_W / 2, RES_TOP - 0.41 - RLS_L)
+rls_top, rls_bottom = sorted(rls.strips(), key=lambda b: -b.top)
+box("m2", rep_drain - 0.15, rls_top.bottom, rep_drain + 0.15, PAIR_Y + 3.0)
+stack(rls_top.left, rls_top.bottom, rls_top.right, rls_top.top, "m1", "m2")
+gate_x = rep_x - 0.45
+cuts("v1", 0.19, 0.29, gate_x - 0.1, rep_bar.bottom + 0.035, gate_x + 0.1, rep_bar.top - 0.035)
+box("m2", gate_x - 0.15, BIAS_Y[0], gate_x + 0.15, rep_bar.top)
+box("m2", gate_x - 0.15, rls_bottom.bottom, rls_bottom.right, rls_bottom.top)
+stack(rls_bottom.left, rls_bottom.bottom, rls_bottom.right, rls_bottom.top, "m1", "m2")
+
+# ----------------------------------------------------------------------------
+# Gate resistors
+# ----------------------------------------------------------------------------
+rg = []
+for index_, bus in ((9, "gatep"), (count - 10, "gaten")):
+    cx = centers[index_]
+    assert pattern[index_] == "A"
+    res = rhigh(RG_W, RG_L, cx - RG_W / 2, RES_TOP - 0.41 - RG_L)
+    upper, lower = sorted(res.strips(), key=lambda b: -b.top)
+    if bus == "gatep":
+        box("m2", cx - 0.15, upper.bottom, cx + 0.15, PAIR_Y + GATEP_ROW[1])
+        stack(upper.left, upper.bottom, upper.right, upper.top, "m1", "m2")
+    else:
+        stack(upper.left, upper.bottom - 0.07, upper.right, upper.top + 0.07, "m1", "m3")
+        box("m3", cx - 0.15, upper.bottom, cx + 0.15, PAIR_Y + GATEN_ROW[1])
+    stack(lower.left, lower.bottom, lower.right, lower.top, "m1", "m2")
+    rg.append(res)
+box("m2", TRACK_BIAS - 0.3, BIAS_Y[0], TRACK_BIAS_RIGHT + 0.3, BIAS_Y[1])
+
+# ----------------------------------------------------------------------------
+# Coupling MIMs, crossed
+# ----------------------------------------------------------------------------
+CC_TOP = PAIR_Y - 15.0
+
+
+def tab(cap, edge, at, depth=1.2, width=1.0):
+    p = cap.shapes["m5"][0]
+    if edge == "top":
+        r = (at - width / 2, p.top, at + width / 2, p.top + depth)
+    elif edge == "bottom":
+        r = (at - width / 2, p.bottom - depth, at + width / 2, p.bottom)
+    elif edge == "left":
+        r = (p.left - depth, at - width / 2, p.left, at + width / 2)
+    else:
+        r = (p.right, at - width / 2, p.right + depth, at + width / 2)
+    box("m5", *r)
+    return r
+
+
+def tank_vias(cap, exit_):
+    plate = cap.shapes["tm1"][0]
+    x1, x2 = max(plate.left, exit_[0]), min(plate.right, exit_[1])
+    cuts("tv2", 0.9, 1.06, x1 + 0.5, plate.bottom + 0.5, x2 - 0.5, plate.top - 0.5)
+
+
+cc2 = mim(CC_SIDE, -8.9 - CC_SIDE, CC_TOP - CC_SIDE)   # TANKP over GATEN
+cc1 = mim(CC_SIDE, 8.9, CC_TOP - CC_SIDE)              # TANKN over GATEP
+tank_vias(cc2, left_exit)
+tank_vias(cc1, right_exit)
+for cap, x, row, low in ((cc2, -9.5, GATEN_ROW, "m3"), (cc1, 9.5, GATEP_ROW, "m2")):
+    r = tab(cap, "top", x)
+    stack(*r, "m4", "m5")
+    box("m4", x - 0.25, r[1], x + 0.25, PAIR_Y + row[1])
+    stack(x - 0.25, PAIR_Y + row[0], x + 0.25, PAIR_Y + row[1], low, "m4")
+
+# ----------------------------------------------------------------------------
+# Footer gate resistor and common-source MIM
+# ----------------------------------------------------------------------------
+rgf = rhigh(RGF_W, RGF_L, -15.5, FOOT_TOP + 2.6, rotation=90)
+
+# lower leg of the divider, standing at the right edge, its foot on the spine
+RGD_X = 38.0
+rgd = rhigh(RGD_W, RGD_L, RGD_X - RGD_W / 2, foot_bar.top - 0.41 - RGD_L)
+rgd_gate, rgd_vss = sorted(rgd.strips(), key=lambda b: -b.top)
+stack(rgd_gate.left, foot_bar.bottom - 0.04, rgd_gate.right, foot_bar.top + 0.04, "m1", "m2")
+box("m1", rgd_gate.left, foot_bar.bottom - 0.04, rgd_gate.right, rgd_gate.top)
+box("m2", foot_bar.right - 0.2, foot_bar.bottom - 0.04, rgd_gate.right, foot_bar.top + 0.04)
+stack(rgd_vss.left, rgd_vss.bottom, rgd_vss.right, rgd_vss.top, "m1", "m2")
+vy = rgd_vss.center().y
+box("m2", SPINE_X - 0.5, vy - 0.25, rgd_vss.right, vy + 0.25)
+stack(SPINE_X - 0.5, vy - 0.25, SPINE_X + 0.5, vy + 0.25, "m2", "m3")
+rgf_gate, rgf_pdb = sorted(rgf.strips(), key=lambda b: -b.left)
+stack(rgf_gate.left, rgf_gate.bottom, rgf_gate.right, rgf_gate.top, "m1", "m2")
+box("m2", rgf_gate.left, foot_bar.bottom - 0.04, rgf_gate.right, rgf_gate.top)
+stack(rgf_pdb.left - 0.07, rgf_pdb.bottom, rgf_pdb.right + 0.07, rgf_pdb.top, "m1", "m4")
+pdb_y = rgf_pdb.center().y
+box("m4", TRACK_PDB - 0.2, pdb_y - 0.25, rgf_pdb.right, pdb_y + 0.25)
+stack(TRACK_PDB - 0.2, pdb_y - 0.25, TRACK_PDB + 0.2, pdb_y + 0.25, "m3", "m4")
+
+CF_Y = FOOT_TOP + 5.0
+cf = mim(CF_SIDE, -CF_SIDE / 2, CF_Y)
+stack(-17.6, CF_Y - 3.4, 17.6, CF_Y - 1.2, "m3", "tm1")
+box("tm1", -CF_SIDE / 2 + 0.4, CF_Y - 3.4, CF_SIDE / 2 - 0.4, CF_Y + 1.0)
+for k in range(-4, 5):
+    box("m3", k * 4.3 - 0.4, FOOT_Y + FOOT_CS_ROW[0], k * 4.3 + 0.4, CF_Y - 1.2)
+r = tab(cf, "right", CF_Y + 2.6)
+stack(*r, "m1", "m5")
+box("m1", r[0] + 0.2, FOOT_TIE[0] + 0.2, r[2] - 0.2, r[3])
+
+# ----------------------------------------------------------------------------
+# Bias decoupling
+# ----------------------------------------------------------------------------
+cd = mim(CD_SIDE, -26.8 - CD_SIDE, CF_Y)
+plate = cd.shapes["tm1"][0]
+cd_y = plate.center().y
+box("tm1", TRACK_BIAS - 0.82, cd_y - 0.82, plate.left + 1.0, cd_y + 0.82)
+stack(TRACK_BIAS - 0.82, cd_y - 0.82, TRACK_BIAS + 0.82, cd_y + 0.82, "m3", "tm1")
+r = tab(cd, "right", cd_y, depth=0.8)
+stack(-SPINE_X - 0.5, r[1], -SPINE_X + 0.5, r[3], "m3", "m5")
+box("m5", r[0], r[1], -SPINE_X + 0.5, r[3])
+CORE_TOP = CF_Y + CF_SIDE + 3.0
+
+# ----------------------------------------------------------------------------
+# Varactor bias
+# ----------------------------------------------------------------------------
+CB_Y = CC_TOP - 11.0
+cb = mim(VAR_CB_SIDE, -VAR_CB_SIDE / 2, CB_Y)
+plate = cb.shapes["m5"][0]
+box("tm1", -1.0, plate.bottom - 2.3, 1.0, cb.shapes["tm1"][0].center().y)
+stack(-1.0, plate.bottom - 2.3, 1.0, plate.bottom - 0.6, "m2", "tm1")
+r = tab(cb, "left", plate.center().y, depth=1.2, width=0.6)
+stack(*r, "m2", "m5")
+box("m2", -SPINE_X, r[1], r[2], r[3])
+stack(-SPINE_X - 0.5, r[1], -SPINE_X + 0.5, r[3], "m2", "m3")
+
+BANK_Y = -80.0
+bank = {
+    "rvp": rhigh(VAR_R_W, VAR_R_L, -5.25, BANK_Y),
+    "rt":  rhigh(VAR_R_W, VAR_R_L, -2.75, BANK_Y),
+    "rb":  rhigh(VAR_R_W, VAR_R_L, -0.93, BANK_Y, bends=2),
+    "rvn": rhigh(VAR_R_W, VAR_R_L, 4.75, BANK_Y),
+}
+ends = {name: sorted(res.strips(), key=lambda b: -b.top) for name, res in bank.items()}
+vgb_low = min(e[0].bottom for e in ends.values())
+vgb_high = max(e[0].top for e in ends.values())
+box("m1", -5.23, vgb_low, 5.23, vgb_high)
+stack(-0.3, vgb_high - 0.4, 0.3, vgb_high, "m1", "m2")
+box("m2", -0.3, vgb_high - 0.4, 0.3, plate.bottom - 2.3)
+
+VTUNE_Y = (BANK_Y - 1.45, BANK_Y - 1.05)
+VAR_TIE = (BANK_Y - 5.2, BANK_Y - 4.2)
+ptap(-SPINE_X - 0.6, VAR_TIE[0], SPINE_X + 0.6, VAR_TIE[1])
+box("m2", TRACK_VTUNE - 0.2, VTUNE_Y[0], 13.3, VTUNE_Y[1])
+stack(TRACK_VTUNE - 0.2, VTUNE_Y[0], TRACK_VTUNE + 0.2, VTUNE_Y[1], "m2", "m3")
+low = ends["rb"][1]
+box("m1", low.left, VAR_TIE[0] + 0.2, low.right, low.top)
+low = ends["rt"][1]
+stack(low.left, low.bottom - 0.07, low.right, low.top + 0.07, "m1", "m4")
+top_y = low.center().y
+box("m4", TRACK_TOP - 0.2, top_y - 0.2, low.right, top_y + 0.2)
+stack(TRACK_TOP - 0.2, top_y - 0.2, TRACK_TOP + 0.2, top_y + 0.2, "m3", "m4")
+
+# ----------------------------------------------------------------------------
+# Varactors and their coupling MIMs, mirrored
+# ----------------------------------------------------------------------------
+for sign, name, exit_ in ((-1, "rvp", left_exit), (1, "rvn", right_exit)):
+    width = mos_width(VAR_L, VAR_NG)
+    x0 = -13.06 if sign < 0 else 10.0
+    var = mos("nmos", VAR_W, VAR_L, VAR_NG, x0, BANK_Y - 0.5)
+    act = var.active()
+    vbar = gate_bar(var, "top")
+    for s in var.strips():
+        box("m1", s.left, VTUNE_Y[0], s.right, s.bottom)
+    box("m1", act.left + 0.07, VTUNE_Y[0], act.right - 0.07, VTUNE_Y[1])
+    cuts("v1", 0.19, 0.29, act.left + 0.1, VTUNE_Y[0] + 0.05, act.right - 0.1, VTUNE_Y[1] - 0.05)
+    gy = vbar.center().y
+    INNER.append(("xvar_gate" + name[-1], "m2", vbar.center().x, gy))
+    stack(vbar.left, vbar.bottom, vbar.right, vbar.top, "m1", "m2")
+    low = ends[name][1]
+    inner = low.center().x
+    box("m2", min(vbar.right, inner - 0.15), gy - 0.2, max(vbar.left, inner + 0.15), gy + 0.2)
+    box("m2", inner - 0.15, low.bottom, inner + 0.15, gy + 0.2)
+    stack(low.left, low.bottom, low.right, low.top, "m1", "m2")
+    cap = mim(VAR_CC_SIDE, -21.4 - VAR_CC_SIDE / 2 if sign < 0 else 21.4 - VAR_CC_SIDE / 2, BANK_Y + 2.0)
+    tank_vias(cap, exit_)
+    p = cap.shapes["m5"][0]
+    r = tab(cap, "right" if sign < 0 else "left", p.bottom + 0.6)
+    stack(*r, "m2", "m5")
+    edge = vbar.left if sign < 0 else vbar.right
+    box("m2", min(r[0], edge), gy - 0.2, max(r[2], edge), r[3])
+    fixed = mim(FIXED_SIDE, sign * 21.4 - FIXED_SIDE / 2, BANK_Y + 16.0)
+    tank_vias(fixed, exit_)
+    p = fixed.shapes["m5"][0]
+    r = tab(fixed, "left" if sign < 0 else "right", p.center().y)
+    stack(*r, "m2", "m5")
+    box("m2", min(r[0], sign * SPINE_X), r[1], max(r[2], sign * SPINE_X), r[3])
+    stack(sign * SPINE_X - 0.5, r[1], sign * SPINE_X + 0.5, r[3], "m2", "m3")
+
+# ----------------------------------------------------------------------------
+# Array, bit 3 nearest the varactors
+# ----------------------------------------------------------------------------
+ARRAY_Y = [-113.0, -106.0, -99.0, -92.0]    # bottom of each bit's switch
+GATE_X = [0.0, -0.9, 1.8, -3.0]             # gate lines, clear of the switch taps below
+JOG_Y = [-120.2, -119.4, -118.6, -117.8]
+UNIT_X = 7.5                                # inner MIM edge of each side
+UNIT_STEP = UNIT_SIDE + 0.6
+ARRAY_TIE_X = 5.3
+ARRAY_VSS_Y = (ARRAY_Y[0] - 1.8, ARRAY_Y[0] - 1.4)
+
+for bit, y in enumerate(ARRAY_Y):
+    ng = 2 << bit
+    width = mos_width(PAIR_L, ng)
+    switch = mos("nmos", ARRAY_SW_W * (1 << bit), PAIR_L, ng, -width / 2, y)
+    act = switch.active()
+    rows = {"p": (y + act.height() / 2 + 0.15, y + act.height() - 0.15),
+            "n": (y + 0.15, y + act.height() / 2 - 0.15)}
+    for i, s in enumerate(switch.strips()):
+        row = rows["p" if i % 2 == 0 else "n"]
+        strip_via(s, row[0] + 0.05, row[1] - 0.05)
+    box("m2", -UNIT_X - 0.4, rows["p"][0], act.right + 0.1, rows["p"][1])
+    box("m2", act.left - 0.1, rows["n"][0], UNIT_X + 0.4, rows["n"][1])
+    for sign, side in ((-1, "p"), (1, "n")):
+        stack(min(sign * (UNIT_X - 0.4), sign * (UNIT_X + 0.4)), rows[side][0],
+              max(sign * (UNIT_X - 0.4), sign * (UNIT_X + 0.4)), rows[side][1], "m2", "m5")
+    gbar = gate_bar(switch, "bottom")
+    gx = GATE_X[bit]
+    INNER.append(("xarray_gate%d" % bit, "m3", gx, JOG_Y[bit] + 0.5))
+    for side, sign in (("p", -1), ("n", 1)):
+        INNER.append(("xarray_sw%d%s" % (bit, side), "m2", sign * UNIT_X, sum(rows[side]) / 2))
+    stack(gx - 0.3, gbar.bottom, gx + 0.3, gbar.top, "m1", "m3")
+    box("m3", gx - 0.15, JOG_Y[bit] - 0.2, gx + 0.15, gbar.top)
+
+    # units, their top plates joined into one strip per side
+    for sign, exit_ in ((-1, left_exit), (1, right_exit)):
+        plates = []
+        for j in range(1 << bit):
+            inner = UNIT_X + j * UNIT_STEP
+            x = inner if sign > 0 else -inner - UNIT_SIDE
+            plates.append(mim(UNIT_SIDE, x, y + 0.5).shapes["tm1"][0])
+        low, high = plates[0].bottom, plates[0].top
+        x1 = min([p.left for p in plates] + [exit_[0]])
+        x2 = max([p.right for p in plates] + [exit_[1]])
+        box("tm1", x1, low, x2, high)
+        cuts("tv2", 0.9, 1.06, exit_[0] + 0.5, low + 0.5, exit_[1] - 0.5, high - 0.5)
+
+        # bias resistor from the switch node to VDDC
+        res = rhigh(ARRAY_RB_W, ARRAY_RB_L, sign * (UNIT_X + 0.5),
+                    y + 5.0 if sign < 0 else y + 5.5, rotation=90 if sign < 0 else 270)
+        inner_end, outer_end = sorted(res.strips(), key=lambda b: abs(b.center().x))
+        stack(inner_end.left, inner_end.bottom, inner_end.right, inner_end.top, "m1", "m2")
+        box("m2", inner_end.left, rows[side][1] - 0.3, inner_end.right, inner_end.top)
+        stack(outer_end.left, outer_end.bottom, outer_end.right, outer_end.top, "m1", "m2")
+        ry = outer_end.center().y
+        box("m2", min(outer_end.left, sign * VDDC_X - 0.3), ry - 0.2,
+            max(outer_end.right, sign * VDDC_X + 0.3), ry + 0.2)
+        stack(sign * VDDC_X - 0.3, ry - 0.2, sign * VDDC_X + 0.3, ry + 0.2, "m2", "m3")
+
+# substrate columns beside the switches
+for sign in (-1, 1):
+    x = sign * ARRAY_TIE_X
+    ptap(x - 0.5, ARRAY_VSS_Y[0] - 0.3, x + 0.5, ARRAY_Y[3] + 6.0)
+    stack(x - 0.4, ARRAY_VSS_Y[0], x + 0.4, ARRAY_VSS_Y[1], "m1", "m2")
+    stack(sign * SPINE_X - 0.5, ARRAY_VSS_Y[0], sign * SPINE_X + 0.5, ARRAY_VSS_Y[1], "m2", "m3")
+box("m2", -SPINE_X, ARRAY_VSS_Y[0], SPINE_X, ARRAY_VSS_Y[1])
+
+# ----------------------------------------------------------------------------
+# Logic row, PMOS above NMOS
+# ----------------------------------------------------------------------------
+NTAP_ROW = (-122.0, -121.0)
+PMOS_Y = -127.2
+NMOS_TOP = -130.2
+GAP_MID = (PMOS_Y + NMOS_TOP) / 2
+PTAP_ROW = (-135.8, -134.8)
+PD_Y = (-137.0, -136.6)
+VDDC_Y = (-116.5, -115.9)
+EDGE = -139.5
+LOGIC_LEFT, LOGIC_RIGHT = -56.0, 28.0
+
+ntap(LOGIC_LEFT, NTAP_ROW[0], 12.0, NTAP_ROW[1])
+box("nwell", -45.0, PMOS_Y - 0.6, 12.0, NTAP_ROW[1])
+ptap(LOGIC_LEFT, PTAP_ROW[0], LOGIC_RIGHT, PTAP_ROW[1])
+
+
+def to_ntap(strip):
+    box("m1", strip.left, strip.top, strip.right, NTAP_ROW[0] + 0.1)
+
+
+def to_ptap(strip):
+    box("m1", strip.left, PTAP_ROW[1] - 0.1, strip.right, strip.bottom)
+
+
+def joined_gate(p_dev, n_dev, x):
+    """Poly across the gap between a PMOS and an NMOS, input pad on Metal2 at the left."""
+    gates = p_dev.gates() + [g for g in n_dev.shapes["poly"] if g.bottom < n_dev.active().top]
+    left = min(g.center().x for g in gates) - 0.22
+    right = max(g.center().x for g in gates) + 0.22
+    box("poly", left, NMOS_TOP + 0.10, right, PMOS_Y - 0.10)
+    gx = gates[0].center().x
+    box("cont", gx - 0.08, GAP_MID - 0.08, gx + 0.08, GAP_MID + 0.08)
+    box("m1", x - 0.5, GAP_MID - 0.2, gx + 0.2, GAP_MID + 0.2)
+    stack(x - 0.5, GAP_MID - 0.2, x - 0.1, GAP_MID + 0.2, "m1", "m2")
+    return x - 0.3
+
+
+def inverter(x, wp, wn):
+    p_dev = mos("pmos", wp, PAIR_L, 1, x, PMOS_Y)
+    n_dev = mos("nmos", wn, PAIR_L, 1, x, NMOS_TOP - wn)
+    to_ntap(p_dev.strips()[0])
+    to_ptap(n_dev.strips()[0])
+    pin = joined_gate(p_dev, n_dev, x)
+    pd_, nd = p_dev.strips()[1], n_dev.strips()[1]
+    strip_via(pd_, PMOS_Y + 0.3, PMOS_Y + 0.7)
+    strip_via(nd, NMOS_TOP - min(wn, 1.0) + 0.05, NMOS_TOP - 0.05)
+    out = nd.center().x
+    box("m2", out - 0.15, NMOS_TOP - min(wn, 1.0) + 0.05, out + 0.15, PMOS_Y + 0.7)
+    return pin, out
+
+
+def to_pd(x):
+    box("m2", x - 0.2, PD_Y[0], x + 0.2, GAP_MID)
+    stack(x - 0.2, PD_Y[0], x + 0.2, PD_Y[1], "m2", "m3")
+
+
+# power-down switch of the varactor divider
+x = -43.0
+msw = mos("pmos", VAR_SW_W, PAIR_L, 1, x, PMOS_Y)
+to_ntap(msw.strips()[0])
+bar = gate_bar(msw, "bottom", 0.45)
+stack(x - 0.25, bar.bottom - 0.2, x + 0.15, bar.top, "m1", "m2")
+box("m2", x - 0.25, PD_Y[0], x + 0.15, bar.top)
+stack(x - 0.25, PD_Y[0], x + 0.15, PD_Y[1], "m2", "m3")
+pd_left = x - 0.25
+d = msw.strips()[1]
+dy = d.center().y
+stack(d.center().x - 0.2, dy - 0.2, d.center().x + 0.2, dy + 0.2, "m1", "m4")
+box("m4", TRACK_TOP - 0.2, dy - 0.2, d.center().x + 0.2, dy + 0.2)
+stack(TRACK_TOP - 0.2, dy - 0.2, TRACK_TOP + 0.2, dy + 0.2, "m3", "m4")
+box("m3", TRACK_TOP - 0.2, dy - 0.2, TRACK_TOP + 0.2, top_y + 0.2)
+
+# footer driver
+pin, pdb_x = inverter(-40.0, DRV_P_W, DRV_N_W)
+to_pd(pin)
+PDB_Y = (NMOS_TOP + 0.2, NMOS_TOP + 0.6)
+stack(pdb_x - 0.2, PDB_Y[0], pdb_x + 0.2, PDB_Y[1], "m2", "m3")
+
+box("m3", pd_left, PD_Y[0], 18.0, PD_Y[1])
+
+# array drivers, two inverters per bit
+code_x = []
+for bit in range(4):
+    xa = -14.0 + 6.0 * bit
+    pin_a, out_a = inverter(xa, INV_P_W, INV_N_W)
+    pin_b, out_b = inverter(xa + 2.5, INV_P_W, INV_N_W)
+    box("m2", out_a - 0.15, GAP_MID - 0.2, pin_b, GAP_MID + 0.2)
+    box("m2", pin_a - 0.2, EDGE, pin_a + 0.2, GAP_MID)
+    code_x.append(pin_a)
+    jy = JOG_Y[bit]
+    box("m2", out_b - 0.15, PMOS_Y + 0.3, out_b + 0.15, jy + 0.2)
+    stack(out_b - 0.2, jy - 0.2, out_b + 0.2, jy + 0.2, "m2", "m4")
+    gx = GATE_X[bit]
+    box("m4", min(out_b, gx) - 0.2, jy - 0.2, max(out_b, gx) + 0.2, jy + 0.2)
+    stack(gx - 0.2, jy - 0.2, gx + 0.2, jy + 0.2, "m3", "m4")
+
+# IBIAS switch in an n-well of its own on IBIAS, bias pull-down under it
+x = 18.0
+msp = mos("pmos", SWP_W, SWP_L, SWP_NG, x, PMOS_Y)
+mpd = mos("nmos", PULL_W, PAIR_L, 1, x, NMOS_TOP - PULL_W)
+msp_act = msp.active()
+box("nwell", msp_act.left - 0.6, PMOS_Y - 0.6, msp_act.right + 0.6, PMOS_Y + SWP_W / SWP_NG + 1.84)
+ntap(msp_act.left - 0.3, msp_act.top + 0.6, msp_act.right + 0.3, msp_act.top + 1.6)
+pin = joined_gate(msp, mpd, x)
+to_pd(pin)
+to_ptap(mpd.strips()[0])
+IB_ROW = (PMOS_Y + SWP_W / SWP_NG / 2 + 0.15, PMOS_Y + SWP_W / SWP_NG - 0.15)
+BI_ROW = (PMOS_Y + 0.15, PMOS_Y + SWP_W / SWP_NG / 2 - 0.15)
+for i, s in enumerate(msp.strips()):
+    if i % 2 == 0:
+        box("m1", s.left, s.top, s.right, msp_act.top + 0.7)
+        strip_via(s, IB_ROW[0] + 0.05, IB_ROW[1] - 0.05)
+    else:
+        strip_via(s, BI_ROW[0] + 0.05, BI_ROW[1] - 0.05)
+md = mpd.strips()[1]
+strip_via(md, NMOS_TOP - PULL_W + 0.2, NMOS_TOP - 0.2)
+box("m2", md.center().x - 0.15, NMOS_TOP - PULL_W + 0.2, md.center().x + 0.15, BI_ROW[1])
+
+x = 14.8
+msn = mos("nmos", SWN_W, PAIR_L, 1, x, NMOS_TOP - SWN_W)
+bar = gate_bar(msn, "top", 0.45, 0.0)
+stack(x - 0.25, PDB_Y[0], x + 0.15, PDB_Y[1], "m1", "m3")
+box("m3", TRACK_PDB - 0.2, PDB_Y[0], x + 0.15, PDB_Y[1])
+box("m3", TRACK_PDB - 0.2, PDB_Y[0], TRACK_PDB + 0.2, pdb_y + 0.25)
+n0, n1 = msn.strips()
+mid = NMOS_TOP - SWN_W / 2
+ib_x = n0.center().x
+stack(ib_x - 0.17, mid - 0.25, ib_x + 0.17, mid + 0.25, "m1", "m4")
+strip_via(n1, mid - 0.2, mid + 0.2)
+bx = n1.center().x
+box("m2", bx - 0.1, mid - 0.2, bx + 0.1, BI_ROW[1])
+box("m2", bx - 0.1, BI_ROW[0], msp_act.right + 0.4, BI_ROW[1])
+box("m2", ib_x - 0.17, IB_ROW[0], msp_act.right, IB_ROW[1])
+stack(ib_x - 0.17, IB_ROW[0], ib_x + 0.17, IB_ROW[1], "m2", "m4")
+box("m4", ib_x - 0.17, mid - 0.25, ib_x + 0.17, IB_ROW[1])
+IBIAS_X = 36.0
+box("m4", ib_x - 0.17, mid - 0.25, IBIAS_X, mid + 0.25)
+
+# bias up the right side to the gate resistors
+stack(msp_act.right - 0.4, BI_ROW[0], msp_act.right + 0.4, BI_ROW[1], "m2", "m4")
+box("m4", msp_act.right - 0.4, BI_ROW[0], TRACK_BIAS_RIGHT + 0.3, BI_ROW[1])
+stack(TRACK_BIAS_RIGHT - 0.3, BI_ROW[0], TRACK_BIAS_RIGHT + 0.3, BI_ROW[1], "m3", "m4")
+box("m3", TRACK_BIAS_RIGHT - 0.3, BI_ROW[0], TRACK_BIAS_RIGHT + 0.3, BIAS_Y[1])
+stack(TRACK_BIAS_RIGHT - 0.3, BIAS_Y[0], TRACK_BIAS_RIGHT + 0.3, BIAS_Y[1], "m2", "m3")
+box("m3", TRACK_BIAS - 0.2, BIAS_Y[0], TRACK_BIAS + 0.2, cd_y + 0.82)
+stack(TRACK_BIAS - 0.2, BIAS_Y[0], TRACK_BIAS + 0.2, BIAS_Y[1], "m2", "m3")
+
+# ----------------------------------------------------------------------------
+# Rails, spines and tank buses
+# ----------------------------------------------------------------------------
+for sign in (-1, 1):
+    x = sign * SPINE_X
+    # the left spine stops above the logic row, whose inputs cross beneath it
+    box("m3", x - 0.5, PTAP_ROW[0] if sign > 0 else ARRAY_VSS_Y[0], x + 0.5, cd_y + 0.4)
+    for row in ((PTAP_ROW,) if sign > 0 else ()) + (VAR_TIE, PAIR_LOW_TIE, PAIR_TIE, FOOT_TIE):
+        stack(x - 0.4, row[0] + 0.15, x + 0.4, row[1] - 0.15, "m1", "m3")
+    vx = sign * VDDC_X
+    box("m3", vx - 0.3, VDDC_Y[0], vx + 0.3, ARRAY_Y[3] + 5.7)
+    stack(vx - 0.3, VDDC_Y[0], vx + 0.3, VDDC_Y[1], "m3", "m4")
+box("m4", -VDDC_X - 0.3, VDDC_Y[0], VDDC_X + 0.3, VDDC_Y[1])
+box("m3", VDDC_X - 0.3, EDGE, VDDC_X + 0.3, VDDC_Y[0])
+for exit_ in (left_exit, right_exit):
+    box("tm2", exit_[0], ARRAY_Y[0], exit_[1], CORE_TOP)
+    box("tm2", exit_[0] - 2.0, CORE_TOP - 8.0, exit_[1] + 2.0, CORE_TOP)
+
+# supply and input pins along the bottom edge
+stack(LOGIC_LEFT + 0.2, NTAP_ROW[0] + 0.15, LOGIC_LEFT + 1.0, NTAP_ROW[1] - 0.15, "m1", "m3")
+box("m3", LOGIC_LEFT + 0.2, EDGE, LOGIC_LEFT + 1.0, NTAP_ROW[1] - 0.15)
+stack(23.6, PTAP_ROW[0] + 0.15, 24.4, PTAP_ROW[1] - 0.15, "m1", "m3")
+box("m3", 23.6, EDGE, 24.4, PTAP_ROW[1] - 0.15)
+box("m3", -42.2, EDGE, -41.8, PD_Y[1])
+box("m3", TRACK_VTUNE - 0.2, EDGE, TRACK_VTUNE + 0.2, VTUNE_Y[1])
+
+# ----------------------------------------------------------------------------
+# Labels
+# ----------------------------------------------------------------------------
+PINS = [
+    ("tankp", "tm2", (left_exit[0] + left_exit[1]) / 2, CORE_TOP - 4.0),
+    ("tankn", "tm2", (right_exit[0] + right_exit[1]) / 2, CORE_TOP - 4.0),
+    ("vdd12", "m3", LOGIC_LEFT + 0.6, EDGE + 0.3),
+    ("vss", "m3", 24.0, EDGE + 0.3),
+    ("vddc", "m3", VDDC_X, EDGE + 0.3),
+    ("ibias", "m4", IBIAS_X - 0.3, mid),
+    ("pd", "m3", -42.0, EDGE + 0.3),
+    ("vtune", "m3", TRACK_VTUNE, EDGE + 0.3),
+] + [("code%d" % bit, "m2", x, EDGE + 0.3) for bit, x in enumerate(code_x)]
+for net, layer, x, y in PINS:
+    label(net, layer, x, y, port=True)
+
+# inner nets that the benches probe, named as the extraction names them
+INNER += [
+    ("gatep", "m2", first, PAIR_Y + sum(GATEP_ROW) / 2),
+    ("gaten", "m3", first, PAIR_Y + sum(GATEN_ROW) / 2),
+    ("cs", "m2", 0.0, PAIR_Y + sum(CS_ROW) / 2),
+    ("bias", "m2", 0.0, sum(BIAS_Y) / 2),
+    ("pdb", "m3", TRACK_PDB, 0.0),
+    ("xfooter_gate", "m2", 0.0, foot_bar.center().y),
+    ("xbias_drain", "m2", rep_drain, PAIR_Y - 2.0),
+    ("xvar_vgb", "m2", 0.0, vgb_high - 1.0),
+    ("xvar_top", "m4", TRACK_TOP + 2.0, top_y),
+]
+for net, layer, x, y in INNER:
+    label(net, layer, x, y)
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+os.makedirs(os.path.dirname(GDS), exist_ok=True)
+layout.write(GDS)
+print("wrote", GDS)
+
+# picture of the drawn core, without the implant and marker layers
+import klayout.lay as lay
+
+view = lay.LayoutView()
+view.load_layout(GDS, True)
+view.load_layer_props(KIT + "/tech/sg13g2.lyp")
+shown = {LAYERS[name] for name in ("activ", "poly", "m1", "m2", "m3", "m4", "m5", "tm1", "tm2", "nwell")}
+shown.add((36, 0))
+it = view.begin_layers()
+while not it.at_end():
+    props = it.current()
+    props.visible = (props.source_layer, props.source_datatype) in shown
+    view.set_layer_properties(it, props)
+    it.next()
+view.max_hier()
+view.zoom_fit()
+os.makedirs(os.path.dirname(PNG), exist_ok=True)
+view.save_image(PNG, 520, 760)
+print("wrote", PNG, "from", os.path.relpath(__file__, ROOT))

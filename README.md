@@ -77,11 +77,12 @@ The drain peaks at 2.2 times VDDC rather than the 3.5 of an ideal class-D tank, 
 
 ## 3. Set-up
 
-The project needs the `signoff` sign-off command, ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog 13, GNU make, Python 3.11 with numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`, which CI prints.
+The project needs the `signoff` sign-off command, KLayout with its Python module (`$PYTHON_EXE`), Magic and netgen for the drawn core, ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog 13, GNU make, Python 3.11 with numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`, which CI prints.
 
 ```
 make          # builds the sequencer and runs the typical whole-macro simulation and report
-make test     # unit tests, then signoff run signoff/skavco.toml
+make layout   # draws the core into build/layout/core.gds
+make test     # unit tests, then signoff run on signoff/skavco.toml and signoff/core.toml
 ```
 
 `make sim BENCH=wake CORNER=slow` runs one bench at one corner while working.
@@ -95,7 +96,7 @@ The macro has the ports below. Logic levels are those of the 1.2 V rail.
 | VDDC | supply | 0.26 to 0.30 V, 0.28 V nominal | core rail, coil centre tap |
 | VDD12 | supply | 1.08 to 1.32 V | bias, switches, buffers and sequencer |
 | VSS | ground | 0 V | |
-| IBIAS | input | 40 uA into the pin | replica reference from the chip's bias generator |
+| IBIAS | input | 40 uA into the pin, which sits near 0.59, 0.49 and 0.39 V at slow, tt and fast (DC operating points of the bias block) | replica reference from the chip's bias generator |
 | PD | input | logic | power-down when high, asynchronous |
 | REFCLK | input | 32 MHz logic clock | sequencer clock, may run in power-down |
 | CODE[3:0] | input | logic | band select, binary, CODE = 15 is the lowest band |
@@ -111,9 +112,10 @@ The state of each view is given below.
 |---|---|
 | Schematic (hand-written SPICE in `spice/`) | first cut of every block |
 | Schematic simulation | every transistor row at every corner of the lock |
-| Layout | not drawn |
-| Extraction and extracted simulation | not done |
-| DRC and LVS | not run, no layout |
+| Layout | core drawn by `layout/core.py` (`make layout`), picture in `doc/core_layout.png` |
+| DRC and LVS | clean DRC and an LVS match in `signoff run signoff/core.toml` |
+| Extraction | capacitance only, 18209 um2 |
+| Extracted simulation | start-up margin only, in `signoff/core.toml`; every other bench still simulates the schematic |
 | Model | not built |
 | Sequencer RTL | in co-simulation; self-checking bench, reset test and flow not built |
 
@@ -126,5 +128,7 @@ The state of each view is given below.
 | `benches/` | ngspice decks and their measurement scripts |
 | `skavco/` | measurement code (zero crossings, peaks, envelope, wake-up time) |
 | `tests/` | unit tests of the measurement code, planted faults |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | sign-off configurations (macro and drawn core), the locked limits and the pending list |
+| `layout/` | the script that draws the core |
+| `crossings/` | configuration and table script of `make crossings`, outside CI |
 | `doc/` | review table and design notes |
