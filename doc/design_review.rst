@@ -166,12 +166,14 @@ bench and corner that made them.
        phase-noise estimate at tt, slow and fast. The AC-coupled gate
        turns each switch off before the opposite drain returns to ground,
        and a higher bias keeps both switches conducting through the
-       crossover, where their noise counts most. The replica was widened
-       from 10 to 15 um, which keeps the typical figure of merit at 188
-       dBc/Hz and gives the best worst-corner estimate.
-     - The note on the pair's operating point. Aim not reached: 2.15 times
-       VDDC at tt, estimate -120.6 dBc/Hz at fast. Listed in the pending
-       list; the phase-noise row itself comes with the model.
+       crossover, where their noise counts most. A 15 um replica held the
+       estimate and lifted the typical figure of merit to 188 dBc/Hz, but
+       stopped the divider at the slow corner, so the first cut's 10 um
+       replica stays until the buffer's output stage is strengthened.
+     - The note on the pair's operating point. Aim not reached: 2.21 times
+       VDDC at tt, estimate -120.5 dBc/Hz at fast, figure of merit 187.4
+       dBc/Hz at tt. Listed in the pending list; the phase-noise row itself
+       comes with the model.
    * - R2
      - At slow, 4 of the 20 wake seeds reached their power-down operating
        point only through the transient fallback, and the release state
@@ -182,7 +184,7 @@ bench and corner that made them.
        power-down values, and voids a run that misses.
      - Rows wake_up and wake_up_mismatch. ``signoff sim
        signoff/skavco.toml wake --corner slow --samples 20`` voided no run
-       (largest offset 0.13 mV) before the replica change.
+       (largest offset 0.13 mV), run before the footer gate divider.
    * - R3
      - The start-up bench repeated the core's instances, so it would judge
        the schematic after drawing.
