@@ -2,7 +2,7 @@
 
 skavco is a class-D LC VCO hard macro for the 2.4 GHz Bluetooth Low Energy radio of a wearable patch, on IHP SG13G2. A grounded-source cross-coupled NMOS pair switches each tank node to ground for half a period while the tank rings the other node up in a half sine. The gates are AC-coupled through MIM capacitors and biased from a threshold-tracking replica, so the core runs from a 0.26 to 0.30 V rail. A 4-bit switched-capacitor array selects one of 16 bands, an AC-coupled NMOS varactor tunes within a band, and AC-coupled self-biased inverter buffers deliver CKP and CKN at 1.2 V logic levels. A SystemVerilog sequencer counts reference-clock cycles after power-down release, then enables the buffers and asserts READY.
 
-This first cut works at transistor level with a bench for every transistor row of the specification. The core is not drawn yet, so every row that the specification sets on the extracted core is judged on the schematic for now.
+This first cut works at transistor level with a bench for every transistor row of the specification. The core is drawn and clean in DRC and LVS, but the macro's benches still simulate its schematic, so every row that the specification sets on the extracted core is judged on the schematic for now.
 
 ## 1. Block diagram
 
@@ -23,16 +23,16 @@ This first cut works at transistor level with a bench for every transistor row o
 
 ## 2. Results
 
-The rows of the specification are judged by `signoff run signoff/skavco.toml` (the sign-off step of `make test`) at the corners of the lock: tt (0.28 V, 1.2 V, 27 C), slow (ss, 0.26 V, 1.08 V, -20 C, worst-case passives) and fast (ff, 0.30 V, 1.32 V, 85 C, best-case passives). Each figure below is the worst over those runs, taken from that command's table, and every one comes from the schematic, because the core is not drawn yet.
+The rows of the specification are judged by `signoff run signoff/skavco.toml` (the sign-off step of `make test`) at the corners of the lock: tt (0.28 V, 1.2 V, 27 C), slow (ss, 0.26 V, 1.08 V, -20 C, worst-case passives) and fast (ff, 0.30 V, 1.32 V, 85 C, best-case passives). Each figure below is the worst over those runs, and every one comes from the schematic, because the macro's benches still simulate the core's schematic. The function, tuning, start-up and stress figures come from the run on a clean clone of the present design. The others come from the first cut's run, whose circuit differed only in the footer's gate drive and the IBIAS switch.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
 | function_typical, divider over tank frequency | 0.4975 to 0.5025 | 0.5000 | tt | schematic, bench func |
 | function, every corner | 0.4975 to 0.5025 | 0.5000 | tt, slow, fast | schematic, bench func |
-| tuning_low, lowest frequency | at most 2.36 GHz | 2.310 GHz | fast | schematic, bench tune |
-| tuning_high, highest frequency | at least 2.52 GHz | 2.620 GHz | slow | schematic, bench tune |
-| tuning_gap, least overlap of adjacent codes | at least 0 MHz | 8.9 MHz | fast | schematic, bench tune |
-| startup_margin, negative conductance over tank loss | at least 2 | 3.21 | slow, 85 C | schematic, bench startup |
+| tuning_low, lowest frequency | at most 2.36 GHz | 2.315 GHz | fast | schematic, bench tune |
+| tuning_high, highest frequency | at least 2.52 GHz | 2.626 GHz | slow | schematic, bench tune |
+| tuning_gap, least overlap of adjacent codes | at least 0 MHz | 8.9 MHz | slow | schematic, bench tune |
+| startup_margin, negative conductance over tank loss | at least 2 | 3.18 | slow, 85 C | schematic, bench startup |
 | stress_vgs, pair gate-source peak | at most 1.32 V | 0.829 V | slow | schematic, bench stress |
 | stress_vds, pair drain-source peak | at most 1.32 V | 0.682 V | fast | schematic, bench stress |
 | wake_up, release to 90% amplitude | at most 400 ns | 118.8 ns | slow | schematic, bench wake |
@@ -50,13 +50,13 @@ The project adds rows of its own to the same run. The thin-oxide devices other t
 | stress_pair_gate_drain | at most 1.32 V | 0.830 V | slow |
 | stress_array | at most 1.32 V | 1.044 V | fast |
 | stress_varactor | at most 1.32 V | 1.036 V | fast |
-| stress_buffer | at most 1.32 V | 1.173 V | fast |
-| stress_footer | at most 1.32 V | 1.3199 V | fast |
+| stress_buffer, every terminal pair, BUF_EN at the sequencer's time | at most 1.32 V | 1.562 V, unmet and pending | fast |
+| stress_footer | at most 1.32 V | 1.050 V | fast |
 | stress_amplitude, steady amplitude behind the peaks | at least 0.5 V | 0.558 V | slow |
 | wake_amplitude | at least 0.5 V | 0.560 V | slow |
 | wake_amplitude_mismatch, 20 seeds | at least 0.5 V | 0.556 V | slow, sample 1 |
 
-The footer's gate is driven to the VDD12 rail, so it sits at 1.32 V at the fast corner and meets the project's goal by only 0.1 mV. The stress peaks count only from a running oscillator, so the same run also holds the steady amplitude at codes 0 and 15.
+The footer's gate is held at four fifths of VDD12. The buffers exceed the 1.32 V goal once BUF_EN rises into a running tank as the sequencer does it, and the start-up margin of the drawn core, extracted, reads 2.86 at slow and 85 C (`signoff run signoff/core.toml`). The stress peaks count only from a running oscillator, so the same run also holds the steady amplitude at codes 0 and 15.
 
 The typical report below comes from one run, `signoff sim signoff/skavco.toml report --corner tt`, at 0.28 V, 1.2 V and 27 C.
 
