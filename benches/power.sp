@@ -64,6 +64,9 @@ Xdivn   ckn  divn  vload  0  tspc
 save i(VDDC) i(VDD12) i(VIB) v(ibias) v(xdut.xcore.bias)
 let worst = 0
 let pin_worst = 0
+* set before the loop so that they live in the constant plot, seen by every run
+let switch_worst = 0
+let current_worst = 0
 let steady = 1
 foreach c 0 15
   alterparam code = $c
