@@ -62,16 +62,18 @@ IKICK   xdut.tankn  xdut.tankp  PULSE(0 40u 10n 1p 1p 9p 1 2)
 .tran 2p 680n 0 4p
 .control
 save v(xdut.tankp) v(xdut.tankn) v(xdut.xcore.gatep) v(xdut.xcore.gaten)
-+ v(xdut.xcore.cs) v(xdut.xcore.xfooter.gate) v(vtune)
-+ v(xdut.xcore.xvar.gatep) v(xdut.xcore.xvar.gaten)
-+ v(xdut.xcore.xarray.gate0) v(xdut.xcore.xarray.sw0p) v(xdut.xcore.xarray.sw0n)
-+ v(xdut.xcore.xarray.gate1) v(xdut.xcore.xarray.sw1p) v(xdut.xcore.xarray.sw1n)
-+ v(xdut.xcore.xarray.gate2) v(xdut.xcore.xarray.sw2p) v(xdut.xcore.xarray.sw2n)
-+ v(xdut.xcore.xarray.gate3) v(xdut.xcore.xarray.sw3p) v(xdut.xcore.xarray.sw3n)
-+ v(xdut.xbufp.gate) v(xdut.xbufp.x1.out1) v(xdut.xbufp.x1.head)
-+ v(xdut.xbufp.x1.enb) v(xdut.xbufp.x1.head2)
-+ v(xdut.xbufn.gate) v(xdut.xbufn.x1.out1) v(xdut.xbufn.x1.head)
-+ v(xdut.xbufn.x1.enb) v(xdut.xbufn.x1.head2)
++ v(xdut.xcore.cs) v(xdut.xcore.xfooter_gate) v(vtune)
++ v(xdut.xcore.xvar_gatep) v(xdut.xcore.xvar_gaten)
++ v(xdut.xcore.xarray_gate0) v(xdut.xcore.xarray_sw0p) v(xdut.xcore.xarray_sw0n)
++ v(xdut.xcore.xarray_gate1) v(xdut.xcore.xarray_sw1p) v(xdut.xcore.xarray_sw1n)
++ v(xdut.xcore.xarray_gate2) v(xdut.xcore.xarray_sw2p) v(xdut.xcore.xarray_sw2n)
++ v(xdut.xcore.xarray_gate3) v(xdut.xcore.xarray_sw3p) v(xdut.xcore.xarray_sw3n)
++ v(xdut.xbufp.gate) v(xdut.xbufp.x1.out1) v(xdut.xbufp.x1.head) v(xdut.xbufp.x1.foot)
++ v(xdut.xbufp.x1.tie) v(xdut.xbufp.x1.enb) v(xdut.xbufp.x1.active) v(xdut.xbufp.x1.comp)
++ v(xdut.xbufp.x1.nor) v(xdut.xbufp.x1.head2) v(xdut.xbufp.x1.drive)
++ v(xdut.xbufn.gate) v(xdut.xbufn.x1.out1) v(xdut.xbufn.x1.head) v(xdut.xbufn.x1.foot)
++ v(xdut.xbufn.x1.tie) v(xdut.xbufn.x1.enb) v(xdut.xbufn.x1.active) v(xdut.xbufn.x1.comp)
++ v(xdut.xbufn.x1.nor) v(xdut.xbufn.x1.head2) v(xdut.xbufn.x1.drive)
 + v(ckp) v(ckn) v(buf_en) v(pd) v(vdd12)
 run
 
@@ -92,65 +94,71 @@ echo "vds_peak_v = $&vds"
 echo "vgd_pair_v = $&vgd"
 
 * array switches, gate to either side of the channel
-let arr = vecmax(abs(v(xdut.xcore.xarray.gate0) - v(xdut.xcore.xarray.sw0p)))
-let next = vecmax(abs(v(xdut.xcore.xarray.gate0) - v(xdut.xcore.xarray.sw0n)))
+let arr = vecmax(abs(v(xdut.xcore.xarray_gate0) - v(xdut.xcore.xarray_sw0p)))
+let next = vecmax(abs(v(xdut.xcore.xarray_gate0) - v(xdut.xcore.xarray_sw0n)))
 let arr = (arr + next + abs(arr - next)) / 2
-let next = vecmax(abs(v(xdut.xcore.xarray.gate1) - v(xdut.xcore.xarray.sw1p)))
+let next = vecmax(abs(v(xdut.xcore.xarray_gate1) - v(xdut.xcore.xarray_sw1p)))
 let arr = (arr + next + abs(arr - next)) / 2
-let next = vecmax(abs(v(xdut.xcore.xarray.gate1) - v(xdut.xcore.xarray.sw1n)))
+let next = vecmax(abs(v(xdut.xcore.xarray_gate1) - v(xdut.xcore.xarray_sw1n)))
 let arr = (arr + next + abs(arr - next)) / 2
-let next = vecmax(abs(v(xdut.xcore.xarray.gate2) - v(xdut.xcore.xarray.sw2p)))
+let next = vecmax(abs(v(xdut.xcore.xarray_gate2) - v(xdut.xcore.xarray_sw2p)))
 let arr = (arr + next + abs(arr - next)) / 2
-let next = vecmax(abs(v(xdut.xcore.xarray.gate2) - v(xdut.xcore.xarray.sw2n)))
+let next = vecmax(abs(v(xdut.xcore.xarray_gate2) - v(xdut.xcore.xarray_sw2n)))
 let arr = (arr + next + abs(arr - next)) / 2
-let next = vecmax(abs(v(xdut.xcore.xarray.gate3) - v(xdut.xcore.xarray.sw3p)))
+let next = vecmax(abs(v(xdut.xcore.xarray_gate3) - v(xdut.xcore.xarray_sw3p)))
 let arr = (arr + next + abs(arr - next)) / 2
-let next = vecmax(abs(v(xdut.xcore.xarray.gate3) - v(xdut.xcore.xarray.sw3n)))
+let next = vecmax(abs(v(xdut.xcore.xarray_gate3) - v(xdut.xcore.xarray_sw3n)))
 let arr = (arr + next + abs(arr - next)) / 2
 echo "vgs_array_v = $&arr"
 
 * varactors, gate to VTUNE
-let var = vecmax(abs(v(xdut.xcore.xvar.gatep) - v(vtune)))
-let next = vecmax(abs(v(xdut.xcore.xvar.gaten) - v(vtune)))
+let var = vecmax(abs(v(xdut.xcore.xvar_gatep) - v(vtune)))
+let next = vecmax(abs(v(xdut.xcore.xvar_gaten) - v(vtune)))
 let var = (var + next + abs(var - next)) / 2
 echo "vgs_varactor_v = $&var"
 
 * footer, gate to drain and to source
-let foot = vecmax(abs(v(xdut.xcore.xfooter.gate) - v(xdut.xcore.cs)))
-let next = vecmax(abs(v(xdut.xcore.xfooter.gate)))
+let foot = vecmax(abs(v(xdut.xcore.xfooter_gate) - v(xdut.xcore.cs)))
+let next = vecmax(abs(v(xdut.xcore.xfooter_gate)))
 let foot = (foot + next + abs(foot - next)) / 2
 echo "vgs_footer_v = $&foot"
 
 * buffers, every terminal pair of every device
 * Each entry of the two lists names one side of a pair that some device of
 * the buffer holds between its terminals, zero standing for VSS.
-set first  = ( gate  gate  gate  gate  out1  out1  out1  out1  out1  out1 )
-set first  = ( $first  head  head2 out   out   en    en    en    enb   enb )
-set first  = ( $first  enb   enb   pd    pd    pd    out )
-set second = ( out1  head  vdd12 zero  head  vdd12 zero  out   head2 pd   )
-set second = ( $second vdd12 vdd12 head2 vdd12 enb   vdd12 zero  vdd12 zero )
-set second = ( $second head2 out   head  vdd12 zero  zero )
+set first  = ( gate   gate   gate   gate   gate   gate   gate   en     en     enb )
+set first  = ( $first en     enb    active active active head   out1   head   foot   out1 )
+set first  = ( $first foot   enb    active enb    tie    active comp   nor    head2  head2 )
+set first  = ( $first nor    head2  nor    enb    enb    drive  drive  drive  drive  out )
+set first  = ( $first out )
+set second = ( out1   head   vdd12  foot   zero   enb    tie    enb    vdd12  vdd12 )
+set second = ( $second zero   zero   enb    vdd12  zero   out1   vdd12  vdd12  out1   zero )
+set second = ( $second zero   head   foot   tie    zero   comp   vdd12  out1   out1   nor )
+set second = ( $second vdd12  vdd12  zero   head2  nor    nor    vdd12  zero   out    vdd12 )
+set second = ( $second zero )
 let buf = 0
 let input = 0
 foreach side p n
-  let gate  = v(xdut.xbuf{$side}.gate)
-  let out1  = v(xdut.xbuf{$side}.x1.out1)
-  let head  = v(xdut.xbuf{$side}.x1.head)
-  let enb   = v(xdut.xbuf{$side}.x1.enb)
-  let head2 = v(xdut.xbuf{$side}.x1.head2)
-  let out   = v(ck{$side})
-  let en    = v(buf_en)
-  let pd    = v(pd)
-  let vdd12 = v(vdd12)
-  let zero  = 0 * time
+  let gate   = v(xdut.xbuf{$side}.gate)
+  let out1   = v(xdut.xbuf{$side}.x1.out1)
+  let head   = v(xdut.xbuf{$side}.x1.head)
+  let foot   = v(xdut.xbuf{$side}.x1.foot)
+  let tie    = v(xdut.xbuf{$side}.x1.tie)
+  let enb    = v(xdut.xbuf{$side}.x1.enb)
+  let active = v(xdut.xbuf{$side}.x1.active)
+  let comp   = v(xdut.xbuf{$side}.x1.comp)
+  let nor    = v(xdut.xbuf{$side}.x1.nor)
+  let head2  = v(xdut.xbuf{$side}.x1.head2)
+  let drive  = v(xdut.xbuf{$side}.x1.drive)
+  let out    = v(ck{$side})
+  let en     = v(buf_en)
+  let vdd12  = v(vdd12)
+  let zero   = 0 * time
   let k = 1
-  while k <= 25
+  while k <= 41
     let next = vecmax(abs($first[$&k] - $second[$&k]))
-    if next > buf
-      let buf = next
-      set worst = "$side $first[$&k] $second[$&k]"
-    end
-    if k <= 4
+    let buf = (buf + next + abs(buf - next)) / 2
+    if k <= 7
       let input = (input + next + abs(input - next)) / 2
     end
     let k = k + 1

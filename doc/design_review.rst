@@ -168,8 +168,9 @@ bench and corner that made them.
        and a higher bias keeps both switches conducting through the
        crossover, where their noise counts most. A 15 um replica held the
        estimate and lifted the typical figure of merit to 188 dBc/Hz, but
-       stopped the divider at the slow corner, so the first cut's 10 um
-       replica stays until the buffer's output stage is strengthened.
+       stopped the first-cut buffer's divider at the slow corner, so the
+       first cut's 10 um replica stays. It was not tried again with the
+       three-stage buffer.
      - The note on the pair's operating point. Aim not reached: 2.21 times
        VDDC at tt, estimate -120.5 dBc/Hz at fast, figure of merit 187.4
        dBc/Hz at tt. Listed in the pending list; the phase-noise row itself
@@ -207,28 +208,36 @@ bench and corner that made them.
      - The band holds by 8.9 MHz of overlap at fast and 50 MHz at its
        bottom, and the drawn wiring adds capacitance.
      - low
-     - The fixed MIMs are re-centred on the extracted core.
-     - Rows tuning_low, tuning_high and tuning_gap on the schematic. Open
-       until the core is extracted.
+     - Every bench now simulates the extracted core, which moved the band
+       down by 6.4 percent (separately simulated MOS fingers and wiring).
+       The fixed MIMs were re-centred from 13.2 to 11.6 um in the schematic
+       and the layout, on the start-up bench of the core alone.
+     - Rows tuning_low, tuning_high and tuning_gap (bench tune) on the
+       extracted core. The note on the band of the extracted core has the
+       figures.
    * - R6
      - BUF_EN rising into a running tank at fast took the buffer's first
        PMOS to 1.415 V, which the stress bench could not see because it
        enabled at release.
      - medium
      - The stress bench follows the sequencer's timing and reads every
-       terminal pair of the buffers. A buffer with its first inverter
-       running whenever PD is low was tried and still reached 1.384 V at
-       power-down entry, so the first-cut buffer stays.
-     - Project row stress_buffer, open and listed in the pending list.
+       terminal pair of the buffers. While BUF_EN is low the buffer's gate
+       is now held at the core rail, the tank's mean, and the first
+       inverter is cut on both sides.
+     - Project row stress_buffer (bench stress). The gate pairs read 1.261
+       V at fast, but the rail-to-rail output stages overshoot the 1.32 V
+       rail by their Miller step, 1.379 V at fast (``signoff sim
+       signoff/skavco.toml stress --corner fast``). Open and listed in the
+       pending list.
    * - R7
      - The buffer and divider were checked only on ideal half sines, and
        the divider never at the band's top at slow.
      - medium
      - The tune bench saves both dividers and prints the worst divide
        ratio and duty cycle over every code at both VTUNE ends.
-     - Bench tune. At slow the divide ratio reads 0.117 at codes 0 to 3,
-       VTUNE 0.9 V, so the buffer's output stage must be strengthened.
-       Listed in the pending list.
+     - Bench tune. The NOR now drives two inverters, and the divide ratio
+       reads 0.5000 at every code and both VTUNE ends. The bench on ideal
+       half sines was removed.
    * - R8
      - At slow the IBIAS pin sat 136 mV above the bias node, leaving 0.39 V
        of the 1.08 V rail to the bias generator.

@@ -51,7 +51,7 @@ VAR_CB_SIDE  = 8.0
 VAR_CC_SIDE  = 10.0
 VAR_W, VAR_L, VAR_NG = 4.0, 1.0, 2
 
-FIXED_SIDE   = 13.2
+FIXED_SIDE   = 11.6
 
 # ----------------------------------------------------------------------------
 # Layers and cuts

@@ -18,10 +18,9 @@ Xbufn  tankn  ckn  buf_en  vdd12  vss  buffer
 * ----------------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------------
-* coil feeds run about 100 um from the core's edge to the pads, and the
-* core's own tank wiring adds about 30 fF until its extraction is simulated
-Cw_coilp  tankp  vss  45f
-Cw_coiln  tankn  vss  45f
+* coil feeds run about 100 um from the core's edge to the pads
+Cw_coilp  tankp  vss  15f
+Cw_coiln  tankn  vss  15f
 Cw_ckp    ckp    vss  5f
 Cw_ckn    ckn    vss  5f
 Cw_buf_en buf_en vss  5f

@@ -21,8 +21,9 @@ Xvar     tankp  tankn  vtune  pd     vdd12  vss                        varactor
 * ----------------------------------------------------------------------------
 * Fixed tank capacitance
 * ----------------------------------------------------------------------------
-* sets code 0 at the top of the band once the other blocks are counted
-XCFP  tankp  vss  cap_cmim  w=13.2u  l=13.2u
-XCFN  tankn  vss  cap_cmim  w=13.2u  l=13.2u
+* sets code 0 at the top of the band on the extracted core, whose wiring and
+* separately simulated MOS fingers add about 60 fF to each tank node
+XCFP  tankp  vss  cap_cmim  w=11.6u  l=11.6u
+XCFN  tankn  vss  cap_cmim  w=11.6u  l=11.6u
 
 .ends core

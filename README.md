@@ -1,8 +1,8 @@
 # skavco
 
-skavco is a class-D LC VCO hard macro for the 2.4 GHz Bluetooth Low Energy radio of a wearable patch, on IHP SG13G2. A grounded-source cross-coupled NMOS pair switches each tank node to ground for half a period while the tank rings the other node up in a half sine. The gates are AC-coupled through MIM capacitors and biased from a threshold-tracking replica, so the core runs from a 0.26 to 0.30 V rail. A 4-bit switched-capacitor array selects one of 16 bands, an AC-coupled NMOS varactor tunes within a band, and AC-coupled self-biased inverter buffers deliver CKP and CKN at 1.2 V logic levels. A SystemVerilog sequencer counts reference-clock cycles after power-down release, then enables the buffers and asserts READY.
+skavco is a class-D LC VCO hard macro for the 2.4 GHz Bluetooth Low Energy radio of a wearable patch, on IHP SG13G2. A grounded-source cross-coupled NMOS pair switches each tank node to ground for half a period while the tank rings the other node up in a half sine. The gates are AC-coupled through MIM capacitors and biased from a threshold-tracking replica, so the core runs from a 0.26 to 0.30 V rail. A 4-bit switched-capacitor array selects one of 16 bands, an AC-coupled NMOS varactor tunes within a band, and AC-coupled self-biased inverter buffers, each followed by an enable NOR and two inverters, deliver CKP and CKN at 1.2 V logic levels. A SystemVerilog sequencer counts reference-clock cycles after power-down release, then enables the buffers and asserts READY.
 
-This first cut works at transistor level with a bench for every transistor row of the specification. The core is drawn and clean in DRC and LVS, but the macro's benches still simulate its schematic, so every row that the specification sets on the extracted core is judged on the schematic for now.
+Every transistor row of the specification has its bench. The core is drawn, clean in DRC and LVS, and every bench of the macro simulates its extraction (capacitance only), while the coil model, the buffers and the dividers are simulated from their schematics.
 
 ## 1. Block diagram
 
@@ -13,7 +13,7 @@ This first cut works at transistor level with a bench for every transistor row o
         │  array  varactor  │         │
         ├───────┬───────────┤         │
         │   Cc  X  Cc       │         │        ┌────────┐    ┌──────┐
-       M1 ─ gates ─ M2      ├── Cb ── inverter ─ NOR ──── CKP ── TSPC /2 (bench load)
+       M1 ─ gates ─ M2      ├── Cb ── inverter ─ NOR ─ 2 inverters ─ CKP ── TSPC /2 (bench load)
         │  Rg from bias     │      (Rf self-bias)   BUF_EN
         └──── footer ───────┘         (same on the N side to CKN)
                │ PD (1.2 V)
@@ -23,57 +23,41 @@ This first cut works at transistor level with a bench for every transistor row o
 
 ## 2. Results
 
-The rows of the specification are judged by `signoff run signoff/skavco.toml` (the sign-off step of `make test`) at the corners of the lock: tt (0.28 V, 1.2 V, 27 C), slow (ss, 0.26 V, 1.08 V, -20 C, worst-case passives) and fast (ff, 0.30 V, 1.32 V, 85 C, best-case passives). Each figure below is the worst over those runs, and every one comes from the schematic, because the macro's benches still simulate the core's schematic. The function, tuning, start-up and stress figures come from the run on a clean clone of the present design. The others come from the first cut's run, whose circuit differed only in the footer's gate drive and the IBIAS switch.
+The rows of the specification are judged by `signoff run signoff/skavco.toml` (the sign-off step of `make test`) at the corners of the lock: tt (0.28 V, 1.2 V, 27 C), slow (ss, 0.26 V, 1.08 V, -20 C, worst-case passives) and fast (ff, 0.30 V, 1.32 V, 85 C, best-case passives). The figures below come from single benches of the present design, run with `signoff sim signoff/skavco.toml BENCH --corner CORNER` at the corner named, with the core extracted. A row whose worst corner was not run that way on the present design says so, and the sign-off run judges every corner.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| function_typical, divider over tank frequency | 0.4975 to 0.5025 | 0.5000 | tt | schematic, bench func |
-| function, every corner | 0.4975 to 0.5025 | 0.5000 | tt, slow, fast | schematic, bench func |
-| tuning_low, lowest frequency | at most 2.36 GHz | 2.315 GHz | fast | schematic, bench tune |
-| tuning_high, highest frequency | at least 2.52 GHz | 2.626 GHz | slow | schematic, bench tune |
-| tuning_gap, least overlap of adjacent codes | at least 0 MHz | 8.9 MHz | slow | schematic, bench tune |
-| startup_margin, negative conductance over tank loss | at least 2 | 3.18 | slow, 85 C | schematic, bench startup |
-| stress_vgs, pair gate-source peak | at most 1.32 V | 0.829 V | slow | schematic, bench stress |
-| stress_vds, pair drain-source peak | at most 1.32 V | 0.682 V | fast | schematic, bench stress |
-| wake_up, release to 90% amplitude | at most 400 ns | 118.8 ns | slow | schematic, bench wake |
-| wake_up_mismatch, 20 seeds | at most 400 ns | 124.3 ns | slow, sample 1 | schematic, bench wake |
-| power, core, buffers and bias | at most 1.4 mW | 0.459 mW | tt, code 15 | schematic, bench power |
-| power_down_current | at most 1 uA | 0.294 uA | fast | schematic, bench pdown |
-| buffer_stability, phase margin | at least 60 deg | 78.5 deg | slow | schematic, bench bufloop |
+| function, divider over tank frequency | 0.4975 to 0.5025 | @FUNC@ | slow | extracted core, bench func |
+| tuning_low, lowest frequency | at most 2.36 GHz | 2.303 GHz | fast | extracted core, bench tune |
+| tuning_high, highest frequency | at least 2.52 GHz | 2.572 GHz | slow | extracted core, bench tune |
+| tuning_gap, least overlap of adjacent codes | at least 0 MHz | 9.95 MHz at fast, 10.97 MHz at slow | fast, slow | extracted core, bench tune |
+| startup_margin, negative conductance over tank loss | at least 2 | 3.06 | slow, 85 C | extracted core, bench startup |
+| stress_vgs, pair gate-source peak | at most 1.32 V | 0.698 V | fast | extracted core, bench stress |
+| stress_vds, pair drain-source peak | at most 1.32 V | 0.679 V | fast | extracted core, bench stress |
+| wake_up, release to 90% amplitude | at most 400 ns | 117.5 ns | slow | schematic core with the first-cut buffer, bench wake |
+| wake_up_mismatch, 20 seeds | at most 400 ns | 122.8 ns | slow, sample 1 | schematic core with the first-cut buffer, bench wake |
+| power, core, buffers and bias | at most 1.4 mW | 0.653 mW | tt, code 15 | extracted core, bench power |
+| power_down_current | at most 1 uA | 0.286 uA | fast | extracted core, bench pdown |
+| buffer_stability, phase margin | at least 60 deg | 78.5 deg | slow | first-cut buffer, bench bufloop |
 | model_frequency, phase_noise, fom | | not built | | model |
 | sequencer_bench, sequencer_reset, slack and routing | | not built | | RTL and flow |
 
-The project adds rows of its own to the same run. The thin-oxide devices other than the pair are held at 1.32 V, and the settled wake-up amplitude must reach 0.5 V differential peak, so that a die that never oscillates cannot pass the wake-up row on its noise floor.
+The stress rows were run at fast, where the earlier runs found every peak, and the start-up row at slow, both temperatures. The wake-up and phase-margin figures are from runs before the core was extracted and the buffer changed. The project adds rows of its own to the same run. The thin-oxide devices other than the pair are held at 1.32 V, and the settled wake-up amplitude must reach 0.5 V differential peak, so that a die that never oscillates cannot pass the wake-up row on its noise floor.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| stress_pair_gate_drain | at most 1.32 V | 0.830 V | slow |
-| stress_array | at most 1.32 V | 1.044 V | fast |
-| stress_varactor | at most 1.32 V | 1.036 V | fast |
-| stress_buffer, every terminal pair, BUF_EN at the sequencer's time | at most 1.32 V | 1.562 V, unmet and pending | fast |
+| stress_pair_gate_drain | at most 1.32 V | 0.697 V | fast |
+| stress_array | at most 1.32 V | 1.042 V | fast |
+| stress_varactor | at most 1.32 V | 1.039 V | fast |
+| stress_buffer, every terminal pair, BUF_EN at the sequencer's time | at most 1.32 V | 1.379 V, unmet and pending | fast |
 | stress_footer | at most 1.32 V | 1.050 V | fast |
-| stress_amplitude, steady amplitude behind the peaks | at least 0.5 V | 0.558 V | slow |
-| wake_amplitude | at least 0.5 V | 0.560 V | slow |
-| wake_amplitude_mismatch, 20 seeds | at least 0.5 V | 0.556 V | slow, sample 1 |
+| stress_amplitude, steady amplitude behind the peaks | at least 0.5 V | 0.644 V | fast |
+| wake_amplitude | at least 0.5 V | 0.558 V | slow, schematic core |
+| wake_amplitude_mismatch, 20 seeds | at least 0.5 V | 0.554 V | slow, sample 1, schematic core |
 
-The footer's gate is held at four fifths of VDD12. The buffers exceed the 1.32 V goal once BUF_EN rises into a running tank as the sequencer does it, and the start-up margin of the drawn core, extracted, reads 2.86 at slow and 85 C (`signoff run signoff/core.toml`). The stress peaks count only from a running oscillator, so the same run also holds the steady amplitude at codes 0 and 15.
+The buffers' gates stay within 1.261 V when BUF_EN rises into a running tank, but their rail-to-rail output stages overshoot the 1.32 V rail by the Miller step of each inverter. The drawn core alone with the coil model has its own configuration, `signoff/core.toml`, whose start-up row reads 3.25 at slow and 85 C (3.88 at -20 C) after the fixed MIMs were re-centred (`signoff sim signoff/core.toml startup_core --corner slow`). The one crossing rerun on the present design is in `doc/crossings.md`.
 
-The typical report below comes from one run, `signoff sim signoff/skavco.toml report --corner tt`, at 0.28 V, 1.2 V and 27 C.
-
-| Figure | Value |
-|---|---|
-| Code 0, VTUNE 0.2 / 0.9 V | 2.6201 / 2.6767 GHz |
-| Code 8, VTUNE 0.2 / 0.9 V | 2.3919 / 2.4368 GHz |
-| Code 15, VTUNE 0.2 / 0.9 V | 2.2353 / 2.2720 GHz |
-| Differential amplitude, code 8, VTUNE 0.55 V | 0.619 V peak |
-| Drain peak over VDDC | 2.22 |
-| Power from VDDC (core) | 0.214 mW |
-| Power from VDD12 (buffers, array drivers, varactor bias) | 0.192 mW |
-| Power of IBIAS at 1.2 V | 0.048 mW |
-| Total | 0.453 mW |
-| Pushing, code 8, VDDC 0.26 to 0.30 V | 138 MHz/V |
-
-The drain peaks at 2.2 times VDDC rather than the 3.5 of an ideal class-D tank, because the AC-coupled gate swing leaves each switch near 15 ohm. The phase-noise estimate of the model will use this amplitude.
+The drain peaks at 2.2 times VDDC rather than the 3.5 of an ideal class-D tank, because the AC-coupled gate swing leaves each switch near 15 ohm (see the note on the pair's operating point). The phase-noise estimate of the model will use this amplitude.
 
 ## 3. Set-up
 
@@ -111,11 +95,11 @@ The state of each view is given below.
 | View | State |
 |---|---|
 | Schematic (hand-written SPICE in `spice/`) | first cut of every block |
-| Schematic simulation | every transistor row at every corner of the lock |
+| Schematic simulation | coil model, buffers and dividers; the core's schematic sits about 4% higher in frequency than its extraction |
 | Layout | core drawn by `layout/core.py` (`make layout`), picture in `doc/core_layout.png` |
 | DRC and LVS | clean DRC and an LVS match in `signoff run signoff/core.toml` |
 | Extraction | capacitance only, 18209 um2 |
-| Extracted simulation | start-up margin only, in `signoff/core.toml`; every other bench still simulates the schematic |
+| Extracted simulation | every bench of `signoff/skavco.toml`, and the start-up margin of the core alone in `signoff/core.toml` |
 | Model | not built |
 | Sequencer RTL | in co-simulation; self-checking bench, reset test and flow not built |
 

@@ -39,4 +39,6 @@ The tank itself supports class-D. With the pair replaced in a scratch deck by an
 
 The point of attempt 3 with a 15 um replica had the best worst-corner estimate of the points that hold the start-up row (-120.6 dBc/Hz at fast), it was the only one that kept the typical figure of merit at 188 dBc/Hz or more, and it lowered the core power by 10%. Its start-up margin fell from 3.21 to 2.45 at slow and 85 C (`signoff sim signoff/skavco.toml startup --corner slow --at temp=-20,85`, 2.97 at -20 C), and the 20 um replica was not taken, because the same bench read 1.99 with it at slow and 85 C (with the first cut's coupling cap).
 
-It was taken out again. With it, the function bench at the slow corner (`signoff run signoff/skavco.toml`, bench func, code 8, VTUNE 0.55 V) read a divide ratio of 0.216, because the smaller tank swing no longer drives the buffer's weak output gate through a full logic swing at 1.08 V (the same weakness stops the divider at the top of the band at slow in the tune bench). The first cut's 10 um replica therefore stays until the buffer's output stage is strengthened, with its estimate of -121.0 dBc/Hz at tt and -120.5 dBc/Hz at fast and a typical figure of merit of 187.4 dBc/Hz, 0.6 dB under the 188 dBc/Hz that the choice asked for. The aim of 2.7 times VDDC at tt and of an estimate 4 dB inside the -118 dBc/Hz limit at the slow corner was not reached by any attempt.
+It was taken out again. With it, the function bench at the slow corner (`signoff run signoff/skavco.toml`, bench func, code 8, VTUNE 0.55 V) read a divide ratio of 0.216, because the smaller tank swing no longer drives the buffer's weak output gate through a full logic swing at 1.08 V (the same weakness stops the divider at the top of the band at slow in the tune bench). The first cut's 10 um replica therefore stays, with its estimate of -121.0 dBc/Hz at tt and -120.5 dBc/Hz at fast and a typical figure of merit of 187.4 dBc/Hz, 0.6 dB under the 188 dBc/Hz that the choice asked for. The aim of 2.7 times VDDC at tt and of an estimate 4 dB inside the -118 dBc/Hz limit at the slow corner was not reached by any attempt.
+
+The buffer's output stage has since been strengthened (see the note on the buffer's clock swing at the top of the band), and the core is now simulated extracted. The 15 um point has not been tried again on that design.
