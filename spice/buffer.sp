@@ -61,7 +61,8 @@ XMPM  comp   active  vdd12 vdd12 sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p  a
 
 * second stage, NOR of out1 and enb
 * It only drives the output inverter's input, so its series pull-up no
-* longer limits the clock swing at the top of the band.
+* longer limits the clock swing at the top of the band. 1.5:1 with its
+* header in series keeps its trip point near the first inverter's.
 XMP2  nor    out1    head2 vdd12 sg13_lv_pmos  w=1.5u  l=0.13u ng=1  ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
 XMN2  nor    out1    vss   vss   sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 * header twice MP2, so its drop stays small
