@@ -54,25 +54,29 @@ sim: rtl
 # ----------------------------------------------------------------------------
 # Crossings, outside CI
 # ----------------------------------------------------------------------------
-# Each crossing is its own run, so that every row gets a verdict at each one.
-# A crossing whose sim exits non-zero is still tabled, with its failures and
-# the verdicts kept in its log.
+# Each crossing is its own run, so that every row gets a verdict at each one,
+# and its own target, so that `make -j 4 crossings CROSSINGS_JOBS=2` runs
+# four at once. A crossing whose sim exits non-zero is still tabled, with its
+# failures and the verdicts kept in its log.
 CROSSINGS_CONFIG := crossings/skavco-crossings.toml
 CROSSINGS_JOBS   ?= 3
 TOML_NAMES        = $(PYTHON) -c 'import sys, tomllib; \
                     print(*(item["name"] for item in tomllib.load(open(sys.argv[1], "rb"))[sys.argv[2]]))'
+CROSSINGS        := $(shell $(TOML_NAMES) $(CROSSINGS_CONFIG) corner)
+CROSSINGS_BENCHES = $(shell $(TOML_NAMES) $(CROSSINGS_CONFIG) bench)
 
-crossings: rtl
-	mkdir -p build/crossings
-	@for crossing in $$($(TOML_NAMES) $(CROSSINGS_CONFIG) corner); do \
-	  $(SIGNOFF) sim $(CROSSINGS_CONFIG) $$($(TOML_NAMES) $(CROSSINGS_CONFIG) bench) \
-	    --corner $$crossing -j $(CROSSINGS_JOBS) --out build/crossings/$$crossing \
-	    > build/crossings/$$crossing.log 2>&1; \
-	  status=$$?; cat build/crossings/$$crossing.log; \
-	  [ $$status -eq 0 ] || echo "crossing $$crossing: signoff sim exited with $$status"; \
-	done
+.PHONY: $(CROSSINGS:%=crossing-%)
+
+crossings: $(CROSSINGS:%=crossing-%)
 	$(PYTHON) crossings/table.py $(CROSSINGS_CONFIG) build/crossings \
 	  --command "make crossings" --out doc/crossings.md
+
+$(CROSSINGS:%=crossing-%): crossing-%: rtl layout
+	mkdir -p build/crossings
+	@$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $* -j $(CROSSINGS_JOBS) \
+	  --out build/crossings/$* > build/crossings/$*.log 2>&1; \
+	status=$$?; cat build/crossings/$*.log; \
+	[ $$status -eq 0 ] || echo "crossing $*: signoff sim exited with $$status"
 
 clean:
 	rm -rf build

@@ -51,12 +51,8 @@ def divided_hz(time: np.ndarray, signal: np.ndarray, start: float, stop: float) 
         return 0.0
 
 
-def one_run(path: Path) -> Run:
-    """Tank frequency over the last 15 ns, checked for settling and amplitude,
-    with the buffers' duty cycle and the dividers' ratio to it."""
-    waves = measure.read_wrdata(path, COLUMNS)
-    time = waves["time"]
-    tank = measure.differential(waves, "v(xdut.tankp)", "v(xdut.tankn)")
+def settled_hz(name: str, time: np.ndarray, tank: np.ndarray) -> float:
+    """Tank frequency over the last 15 ns, checked for settling and amplitude."""
     stop = time[-1]
     start = stop - WINDOW_S
     middle = stop - WINDOW_S / 2
@@ -67,7 +63,7 @@ def one_run(path: Path) -> Run:
     amplitude = (np.max(tank[inside]) - np.min(tank[inside])) / 2
     if amplitude < MINIMUM_AMPLITUDE:
         raise measure.MeasurementError(
-            f"{path.name}: differential amplitude {amplitude:.3g} V, the tank is not oscillating")
+            f"{name}: differential amplitude {amplitude:.3g} V, the tank is not oscillating")
 
     whole = measure.frequency_hz(time, tank, start, stop, hysteresis=HYSTERESIS_V)
     first = measure.frequency_hz(time, tank, start, middle, hysteresis=HYSTERESIS_V)
@@ -75,8 +71,28 @@ def one_run(path: Path) -> Run:
     drift = abs(second - first) / whole
     if drift > SETTLED_LIMIT:
         raise measure.MeasurementError(
-            f"{path.name}: frequency moves {100 * drift:.2f}% between the halves of the "
+            f"{name}: frequency moves {100 * drift:.2f}% between the halves of the "
             f"window, more than {100 * SETTLED_LIMIT:.1f}%, so it has not settled")
+    return whole
+
+
+def oscillation_hz(path: Path) -> float:
+    """Settled tank frequency of a record that holds only the tank nodes."""
+    waves = measure.read_wrdata(path, COLUMNS[:2])
+    tank = measure.differential(waves, *COLUMNS[:2])
+    return settled_hz(path.name, waves["time"], tank)
+
+
+def one_run(path: Path) -> Run:
+    """Settled tank frequency, with the buffers' duty cycle and the dividers'
+    ratio to it."""
+    waves = measure.read_wrdata(path, COLUMNS)
+    time = waves["time"]
+    tank = measure.differential(waves, *COLUMNS[:2])
+    whole = settled_hz(path.name, time, tank)
+    stop = time[-1]
+    start = stop - WINDOW_S
+    inside = time >= start
 
     # A buffer that does not toggle fails its duty cycle, and a divider that
     # does not toggle reads a ratio of 0, so both fail their figures.

@@ -77,6 +77,11 @@ GNOISE  xdut.tankn  xdut.tankp  noise  0  1u
 * Analysis
 * ----------------------------------------------------------------------------
 * KLU must stay off, because it breaks .noise.
+* The 8 ps step is limited by the truncation error at reltol 1e-4, and 1e-3
+* lets it reach its cap. On one seed at slow the two read the same t90
+* (132.25 and 132.24 ns) and final amplitude (0.5492 and 0.5488 V), and the
+* looser one ran 22% faster.
+.options reltol=1e-3
 .control
 set wr_singlescale
 set wr_vecnames
@@ -128,8 +133,9 @@ alterparam noise_step = $step_value
 reset
 save v(xdut.tankp) v(xdut.tankn) v(xdut.xcore.bias) v(xdut.xcore.gatep)
 +    v(xdut.xcore.gaten) v(ibias) v(vddc) v(vdd12)
-* an 8 ps step still gives over 50 points a period at 2.4 GHz
-tran 4p 650n 0 8p
+* an 8 ps step still gives over 50 points a period at 2.4 GHz; the settled
+* window ends 600 ns after the release at 20 ns
+tran 4p 630n 0 8p
 meas tran ibias_pin_v find v(ibias) at=19.9n
 
 * waveform on a 4 ps grid

@@ -167,14 +167,15 @@ bench and corner that made them.
        turns each switch off before the opposite drain returns to ground,
        and a higher bias keeps both switches conducting through the
        crossover, where their noise counts most. A 15 um replica held the
-       estimate and lifted the typical figure of merit to 188 dBc/Hz, but
-       stopped the first-cut buffer's divider at the slow corner, so the
-       first cut's 10 um replica stays. It was not tried again with the
-       three-stage buffer.
-     - The note on the pair's operating point. Aim not reached: 2.21 times
-       VDDC at tt, estimate -120.5 dBc/Hz at fast, figure of merit 187.4
-       dBc/Hz at tt. Listed in the pending list; the phase-noise row itself
-       comes with the model.
+       estimate and lifted the typical figure of merit to 188 dBc/Hz; it
+       stopped the first-cut buffer's divider at the slow corner, but with
+       the three-stage buffer and the extracted core the divider toggles at
+       every code at slow, so the 15 um replica is taken.
+     - The note on the pair's operating point (section 5), benches tune,
+       func and startup at slow and report at tt. Aim not reached: 2.13
+       times VDDC at tt (report bench, extracted), schematic estimate
+       -120.6 dBc/Hz at fast, figure of merit 188.0 dBc/Hz at tt. Listed in
+       the pending list; the phase-noise row itself comes with the model.
    * - R2
      - At slow, 4 of the 20 wake seeds reached their power-down operating
        point only through the transient fallback, and the release state

@@ -21,8 +21,8 @@ PNG = os.path.join(ROOT, "doc", "core_layout.png")
 PAIR_W       = 100.0    # per side, um
 PAIR_NG      = 20
 PAIR_L       = 0.13
-REPLICA_W    = 10.0
-REPLICA_NG   = 2
+REPLICA_W    = 15.0
+REPLICA_NG   = 3
 CC_SIDE      = 26.0     # coupling MIM
 RG_W, RG_L   = 0.5, 7.4
 

@@ -22,8 +22,9 @@ XMSP  ibias  pd   bias  ibias  sg13_lv_pmos  w=32u  l=0.25u  ng=8  ad=6.08p  as=
 * The drop across RLS holds the replica's drain near VDDC rather than at its
 * gate voltage, so DIBL does not set the pair below its intended current.
 XRLS  bias  drain  vss  rhigh  w=1u  l=3.4u
-* a tenth of one pair switch, so the pair idles at 10 x IBIAS per side
-XMR   drain  bias  vss  vss  sg13_lv_nmos  w=10u  l=0.13u  ng=2  ad=1.9p  as=3.4p  pd=10.76u  ps=21.36u
+* 0.15 of one pair switch, so the pair idles near 6.7 x IBIAS per side, the
+* lowest bias that held the phase-noise estimate and the figure of merit
+XMR   drain  bias  vss  vss  sg13_lv_nmos  w=15u  l=0.13u  ng=3  ad=3.6p  as=3.6p  pd=21.44u  ps=21.44u
 
 * ----------------------------------------------------------------------------
 * Power-down pull-down and decoupling

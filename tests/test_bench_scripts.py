@@ -1,0 +1,58 @@
+# ============================================================================
+# test_bench_scripts.py   bench scripts load, and read a synthetic record
+# ============================================================================
+# A bench whose figures no row reads is not run by the sign-off, so a broken
+# import in its script would go unseen there. Each script is loaded here.
+import importlib.util
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+SCRIPTS = sorted(BENCHES.glob("*.py"))
+
+
+def load(path: Path):
+    sys.path.insert(0, str(BENCHES))
+    try:
+        spec = importlib.util.spec_from_file_location(f"bench_{path.stem}", path)
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+        return module
+    finally:
+        sys.path.remove(str(BENCHES))
+
+
+def test_every_bench_has_a_script():
+    assert {p.stem for p in SCRIPTS} >= {"func", "report", "stress", "tune", "wake"}
+
+
+@pytest.mark.parametrize("path", SCRIPTS, ids=[p.stem for p in SCRIPTS])
+def test_script_loads(path):
+    assert callable(load(path).main)
+
+
+def write_tank(path: Path, frequency_hz: float, amplitude_v: float, stop_s: float = 40e-9):
+    """wrdata record of the two tank nodes, single time scale with names."""
+    time_s = np.arange(0, stop_s, 2e-12)
+    half = amplitude_v / 2 * np.sin(2 * np.pi * frequency_hz * time_s)
+    rows = np.column_stack([time_s, 0.28 + half, 0.28 - half])
+    header = "time v(xdut.tankp) v(xdut.tankn)"
+    np.savetxt(path, rows, header=header, comments="")
+
+
+def test_tank_only_record_frequency(tmp_path):
+    tune = load(BENCHES / "tune.py")
+    path = tmp_path / "tank.dat"
+    write_tank(path, 2.4e9, 0.6)
+    assert tune.oscillation_hz(path) == pytest.approx(2.4e9, rel=1e-4)
+
+
+def test_tank_only_record_dead_tank_fails(tmp_path):
+    tune = load(BENCHES / "tune.py")
+    path = tmp_path / "tank.dat"
+    write_tank(path, 2.4e9, 0.01)
+    with pytest.raises(Exception, match="not oscillating"):
+        tune.oscillation_hz(path)

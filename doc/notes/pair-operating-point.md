@@ -41,4 +41,21 @@ The point of attempt 3 with a 15 um replica had the best worst-corner estimate o
 
 It was taken out again. With it, the function bench at the slow corner (`signoff run signoff/skavco.toml`, bench func, code 8, VTUNE 0.55 V) read a divide ratio of 0.216, because the smaller tank swing no longer drives the buffer's weak output gate through a full logic swing at 1.08 V (the same weakness stops the divider at the top of the band at slow in the tune bench). The first cut's 10 um replica therefore stays, with its estimate of -121.0 dBc/Hz at tt and -120.5 dBc/Hz at fast and a typical figure of merit of 187.4 dBc/Hz, 0.6 dB under the 188 dBc/Hz that the choice asked for. The aim of 2.7 times VDDC at tt and of an estimate 4 dB inside the -118 dBc/Hz limit at the slow corner was not reached by any attempt.
 
-The buffer's output stage has since been strengthened (see the note on the buffer's clock swing at the top of the band), and the core is now simulated extracted. The 15 um point has not been tried again on that design.
+## 5. The 15 um point on the three-stage buffer and the extracted core
+
+The buffer has since gained a third stage (see the note on the buffer's clock swing at the top of the band), and every bench now simulates the drawn core's extraction. The 15 um replica was tried again on that design, drawn as three 5 um fingers beside the pair, and the layout stayed clean in DRC and matched in LVS (`signoff run signoff/core.toml --only drc,lvs`). Each figure below comes from `signoff sim signoff/skavco.toml BENCH --corner C` on a copy of the project with the replica changed, against the same bench on the 10 um replica where one was run.
+
+| Bench, corner | 10 um replica | 15 um replica |
+|---|---|---|
+| tune, slow: divide ratio over the 32 runs | 0.49999 to 0.50001 | 0.49999 to 0.50001 |
+| tune, slow: duty cycle over the 32 runs | 0.462 to 0.470 | 0.439 to 0.460 |
+| tune, slow: lowest and highest frequency, least overlap | 2.1743 GHz, 2.5719 GHz, 10.97 MHz | 2.1701 GHz, 2.5664 GHz, 10.49 MHz |
+| func, slow: divide ratio | 0.5000 | 0.5000 |
+| startup, slow: margin at 85 C and -20 C | 3.06, 3.69 | 2.34, 2.84 |
+| report, tt: differential amplitude at code 8 | 0.6124 V | 0.5947 V |
+| report, tt: core power | 0.2133 mW | 0.1928 mW |
+| report, tt: drain peak over VDDC | 2.19 | 2.13 |
+| stress, tt: pair gate-source peak | 0.776 V | 0.738 V |
+| wake, slow, nominal die: t90, final amplitude | 132.3 ns, 0.549 V (seed 1) | 136.8 ns, 0.539 V |
+
+The divider now toggles at every code and both VTUNE ends at the slow corner, which was the reason the point was dropped. With the same noise factor, the amplitude costs 0.26 dB of phase noise and the lower core power gains 0.44 dB of figure of merit, so the schematic estimates of section 2 (188.0 dBc/Hz typical) keep their direction on the extracted core. The 15 um replica is therefore taken: it is the point that section 4 chose. The drain peak stays short of the aim of 2.7 times VDDC (2.13 at tt), and the estimate at the slow corner stays short of 4 dB inside the -118 dBc/Hz limit; the model recomputes the estimate on the extracted core at every code and corner.
