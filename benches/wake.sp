@@ -135,7 +135,18 @@ save v(xdut.tankp) v(xdut.tankn) v(xdut.xcore.bias) v(xdut.xcore.gatep)
 +    v(xdut.xcore.gaten) v(ibias) v(vddc) v(vdd12)
 * an 8 ps step still gives over 50 points a period at 2.4 GHz; the settled
 * window ends 600 ns after the release at 20 ns
+* The tank noise decides where the growth starts, in the first tens of
+* nanoseconds after release; 200 ns after release the slowest run seen so
+* far (162 ns to 90% with the kick alone) has passed 90%, and a slower die has
+* grown far above the noise. The held values then stop, because each one is
+* a breakpoint that cuts the step: the noise costs a third of the run time.
+* At slow on the nominal die, stopping it read t90 136.80 ns and 0.5395 V
+* against 136.79 ns and 0.5389 V with it held to the end, in 80% of the time.
+stop when time > 220n
 tran 4p 630n 0 8p
+alter @VNOISE[trrandom] = [ 2 1 0 0 0 ]
+delete all
+resume
 meas tran ibias_pin_v find v(ibias) at=19.9n
 
 * waveform on a 4 ps grid
