@@ -246,4 +246,7 @@ bench and corner that made them.
      - The switch's PMOS is 32 um at 0.25 um with its n-well on the pin.
        A DC sweep put the drop at 31, 16 and 9 mV at slow, tt and fast.
      - The power bench prints the pin voltage, the switch drop and the
-       delivered current; row power_down_current at fast.
+       delivered current: 36, 17 and 9 mV at slow, tt and fast on the
+       extracted core with the 15 um replica (pin at 0.574, 0.473 and 0.372
+       V, `signoff sim signoff/skavco.toml power`); row power_down_current
+       at fast.

@@ -23,41 +23,41 @@ Every transistor row of the specification has its bench. The core is drawn, clea
 
 ## 2. Results
 
-The rows of the specification are judged by `signoff run signoff/skavco.toml` (the sign-off step of `make test`) at the corners of the lock: tt (0.28 V, 1.2 V, 27 C), slow (ss, 0.26 V, 1.08 V, -20 C, worst-case passives) and fast (ff, 0.30 V, 1.32 V, 85 C, best-case passives). The figures below come from single benches of the present design, run with `signoff sim signoff/skavco.toml BENCH --corner CORNER` at the corner named, with the core extracted. A row whose worst corner was not run that way on the present design says so, and the sign-off run judges every corner.
+The rows of the specification are judged by `signoff run signoff/skavco.toml` (the sign-off step of `make test`) at the corners of the lock: tt (0.28 V, 1.2 V, 27 C), slow (ss, 0.26 V, 1.08 V, -20 C, worst-case passives) and fast (ff, 0.30 V, 1.32 V, 85 C, best-case passives). The figures below are the worst corners of that run on a clean clone of the present design (`.ci/run`, 2314 s on 8 cores, ending SIGNOFF OPEN), with the core simulated from its extraction (capacitance only) and the coil, buffers and dividers from their schematics. The sign-off prints every row "on the schematic", because those blocks are not drawn.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| function, divider over tank frequency | 0.4975 to 0.5025 | @FUNC@ | slow | extracted core, bench func |
-| tuning_low, lowest frequency | at most 2.36 GHz | 2.303 GHz | fast | extracted core, bench tune |
-| tuning_high, highest frequency | at least 2.52 GHz | 2.572 GHz | slow | extracted core, bench tune |
-| tuning_gap, least overlap of adjacent codes | at least 0 MHz | 9.95 MHz at fast, 10.97 MHz at slow | fast, slow | extracted core, bench tune |
-| startup_margin, negative conductance over tank loss | at least 2 | 3.06 | slow, 85 C | extracted core, bench startup |
-| stress_vgs, pair gate-source peak | at most 1.32 V | 0.698 V | fast | extracted core, bench stress |
-| stress_vds, pair drain-source peak | at most 1.32 V | 0.679 V | fast | extracted core, bench stress |
-| wake_up, release to 90% amplitude | at most 400 ns | 117.5 ns | slow | schematic core with the first-cut buffer, bench wake |
-| wake_up_mismatch, 20 seeds | at most 400 ns | 122.8 ns | slow, sample 1 | schematic core with the first-cut buffer, bench wake |
-| power, core, buffers and bias | at most 1.4 mW | 0.653 mW | tt, code 15 | extracted core, bench power |
+| function, divider over tank frequency | 0.4975 to 0.5025 | 0.5000 at every corner | tt, slow, fast | extracted core, bench func |
+| tuning_low, lowest frequency | at most 2.36 GHz | 2.298 GHz | fast | extracted core, bench tune |
+| tuning_high, highest frequency | at least 2.52 GHz | 2.566 GHz | slow | extracted core, bench tune |
+| tuning_gap, least overlap of adjacent codes | at least 0 MHz | 10.25 MHz | fast | extracted core, bench tune |
+| startup_margin, negative conductance over tank loss | at least 2 | 2.34 (2.84 at -20 C) | slow, 85 C | extracted core, bench startup |
+| stress_vgs, pair gate-source peak | at most 1.32 V | 0.808 V | slow | extracted core, bench stress |
+| stress_vds, pair drain-source peak | at most 1.32 V | 0.656 V | fast | extracted core, bench stress |
+| wake_up, release to 90% amplitude | at most 400 ns | 136.8 ns | slow | extracted core, bench wake |
+| wake_up_mismatch, 20 seeds | at most 400 ns | 148.1 ns | slow, sample 7 | extracted core, bench wake |
+| power, core, buffers and bias | at most 1.4 mW | 0.636 mW (0.466 at slow, 0.876 at fast, by `signoff sim`) | tt, code 0 | extracted core, bench power |
 | power_down_current | at most 1 uA | 0.286 uA | fast | extracted core, bench pdown |
-| buffer_stability, phase margin | at least 60 deg | 78.5 deg | slow | first-cut buffer, bench bufloop |
+| buffer_stability, phase margin | at least 60 deg | 73.3 deg | slow | buffer schematic, bench bufloop |
 | model_frequency, phase_noise, fom | | not built | | model |
 | sequencer_bench, sequencer_reset, slack and routing | | not built | | RTL and flow |
 
-The stress rows were run at fast, where the earlier runs found every peak, and the start-up row at slow, both temperatures. The wake-up and phase-margin figures are from runs before the core was extracted and the buffer changed. The project adds rows of its own to the same run. The thin-oxide devices other than the pair are held at 1.32 V, and the settled wake-up amplitude must reach 0.5 V differential peak, so that a die that never oscillates cannot pass the wake-up row on its noise floor.
+The tune bench also checks every code at both VTUNE ends for the divider: its ratio reads 0.49999 to 0.50001 at every corner, and the buffers' duty cycle 0.439 to 0.460 at slow, 0.476 to 0.478 at tt and 0.477 to 0.482 at fast. The project adds rows of its own to the same run. The thin-oxide devices other than the pair are held at 1.32 V, and the settled wake-up amplitude must reach 0.5 V differential peak, so that a die that never oscillates cannot pass the wake-up row on its noise floor.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| stress_pair_gate_drain | at most 1.32 V | 0.697 V | fast |
-| stress_array | at most 1.32 V | 1.042 V | fast |
-| stress_varactor | at most 1.32 V | 1.039 V | fast |
-| stress_buffer, every terminal pair, BUF_EN at the sequencer's time | at most 1.32 V | 1.379 V, unmet and pending | fast |
+| stress_pair_gate_drain | at most 1.32 V | 0.809 V | slow |
+| stress_array | at most 1.32 V | 1.038 V | fast |
+| stress_varactor | at most 1.32 V | 1.027 V | fast |
+| stress_buffer, every terminal pair, BUF_EN at the sequencer's time | at most 1.32 V | 1.375 V, unmet and pending | fast |
 | stress_footer | at most 1.32 V | 1.050 V | fast |
-| stress_amplitude, steady amplitude behind the peaks | at least 0.5 V | 0.644 V | fast |
-| wake_amplitude | at least 0.5 V | 0.558 V | slow, schematic core |
-| wake_amplitude_mismatch, 20 seeds | at least 0.5 V | 0.554 V | slow, sample 1, schematic core |
+| stress_amplitude, steady amplitude behind the peaks | at least 0.5 V | 0.539 V | slow |
+| wake_amplitude | at least 0.5 V | 0.540 V | slow |
+| wake_amplitude_mismatch, 20 seeds | at least 0.5 V | 0.534 V | slow, sample 1 |
 
-The buffers' gates stay within 1.261 V when BUF_EN rises into a running tank, but their rail-to-rail output stages overshoot the 1.32 V rail by the Miller step of each inverter. The drawn core alone with the coil model has its own configuration, `signoff/core.toml`, whose start-up row reads 3.25 at slow and 85 C (3.88 at -20 C) after the fixed MIMs were re-centred (`signoff sim signoff/core.toml startup_core --corner slow`). The one crossing rerun on the present design is in `doc/crossings.md`.
+The buffers' gates stay within about 1.26 V when BUF_EN rises into a running tank, but their rail-to-rail output stages overshoot the 1.32 V rail by the Miller step of each inverter. The drawn core alone with the coil model has its own configuration, `signoff/core.toml`, which the same run ends SIGNOFF PASS: DRC clean in the kit's KLayout deck, an LVS match, 18209 um2, and a start-up margin of the core alone of 2.49 at slow and 85 C (2.98 at -20 C), against the limit of 2. The five crossings of the corner ranges (`make crossings`, outside CI) are tabled in "skavco at the crossings", section 2: every row holds at each of them except stress_buffer at fast and cold with a 1.32 V rail (1.416 V), and the power-down current, which reads as not measured at the two ss crossings because the bench's reading there (58 and 418 pA) is too small for the sign-off to take.
 
-The drain peaks at 2.2 times VDDC rather than the 3.5 of an ideal class-D tank, because the AC-coupled gate swing leaves each switch near 15 ohm (see the note on the pair's operating point). The phase-noise estimate of the model will use this amplitude.
+The drain peaks at 2.13 times VDDC at tt (`signoff sim signoff/skavco.toml report --corner tt`) rather than the 3.5 of an ideal class-D tank, because the AC-coupled gate turns each switch off before the opposite drain returns to ground (see the note on the pair's operating point). The replica is 15 um, 0.15 of a pair switch, the bias point that kept the first phase-noise estimate and the typical figure of merit at 188 dBc/Hz. The phase-noise estimate of the model will use the transistors' amplitude.
 
 ## 3. Set-up
 
@@ -80,7 +80,7 @@ The macro has the ports below. Logic levels are those of the 1.2 V rail.
 | VDDC | supply | 0.26 to 0.30 V, 0.28 V nominal | core rail, coil centre tap |
 | VDD12 | supply | 1.08 to 1.32 V | bias, switches, buffers and sequencer |
 | VSS | ground | 0 V | |
-| IBIAS | input | 40 uA into the pin, which sits near 0.59, 0.49 and 0.39 V at slow, tt and fast (DC operating points of the bias block) | replica reference from the chip's bias generator |
+| IBIAS | input | 40 uA into the pin, which sits at 0.574, 0.473 and 0.372 V at slow, tt and fast in steady oscillation, 36, 17 and 9 mV above the bias node (`signoff sim signoff/skavco.toml power --corner C`), so the bias generator keeps at least 0.5 V of the 1.08 V rail | replica reference from the chip's bias generator |
 | PD | input | logic | power-down when high, asynchronous |
 | REFCLK | input | 32 MHz logic clock | sequencer clock, may run in power-down |
 | CODE[3:0] | input | logic | band select, binary, CODE = 15 is the lowest band |
