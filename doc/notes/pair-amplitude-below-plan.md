@@ -5,3 +5,5 @@ The frequency plan expected the drains to peak near 3.5 times VDDC, as in a clas
 The cause is the switch's on-resistance against the tank's reactance. The AC-coupled gate only swings from about 0.23 V to 0.8 V around the replica's bias, so each 100 um switch reaches 15 to 20 ohm, while the 0.8 pF per side has about 80 ohm of reactance at 2.4 GHz. Raising the gate bias to 0.62 V lifted the peak only to 0.79 V and doubled the core current, because both switches then conduct through the crossover. A 200 um pair at the same bias gave the same peak with a larger current.
 
 The pair was kept at 100 um with the replica at a tenth of its width, which idles near 0.4 mA per side and spends about 0.2 mW of core power at the typical corner. The smaller swing keeps the pair well below 1.32 V (0.71 V gate-source peak at the fast corner in the stress bench). It costs phase noise, which the model will estimate with the amplitude from the transistors rather than the planned 0.85 V.
+
+The replica has since been widened to 15 um, where the pair idles near 0.27 mA per side (see the note on the pair's operating point, section 5).
