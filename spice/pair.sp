@@ -7,7 +7,7 @@
 * Switches
 * ----------------------------------------------------------------------------
 * 100 um keeps the on-resistance near 9 ohm with the gate at 1 V, and idles
-* near 0.27 mA per side at 6.7 times the replica's width
+* near 0.27 mA per side (width ratio 6.7 times the replica, at 40 uA)
 XM1  tankp  gatep  cs  vss  sg13_lv_nmos  w=100u  l=0.13u  ng=20  ad=19p  as=20.5p  pd=107.6u  ps=118.2u
 XM2  tankn  gaten  cs  vss  sg13_lv_nmos  w=100u  l=0.13u  ng=20  ad=19p  as=20.5p  pd=107.6u  ps=118.2u
 

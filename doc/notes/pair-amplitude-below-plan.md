@@ -6,4 +6,4 @@ The cause is the switch's on-resistance against the tank's reactance. The AC-cou
 
 The pair was kept at 100 um with the replica at a tenth of its width, which idles near 0.4 mA per side and spends about 0.2 mW of core power at the typical corner. The smaller swing keeps the pair well below 1.32 V (0.71 V gate-source peak at the fast corner in the stress bench). It costs phase noise, which the model will estimate with the amplitude from the transistors rather than the planned 0.85 V.
 
-The replica has since been widened to 15 um, where the pair idles near 0.27 mA per side (see the note on the pair's operating point, section 5).
+The replica has since been widened to 15 um, where the pair idles near 0.27 mA per side by the width ratio (see the note on the pair's operating point, section 5).
