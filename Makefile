@@ -68,6 +68,7 @@ CROSSINGS_BENCHES = $(shell $(TOML_NAMES) $(CROSSINGS_CONFIG) bench)
 .PHONY: $(CROSSINGS:%=crossing-%)
 
 crossings: $(CROSSINGS:%=crossing-%)
+	$(if $(CROSSINGS),,$(error no crossing could be read from $(CROSSINGS_CONFIG)))
 	$(PYTHON) crossings/table.py $(CROSSINGS_CONFIG) build/crossings \
 	  --command "make crossings" --out doc/crossings.md
 

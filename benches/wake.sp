@@ -78,7 +78,8 @@ GNOISE  xdut.tankn  xdut.tankp  noise  0  1u
 * ----------------------------------------------------------------------------
 * KLU must stay off, because it breaks .noise.
 * The 8 ps step is limited by the truncation error at reltol 1e-4, and 1e-3
-* lets it reach its cap. On one seed at slow the two read the same t90
+* lets it reach its cap. On one seed at slow, with the earlier 10 um
+* replica, the two read the same t90
 * (132.25 and 132.24 ns) and final amplitude (0.5492 and 0.5488 V), and the
 * looser one ran 22% faster.
 .options reltol=1e-3

@@ -10,6 +10,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from skavco.measure import MeasurementError
+
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 SCRIPTS = sorted(BENCHES.glob("*.py"))
 
@@ -54,5 +56,5 @@ def test_tank_only_record_dead_tank_fails(tmp_path):
     tune = load(BENCHES / "tune.py")
     path = tmp_path / "tank.dat"
     write_tank(path, 2.4e9, 0.01)
-    with pytest.raises(Exception, match="not oscillating"):
+    with pytest.raises(MeasurementError, match="not oscillating"):
         tune.oscillation_hz(path)
