@@ -27,6 +27,15 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	iverilog -g2012 -Wall -s sequencer -o $@ $<
 
 # ----------------------------------------------------------------------------
+# Sequencer bench and reset test in Icarus
+# ----------------------------------------------------------------------------
+.PHONY: seq
+
+seq:
+	mkdir -p build/seq
+	SIGNOFF_DIR=build/seq $(PYTHON) benches/seq.py
+
+# ----------------------------------------------------------------------------
 # Drawn core
 # ----------------------------------------------------------------------------
 # The kit's PCells load only in the EDA Python that carries the klayout module.
