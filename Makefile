@@ -79,5 +79,38 @@ $(CROSSINGS:%=crossing-%): crossing-%: rtl layout
 	status=$$?; cat build/crossings/$*.log; \
 	[ $$status -eq 0 ] || echo "crossing $*: signoff sim exited with $$status"
 
+# ----------------------------------------------------------------------------
+# Datasheet plots and table
+# ----------------------------------------------------------------------------
+# The curves come from the model's CSV files, the start-up envelope from a
+# wake run of its own at the slow corner, and the table from the last
+# `signoff run` (make test). Until the model writes its CSV files, `make plots`
+# stops at them; `make doc/plots/wake_slow.png` still draws the envelope.
+PLOTS           := doc/plots
+MODEL_FREQUENCY ?= build/model/frequency.csv
+MODEL_NOISE     ?= build/model/phase_noise.csv
+MODEL_RUN       ?= make model, corner tt
+WAKE_RUN        := $(SIGNOFF) sim $(CONFIG) wake --corner slow --samples 0 -j 1
+SIGNOFF_RUN     ?= build/signoff/skavco
+
+.PHONY: plots datasheet
+
+plots: $(PLOTS)/frequency.png $(PLOTS)/phase_noise.png $(PLOTS)/wake_slow.png
+
+$(PLOTS)/frequency.png: scripts/plots/frequency.py scripts/plots/figure.py $(MODEL_FREQUENCY)
+	$(PYTHON) scripts/plots/frequency.py $(MODEL_FREQUENCY) --run "$(MODEL_RUN)" --out $@
+
+$(PLOTS)/phase_noise.png: scripts/plots/phase_noise.py scripts/plots/figure.py $(MODEL_NOISE)
+	$(PYTHON) scripts/plots/phase_noise.py $(MODEL_NOISE) --run "$(MODEL_RUN)" --out $@
+
+$(PLOTS)/wake_slow.png: scripts/plots/wake.py scripts/plots/figure.py benches/wake.sp \
+                        benches/wake.py build/layout/core.gds
+	$(WAKE_RUN) --out build/plots/wake_slow
+	$(PYTHON) scripts/plots/wake.py build/plots/wake_slow --run-command "$(WAKE_RUN)" --out $@
+
+datasheet:
+	$(PYTHON) scripts/characteristics.py $(SIGNOFF_RUN) --config $(CONFIG) \
+	  --command "signoff run $(CONFIG)" --out doc/characteristics.md
+
 clean:
 	rm -rf build

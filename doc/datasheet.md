@@ -1,0 +1,189 @@
+# skavco
+
+Class-D LC VCO hard macro for a 2.4 GHz Bluetooth Low Energy radio, IHP SG13G2
+
+## 1. Description
+
+skavco generates the local-oscillator clock of a duty-cycled 2.4 GHz Bluetooth Low Energy radio. A grounded-source cross-coupled NMOS pair switches each tank node to ground for half a period while the tank rings the other node up in a half sine. The pair's gates are AC-coupled through MIM capacitors and biased through rhigh resistors from a threshold-tracking replica, so the pair has gain from the low core rail. A 4-bit binary switched-capacitor array selects one of 16 bands, and an AC-coupled NMOS varactor tunes within a band. Each tank node drives an AC-coupled self-biased inverter buffer, followed by an enable NOR and two inverters, which delivers CKP and CKN at 1.2 V logic levels.
+
+PD stops the core, the bias and the buffers at once. After PD falls, a SystemVerilog sequencer counts reference-clock cycles, then enables the buffers and asserts READY. The coil is a lumped differential model outside the drawn core. The drawn core holds the pair, the coupling capacitors, the replica, the footer, the array and the varactors, and is clean in DRC and LVS.
+
+Figures in this datasheet come from the sign-off run of a clean clone of the present design (`.ci/run`, 2314 s on 8 cores, in which `signoff run signoff/skavco.toml` ended SIGNOFF OPEN and `signoff run signoff/core.toml` SIGNOFF PASS), unless a table or caption names another run. In every bench the core is simulated from its extraction (capacitance only), while the coil model, the buffers and the dividers are simulated from their schematics.
+
+### 1.1 Block diagram
+
+The blocks and their connections are shown below.
+
+```
+ VDDC ──┬─────────────────────────────┐
+        │  coil 2 x 3.44 nH, k 0.6    │
+     TANKP ────────────── TANKN       │
+        │  array  varactor  │         │
+        ├───────┬───────────┤         │
+        │   Cc  X  Cc       │         │        ┌────────┐    ┌──────┐
+       M1 ─ gates ─ M2      ├── Cb ── inverter ─ NOR ─ 2 inverters ─ CKP ── TSPC /2 (load)
+        │  Rg from bias     │      (Rf self-bias)   BUF_EN
+        └──── footer ───────┘         (same on the N side to CKN)
+               │ PD (1.2 V)
+              VSS
+ IBIAS ─ switch ─ replica ─ Rg ─ gates     PD, REFCLK ─ sequencer ─ BUF_EN, READY
+```
+
+## 2. Ports
+
+The macro has the ports below. Logic levels are those of the 1.2 V rail.
+
+| Port | Direction | Range | Function |
+|---|---|---|---|
+| VDDC | supply | section 3 | core rail, coil centre tap |
+| VDD12 | supply | section 3 | bias, switches, buffers and sequencer |
+| VSS | ground | 0 V | |
+| IBIAS | input | current into the pin, section 3 | replica reference from the chip's bias generator |
+| PD | input | logic | power-down when high, asynchronous |
+| REFCLK | input | logic clock | sequencer clock, may keep running in power-down |
+| CODE[3:0] | input | logic | band select, binary, CODE = 15 is the lowest band |
+| VTUNE | input | section 3 | fine tune, frequency rises with VTUNE |
+| CKP, CKN | output | logic | buffered clock, each loaded by a TSPC divider input |
+| READY | output | logic | clock valid |
+
+## 3. Operating conditions
+
+The macro is specified over the conditions below.
+
+| Condition | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDDC | 0.26 | 0.28 | 0.30 | V |
+| VDD12 | 1.08 | 1.20 | 1.32 | V |
+| Temperature | -20 | 27 | 85 | C |
+| IBIAS, into the pin | | 40 | | uA |
+| REFCLK frequency | | 32 | | MHz |
+| VTUNE | 0.2 | | 0.9 | V |
+| CODE | 0 | | 15 | |
+
+The rows of section 4 are judged at the three corners below. The start-up margin is judged at the slow corner at both -20 C and 85 C, and 20 fixed-seed mismatch samples run at the slow corner.
+
+| Corner | Process | VDDC | VDD12 | Temperature | Passives |
+|---|---|---|---|---|---|
+| tt | tt | 0.28 V | 1.20 V | 27 C | typical |
+| slow | ss | 0.26 V | 1.08 V | -20 C | worst case (wcs) |
+| fast | ff | 0.30 V | 1.32 V | 85 C | best case (bcs) |
+
+The IBIAS pin sits at the voltages below in steady oscillation (`signoff sim signoff/skavco.toml power --corner C`), so the chip's bias generator keeps at least 0.5 V of the 1.08 V rail.
+
+| Corner | IBIAS pin | Pin above the bias node |
+|---|---|---|
+| slow | 0.574 V | 36 mV |
+| tt | 0.473 V | 17 mV |
+| fast | 0.372 V | 9 mV |
+
+The benches apply the external parts and loads below.
+
+| Item | Model in the benches |
+|---|---|
+| Coil | two coupled halves of 3.44 nH with 7.0 ohm each, k = 0.6, centre tap on VDDC; 11 nH and Q = 12 differential at 2.44 GHz; a model, never drawn |
+| IBIAS source | PMOS mirror of kit devices on VDD12, whose current collapses when the macro opens the IBIAS path in power-down |
+| CKP, CKN | input stage of a transistor-level TSPC divide-by-2 each |
+| Control inputs | driven through 1 kohm with real edges |
+
+## 4. Electrical characteristics
+
+The rows of the specification are listed below with their limits. Min and Max are taken over the corners, temperatures and mismatch samples at which the row is judged, with the place in parentheses, and Typ is the value at tt. The sign-off run's summary gives the worst place of each row, with a few further corners, so a cell that it does not give is left blank. `make datasheet` writes every cell from the latest sign-off run into "skavco electrical characteristics".
+
+| Row | Parameter | Min | Typ | Max | Limit | Unit | Source |
+|---|---|---|---|---|---|---|---|
+| function_typical | divider output over tank frequency after READY, code 8, VTUNE 0.55 V | 0.5000 (tt) | 0.5000 | 0.5000 (tt) | 0.4975 to 0.5025 | | extracted core, bench func |
+| function | the same at every corner | 0.5000 (every corner) | 0.5000 | 0.5000 (every corner) | 0.4975 to 0.5025 | | extracted core, bench func |
+| tuning_low | lowest frequency over the 16 codes and the VTUNE range | | | 2.298 (fast) | at most 2.36 | GHz | extracted core, bench tune |
+| tuning_high | highest frequency over the 16 codes and the VTUNE range | 2.566 (slow) | | | at least 2.52 | GHz | extracted core, bench tune |
+| tuning_gap | least overlap of adjacent codes inside 2.36 to 2.52 GHz | 10.25 (fast) | | | at least 0 | MHz | extracted core, bench tune |
+| startup_margin | worst code's negative conductance over tank loss at 0.26 V | 2.34 (slow, 85 C) | | 2.84 (slow, -20 C) | at least 2 | | extracted core, bench startup |
+| stress_vgs | peak gate-source voltage of the pair | | | 0.808 (slow) | at most 1.32 | V | extracted core, bench stress |
+| stress_vds | peak drain-source voltage of the pair | | | 0.656 (fast) | at most 1.32 | V | extracted core, bench stress |
+| wake_up | PD release to 90% of the final differential amplitude | | | 136.8 (slow) | at most 400 | ns | extracted core, bench wake |
+| wake_up_mismatch | the same over 20 mismatch samples | | | 148.1 (slow, sample 7) | at most 400 | ns | extracted core, bench wake |
+| power | core, buffers and bias in steady oscillation, worse of codes 0 and 15 | 0.636 (tt, code 0) | 0.636 | 0.636 (tt, code 0) | at most 1.4 | mW | extracted core, bench power |
+| power_down_current | every supply and IBIAS with PD high, REFCLK running | 0.286 (fast) | | 0.286 (fast) | at most 1 | uA | extracted core, bench pdown |
+| buffer_stability | phase margin of the buffer's feedback loop, loaded by its next stage | 73.3 (slow) | | | at least 60 | deg | buffer schematic, bench bufloop |
+| model_frequency | model against transistors, worst frequency error over the 16 codes | not yet measured | | | at most 1.5 | % | model |
+| phase_noise | worst code's phase-noise estimate at 2.5 MHz offset | not yet measured | | | at most -118 | dBc/Hz | model |
+| fom | figure of merit on core power at 2.5 MHz offset, worst code, tt | not yet measured | | | at least 188 (stretch) | dBc/Hz | model |
+| sequencer_bench | failures of the self-checking bench | not yet measured | | | at most 0 | | RTL |
+| sequencer_reset | outputs unknown after reset in Icarus | not yet measured | | | at most 0 | | RTL |
+| sequencer_slack_slow | worst setup or hold slack at the flow's slow corner, 5% derate | not yet measured | | | at least 0 | ns | routed sequencer |
+| sequencer_slack_fast | worst setup or hold slack at the flow's fast corner, 5% derate | not yet measured | | | at least 0 | ns | routed sequencer |
+| sequencer_route | routing and DRC violations | not yet measured | | | at most 0 | | routed sequencer |
+
+The power row is judged at tt alone. The same bench reads 0.466 mW at slow and 0.876 mW at fast (`signoff sim signoff/skavco.toml power --corner C`). The model, with its phase-noise estimate and figure of merit, is not built yet, and neither are the sequencer's self-checking bench, its reset test and its flow. These rows stand on the sign-off's pending list. The pdown bench holds the sequencer's pin cells at transistor level, but its flops enter only with the flow's cell netlist.
+
+### 4.1 Project rows
+
+The project holds the thin-oxide devices other than the pair at the same 1.32 V, and asks for a settled amplitude of at least 0.5 V differential peak, so that a die that never oscillates cannot pass the wake-up row on its noise floor. These rows are judged in the same run.
+
+| Row | Parameter | Min | Max | Limit | Unit |
+|---|---|---|---|---|---|
+| stress_pair_gate_drain | peak gate-drain voltage of the pair | | 0.809 (slow) | at most 1.32 | V |
+| stress_array | peak gate-channel voltage of the array switches | | 1.038 (fast) | at most 1.32 | V |
+| stress_varactor | peak gate-channel voltage of the varactors | | 1.027 (fast) | at most 1.32 | V |
+| stress_footer | peak gate-source and gate-drain voltage of the footer | | 1.050 (fast) | at most 1.32 | V |
+| stress_buffer | peak voltage across any terminal pair of the buffers' devices, BUF_EN at the sequencer's time | | 1.375 (fast), unmet | at most 1.32 | V |
+| stress_amplitude | steady differential amplitude at codes 0 and 15 | 0.539 (slow) | | at least 0.5 | V |
+| wake_amplitude | flat differential amplitude 450 to 600 ns after release | 0.540 (slow) | | at least 0.5 | V |
+| wake_amplitude_mismatch | the same over 20 mismatch samples | 0.534 (slow, sample 1) | | at least 0.5 | V |
+
+stress_buffer is not met and stands on the pending list. The buffers' gates stay within about 1.26 V when BUF_EN rises into a running tank, but the rail-to-rail output stages overshoot the 1.32 V rail at the fast corner by the Miller step of each inverter.
+
+### 4.2 Further figures
+
+The tune bench also runs every code at both VTUNE ends into the dividers. The divide ratio reads 0.49999 to 0.50001 at every corner, and the buffers' duty cycle reads as below.
+
+| Corner | Duty cycle of the buffer output |
+|---|---|
+| slow | 0.439 to 0.460 |
+| tt | 0.476 to 0.478 |
+| fast | 0.477 to 0.482 |
+
+At tt the drain peaks at 2.13 times VDDC (`signoff sim signoff/skavco.toml report --corner tt`), rather than about 3.5 for a class-D tank with ideal switches, because the AC-coupled gate turns each switch off before the opposite drain returns to ground. The drawn core alone with the coil model, judged by `signoff run signoff/core.toml` in the same sign-off run, has a start-up margin of 2.49 at the slow corner and 85 C, and 2.98 at -20 C.
+
+The five crossings of the corner ranges (`make crossings`, outside CI) are tabled in "skavco at the crossings", section 2. Every row holds at each of them except two. stress_buffer reads 1.416 V at fast and cold with the 1.32 V rail, and power_down_current reads as not measured at the two ss crossings, where the bench's reading (58 and 418 pA) is too small for the sign-off to take.
+
+## 5. Power-down and wake-up timing
+
+With PD high the footer is off, the pair's gates are pulled to VSS, the IBIAS path is open, the varactor bias is off, the buffers are disabled with their outputs low, and the sequencer's clock gate is closed, so REFCLK may keep running. PD acts asynchronously, and the stress rows of section 4 include power-down entry while the core oscillates.
+
+After PD falls, IBIAS charges the bias node, the gates follow through Rg, and the tank grows from its own noise to its final amplitude. The sequencer's reset is released through two flops on REFCLK, and its count then raises BUF_EN and, two cycles later, READY. The events below are measured from the fall of PD, and every run in the table simulates the extracted core.
+
+| Event | Time after PD falls | Condition | Run |
+|---|---|---|---|
+| bias node within 2% of its final value | 76.56 ns | slow, code 15, VTUNE 0.2 V | `signoff sim signoff/skavco.toml wake --corner slow --samples 0 -j 1` |
+| tank at 90% of its final amplitude | row wake_up, section 4 | slow, code 15, VTUNE 0.2 V | sign-off run |
+| gates' mean over a period within 2% of its final value | 194.01 ns | slow, code 15, VTUNE 0.2 V | `signoff sim signoff/skavco.toml wake --corner slow --samples 0 -j 1` |
+| BUF_EN rises | 422.92 ns, 14th rising REFCLK edge | tt, code 8, VTUNE 0.55 V, PD falling while REFCLK is high | `signoff sim signoff/skavco.toml func --corner tt -j 1` |
+| READY rises | 485.42 ns, 16th rising REFCLK edge | tt, code 8, VTUNE 0.55 V, PD falling while REFCLK is high | `signoff sim signoff/skavco.toml func --corner tt -j 1` |
+
+When PD falls while REFCLK is high, as in the function bench, the gate that PD closes on REFCLK at the pin opens into a high clock, and the synchroniser takes that rise as an edge. When PD falls while REFCLK is low, BUF_EN and READY rise one REFCLK period later, on the 15th and 17th rising edges. The wake bench raises BUF_EN together with the release, so its buffers run from the start, while the function bench lets the sequencer raise BUF_EN. The clock on CKP and CKN is valid once READY is high.
+
+## 6. Curves
+
+### 6.1 Frequency against VTUNE
+
+Not yet measured. The curve of each of the 16 codes comes from the model, which is not built. Once the model writes its curves, `make plots` draws them with the band of 2.36 to 2.52 GHz shaded (`scripts/plots/frequency.py`). Until then the band's coverage is given by the tuning rows of section 4, which the tune bench measures at both VTUNE ends of every code.
+
+### 6.2 Start-up envelope at the slow corner
+
+The figure below shows the differential tank voltage after PD falls at the slow corner, on the nominal die at code 15 and VTUNE 0.2 V, with its envelope from zero crossings and peaks and the 90% point marked.
+
+![Start-up envelope at the slow corner](plots/wake_slow.png)
+
+Figure 1. Start-up envelope at the slow corner. Run: `signoff sim signoff/skavco.toml wake --corner slow --samples 0 -j 1` (bench wake, corner slow, no mismatch), drawn by `scripts/plots/wake.py` through `make doc/plots/wake_slow.png`.
+
+### 6.3 Phase noise against offset
+
+Not yet measured. The phase-noise estimate is part of the model, which is not built. Once the model writes its curves, `make plots` draws them against offset on a logarithmic axis with the limit of -118 dBc/Hz at 2.5 MHz marked (`scripts/plots/phase_noise.py`).
+
+### 6.4 Layout
+
+The figure below shows the drawn core, 18209 um2, with the tank's axis vertical, TANKP on the left and TANKN on the right. From the top edge down it holds the coil connections and the footer's MIM, the footer, the pair, the gate buses, the coupling MIMs, the varactors and fixed MIMs, the array and a logic row, with the pins along the bottom edge.
+
+![Layout of the drawn core](core_layout.png)
+
+Figure 2. Layout of the drawn core, without the implant and marker layers. Drawn by `layout/core.py` (`make layout`), which writes the GDS and this picture. DRC and LVS are judged by `signoff run signoff/core.toml`.
