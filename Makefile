@@ -89,6 +89,25 @@ $(CROSSINGS:%=crossing-%): crossing-%: rtl layout
 	[ $$status -eq 0 ] || echo "crossing $*: signoff sim exited with $$status"
 
 # ----------------------------------------------------------------------------
+# Model record, outside CI
+# ----------------------------------------------------------------------------
+# The model bench at the three corners and across the rail and temperature
+# ranges at tt. Each run keeps model_frequency.csv and model_phase_noise.csv
+# in its folder; the collector writes the datasheet's curves and its table.
+RECORD_JOBS ?= 3
+
+.PHONY: model-record
+
+model-record: layout
+	rm -rf build/record
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,slow,fast -j $(RECORD_JOBS) --out build/record/corners
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --at vdd=0.26,0.30 -j $(RECORD_JOBS) --out build/record/supply
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --at temp=-20,85 -j $(RECORD_JOBS) --out build/record/temperature
+	$(PYTHON) scripts/model_record.py build/record --frequency $(MODEL_FREQUENCY) \
+	  --noise $(MODEL_NOISE) --table doc/model_record.md \
+	  --command "make model-record"
+
+# ----------------------------------------------------------------------------
 # Datasheet plots and table
 # ----------------------------------------------------------------------------
 # The curves come from the model's CSV files, the start-up envelope from a
@@ -98,7 +117,7 @@ $(CROSSINGS:%=crossing-%): crossing-%: rtl layout
 PLOTS           := doc/plots
 MODEL_FREQUENCY ?= build/model/frequency.csv
 MODEL_NOISE     ?= build/model/phase_noise.csv
-MODEL_RUN       ?= make model, corner tt
+MODEL_RUN       ?= make model-record, corner tt
 WAKE_RUN        := $(SIGNOFF) sim $(CONFIG) wake --corner slow --samples 0 -j 1
 SIGNOFF_RUN     ?= build/signoff/skavco
 
