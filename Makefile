@@ -6,7 +6,7 @@ PYTHON   ?= python3
 CONFIG   := signoff/skavco.toml
 CORNER   ?= tt
 
-.PHONY: all rtl layout typical unit test sim crossings clean
+.PHONY: all rtl layout flow typical unit test sim crossings clean
 
 # ----------------------------------------------------------------------------
 # Typical whole-macro simulation
@@ -38,12 +38,27 @@ build/layout/core.gds: layout/core.py
 	$(LAYOUT_PYTHON) layout/core.py
 
 # ----------------------------------------------------------------------------
+# Sequencer through the OpenROAD flow
+# ----------------------------------------------------------------------------
+# The flow's routed netlist, as kit cells with their wire capacitance, is the
+# sequencer logic of the pdown bench.
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/sequencer/base
+
+flow: build/flow/sequencer_logic.sp
+
+build/flow/sequencer_logic.sp: rtl/sequencer.sv $(wildcard flow/*) skavco/cell_netlist.py
+	rm -f $@
+	flow/run.sh build/flow
+	$(PYTHON) -m skavco.cell_netlist $(FLOW_RESULTS)/6_final.v --spef $(FLOW_RESULTS)/6_final.spef \
+	  --subckt sequencer_logic --ports pd refclk buf_en ready --supplies vdd12 vss --out $@
+
+# ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: rtl layout unit
+test: rtl layout flow unit
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/core.toml
 

@@ -10,6 +10,7 @@
 .include spice/core.sp
 .include spice/analog.sp
 .include spice/sequencer.sp
+.include spice/sequencer_rtl.sp
 .include spice/skavco.sp
 .include benches/mirror.sp
 

@@ -9,13 +9,11 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include spice/core.sp
 .include spice/analog.sp
+* the sequencer's logic as the flow's netlist of kit cells (make flow)
 .include spice/sequencer.sp
+.include build/flow/sequencer_logic.sp
 .include spice/skavco.sp
 .include benches/mirror.sp
-
-.model sequencer_rtl d_cosim (simulation="ivlng"
-+                             sim_args=["$ROOT/build/rtl/sequencer.vvp"]
-+                             delay=200p)
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -64,8 +62,33 @@ Xready  ready_load  ready  vload  0  sg13g2_inv_1
 * 200 ns of settling, then the average over seven REFCLK periods
 .tran 20p 420n 0 100p
 .control
-save i(VDDC) i(VDD12) i(VIB)
+* the sequencer's latch, flops and outputs, which PD holds in reset
+set state_nodes = ( xlogic.clock_gate_enable_latched xlogic.clock_gate_gated_clock
++                   xlogic.reset_sync_0_ xlogic.reset_sync_1_ xlogic.count_0_ xlogic.count_1_
++                   xlogic.count_2_ xlogic.count_3_ bufen_cell ready_cell )
+save i(VDDC) i(VDD12) i(VIB) v(vdd12)
+foreach node $state_nodes
+  save v(xdut.xsequencer.$node)
+end
 run
+
+* An operating point from the transient fallback can leave the latch or a
+* flop undecided, so every state node must stay low for the whole run. A
+* node missing from the netlist keeps the level at the rail and fails.
+let state_max = 0
+foreach node $state_nodes
+  let level = v(vdd12)[0]
+  let level = vecmax(v(xdut.xsequencer.$node))
+  if level > state_max
+    let state_max = level
+  end
+end
+let state_limit = 0.1 * v(vdd12)[0]
+if state_max > state_limit
+  echo "error: a sequencer state node rose to $&state_max V in power-down"
+  quit 1
+end
+
 meas tran i_core avg i(VDDC) from=200n to=418.75n
 meas tran i_12 avg i(VDD12) from=200n to=418.75n
 meas tran i_bias avg i(VIB) from=200n to=418.75n

@@ -4,6 +4,7 @@ seq_cosim: wake-up sequencer RTL in d_cosim between kit cells
 * ============================================================================
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include spice/sequencer.sp
+.include spice/sequencer_rtl.sp
 
 * Output delay near the kit flop's clock-to-output time at typical (200 ps).
 .model sequencer_rtl d_cosim (simulation="ivlng"

@@ -1,8 +1,8 @@
 * ============================================================================
 * skavco.sp               macro top: analog top and wake-up sequencer
 * ============================================================================
-* The including deck defines the d_cosim model sequencer_rtl and includes the
-* kit's standard-cell netlist.
+* The including deck includes the kit's standard-cell netlist and a definition
+* of sequencer_logic.
 .subckt skavco vddc vdd12 vss ibias pd refclk code0 code1 code2 code3 vtune ckp ckn ready
 
 Xanalog     vddc  vdd12  vss  ibias  pd  buf_en  code0  code1  code2  code3  vtune  ckp  ckn  analog
