@@ -133,6 +133,7 @@ PLOTS           := doc/plots
 MODEL_FREQUENCY ?= build/model/frequency.csv
 MODEL_NOISE     ?= build/model/phase_noise.csv
 MODEL_RUN       ?= make model-record, corner tt
+MODEL_NOISE_RUN ?= make model-record, worst code at tt, slow and fast
 WAKE_RUN        := $(SIGNOFF) sim $(CONFIG) wake --corner slow --samples 0 -j 1
 SIGNOFF_RUN     ?= build/signoff/skavco
 
@@ -144,7 +145,7 @@ $(PLOTS)/frequency.png: scripts/plots/frequency.py scripts/plots/figure.py $(MOD
 	$(PYTHON) scripts/plots/frequency.py $(MODEL_FREQUENCY) --run "$(MODEL_RUN)" --out $@
 
 $(PLOTS)/phase_noise.png: scripts/plots/phase_noise.py scripts/plots/figure.py $(MODEL_NOISE)
-	$(PYTHON) scripts/plots/phase_noise.py $(MODEL_NOISE) --run "$(MODEL_RUN)" --out $@
+	$(PYTHON) scripts/plots/phase_noise.py $(MODEL_NOISE) --run "$(MODEL_NOISE_RUN)" --out $@
 
 $(PLOTS)/wake_slow.png: scripts/plots/wake.py scripts/plots/figure.py benches/wake.sp \
                         benches/wake.py build/layout/core.gds

@@ -42,9 +42,11 @@ figures come from ``signoff run signoff/skavco.toml`` on the schematic.
      - Each varactor is AC-coupled to its tank node through a MIM, its gate
        biased near 0.9 V from VDD12 through rhigh, source and drain at VTUNE.
      - Row tuning_gap (bench tune) at every corner, met on the schematic
-       with 8.9 MHz of least overlap at the fast corner. The VTUNE sweep at
-       the crossings outside CI and the model's agreement are not built
-       yet.
+       with 8.9 MHz of least overlap at the fast corner, and 10.25 MHz on
+       the extracted core. The model takes the varactor's large-signal
+       capacitance over the swing, and its row model_frequency (bench model)
+       holds it within 0.49% of the transistors at every code and corner
+       (``make model-record``).
    * - DR-3
      - Slow corner, 0.26 V, 85 C, code 15. A diode replica at 0.5 V drain
        set the pair 25 percent low through DIBL, and the margin came to 1.5
@@ -67,7 +69,9 @@ figures come from ``signoff run signoff/skavco.toml`` on the schematic.
      - Rows tuning_high, tuning_low and function (benches tune and func),
        met on the schematic: 2.620 GHz at the slow corner's top, 2.310 GHz
        at the fast corner's bottom, divide ratio 0.5000 at every corner. The
-       model's agreement is not built yet.
+       model's row model_frequency (bench model) reads its class-D factor
+       from the harmonics of one transient, 0.997 at each corner, and
+       agrees with 16 transients within 0.49% (``make model-record``).
    * - DR-5
      - Fast corner, code 15. An on switch node held at VSS followed the drain
        common mode below ground while its gate sat at 1.32 V, about 1.5 V
@@ -86,8 +90,11 @@ figures come from ``signoff run signoff/skavco.toml`` on the schematic.
      - PD closes a clock gate at the sequencer's input; REFCLK enters through
        a kit AND cell gated by PD, so nothing behind it toggles.
      - Row power_down_current (bench pdown, REFCLK running), met on the
-       schematic with 0.294 uA at the fast corner. The sequencer's own flops
-       enter the bench only with the flow's netlist, which is pending.
+       schematic with 0.294 uA at the fast corner. With the flow's cell
+       netlist of the sequencer in the bench, flops included, it reads
+       0.618 uA at the fast corner (``signoff sim signoff/skavco.toml pdown
+       --corner fast``). The cells draw 0.33 uA against the 0.15 uA of the
+       plan's budget (note on the sequencer cells' leakage).
    * - DR-7
      - An ideal IBIAS source into an open switch either climbed to several
        volts or clamped into VDD12 in power-down, and dumped charge into the
@@ -175,7 +182,9 @@ bench and corner that made them.
        func and startup at slow and report at tt. Aim not reached: 2.13
        times VDDC at tt (report bench, extracted), schematic estimate
        -120.6 dBc/Hz at fast, figure of merit 188.0 dBc/Hz at tt. Listed in
-       the pending list; the phase-noise row itself comes with the model.
+       the pending list. The model's estimate, which counts every device's
+       noise at the pair's zero crossing, reads -119.6 dBc/Hz at fast and a
+       figure of merit of 187.4 dBc/Hz at tt (``make model-record``).
    * - R2
      - At slow, 4 of the 20 wake seeds reached their power-down operating
        point only through the transient fallback, and the release state

@@ -61,12 +61,17 @@ The drain peaks at 2.13 times VDDC at tt (`signoff sim signoff/skavco.toml repor
 
 ## 3. Set-up
 
-The project needs the `signoff` sign-off command, KLayout with its Python module (`$PYTHON_EXE`), Magic and netgen for the drawn core, ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog 13, GNU make, Python 3.11 with numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`, which CI prints.
+The project needs the `signoff` sign-off command, KLayout with its Python module (`$PYTHON_EXE`), Magic and netgen for the drawn core, ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog 13, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (platform ihp-sg13g2), GNU make, Python 3.11 with numpy, pytest and matplotlib (for the datasheet's plots), and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`, which CI prints.
 
 ```
 make          # builds the sequencer and runs the typical whole-macro simulation and report
 make layout   # draws the core into build/layout/core.gds
+make flow     # the sequencer through the OpenROAD flow, and its cell netlist for the pdown bench
 make test     # unit tests, then signoff run on signoff/skavco.toml and signoff/core.toml
+make seq      # the sequencer's self-checking bench and reset test in Icarus
+make model-record   # the model at the corners and over VDDC and temperature, outside CI
+make plots          # the datasheet's curves into doc/plots
+make datasheet      # electrical characteristics from the last signoff run
 ```
 
 `make sim BENCH=wake CORNER=slow` runs one bench at one corner while working.
@@ -100,8 +105,9 @@ The state of each view is given below.
 | DRC and LVS | clean DRC and an LVS match in `signoff run signoff/core.toml` |
 | Extraction | capacitance only, 18209 um2 |
 | Extracted simulation | every bench of `signoff/skavco.toml`, and the start-up margin of the core alone in `signoff/core.toml` |
-| Model | not built |
-| Sequencer RTL | in co-simulation; self-checking bench, reset test and flow not built |
+| Model | `skavco/model.py`, parameters from block simulations of the extracted core by the bench model, described in "skavco frequency and phase-noise model" |
+| Sequencer RTL | in co-simulation in the function bench, self-checking bench and reset test in Icarus (bench seq) |
+| Sequencer layout | routed by the stock OpenROAD flow (`flow/run.sh`, bench flow); its cell netlist is simulated in the pdown bench |
 
 ## 6. Tree
 
@@ -110,9 +116,11 @@ The state of each view is given below.
 | `spice/` | one subcircuit a file: pair, bias, footer, array, varactor, coil, buffer, tspc, and the levels above (core, analog top, macro top, sequencer wrapper) |
 | `rtl/` | the wake-up sequencer |
 | `benches/` | ngspice decks and their measurement scripts |
-| `skavco/` | measurement code (zero crossings, peaks, envelope, wake-up time) |
-| `tests/` | unit tests of the measurement code, planted faults |
+| `skavco/` | measurement code (zero crossings, peaks, envelope, wake-up time), the model, the flow's report reader and cell-netlist writer, the datasheet's readers |
+| `tests/` | unit tests, planted faults, and the test inputs in `tests/cases/` |
 | `signoff/` | sign-off configurations (macro and drawn core), the locked limits and the pending list |
 | `layout/` | the script that draws the core |
+| `flow/` | the OpenROAD flow script, its configuration and constraints |
+| `scripts/` | the datasheet's plot scripts, its table generator and the model record's collector |
 | `crossings/` | configuration and table script of `make crossings`, outside CI |
-| `doc/` | review table and design notes |
+| `doc/` | datasheet, model description, review table and design notes |

@@ -102,18 +102,18 @@ The rows of the specification are listed below with their limits. Min and Max ar
 | wake_up | PD release to 90% of the final differential amplitude | | | 136.8 (slow) | at most 400 | ns | extracted core, bench wake |
 | wake_up_mismatch | the same over 20 mismatch samples | | | 148.1 (slow, sample 7) | at most 400 | ns | extracted core, bench wake |
 | power | core, buffers and bias in steady oscillation, worse of codes 0 and 15 | 0.636 (tt, code 0) | 0.636 | 0.636 (tt, code 0) | at most 1.4 | mW | extracted core, bench power |
-| power_down_current | every supply and IBIAS with PD high, REFCLK running | 0.286 (fast) | | 0.286 (fast) | at most 1 | uA | extracted core, bench pdown |
+| power_down_current | every supply and IBIAS with PD high, REFCLK running, sequencer as the flow's cell netlist | 0.618 (fast) | | 0.618 (fast) | at most 1 | uA | extracted core and routed sequencer's cells, bench pdown |
 | buffer_stability | phase margin of the buffer's feedback loop, loaded by its next stage | 73.3 (slow) | | | at least 60 | deg | buffer schematic, bench bufloop |
-| model_frequency | model against transistors, worst frequency error over the 16 codes | not yet measured | | | at most 1.5 | % | model |
-| phase_noise | worst code's phase-noise estimate at 2.5 MHz offset | not yet measured | | | at most -118 | dBc/Hz | model |
-| fom | figure of merit on core power at 2.5 MHz offset, worst code, tt | not yet measured | | | at least 188 (stretch) | dBc/Hz | model |
-| sequencer_bench | failures of the self-checking bench | not yet measured | | | at most 0 | | RTL |
-| sequencer_reset | outputs unknown after reset in Icarus | not yet measured | | | at most 0 | | RTL |
-| sequencer_slack_slow | worst setup or hold slack at the flow's slow corner, 5% derate | not yet measured | | | at least 0 | ns | routed sequencer |
-| sequencer_slack_fast | worst setup or hold slack at the flow's fast corner, 5% derate | not yet measured | | | at least 0 | ns | routed sequencer |
-| sequencer_route | routing and DRC violations | not yet measured | | | at most 0 | | routed sequencer |
+| model_frequency | model against transistors, worst frequency error over the 16 codes at VTUNE 0.55 V | 0.27 (fast) | 0.34 | 0.49 (slow) | at most 1.5 | % | model and extracted core, bench model |
+| phase_noise | worst code's phase-noise estimate at 2.5 MHz offset, from .noise | -120.2 (slow) | -119.9 | -119.6 (fast) | at most -118 | dBc/Hz | model, bench model |
+| fom | figure of merit on core power at 2.5 MHz offset, worst code, tt | | 187.4, unmet | | at least 188 (stretch) | dBc/Hz | model, bench model |
+| sequencer_bench | failures of the self-checking bench | | 0 | | at most 0 | | RTL in Icarus, bench seq |
+| sequencer_reset | outputs unknown after reset in Icarus | | 0 | | at most 0 | | RTL in Icarus, bench seq |
+| sequencer_slack_slow | worst setup or hold slack at the flow's slow corner (1.08 V, 125 C), 5% derate | | 0.380 | | at least 0 | ns | routed sequencer, bench flow |
+| sequencer_slack_fast | worst setup or hold slack at the flow's fast corner (1.32 V, -40 C), 5% derate | | 0.129 | | at least 0 | ns | routed sequencer, bench flow |
+| sequencer_route | routing and DRC violations | | 0 | | at most 0 | | routed sequencer, bench flow |
 
-The power row is judged at tt alone. The same bench reads 0.466 mW at slow and 0.876 mW at fast (`signoff sim signoff/skavco.toml power --corner C`). The model, with its phase-noise estimate and figure of merit, is not built yet, and neither are the sequencer's self-checking bench, its reset test and its flow. These rows stand on the sign-off's pending list. The pdown bench holds the sequencer's pin cells at transistor level, but its flops enter only with the flow's cell netlist.
+The power row is judged at tt alone. The same bench reads 0.466 mW at slow and 0.876 mW at fast (`signoff sim signoff/skavco.toml power --corner C`). The model's rows come from `signoff sim signoff/skavco.toml model --corner tt,slow,fast` in `make model-record`, and the sequencer's from `signoff sim signoff/skavco.toml seq flow --corner tt`, which run the same benches as the sign-off. The phase noise is an estimate built from .noise at the pair's operating points, not from a periodic noise analysis, which ngspice lacks (section 4.3). The figure of merit misses its stretch goal at tt by 0.6 dB and is listed as open. The sequencer's cells draw 0.33 uA of the power-down current at fast, over the 0.15 uA that the plan gave them, because its eight flops alone leak 0.16 uA there.
 
 ### 4.1 Project rows
 
@@ -146,9 +146,21 @@ At tt the drain peaks at 2.13 times VDDC (`signoff sim signoff/skavco.toml repor
 
 The five crossings of the corner ranges (`make crossings`, outside CI) are tabled in "skavco at the crossings", section 2. Every row holds at each of them except two. stress_buffer reads 1.416 V at fast and cold with the 1.32 V rail, and power_down_current reads as not measured at the two ss crossings, where the bench's reading (58 and 418 pA) is too small for the sign-off to take.
 
+### 4.3 Model
+
+The model of "skavco frequency and phase-noise model" takes the tank's capacitance per bit, the varactor's C-V, the harmonics of the steady swing, the core power and the noise at the tank's port from block simulations of the extracted core at each corner. It is checked against 16 transients of the analog top at VTUNE = 0.55 V. The figures at each corner are given below (`signoff sim signoff/skavco.toml model --corner tt,slow,fast`, run by `make model-record`).
+
+| Corner | Worst frequency error | Phase noise at 2.5 MHz, worst code | Figure of merit, worst code | Noise factor | Loaded Q | Differential amplitude | Core power |
+|---|---|---|---|---|---|---|---|
+| tt | 0.34% (code 0) | -119.9 dBc/Hz (code 0) | 187.4 dBc/Hz | 4.0 dB | 5.38 | 0.602 V | 0.192 mW |
+| slow | 0.49% (code 0) | -120.2 dBc/Hz (code 0) | 188.2 dBc/Hz | 4.0 dB | 5.43 | 0.561 V | 0.171 mW |
+| fast | 0.27% (code 0) | -119.6 dBc/Hz (code 0) | 186.7 dBc/Hz | 3.9 dB | 5.33 | 0.643 V | 0.215 mW |
+
+The phase noise is a Leeson estimate whose noise factor comes from .noise at the pair's DC point and at its zero crossing, with every device counted as if that point held for the whole cycle, so it errs high. ngspice has no periodic noise analysis. The loaded Q includes the switches and the footer through the energy balance of the steady swing.
+
 ## 5. Power-down and wake-up timing
 
-With PD high the footer is off, the pair's gates are pulled to VSS, the IBIAS path is open, the varactor bias is off, the buffers are disabled with their outputs low, and the sequencer's clock gate is closed, so REFCLK may keep running. PD acts asynchronously, and the stress rows of section 4 include power-down entry while the core oscillates.
+With PD high the footer is off, the pair's gates are pulled to VSS, the IBIAS path is open, the varactor bias is off, the buffers are disabled with their outputs low, and the sequencer's clock gate is closed, so REFCLK may keep running. PD acts asynchronously, and the stress rows of section 4 include power-down entry while the core oscillates. In power-down the macro draws 0.618 uA at fast with REFCLK running (row power_down_current), of which the sequencer's routed cells take 0.33 uA, and 0.011 uA at tt (`signoff sim signoff/skavco.toml pdown --corner tt`).
 
 After PD falls, IBIAS charges the bias node, the gates follow through Rg, and the tank grows from its own noise to its final amplitude. The sequencer's reset is released through two flops on REFCLK, and its count then raises BUF_EN and, two cycles later, READY. The events below are measured from the fall of PD, and every run in the table simulates the extracted core.
 
@@ -166,7 +178,11 @@ When PD falls while REFCLK is high, as in the function bench, the gate that PD c
 
 ### 6.1 Frequency against VTUNE
 
-Not yet measured. The curve of each of the 16 codes comes from the model, which is not built. Once the model writes its curves, `make plots` draws them with the band of 2.36 to 2.52 GHz shaded (`scripts/plots/frequency.py`). Until then the band's coverage is given by the tuning rows of section 4, which the tune bench measures at both VTUNE ends of every code.
+The figure below shows the model's frequency of each of the 16 codes against VTUNE at tt, with the band of 2.36 to 2.52 GHz shaded. At the VTUNE ends the model's band edges lie within 0.6% of the tune bench's transistor figures (2.551 against 2.566 GHz at the slow corner's top, 2.298 against 2.298 GHz at the fast corner's bottom). The same curves at the other corners, supplies and temperatures are summed up in "skavco model record".
+
+![Frequency against VTUNE](plots/frequency.png)
+
+Figure 1. Frequency against VTUNE for the 16 codes, model at tt. Run: `make model-record` (`signoff sim signoff/skavco.toml model --corner tt`, bench model), drawn by `scripts/plots/frequency.py`.
 
 ### 6.2 Start-up envelope at the slow corner
 
@@ -174,11 +190,15 @@ The figure below shows the differential tank voltage after PD falls at the slow 
 
 ![Start-up envelope at the slow corner](plots/wake_slow.png)
 
-Figure 1. Start-up envelope at the slow corner. Run: `signoff sim signoff/skavco.toml wake --corner slow --samples 0 -j 1` (bench wake, corner slow, no mismatch), drawn by `scripts/plots/wake.py` through `make doc/plots/wake_slow.png`.
+Figure 2. Start-up envelope at the slow corner. Run: `signoff sim signoff/skavco.toml wake --corner slow --samples 0 -j 1` (bench wake, corner slow, no mismatch), drawn by `scripts/plots/wake.py` through `make doc/plots/wake_slow.png`.
 
 ### 6.3 Phase noise against offset
 
-Not yet measured. The phase-noise estimate is part of the model, which is not built. Once the model writes its curves, `make plots` draws them against offset on a logarithmic axis with the limit of -118 dBc/Hz at 2.5 MHz marked (`scripts/plots/phase_noise.py`).
+The figure below shows the model's phase-noise estimate of the worst code (code 0) at each corner against offset, with the limit of -118 dBc/Hz at 2.5 MHz marked. It is a Leeson estimate from .noise at the pair's operating points, not a periodic noise analysis, so it holds the 1/f^2 region alone.
+
+![Phase noise against offset](plots/phase_noise.png)
+
+Figure 3. Phase-noise estimate against offset, worst code at tt, slow and fast. Run: `make model-record` (`signoff sim signoff/skavco.toml model --corner tt,slow,fast`, bench model), drawn by `scripts/plots/phase_noise.py`.
 
 ### 6.4 Layout
 
@@ -186,4 +206,4 @@ The figure below shows the drawn core, 18209 um2, with the tank's axis vertical,
 
 ![Layout of the drawn core](core_layout.png)
 
-Figure 2. Layout of the drawn core, without the implant and marker layers. Drawn by `layout/core.py` (`make layout`), which writes the GDS and this picture. DRC and LVS are judged by `signoff run signoff/core.toml`.
+Figure 4. Layout of the drawn core, without the implant and marker layers. Drawn by `layout/core.py` (`make layout`), which writes the GDS and this picture. DRC and LVS are judged by `signoff run signoff/core.toml`.
