@@ -23,7 +23,7 @@ Every transistor row of the specification has its bench. The core is drawn, clea
 
 ## 2. Results
 
-The rows of the specification are judged by `signoff run signoff/skavco.toml` (the sign-off step of `make test`) at the corners of the lock: tt (0.28 V, 1.2 V, 27 C), slow (ss, 0.26 V, 1.08 V, -20 C, worst-case passives) and fast (ff, 0.30 V, 1.32 V, 85 C, best-case passives). The figures below are the worst corners of that run on a clean clone of the present design (`.ci/run`, 2314 s on 8 cores, ending SIGNOFF OPEN), with the core simulated from its extraction (capacitance only) and the coil, buffers and dividers from their schematics. The sign-off prints every row "on the schematic", because those blocks are not drawn.
+The rows of the specification are judged by `signoff run signoff/skavco.toml` (the sign-off step of `make test`) at the corners of the lock: tt (0.28 V, 1.2 V, 27 C), slow (ss, 0.26 V, 1.08 V, -20 C, worst-case passives) and fast (ff, 0.30 V, 1.32 V, 85 C, best-case passives). The figures below are the worst corners of that run on a clean clone of the present design (`.ci/run`, 3362 s on 8 cores, ending SIGNOFF OPEN with 27 of 28 rows met and every planted fault caught), with the core simulated from its extraction (capacitance only) and the coil, buffers and dividers from their schematics. The sign-off prints every row "on the schematic", because those blocks are not drawn. Each row's minimum, typical and maximum over its corners are in [the skavco datasheet](doc/datasheet.md), section 4, and in "skavco electrical characteristics", generated from the same run.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
@@ -37,10 +37,16 @@ The rows of the specification are judged by `signoff run signoff/skavco.toml` (t
 | wake_up, release to 90% amplitude | at most 400 ns | 136.8 ns | slow | extracted core, bench wake |
 | wake_up_mismatch, 20 seeds | at most 400 ns | 148.1 ns | slow, sample 7 | extracted core, bench wake |
 | power, core, buffers and bias | at most 1.4 mW | 0.636 mW (0.466 at slow, 0.876 at fast, by `signoff sim`) | tt, code 0 | extracted core, bench power |
-| power_down_current | at most 1 uA | 0.286 uA | fast | extracted core, bench pdown |
+| power_down_current | at most 1 uA | 0.618 uA, of which the sequencer's routed cells draw 0.33 uA | fast | extracted core and the flow's cell netlist, bench pdown |
 | buffer_stability, phase margin | at least 60 deg | 73.3 deg | slow | buffer schematic, bench bufloop |
-| model_frequency, phase_noise, fom | | not built | | model |
-| sequencer_bench, sequencer_reset, slack and routing | | not built | | RTL and flow |
+| model_frequency, model against 16 transients | at most 1.5% | 0.49% (0.34 at tt, 0.27 at fast) | slow, code 0 | model and extracted core, bench model |
+| phase_noise, worst code at 2.5 MHz | at most -118 dBc/Hz | -119.6 dBc/Hz (-119.9 at tt, -120.2 at slow) | fast, code 0 | model estimate from .noise, bench model |
+| fom, stretch | at least 188 dBc/Hz | 187.4 dBc/Hz, unmet stretch | tt, code 0 | model, bench model |
+| sequencer_bench, self-checking bench | 0 failures | 0 | once | RTL in Icarus, bench seq |
+| sequencer_reset, unknown outputs after reset | 0 | 0 | once | RTL in Icarus, bench seq |
+| sequencer_slack_slow, 5% derate | at least 0 ns | 0.380 ns | flow's slow corner | routed sequencer, bench flow |
+| sequencer_slack_fast, 5% derate | at least 0 ns | 0.129 ns | flow's fast corner | routed sequencer, bench flow |
+| sequencer_route, routing and DRC violations | 0 | 0 | once | routed sequencer, bench flow |
 
 The tune bench also checks every code at both VTUNE ends for the divider: its ratio reads 0.49999 to 0.50001 at every corner, and the buffers' duty cycle 0.439 to 0.460 at slow, 0.476 to 0.478 at tt and 0.477 to 0.482 at fast. The project adds rows of its own to the same run. The thin-oxide devices other than the pair are held at 1.32 V, and the settled wake-up amplitude must reach 0.5 V differential peak, so that a die that never oscillates cannot pass the wake-up row on its noise floor.
 
@@ -57,7 +63,9 @@ The tune bench also checks every code at both VTUNE ends for the divider: its ra
 
 The buffers' gates stay within about 1.26 V when BUF_EN rises into a running tank, but their rail-to-rail output stages overshoot the 1.32 V rail by the Miller step of each inverter. The drawn core alone with the coil model has its own configuration, `signoff/core.toml`, which the same run ends SIGNOFF PASS: DRC clean in the kit's KLayout deck, an LVS match, 18209 um2, and a start-up margin of the core alone of 2.49 at slow and 85 C (2.98 at -20 C), against the limit of 2. The five crossings of the corner ranges (`make crossings`, outside CI) are tabled in "skavco at the crossings", section 2: every row holds at each of them except stress_buffer at fast and cold with a 1.32 V rail (1.416 V), and the power-down current, which reads as not measured at the two ss crossings because the bench's reading there (58 and 418 pA) is too small for the sign-off to take.
 
-The drain peaks at 2.13 times VDDC at tt (`signoff sim signoff/skavco.toml report --corner tt`) rather than the 3.5 of an ideal class-D tank, because the AC-coupled gate turns each switch off before the opposite drain returns to ground (see the note on the pair's operating point). The replica is 15 um, 0.15 of a pair switch, the bias point that kept the first phase-noise estimate and the typical figure of merit at 188 dBc/Hz. The phase-noise estimate of the model will use the transistors' amplitude.
+The drain peaks at 2.13 times VDDC at tt (`signoff sim signoff/skavco.toml report --corner tt`) rather than the 3.5 of an ideal class-D tank, because the AC-coupled gate turns each switch off before the opposite drain returns to ground (see the note on the pair's operating point). The replica is 15 um, 0.15 of a pair switch.
+
+The model ("skavco frequency and phase-noise model") takes its parameters from block simulations of the extracted core at each corner and is checked against 16 transients of the analog top. Its phase noise is a Leeson estimate whose noise factor comes from .noise at the pair's DC point and zero crossing, with every device counted as if that point held for the whole cycle, so it errs high; ngspice has no periodic noise analysis. With that noise factor the stretch figure of merit misses 188 dBc/Hz at tt by 0.6 dB, which is listed as open. `make model-record` runs the model across VDDC and temperature as well ("skavco model record"), and [the skavco datasheet](doc/datasheet.md) gathers the rows, timing and curves.
 
 ## 3. Set-up
 

@@ -8,7 +8,7 @@ skavco generates the local-oscillator clock of a duty-cycled 2.4 GHz Bluetooth L
 
 PD stops the core, the bias and the buffers at once. After PD falls, a SystemVerilog sequencer counts reference-clock cycles, then enables the buffers and asserts READY. The coil is a lumped differential model outside the drawn core. The drawn core holds the pair, the coupling capacitors, the replica, the footer, the array and the varactors, and is clean in DRC and LVS.
 
-Figures in this datasheet come from the sign-off run of a clean clone of the present design (`.ci/run`, 2314 s on 8 cores, in which `signoff run signoff/skavco.toml` ended SIGNOFF OPEN and `signoff run signoff/core.toml` SIGNOFF PASS), unless a table or caption names another run. In every bench the core is simulated from its extraction (capacitance only), while the coil model, the buffers and the dividers are simulated from their schematics.
+Figures in this datasheet come from the sign-off run of a clean clone of the present design (`.ci/run`, 3362 s on 8 cores, in which `signoff run signoff/skavco.toml` ended SIGNOFF OPEN with 27 of its 28 rows met and its three planted faults caught, and `signoff run signoff/core.toml` SIGNOFF PASS), unless a table or caption names another run. In every bench the core is simulated from its extraction (capacitance only), while the coil model, the buffers and the dividers are simulated from their schematics.
 
 ### 1.1 Block diagram
 
@@ -87,23 +87,23 @@ The benches apply the external parts and loads below.
 
 ## 4. Electrical characteristics
 
-The rows of the specification are listed below with their limits. Min and Max are taken over the corners, temperatures and mismatch samples at which the row is judged, with the place in parentheses, and Typ is the value at tt. The sign-off run's summary gives the worst place of each row, with a few further corners, so a cell that it does not give is left blank. `make datasheet` writes every cell from the latest sign-off run into "skavco electrical characteristics".
+The rows of the specification are listed below with their limits. Min and Max are taken over the corners, temperatures and mismatch samples at which the row is judged, with the place in parentheses, and Typ is the value at tt. The same figures, with every bench figure named, are in "skavco electrical characteristics", which `make datasheet` generates from that run's values.
 
 | Row | Parameter | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
 | function_typical | divider output over tank frequency after READY, code 8, VTUNE 0.55 V | 0.5000 (tt) | 0.5000 | 0.5000 (tt) | 0.4975 to 0.5025 | | extracted core, bench func |
 | function | the same at every corner | 0.5000 (every corner) | 0.5000 | 0.5000 (every corner) | 0.4975 to 0.5025 | | extracted core, bench func |
-| tuning_low | lowest frequency over the 16 codes and the VTUNE range | | | 2.298 (fast) | at most 2.36 | GHz | extracted core, bench tune |
-| tuning_high | highest frequency over the 16 codes and the VTUNE range | 2.566 (slow) | | | at least 2.52 | GHz | extracted core, bench tune |
-| tuning_gap | least overlap of adjacent codes inside 2.36 to 2.52 GHz | 10.25 (fast) | | | at least 0 | MHz | extracted core, bench tune |
+| tuning_low | lowest frequency over the 16 codes and the VTUNE range | 2.170 (slow) | 2.230 | 2.298 (fast) | at most 2.36 | GHz | extracted core, bench tune |
+| tuning_high | highest frequency over the 16 codes and the VTUNE range | 2.566 (slow) | 2.613 | 2.655 (fast) | at least 2.52 | GHz | extracted core, bench tune |
+| tuning_gap | least overlap of adjacent codes inside 2.36 to 2.52 GHz | 10.25 (fast) | 12.7 | 12.7 (tt) | at least 0 | MHz | extracted core, bench tune |
 | startup_margin | worst code's negative conductance over tank loss at 0.26 V | 2.34 (slow, 85 C) | | 2.84 (slow, -20 C) | at least 2 | | extracted core, bench startup |
-| stress_vgs | peak gate-source voltage of the pair | | | 0.808 (slow) | at most 1.32 | V | extracted core, bench stress |
-| stress_vds | peak drain-source voltage of the pair | | | 0.656 (fast) | at most 1.32 | V | extracted core, bench stress |
-| wake_up | PD release to 90% of the final differential amplitude | | | 136.8 (slow) | at most 400 | ns | extracted core, bench wake |
-| wake_up_mismatch | the same over 20 mismatch samples | | | 148.1 (slow, sample 7) | at most 400 | ns | extracted core, bench wake |
+| stress_vgs | peak gate-source voltage of the pair | 0.656 (fast) | 0.738 | 0.808 (slow) | at most 1.32 | V | extracted core, bench stress |
+| stress_vds | peak drain-source voltage of the pair | 0.575 (slow) | 0.615 | 0.656 (fast) | at most 1.32 | V | extracted core, bench stress |
+| wake_up | PD release to 90% of the final differential amplitude | 59.5 (fast) | 91.5 | 136.8 (slow) | at most 400 | ns | extracted core, bench wake |
+| wake_up_mismatch | the same over 20 mismatch samples | 133.4 (slow, sample 10) | | 148.1 (slow, sample 7) | at most 400 | ns | extracted core, bench wake |
 | power | core, buffers and bias in steady oscillation, worse of codes 0 and 15 | 0.636 (tt, code 0) | 0.636 | 0.636 (tt, code 0) | at most 1.4 | mW | extracted core, bench power |
 | power_down_current | every supply and IBIAS with PD high, REFCLK running, sequencer as the flow's cell netlist | 0.618 (fast) | | 0.618 (fast) | at most 1 | uA | extracted core and routed sequencer's cells, bench pdown |
-| buffer_stability | phase margin of the buffer's feedback loop, loaded by its next stage | 73.3 (slow) | | | at least 60 | deg | buffer schematic, bench bufloop |
+| buffer_stability | phase margin of the buffer's feedback loop, loaded by its next stage | 73.3 (slow) | 73.7 | 78.1 (fast) | at least 60 | deg | buffer schematic, bench bufloop |
 | model_frequency | model against transistors, worst frequency error over the 16 codes at VTUNE 0.55 V | 0.27 (fast) | 0.34 | 0.49 (slow) | at most 1.5 | % | model and extracted core, bench model |
 | phase_noise | worst code's phase-noise estimate at 2.5 MHz offset, from .noise | -120.2 (slow) | -119.9 | -119.6 (fast) | at most -118 | dBc/Hz | model, bench model |
 | fom | figure of merit on core power at 2.5 MHz offset, worst code, tt | | 187.4, unmet | | at least 188 (stretch) | dBc/Hz | model, bench model |
@@ -113,7 +113,7 @@ The rows of the specification are listed below with their limits. Min and Max ar
 | sequencer_slack_fast | worst setup or hold slack at the flow's fast corner (1.32 V, -40 C), 5% derate | | 0.129 | | at least 0 | ns | routed sequencer, bench flow |
 | sequencer_route | routing and DRC violations | | 0 | | at most 0 | | routed sequencer, bench flow |
 
-The power row is judged at tt alone. The same bench reads 0.466 mW at slow and 0.876 mW at fast (`signoff sim signoff/skavco.toml power --corner C`). The model's rows come from `signoff sim signoff/skavco.toml model --corner tt,slow,fast` in `make model-record`, and the sequencer's from `signoff sim signoff/skavco.toml seq flow --corner tt`, which run the same benches as the sign-off. The phase noise is an estimate built from .noise at the pair's operating points, not from a periodic noise analysis, which ngspice lacks (section 4.3). The figure of merit misses its stretch goal at tt by 0.6 dB and is listed as open. The sequencer's cells draw 0.33 uA of the power-down current at fast, over the 0.15 uA that the plan gave them, because its eight flops alone leak 0.16 uA there.
+The power row is judged at tt alone. The same bench reads 0.466 mW at slow and 0.876 mW at fast (`signoff sim signoff/skavco.toml power --corner C`). The model's rows and the sequencer's come from the same sign-off run, and `make model-record` and `signoff sim signoff/skavco.toml seq flow --corner tt` read the same figures. The phase noise is an estimate built from .noise at the pair's operating points, not from a periodic noise analysis, which ngspice lacks (section 4.3). The figure of merit misses its stretch goal at tt by 0.6 dB and is listed as open. The sequencer's cells draw 0.33 uA of the power-down current at fast, over the 0.15 uA that the plan gave them, because its eight flops alone leak 0.16 uA there.
 
 ### 4.1 Project rows
 
@@ -157,6 +157,20 @@ The model of "skavco frequency and phase-noise model" takes the tank's capacitan
 | fast | 0.27% (code 0) | -119.6 dBc/Hz (code 0) | 186.7 dBc/Hz | 3.9 dB | 5.33 | 0.643 V | 0.215 mW |
 
 The phase noise is a Leeson estimate whose noise factor comes from .noise at the pair's DC point and at its zero crossing, with every device counted as if that point held for the whole cycle, so it errs high. ngspice has no periodic noise analysis. The loaded Q includes the switches and the footer through the energy balance of the steady swing.
+
+### 4.4 Model record over the rail and temperature
+
+`make model-record` runs the model bench at tt across VDDC and temperature, outside CI. The table below gives the model's tuning span over the 16 codes and VTUNE from 0.2 to 0.9 V, its worst phase-noise estimate over the same points, and its error against the 16 transients at VTUNE = 0.55 V. "skavco model record" holds the same run with the three corners.
+
+| VDDC | Temperature | Lowest | Highest | Phase noise at 2.5 MHz, worst | Model error, worst code |
+|---|---|---|---|---|---|
+| 0.26 V | 27 C | 2.229 GHz | 2.598 GHz | -119.2 dBc/Hz | 0.23% |
+| 0.28 V | -20 C | 2.225 GHz | 2.592 GHz | -120.4 dBc/Hz | 0.51% |
+| 0.28 V | 27 C | 2.229 GHz | 2.598 GHz | -119.7 dBc/Hz | 0.34% |
+| 0.28 V | 85 C | 2.233 GHz | 2.604 GHz | -119.1 dBc/Hz | 0.14% |
+| 0.30 V | 27 C | 2.229 GHz | 2.598 GHz | -120.2 dBc/Hz | 0.45% |
+
+The model's pushing at code 8 is under 12 MHz/V at tt over that range, because the class-D swing moves the varactor's large-signal capacitance only a little. The tune bench's transistors are not run at these points.
 
 ## 5. Power-down and wake-up timing
 
