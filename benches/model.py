@@ -27,6 +27,7 @@ CORE_CURRENT          = "i(vddc)"
 WINDOW_S              = 15e-9
 CHECK_WINDOW_S        = 9.9e-9
 SETTLED_LIMIT         = 0.002
+STEADY_LIMIT          = 0.005
 MINIMUM_AMPLITUDE_V   = 0.1
 HYSTERESIS_V          = 0.05
 HARMONIC_PERIODS      = 30
@@ -102,7 +103,7 @@ def varactor_gate(lines: list[list[str]]) -> str:
     if "xvar_gatep" not in nodes:
         raise ModelError("no node xvar_gatep in the core's netlist; the model reads the "
                          "drawn core")
-    return "xcore.xvar_gatep"
+    return "xdut.xcore.xvar_gatep"
 
 
 # ----------------------------------------------------------------------------
@@ -187,19 +188,47 @@ def read_transient(path: Path, vddc_v: float) -> tuple[model.Waveform, float, fl
     differential = model.harmonic_amplitudes_v(time, tank, frequency, HARMONIC_PERIODS)
     common_v = model.harmonic_amplitudes_v(time, common, frequency, HARMONIC_PERIODS)
     inside = time >= time[-1] - WINDOW_S
-    current = -float(np.trapezoid(waves[CORE_CURRENT][inside], time[inside])
-                     / (time[inside][-1] - time[inside][0]))
-    if not current > 0:
-        raise ModelError(f"{path.name}: core current {current!r} A is not positive")
-
-    # pair's operating point at the differential zero crossings
     crossings = measure.rising_crossings(time[inside], tank[inside], 0.0, HYSTERESIS_V)
     if crossings.size < 3:
         raise ModelError(f"{path.name}: {crossings.size} rising crossings in the window")
+
+    # core current over whole periods
+    current = -mean_between(time, waves[CORE_CURRENT], crossings[0], crossings[-1])
+    if not current > 0:
+        raise ModelError(f"{path.name}: core current {current!r} A is not positive")
+    check_steady(path.name, time, waves[CORE_CURRENT], tank, crossings)
+
+    # pair's operating point at the differential zero crossings
     point = {name: float(np.mean(np.interp(crossings, time, waves[column])))
              for name, column in (("gate_p", GATES[0]), ("gate_n", GATES[1]),
                                   ("drain_p", TANK[0]), ("drain_n", TANK[1]))}
     return (model.Waveform(differential, common_v), current * vddc_v, frequency, point)
+
+
+def mean_between(time: np.ndarray, signal: np.ndarray, start: float, stop: float) -> float:
+    """Mean from start to stop, the integral read at both times exactly."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise ModelError(f"{start:.4g} to {stop:.4g} s is outside the record")
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (signal[1:] + signal[:-1]) / 2)))
+    return float((np.interp(stop, time, integral) - np.interp(start, time, integral))
+                 / (stop - start))
+
+
+def check_steady(name: str, time: np.ndarray, current: np.ndarray, tank: np.ndarray,
+                 crossings: np.ndarray) -> None:
+    """The core current and the swing must agree between the window's halves.
+
+    The core current peaks at more than twice its mean within each period,
+    so each half spans whole periods.
+    """
+    middle = crossings[crossings.size // 2]
+    halves = ((crossings[0], middle), (middle, crossings[-1]))
+    means = [mean_between(time, current, *half) for half in halves]
+    swings = [float(np.ptp(tank[(time >= start) & (time <= stop)])) for start, stop in halves]
+    for what, (one, other) in (("core current", means), ("swing", swings)):
+        if not one or abs(other - one) > STEADY_LIMIT * abs(one):
+            raise ModelError(f"{name}: {what} moves from {one:.5g} to {other:.5g} between the "
+                             f"halves of the window, more than {100 * STEADY_LIMIT:.1f}%")
 
 
 def read_port_noise(output: str) -> float:
@@ -266,8 +295,10 @@ def main() -> int:
         chokes = "\n".join(
             f"V{name} {name}_src 0 {value:.6g}\nL{name} {name}_src {node} 1"
             for name, node, value in (
-                ("gp", "xcore.gatep", crossing["gate_p"]), ("gn", "xcore.gaten", crossing["gate_n"]),
-                ("dp", "tankp", crossing["drain_p"]), ("dn", "tankn", crossing["drain_n"])))
+                ("gp", "xdut.xcore.gatep", crossing["gate_p"]),
+                ("gn", "xdut.xcore.gaten", crossing["gate_n"]),
+                ("dp", "xdut.tankp", crossing["drain_p"]),
+                ("dn", "xdut.tankn", crossing["drain_n"])))
         port_noise = {}
         for point, operating_point in (("dc", ""), ("crossing", chokes)):
             output = run_ngspice(write_deck("noise", folder, dict(

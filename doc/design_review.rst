@@ -45,7 +45,7 @@ figures come from ``signoff run signoff/skavco.toml`` on the schematic.
        with 8.9 MHz of least overlap at the fast corner, and 10.25 MHz on
        the extracted core. The model takes the varactor's large-signal
        capacitance over the swing, and its row model_frequency (bench model)
-       holds it within 0.49% of the transistors at every code and corner
+       holds it within 0.50% of the transistors at every code and corner
        (``make model-record``).
    * - DR-3
      - Slow corner, 0.26 V, 85 C, code 15. A diode replica at 0.5 V drain
@@ -71,7 +71,7 @@ figures come from ``signoff run signoff/skavco.toml`` on the schematic.
        at the fast corner's bottom, divide ratio 0.5000 at every corner. The
        model's row model_frequency (bench model) reads its class-D factor
        from the harmonics of one transient, 0.997 at each corner, and
-       agrees with 16 transients within 0.49% (``make model-record``).
+       agrees with 16 transients within 0.50% (``make model-record``).
    * - DR-5
      - Fast corner, code 15. An on switch node held at VSS followed the drain
        common mode below ground while its gate sat at 1.32 V, about 1.5 V

@@ -267,7 +267,7 @@ X9 vtune xvar_gatep vtune vss sg13_lv_nmos w=2u l=1u
 
 
 def test_varactor_gate_of_a_drawn_core():
-    assert bench.varactor_gate(bench.core_lines(NETLIST)) == "xcore.xvar_gatep"
+    assert bench.varactor_gate(bench.core_lines(NETLIST)) == "xdut.xcore.xvar_gatep"
 
 
 def test_netlist_without_the_drawn_core_fails():
@@ -276,3 +276,33 @@ def test_netlist_without_the_drawn_core_fails():
     schematic = NETLIST.replace("xvar_gatep", "xvar.gatep")
     with pytest.raises(ModelError):
         bench.varactor_gate(bench.core_lines(schematic))
+
+
+def steady_record(current_drift: float, swing_drift: float):
+    frequency = 2.4e9
+    time = np.linspace(0, 120e-9, 60001)
+    ramp = (time - time[-1]) / bench.WINDOW_S
+    # a rectified ripple that peaks at over twice its mean, as the core's does
+    current = -0.7e-3 * (1 + current_drift * ramp) * np.pi / 2 * np.abs(
+        np.sin(np.pi * frequency * time))
+    tank = 0.3 * (1 + swing_drift * ramp) * np.sin(2 * np.pi * frequency * time)
+    crossings = np.arange(252, 289) / frequency
+    return time, current, tank, crossings
+
+
+def test_mean_over_whole_periods_of_a_ripple():
+    time, current, _, crossings = steady_record(0.0, 0.0)
+    assert bench.mean_between(time, current, crossings[0], crossings[-1]) == pytest.approx(
+        -0.7e-3, rel=1e-4)
+    with pytest.raises(ModelError):
+        bench.mean_between(time, current, -1e-9, crossings[-1])
+
+
+def test_steady_record_passes_and_a_drifting_one_fails():
+    bench.check_steady("steady", *steady_record(0.0, 0.0))
+    with pytest.raises(ModelError):
+        bench.check_steady("current", *steady_record(0.02, 0.0))
+    with pytest.raises(ModelError):
+        bench.check_steady("current falling", *steady_record(-0.02, 0.0))
+    with pytest.raises(ModelError):
+        bench.check_steady("swing", *steady_record(0.0, 0.02))

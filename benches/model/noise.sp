@@ -10,6 +10,7 @@ model noise: noise at the tank port at an operating point of the pair
 * ----------------------------------------------------------------------------
 .include SIGNOFF_HEADER
 .include SIGNOFF_NETLIST
+.include PROJECT_ROOT/spice/analog.sp
 .include PROJECT_ROOT/benches/mirror.sp
 
 .param code   = 8
@@ -21,27 +22,29 @@ model noise: noise at the tank port at an operating point of the pair
 VDDC   vddc    0  {vdd}
 VDD12  vdd12   0  {vdd12}
 XIB    ibias   vdd12  0  ibias_mirror
-VPD    pd      0  0
-VEN    buf_en  0  {vdd12}
-VVT    vtune   0  {tuning}
-VC0    code0   0  {vdd12*(code - 2*floor(code/2))}
-VC1    code1   0  {vdd12*(floor(code/2) - 2*floor(code/4))}
-VC2    code2   0  {vdd12*(floor(code/4) - 2*floor(code/8))}
-VC3    code3   0  {vdd12*floor(code/8)}
+VPD    pd_in   0  0
+RPD    pd_in   pd      1k
+VEN    en_in   0  {vdd12}
+REN    en_in   buf_en  1k
+VVT    vt_in   0  {tuning}
+RVT    vt_in   vtune   1k
+VC0    c0_in   0  {vdd12*(code - 2*floor(code/2))}
+VC1    c1_in   0  {vdd12*(floor(code/2) - 2*floor(code/4))}
+VC2    c2_in   0  {vdd12*(floor(code/4) - 2*floor(code/8))}
+VC3    c3_in   0  {vdd12*floor(code/8)}
+RC0    c0_in   code0   1k
+RC1    c1_in   code1   1k
+RC2    c2_in   code2   1k
+RC3    c3_in   code3   1k
 
 * ----------------------------------------------------------------------------
 * Tank
 * ----------------------------------------------------------------------------
-* The analog top's core, coil, buffers and coil-feed wiring, with the
-* dividers as the buffers' load, so the test sources reach the tank nodes.
-Xcore  tankp  tankn  vddc  vdd12  0  ibias  pd  code0  code1  code2  code3  vtune  core
-Xcoil  tankp  tankn  vddc  coil
-Xbufp  tankp  ckp  buf_en  vdd12  0  buffer
-Xbufn  tankn  ckn  buf_en  vdd12  0  buffer
-Cwp    tankp  0    15f
-Cwn    tankn  0    15f
-Xdivp  ckp    divp  vdd12  0  tspc
-Xdivn  ckn    divn  vdd12  0  tspc
+* the analog top with the dividers as its load; the test sources reach its
+* tank nodes by their hierarchical names
+Xdut   vddc  vdd12  0  ibias  pd  buf_en  code0  code1  code2  code3  vtune  ckp  ckn  analog
+Xdivp  ckp   divp   vdd12  0  tspc
+Xdivn  ckn   divn   vdd12  0  tspc
 
 * ----------------------------------------------------------------------------
 * Operating point
@@ -54,7 +57,7 @@ OPERATING_POINT
 * ----------------------------------------------------------------------------
 * Test source
 * ----------------------------------------------------------------------------
-ITEST  tankn  tankp  dc 0  ac 1
+ITEST  xdut.tankn  xdut.tankp  dc 0  ac 1
 
 * ----------------------------------------------------------------------------
 * Analysis
@@ -62,12 +65,12 @@ ITEST  tankn  tankp  dc 0  ac 1
 * KLU breaks .noise, so the default solver stays.
 .control
 op
-let gate_p  = v(xcore.gatep)
-let gate_n  = v(xcore.gaten)
-let drain_p = v(tankp)
-let drain_n = v(tankn)
+let gate_p  = v(xdut.xcore.gatep)
+let gate_n  = v(xdut.xcore.gaten)
+let drain_p = v(xdut.tankp)
+let drain_n = v(xdut.tankn)
 echo "point $&gate_p $&gate_n $&drain_p $&drain_n"
-noise v(tankp, tankn) ITEST lin 1 FREQUENCY FREQUENCY
+noise v(xdut.tankp, xdut.tankn) ITEST lin 1 FREQUENCY FREQUENCY
 setplot noise1
 let total_in  = inoise_spectrum
 let total_out = onoise_spectrum

@@ -10,6 +10,7 @@ model tank: differential and common-mode admittance of the tank at its DC point
 * ----------------------------------------------------------------------------
 .include SIGNOFF_HEADER
 .include SIGNOFF_NETLIST
+.include PROJECT_ROOT/spice/analog.sp
 .include PROJECT_ROOT/benches/mirror.sp
 
 .param code   = 0
@@ -21,36 +22,38 @@ model tank: differential and common-mode admittance of the tank at its DC point
 VDDC   vddc    0  {vdd}
 VDD12  vdd12   0  {vdd12}
 XIB    ibias   vdd12  0  ibias_mirror
-VPD    pd      0  0
-VEN    buf_en  0  {vdd12}
-VVT    vtune   0  {tuning}
-VC0    code0   0  {vdd12*(code - 2*floor(code/2))}
-VC1    code1   0  {vdd12*(floor(code/2) - 2*floor(code/4))}
-VC2    code2   0  {vdd12*(floor(code/4) - 2*floor(code/8))}
-VC3    code3   0  {vdd12*floor(code/8)}
+VPD    pd_in   0  0
+RPD    pd_in   pd      1k
+VEN    en_in   0  {vdd12}
+REN    en_in   buf_en  1k
+VVT    vt_in   0  {tuning}
+RVT    vt_in   vtune   1k
+VC0    c0_in   0  {vdd12*(code - 2*floor(code/2))}
+VC1    c1_in   0  {vdd12*(floor(code/2) - 2*floor(code/4))}
+VC2    c2_in   0  {vdd12*(floor(code/4) - 2*floor(code/8))}
+VC3    c3_in   0  {vdd12*floor(code/8)}
+RC0    c0_in   code0   1k
+RC1    c1_in   code1   1k
+RC2    c2_in   code2   1k
+RC3    c3_in   code3   1k
 
 * ----------------------------------------------------------------------------
 * Tank
 * ----------------------------------------------------------------------------
-* The analog top's core, coil, buffers and coil-feed wiring, with the
-* dividers as the buffers' load, so the test sources reach the tank nodes.
-Xcore  tankp  tankn  vddc  vdd12  0  ibias  pd  code0  code1  code2  code3  vtune  core
-Xcoil  tankp  tankn  vddc  coil
-Xbufp  tankp  ckp  buf_en  vdd12  0  buffer
-Xbufn  tankn  ckn  buf_en  vdd12  0  buffer
-Cwp    tankp  0    15f
-Cwn    tankn  0    15f
-Xdivp  ckp    divp  vdd12  0  tspc
-Xdivn  ckn    divn  vdd12  0  tspc
+* the analog top with the dividers as its load; the test sources reach its
+* tank nodes by their hierarchical names
+Xdut   vddc  vdd12  0  ibias  pd  buf_en  code0  code1  code2  code3  vtune  ckp  ckn  analog
+Xdivp  ckp   divp   vdd12  0  tspc
+Xdivn  ckn   divn   vdd12  0  tspc
 
 * ----------------------------------------------------------------------------
 * Test sources
 * ----------------------------------------------------------------------------
 * 1 A into TANKP and out of TANKN for the differential mode, 1 A into each
 * node for the common mode
-ITEST  tankn  tankp  dc 0  ac 0
-ICMP   0      tankp  dc 0  ac 0
-ICMN   0      tankn  dc 0  ac 0
+ITEST  xdut.tankn  xdut.tankp  dc 0  ac 0
+ICMP   0      xdut.tankp  dc 0  ac 0
+ICMN   0      xdut.tankn  dc 0  ac 0
 
 * ----------------------------------------------------------------------------
 * Analyses
@@ -68,7 +71,7 @@ foreach c $dm_codes
   alter ICMP ac = 0
   alter ICMN ac = 0
   ac lin 1 FREQUENCY FREQUENCY
-  let z = v(tankp) - v(tankn)
+  let z = v(xdut.tankp) - v(xdut.tankn)
   let zr = real(z)
   let zi = imag(z)
   echo "tank dm $c 0.55 FREQUENCY $&zr $&zi"
@@ -77,7 +80,7 @@ foreach c $dm_codes
   alter ICMP ac = 1
   alter ICMN ac = 1
   ac lin 1 CM_FREQUENCY CM_FREQUENCY
-  let z = v(tankp)
+  let z = v(xdut.tankp)
   let zr = real(z)
   let zi = imag(z)
   echo "tank cm $c 0.55 CM_FREQUENCY $&zr $&zi"
@@ -91,7 +94,7 @@ alter ITEST ac = 1
 alter ICMP ac = 0
 alter ICMN ac = 0
 ac lin 1 FREQUENCY FREQUENCY
-let ratio = abs(v(VARACTOR_GATE) - v(vtune)) / abs(v(tankp))
+let ratio = abs(v(VARACTOR_GATE) - v(vtune)) / abs(v(xdut.tankp))
 echo "varactor_gate_ratio $&ratio"
 destroy all
 
@@ -100,7 +103,7 @@ foreach v $sweep
   reset
   alter ITEST ac = 1
   ac lin 1 FREQUENCY FREQUENCY
-  let z = v(tankp) - v(tankn)
+  let z = v(xdut.tankp) - v(xdut.tankn)
   let zr = real(z)
   let zi = imag(z)
   echo "tank dm 8 $v FREQUENCY $&zr $&zi"

@@ -56,13 +56,14 @@ Xdivn  ckn  divn  vdd12  0  tspc
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
-* The core current settles more slowly than the swing, so this run is 60 ns
-* long and the model reads its last 15 ns.
+* The core current settles more slowly than the swing (1.4% across the last
+* 15 ns of a 60 ns run at fast), so this run is 120 ns long and the model
+* reads its last 15 ns, where it checks both for drift.
 .control
 set wr_singlescale
 set wr_vecnames
 save v(xdut.tankp) v(xdut.tankn) v(xdut.xcore.gatep) v(xdut.xcore.gaten) i(VDDC)
-tran 2p 60n 44n 4p
+tran 2p 120n 104n 4p
 wrdata model_tran.dat v(xdut.tankp) v(xdut.tankn) v(xdut.xcore.gatep) v(xdut.xcore.gaten) i(VDDC)
 .endc
 

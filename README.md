@@ -39,7 +39,7 @@ The rows of the specification are judged by `signoff run signoff/skavco.toml` (t
 | power, core, buffers and bias | at most 1.4 mW | 0.636 mW (0.466 at slow, 0.876 at fast, by `signoff sim`) | tt, code 0 | extracted core, bench power |
 | power_down_current | at most 1 uA | 0.618 uA, of which the sequencer's routed cells draw 0.33 uA | fast | extracted core and the flow's cell netlist, bench pdown |
 | buffer_stability, phase margin | at least 60 deg | 73.3 deg | slow | buffer schematic, bench bufloop |
-| model_frequency, model against 16 transients | at most 1.5% | 0.49% (0.34 at tt, 0.27 at fast) | slow, code 0 | model and extracted core, bench model |
+| model_frequency, model against 16 transients | at most 1.5% | 0.50% (0.32 at tt, 0.24 at fast) | slow, code 0 | model and extracted core, bench model |
 | phase_noise, worst code at 2.5 MHz | at most -118 dBc/Hz | -119.6 dBc/Hz (-119.9 at tt, -120.2 at slow) | fast, code 0 | model estimate from .noise, bench model |
 | fom, stretch | at least 188 dBc/Hz | 187.4 dBc/Hz, unmet stretch | tt, code 0 | model, bench model |
 | sequencer_bench, self-checking bench | 0 failures | 0 | once | RTL in Icarus, bench seq |

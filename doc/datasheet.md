@@ -104,7 +104,7 @@ The rows of the specification are listed below with their limits. Min and Max ar
 | power | core, buffers and bias in steady oscillation, worse of codes 0 and 15 | 0.636 (tt, code 0) | 0.636 | 0.636 (tt, code 0) | at most 1.4 | mW | extracted core, bench power |
 | power_down_current | every supply and IBIAS with PD high, REFCLK running, sequencer as the flow's cell netlist | 0.618 (fast) | | 0.618 (fast) | at most 1 | uA | extracted core and routed sequencer's cells, bench pdown |
 | buffer_stability | phase margin of the buffer's feedback loop, loaded by its next stage | 73.3 (slow) | 73.7 | 78.1 (fast) | at least 60 | deg | buffer schematic, bench bufloop |
-| model_frequency | model against transistors, worst frequency error over the 16 codes at VTUNE 0.55 V | 0.27 (fast) | 0.34 | 0.49 (slow) | at most 1.5 | % | model and extracted core, bench model |
+| model_frequency | model against transistors, worst frequency error over the 16 codes at VTUNE 0.55 V | 0.24 (fast) | 0.32 | 0.50 (slow) | at most 1.5 | % | model and extracted core, bench model |
 | phase_noise | worst code's phase-noise estimate at 2.5 MHz offset, from .noise | -120.2 (slow) | -119.9 | -119.6 (fast) | at most -118 | dBc/Hz | model, bench model |
 | fom | figure of merit on core power at 2.5 MHz offset, worst code, tt | | 187.4, unmet | | at least 188 (stretch) | dBc/Hz | model, bench model |
 | sequencer_bench | failures of the self-checking bench | | 0 | | at most 0 | | RTL in Icarus, bench seq |
@@ -152,9 +152,9 @@ The model of "skavco frequency and phase-noise model" takes the tank's capacitan
 
 | Corner | Worst frequency error | Phase noise at 2.5 MHz, worst code | Figure of merit, worst code | Noise factor | Loaded Q | Differential amplitude | Core power |
 |---|---|---|---|---|---|---|---|
-| tt | 0.34% (code 0) | -119.9 dBc/Hz (code 0) | 187.4 dBc/Hz | 4.0 dB | 5.38 | 0.602 V | 0.192 mW |
-| slow | 0.49% (code 0) | -120.2 dBc/Hz (code 0) | 188.2 dBc/Hz | 4.0 dB | 5.43 | 0.561 V | 0.171 mW |
-| fast | 0.27% (code 0) | -119.6 dBc/Hz (code 0) | 186.7 dBc/Hz | 3.9 dB | 5.33 | 0.643 V | 0.215 mW |
+| tt | 0.32% (code 0) | -119.9 dBc/Hz (code 0) | 187.4 dBc/Hz | 4.0 dB | 5.34 | 0.603 V | 0.193 mW |
+| slow | 0.50% (code 0) | -120.2 dBc/Hz (code 0) | 188.2 dBc/Hz | 4.1 dB | 5.41 | 0.561 V | 0.172 mW |
+| fast | 0.24% (code 0) | -119.6 dBc/Hz (code 0) | 186.7 dBc/Hz | 3.9 dB | 5.32 | 0.643 V | 0.215 mW |
 
 The phase noise is a Leeson estimate whose noise factor comes from .noise at the pair's DC point and at its zero crossing, with every device counted as if that point held for the whole cycle, so it errs high. ngspice has no periodic noise analysis. The loaded Q includes the switches and the footer through the energy balance of the steady swing.
 
@@ -164,11 +164,11 @@ The phase noise is a Leeson estimate whose noise factor comes from .noise at the
 
 | VDDC | Temperature | Lowest | Highest | Phase noise at 2.5 MHz, worst | Model error, worst code |
 |---|---|---|---|---|---|
-| 0.26 V | 27 C | 2.229 GHz | 2.598 GHz | -119.2 dBc/Hz | 0.23% |
-| 0.28 V | -20 C | 2.225 GHz | 2.592 GHz | -120.4 dBc/Hz | 0.51% |
-| 0.28 V | 27 C | 2.229 GHz | 2.598 GHz | -119.7 dBc/Hz | 0.34% |
-| 0.28 V | 85 C | 2.233 GHz | 2.604 GHz | -119.1 dBc/Hz | 0.14% |
-| 0.30 V | 27 C | 2.229 GHz | 2.598 GHz | -120.2 dBc/Hz | 0.45% |
+| 0.26 V | 27 C | 2.229 GHz | 2.599 GHz | -119.2 dBc/Hz | 0.22% |
+| 0.28 V | -20 C | 2.225 GHz | 2.592 GHz | -120.4 dBc/Hz | 0.49% |
+| 0.28 V | 27 C | 2.229 GHz | 2.598 GHz | -119.7 dBc/Hz | 0.32% |
+| 0.28 V | 85 C | 2.233 GHz | 2.605 GHz | -119.1 dBc/Hz | 0.14% |
+| 0.30 V | 27 C | 2.229 GHz | 2.598 GHz | -120.2 dBc/Hz | 0.43% |
 
 The model's pushing at code 8 is under 12 MHz/V at tt over that range, because the class-D swing moves the varactor's large-signal capacitance only a little. The tune bench's transistors are not run at these points.
 
@@ -192,7 +192,7 @@ When PD falls while REFCLK is high, as in the function bench, the gate that PD c
 
 ### 6.1 Frequency against VTUNE
 
-The figure below shows the model's frequency of each of the 16 codes against VTUNE at tt, with the band of 2.36 to 2.52 GHz shaded. At the VTUNE ends the model's band edges lie within 0.6% of the tune bench's transistor figures (2.551 against 2.566 GHz at the slow corner's top, 2.298 against 2.298 GHz at the fast corner's bottom). The same curves at the other corners, supplies and temperatures are summed up in "skavco model record".
+The figure below shows the model's frequency of each of the 16 codes against VTUNE at tt, with the band of 2.36 to 2.52 GHz shaded. At the VTUNE ends the model's band edges lie within 0.7% of the tune bench's transistor figures (2.550 against 2.566 GHz at the slow corner's top, 2.298 against 2.298 GHz at the fast corner's bottom). The same curves at the other corners, supplies and temperatures are summed up in "skavco model record".
 
 ![Frequency against VTUNE](plots/frequency.png)
 

@@ -43,8 +43,8 @@ Each run of the bench simulates the blocks below at its corner, in the order giv
 
 | Deck | Circuit | Analysis | Parameters |
 |---|---|---|---|
-| `benches/model/tank.sp` | extracted core, coil, buffers with their divider loads, at the DC point with PD low | .ac at 2.44 GHz, differential at codes 0, 1, 2, 4, 8 and over VTUNE at code 8, common-mode at 4.88 GHz | C0, dC_k, conductance steps, Cvar(VTUNE), r, common-mode capacitance |
-| `benches/model/tran.sp` | analog top with its divider loads, code 8, VTUNE 0.55 V | 60 ns transient from near steady state, last 15 ns read | harmonic amplitudes, A, core power, the pair's zero-crossing point |
+| `benches/model/tank.sp` | analog top (extracted core, coil, buffers) with its divider loads, at the DC point with PD low | .ac at 2.44 GHz, differential at codes 0, 1, 2, 4, 8 and over VTUNE at code 8, common-mode at 4.88 GHz | C0, dC_k, conductance steps, Cvar(VTUNE), r, common-mode capacitance |
+| `benches/model/tran.sp` | analog top with its divider loads, code 8, VTUNE 0.55 V | 120 ns transient from near steady state, last 15 ns read, core current and swing within 0.5% between its halves | harmonic amplitudes, A, core power, the pair's zero-crossing point |
 | `benches/model/noise.sp` | as tank.sp, at the DC point and at the zero-crossing point | .noise at 2.44 GHz | noise current across the port |
 | `benches/model/check.sp` | analog top with its divider loads, every code, VTUNE 0.55 V | 26 ns transients from near steady state, last 9.9 ns read | the transistors' frequency |
 
@@ -54,9 +54,9 @@ The figures below come from `signoff sim signoff/skavco.toml model --corner tt,s
 
 | Corner | Worst frequency error | Phase noise, worst code | Figure of merit, worst code | F, worst code | Loaded Q, worst code | Amplitude | Core power |
 |---|---|---|---|---|---|---|---|
-| tt | 0.34% (code 0) | -119.9 dBc/Hz (code 0) | 187.4 dBc/Hz | 4.0 dB | 5.38 | 0.602 V | 0.192 mW |
-| slow | 0.49% (code 0) | -120.2 dBc/Hz (code 0) | 188.2 dBc/Hz | 4.0 dB | 5.43 | 0.561 V | 0.171 mW |
-| fast | 0.27% (code 0) | -119.6 dBc/Hz (code 0) | 186.7 dBc/Hz | 3.9 dB | 5.33 | 0.643 V | 0.215 mW |
+| tt | 0.32% (code 0) | -119.9 dBc/Hz (code 0) | 187.4 dBc/Hz | 4.0 dB | 5.34 | 0.603 V | 0.193 mW |
+| slow | 0.50% (code 0) | -120.2 dBc/Hz (code 0) | 188.2 dBc/Hz | 4.1 dB | 5.41 | 0.561 V | 0.172 mW |
+| fast | 0.24% (code 0) | -119.6 dBc/Hz (code 0) | 186.7 dBc/Hz | 3.9 dB | 5.32 | 0.643 V | 0.215 mW |
 
 The specification's limits are 1.5% for the frequency error and -118 dBc/Hz for the phase noise at the worst corner, and the stretch goal for the figure of merit is 188 dBc/Hz at tt. The figure of merit misses that goal at tt by 0.6 dB with this noise factor. The noise factor of the pair alone, 1 + gamma with gamma from the same .noise referred to the pair's transconductance, read 2.4 dB at every corner in runs of an earlier version of the bench, which were not kept, which would put the estimate near -121.5 dBc/Hz and the figure of merit near 189 at tt. The model keeps the larger noise factor, which counts every device.
 
