@@ -23,7 +23,7 @@ Every transistor row of the specification has its bench. The core is drawn, clea
 
 ## 2. Results
 
-The rows of the specification are judged by `signoff run signoff/skavco.toml` (the sign-off step of `make test`) at the corners of the lock: tt (0.28 V, 1.2 V, 27 C), slow (ss, 0.26 V, 1.08 V, -20 C, worst-case passives) and fast (ff, 0.30 V, 1.32 V, 85 C, best-case passives). The figures below are the worst corners of that run on a clean clone of the present design (`.ci/run`, 3362 s on 8 cores, ending SIGNOFF OPEN with 27 of 28 rows met and every planted fault caught), with the core simulated from its extraction (capacitance only) and the coil, buffers and dividers from their schematics. The sign-off prints every row "on the schematic", because those blocks are not drawn. Each row's minimum, typical and maximum over its corners are in [the skavco datasheet](doc/datasheet.md), section 4, and in "skavco electrical characteristics", generated from the same run.
+The rows of the specification are judged by `signoff run signoff/skavco.toml` (the sign-off step of `make test`) at the corners of the lock: tt (0.28 V, 1.2 V, 27 C), slow (ss, 0.26 V, 1.08 V, -20 C, worst-case passives) and fast (ff, 0.30 V, 1.32 V, 85 C, best-case passives). The figures below are the worst corners of that run on a clean clone of the present design (`.ci/run`, 4204 s on 8 cores, ending SIGNOFF OPEN with 27 of 28 rows met and every planted fault caught), with the core simulated from its extraction (capacitance only) and the coil, buffers and dividers from their schematics. The sign-off prints every row "on the schematic", because those blocks are not drawn. Each row's minimum, typical and maximum over its corners are in [the skavco datasheet](doc/datasheet.md), section 4, and in "skavco electrical characteristics", generated from the same run.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|

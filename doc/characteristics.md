@@ -19,9 +19,9 @@ The table below gives every row of `signoff/skavco.toml` as measured in that run
 | power | core, buffer and bias power in steady oscillation | 0.63574 (tt) | 0.63574 | 0.63574 (tt) | at most 1.4 | mW | extracted core, `power.total_mw` |
 | power_down_current | current from every supply and the bias input with PD high | 0.61778 (fast) |  | 0.61778 (fast) | at most 1 | uA | extracted core, `pdown.idd_ua` |
 | buffer_stability | phase margin of the resistor-fed-back inverter loop, loaded by its next stage | 73.296 (slow) | 73.694 | 78.115 (fast) | at least 60 | deg | schematic, `bufloop.pm_deg` |
-| model_frequency | worst frequency error over the 16 codes | 0.265 (fast) | 0.338 | 0.494 (slow) | at most 1.5 | % | model, `model.freq_err_pct` |
-| phase_noise | worst code's phase noise at 2.5 MHz offset | -120.2 (slow) | -119.91 | -119.59 (fast) | at most -118 | dBc/Hz | model, `model.pn_2m5_dbc` |
-| fom | figure of merit on core power at 2.5 MHz offset, worst code | 187.44 (tt) | 187.44 | 187.44 (tt) | at least 188 (stretch) | dBc/Hz | model, `model.fom_dbc` |
+| model_frequency | worst frequency error over the 16 codes | 0.241 (fast) | 0.324 | 0.497 (slow) | at most 1.5 | % | model, `model.freq_err_pct` |
+| phase_noise | worst code's phase noise at 2.5 MHz offset | -120.18 (slow) | -119.89 | -119.59 (fast) | at most -118 | dBc/Hz | model, `model.pn_2m5_dbc` |
+| fom | figure of merit on core power at 2.5 MHz offset, worst code | 187.4 (tt) | 187.4 | 187.4 (tt) | at least 188 (stretch) | dBc/Hz | model, `model.fom_dbc` |
 | sequencer_bench | self-checking bench against its reference model | 0 (tt) | 0 | 0 (tt) | at most 0 |  | RTL, `seq.failures` |
 | sequencer_reset | outputs that are unknown after reset | 0 (tt) | 0 | 0 (tt) | at most 0 |  | RTL, `seq.unknown_outputs` |
 | sequencer_slack_slow | worst setup or hold slack at the slow corner | 0.3796 (tt) | 0.3796 | 0.3796 (tt) | at least 0 | ns | routed sequencer, `flow.slack_slow_ns` |

@@ -16,4 +16,4 @@ The tune bench, over 20 minutes a corner for its 32 transients when all 8 cores 
 
 ## The model, sequencer and flow benches
 
-With the model bench (three corners), the sequencer's bench and flow, the flow's cells in the pdown bench and two more planted faults, a clean clone's `.ci/run` took 3362 s on 8 cores: 2381 s for the spec check of `signoff/skavco.toml` and 914 s for its three faults, before the drawn core's own configuration. The model bench takes 8 to 11 minutes a corner, most of it in its 16 check transients, and the fault on the coil's loss reruns it at all three corners. In that run the model bench started only after the wake bench's mismatch samples, which come before it in the configuration, so its three runs and then the fault's three ran after the tune bench's. Moving the model bench ahead of the wake bench in `signoff/skavco.toml` is expected to let them overlap, but it was not tried. The run is about 26 minutes over the 30 minutes aimed at.
+With the model bench (three corners), the sequencer's bench and flow, the flow's cells in the pdown bench and two more planted faults, a clean clone's `.ci/run` took 3362 s on 8 cores: 2381 s for the spec check of `signoff/skavco.toml` and 914 s for its three faults, before the drawn core's own configuration. The model bench takes 8 to 11 minutes a corner, most of it in its 16 check transients, and the fault on the coil's loss reruns it at all three corners. In that run the model bench started only after the wake bench's mismatch samples, which come before it in the configuration, so its three runs and then the fault's three ran after the tune bench's. The model bench was then moved ahead of the start-up, stress and wake benches in `signoff/skavco.toml`, and its one transient lengthened from 60 to 120 ns (note on the model bench's first runs). The next clean-clone `.ci/run` took 4204 s, with 2814 s for the spec check and 1315 s for the faults, so the move did not shorten the run; whether the order or the longer transient cost the difference was not measured. The run is about 40 minutes over the 30 minutes aimed at.
