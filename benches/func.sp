@@ -55,11 +55,12 @@ Xdut    vddc  vdd12  0  ibias  pd  refclk  code0  code1  code2  code3  vtune  ck
 * ----------------------------------------------------------------------------
 * Start-up kick
 * ----------------------------------------------------------------------------
-* 40 uA for 10 ps at release is 0.4 fC, about 1 mV across the tank's 0.4 pF
-* differential capacitance. It comes before the bias has settled, so it
-* decays; the growth starts from the differential step of a few microvolts
-* that the release itself leaves (note on the start-up kick before the bias).
-IKICK   xdut.xanalog.tankn  xdut.xanalog.tankp  PULSE(0 40u 20n 1p 1p 9p 1 2)
+* 40 uA for 10 ps is 0.4 fC, about 1 mV across the tank's 0.4 pF
+* differential capacitance. It comes 80 ns after release, once the bias node
+* has settled (77 ns at slow in the wake bench) and before the growth from the
+* release's own residue of a few microvolts (near 140 ns at slow), so the
+* growth starts from the kick (note on the start-up kick before the bias).
+IKICK   xdut.xanalog.tankn  xdut.xanalog.tankp  PULSE(0 40u 100n 1p 1p 9p 1 2)
 
 * ----------------------------------------------------------------------------
 * Loads

@@ -62,6 +62,7 @@ Xdivn   ckn  divn  vload  0  tspc
 +   v(xdut.xcore.gatep)=0.47 v(xdut.xcore.gaten)=0.47
 .control
 save i(VDDC) i(VDD12) i(VIB) v(ibias) v(xdut.xcore.bias)
++    v(xdut.tankp) v(xdut.tankn) v(divp) v(divn)
 let worst = 0
 let pin_worst = 0
 * set before the loop so that they live in the constant plot, seen by every run
@@ -86,6 +87,39 @@ foreach c 0 15
     echo "error: code $c core current drifts by more than 2% across the window"
     let steady = 0
   end
+  * A dead tank idles near 0.14 mW in the core, so a run counts only with
+  * the settled swing of the wake and stress rows on the tank in both halves
+  * of the window, and with both dividers toggling. The results are zeroed
+  * first, because a failed measure keeps an earlier run's value.
+  let swing_first = 0
+  let swing_last = 0
+  let divp_edge = 0
+  let divn_edge = 0
+  let tank = v(xdut.tankp) - v(xdut.tankn)
+  let half = @VLOAD[dc] / 2
+  meas tran swing_first max tank from=80n to=100n
+  meas tran swing_last max tank from=100n to=120n
+  meas tran divp_edge when v(divp)=$&half rise=20 from=80n to=120n
+  meas tran divn_edge when v(divn)=$&half rise=20 from=80n to=120n
+  let swing = (swing_first + swing_last - abs(swing_first - swing_last)) / 2
+  echo "tank_swing_v_code$c = $&swing"
+  if swing < 0.5
+    echo "error: code $c tank swings $&swing V, under the 0.5 V of a running oscillator"
+    let steady = 0
+  end
+  if abs(swing_first - swing_last) > 0.02 * swing_last
+    echo "error: code $c tank swing moves by more than 2% across the window"
+    let steady = 0
+  end
+  if divp_edge = 0
+    echo "error: code $c DIVP does not toggle 20 times in the window"
+    let steady = 0
+  end
+  if divn_edge = 0
+    echo "error: code $c DIVN does not toggle 20 times in the window"
+    let steady = 0
+  end
+
   let core_mw = -idd_core * @VDDC[dc] * 1e3
   let bias_mw = idd_bias * @VDD12[dc] * 1e3
   let rail12_mw = -idd_12 * @VDD12[dc] * 1e3

@@ -18,12 +18,14 @@ SIDES                  = ("p", "n")
 COLUMNS                = ("v(xdut.tankp)", "v(xdut.tankn)", "v(ckp)", "v(ckn)",
                           "v(divp)", "v(divn)")
 BAND_HZ                = (2.36e9, 2.52e9)
-WINDOW_S               = 15e-9
+WINDOW_S               = 8e-9
 SETTLED_LIMIT          = 0.002
 MINIMUM_AMPLITUDE      = 0.1
 HYSTERESIS_V           = 0.05
 LOGIC_HYSTERESIS       = 0.1
 MINIMUM_LOGIC_SWING_V  = 0.3
+GAIN_CODE              = 0
+GAIN_TUNINGS_MV        = (200, 300, 400, 500, 600, 700, 800, 900)
 
 
 @dataclass(frozen=True)
@@ -52,7 +54,7 @@ def divided_hz(time: np.ndarray, signal: np.ndarray, start: float, stop: float) 
 
 
 def settled_hz(name: str, time: np.ndarray, tank: np.ndarray) -> float:
-    """Tank frequency over the last 15 ns, checked for settling and amplitude."""
+    """Tank frequency over the last 8 ns, checked for settling and amplitude."""
     stop = time[-1]
     start = stop - WINDOW_S
     middle = stop - WINDOW_S / 2
@@ -108,6 +110,23 @@ def one_run(path: Path) -> Run:
     return Run(whole, division, duty)
 
 
+def tuning_gains(tunings_v: np.ndarray, frequencies_hz: np.ndarray) -> np.ndarray:
+    """Tuning gain in Hz/V between adjacent VTUNE points, signed so that the
+    curve's overall direction counts as positive."""
+    tunings_v = np.asarray(tunings_v, dtype=float)
+    frequencies_hz = np.asarray(frequencies_hz, dtype=float)
+    if tunings_v.size < 2 or tunings_v.shape != frequencies_hz.shape:
+        raise measure.MeasurementError("the tuning gain needs two or more matching points")
+    if not (np.all(np.isfinite(tunings_v)) and np.all(np.isfinite(frequencies_hz))):
+        raise measure.MeasurementError("a tuning point is not a number")
+    if np.any(np.diff(tunings_v) <= 0):
+        raise measure.MeasurementError("the VTUNE points do not rise")
+    direction = np.sign(frequencies_hz[-1] - frequencies_hz[0])
+    if direction == 0:
+        raise measure.MeasurementError("the frequency does not move over VTUNE")
+    return direction * np.diff(frequencies_hz) / np.diff(tunings_v)
+
+
 def least_overlap_in_band(edges: np.ndarray) -> tuple[int, float]:
     """Least overlap of adjacent codes whose junction falls inside the band.
 
@@ -145,6 +164,11 @@ def main() -> int:
                 for side in SIDES:
                     division[f"code{code}_{end}_{side}"] = run.division[side]
                     duty[f"code{code}_{end}_{side}"] = run.duty[side]
+        gain_hz = [edges[GAIN_CODE, 0]]
+        for millivolt in GAIN_TUNINGS_MV[1:-1]:
+            gain_hz.append(oscillation_hz(folder / f"tune_code{GAIN_CODE}_{millivolt}mv.dat"))
+        gain_hz.append(edges[GAIN_CODE, 1])
+        gains = tuning_gains(np.array(GAIN_TUNINGS_MV) / 1e3, np.array(gain_hz))
     except measure.MeasurementError as error:
         print(f"error: {error}")
         return 1
@@ -171,6 +195,16 @@ def main() -> int:
     print(f"lsb_mhz = {lsb_mhz:.2f}")
     print(f"vtune_range_mhz = {range_mhz:.2f}")
     print(f"vtune_range_code = {range_code}")
+
+    # tuning gain at the steepest code
+    # A curve that flattens to the step's own error of about 2 MHz can read a
+    # gain of zero or below. It then has no ratio, and gain_min_mhz_v shows it.
+    for low, high, gain in zip(GAIN_TUNINGS_MV, GAIN_TUNINGS_MV[1:], gains):
+        print(f"gain_code{GAIN_CODE}_{low}_{high}mv_mhz_v = {gain / 1e6:.2f}")
+    print(f"gain_max_mhz_v = {gains.max() / 1e6:.2f}")
+    print(f"gain_min_mhz_v = {gains.min() / 1e6:.2f}")
+    if gains.min() > 0:
+        print(f"gain_ratio = {gains.max() / gains.min():.3f}")
 
     # dividers and buffers
     low_run, low = measure.lowest(division)

@@ -61,8 +61,11 @@ Xdivn  ckn  divn  vdd12  0  tspc
 * ----------------------------------------------------------------------------
 * Runs
 * ----------------------------------------------------------------------------
-* 40 ns each, stored from 24 ns on. tune.py takes the frequency from the last
-* 15 ns, checks that it has settled, and counts the dividers against it.
+* 32 ns each, stored from 23 ns on. tune.py takes the frequency from the last
+* 8 ns, checks that it has settled, and counts the dividers against it. At tt
+* the frequency has settled by 24 ns: the 32 records of 40 ns, cut at 32 ns
+* and read over 24 to 32 ns, moved fmin and fmax by under 0.004% and the
+* overlap, divide ratio and duty cycle not at all.
 * A 4 ps step reads a code about 2 MHz away from a 2 ps step, at half the
 * run time.
 .control
@@ -77,10 +80,22 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach k 1 2
     alterparam tuning = $tunings[$k]
     reset
-    tran 2p 40n 24n 4p
+    tran 2p 32n 23n 4p
     wrdata tune_code{$c}_$ends[$k].dat v(xdut.tankp) v(xdut.tankn) v(ckp) v(ckn) v(divp) v(divn)
     destroy all
   end
+end
+
+* code 0, the steepest, at 0.1 V steps between the ends for its tuning gain
+set mids  = ( 300 400 500 600 700 800 )
+set midv  = ( 0.3 0.4 0.5 0.6 0.7 0.8 )
+alterparam code = 0
+foreach k 1 2 3 4 5 6
+  alterparam tuning = $midv[$k]
+  reset
+  tran 2p 32n 23n 4p
+  wrdata tune_code0_$mids[$k]mv.dat v(xdut.tankp) v(xdut.tankn)
+  destroy all
 end
 .endc
 

@@ -28,10 +28,14 @@ XIB    ibias  vdd12  0  ibias_mirror
 * ----------------------------------------------------------------------------
 * Controls
 * ----------------------------------------------------------------------------
-* PD released at 20 ns, BUF_EN raised at the same edge
+* PD released at 20 ns
 VPD    pd_in  0  PULSE({vdd12} 0 20n 50p 50p 1 2)
 RPD    pd_in  pd  1k
-VEN    en_in  0  PULSE(0 {vdd12} 20n 50p 50p 1 2)
+
+* BUF_EN rises 423 ns after release, where the function bench's sequencer
+* raises it at tt (14th REFCLK edge, 422.92 ns), so the buffers and dividers
+* stay static through the growth as in the macro's own sequence.
+VEN    en_in  0  PULSE(0 {vdd12} 443n 50p 50p 1 2)
 REN    en_in  buf_en  1k
 
 * code 15 and VTUNE 0.2 V, the lowest frequency

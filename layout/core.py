@@ -37,7 +37,7 @@ DRV_P_W      = 4.0
 RGF_W, RGF_L = 1.0, 14.2   # footer gate divider, upper
 RGD_W, RGD_L = 1.0, 57.0   # footer gate divider, lower
 FOOT_W       = 400.0
-FOOT_NG      = 80
+FOOT_NG      = 10
 CF_SIDE      = 26.0
 
 UNIT_SIDE    = 3.65     # array unit MIM
@@ -305,29 +305,61 @@ stack(right_exit[0], PAIR_Y + TANKN_ROW[0], right_exit[1], PAIR_Y + TANKP_ROW[1]
 # ----------------------------------------------------------------------------
 # Footer
 # ----------------------------------------------------------------------------
-footer = mos("nmos", FOOT_W, PAIR_L, FOOT_NG, -mos_width(PAIR_L, FOOT_NG) / 2, FOOT_Y)
+# The fingers lie along x, so that ten 40 um fingers fill the row that eighty
+# 5 um fingers took. Source and drain straps alternate on Metal2 every 2.15 um.
+FOOT_FINGER = FOOT_W / FOOT_NG
+footer = Device("nmos", {"w": FOOT_W, "l": PAIR_L, "ng": str(FOOT_NG)},
+                FOOT_FINGER / 2, FOOT_Y, rotation=90)
 fact = footer.active()
-FOOT_VSS_ROW = (0.15, fact.height() / 2 - 0.2)
-FOOT_CS_ROW  = (fact.height() / 2 + 0.2, fact.height() - 0.15)
-box("m2", fact.left - 0.1, FOOT_Y + FOOT_CS_ROW[0], fact.right + 0.1, FOOT_Y + FOOT_CS_ROW[1])
-box("m2", fact.left - 0.1, PAIR_Y + height + 0.75, fact.right + 0.1, FOOT_Y + FOOT_VSS_ROW[1])
-for i, s in enumerate(footer.strips()):
-    row = FOOT_VSS_ROW if i % 2 == 0 else FOOT_CS_ROW
-    strip_via(s, FOOT_Y + row[0] + 0.05, FOOT_Y + row[1] - 0.05)
+foot_strips = sorted(footer.shapes["m1"], key=lambda b: b.bottom)
+foot_gates = sorted([g for g in footer.shapes["poly"] if g.width() > FOOT_FINGER],
+                    key=lambda b: b.bottom)
+assert len(foot_strips) == FOOT_NG + 1 and len(foot_gates) == FOOT_NG
+FOOT_CS_ROW = (foot_strips[1].bottom - FOOT_Y, foot_strips[-2].top - FOOT_Y)
+FOOT_PITCH = 4.3
+
+
+def foot_strap(x, strips, y1, y2):
+    """Metal2 strap at x over the footer, with Via1 onto the given strips."""
+    box("m2", x - 0.4, y1, x + 0.4, y2)
+    for s in strips:
+        cy = s.center().y
+        box("m1", x - 0.4, cy - 0.13, x + 0.4, cy + 0.13)
+        cuts("v1", 0.19, 0.29, x - 0.35, cy - 0.095, x + 0.35, cy + 0.095)
+
+
+# drain straps under the common-source Metal3 straps, sources between them
+for k in range(-4, 5):
+    x = k * FOOT_PITCH
+    foot_strap(x, foot_strips[1::2], foot_strips[1].center().y - 0.145,
+               foot_strips[-2].center().y + 0.145)
+    cuts("v2", 0.19, 0.29, x - 0.35, FOOT_Y + FOOT_CS_ROW[0], x + 0.35, FOOT_Y + FOOT_CS_ROW[1])
+for k in range(-5, 5):
+    foot_strap((k + 0.5) * FOOT_PITCH, foot_strips[0::2], PAIR_Y + height + 0.75,
+               foot_strips[-1].center().y + 0.145)
+box("m2", fact.left - 0.1, PAIR_Y + height + 0.75, fact.right + 0.1, PAIR_Y + height + 1.5)
 cuts("v1", 0.19, 0.29, fact.left, PAIR_Y + height + 0.8, fact.right, PAIR_Y + height + 1.45)
-foot_bar = gate_bar(footer, "top")
-box("m2", foot_bar.left, foot_bar.bottom - 0.04, foot_bar.right, foot_bar.top + 0.04)
-cuts("v1", 0.19, 0.29, foot_bar.left + 0.05, foot_bar.bottom, foot_bar.right - 0.05, foot_bar.top)
-FOOT_TOP = fact.top + 0.6
+
+# gate bar at the right end, joined to a Metal2 bar above the row
+low, high = foot_gates[0].center().y - 0.22, foot_gates[-1].center().y + 0.22
+box("poly", fact.right + 0.10, low, fact.right + 0.55, high)
+for g in foot_gates:
+    cy = g.center().y
+    box("cont", fact.right + 0.30, cy - 0.08, fact.right + 0.46, cy + 0.08)
+foot_bar = db.DBox(-17.0, fact.top + 0.45, fact.right + 0.49, fact.top + 0.71)
+box("m1", fact.right + 0.25, low + 0.02, fact.right + 0.51, foot_bar.top + 0.04)
+box("m1", fact.right - 0.2, foot_bar.bottom - 0.04, fact.right + 0.51, foot_bar.top + 0.04)
+box("m2", foot_bar.left, foot_bar.bottom - 0.04, foot_bar.right + 0.02, foot_bar.top + 0.04)
+cuts("v1", 0.19, 0.29, fact.right - 0.15, foot_bar.bottom, fact.right + 0.46, foot_bar.top)
+FOOT_TOP = foot_bar.top + 0.35
 FOOT_TIE = (FOOT_TOP + 0.6, FOOT_TOP + 1.6)
 ptap(-SPINE_X - 0.6, FOOT_TIE[0], SPINE_X + 0.6, FOOT_TIE[1])
 
 # common source between the pair and the footer
 for k in range(-4, 5):
-    x = k * 4.3
+    x = k * FOOT_PITCH
     box("m3", x - 0.4, PAIR_Y + CS_ROW[0], x + 0.4, FOOT_Y + FOOT_CS_ROW[1])
     cuts("v2", 0.19, 0.29, x - 0.35, PAIR_Y + CS_ROW[0] + 0.05, x + 0.35, PAIR_Y + CS_ROW[1] - 0.05)
-    cuts("v2", 0.19, 0.29, x - 0.35, FOOT_Y + FOOT_CS_ROW[0] + 0.05, x + 0.35, FOOT_Y + FOOT_CS_ROW[1] - 0.05)
 
 
 # ----------------------------------------------------------------------------

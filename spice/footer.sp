@@ -21,8 +21,9 @@ XMP  pdb  pd  vdd12  vdd12  sg13_lv_pmos  w=4u  l=0.13u  ng=1  ad=1.36p  as=1.36
 XRG  pdb   gate  vss  rhigh  w=1u  l=14.2u
 XRD  gate  vss   vss  rhigh  w=1u  l=57u
 * 400 um holds the footer near a quarter of a pair switch's on-resistance,
-* with its gate at 0.86 V at the slow corner
-XMF  cs  gate  vss  vss  sg13_lv_nmos  w=400u  l=0.13u  ng=80  ad=76p  as=77.5p  pd=430.4u  ps=441u
+* with its gate at 0.86 V at the slow corner. The gate is static, so ten
+* 40 um fingers cost nothing electrically and keep the extraction small.
+XMF  cs  gate  vss  vss  sg13_lv_nmos  w=400u  l=0.13u  ng=10  ad=76p  as=88p  pd=403.8u  ps=484.4u
 
 * ----------------------------------------------------------------------------
 * Common-source bypass

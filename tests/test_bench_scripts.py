@@ -58,3 +58,38 @@ def test_tank_only_record_dead_tank_fails(tmp_path):
     write_tank(path, 2.4e9, 0.01)
     with pytest.raises(MeasurementError, match="not oscillating"):
         tune.oscillation_hz(path)
+
+
+def test_tuning_gain_ratio_known_curve():
+    tune = load(BENCHES / "tune.py")
+    tunings = np.array([0.2, 0.3, 0.4, 0.5])
+    rising = 2.4e9 + np.cumsum([0.0, 10e6, 5e6, 2e6])
+    gains = tune.tuning_gains(tunings, rising)
+    assert gains == pytest.approx([100e6, 50e6, 20e6])
+    assert gains.max() / gains.min() == pytest.approx(5.0)
+
+
+def test_tuning_gain_falling_curve_counts_positive():
+    tune = load(BENCHES / "tune.py")
+    tunings = np.array([0.2, 0.3, 0.4])
+    falling = np.array([2.5e9, 2.49e9, 2.488e9])
+    gains = tune.tuning_gains(tunings, falling)
+    assert gains == pytest.approx([100e6, 20e6])
+
+
+def test_tuning_gain_reversal_reads_negative():
+    tune = load(BENCHES / "tune.py")
+    gains = tune.tuning_gains(np.array([0.2, 0.3, 0.4]), np.array([2.40e9, 2.41e9, 2.409e9]))
+    assert gains.min() < 0
+
+
+@pytest.mark.parametrize("tunings, frequencies", [
+    ([0.2], [2.4e9]),
+    ([0.2, 0.3], [2.4e9, float("nan")]),
+    ([0.3, 0.2], [2.4e9, 2.41e9]),
+    ([0.2, 0.3], [2.4e9, 2.4e9]),
+])
+def test_tuning_gain_refuses_bad_points(tunings, frequencies):
+    tune = load(BENCHES / "tune.py")
+    with pytest.raises(MeasurementError):
+        tune.tuning_gains(np.array(tunings), np.array(frequencies))

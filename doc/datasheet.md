@@ -186,7 +186,7 @@ After PD falls, IBIAS charges the bias node, the gates follow through Rg, and th
 | BUF_EN rises | 422.92 ns, 14th rising REFCLK edge | tt, code 8, VTUNE 0.55 V, PD falling while REFCLK is high | `signoff sim signoff/skavco.toml func --corner tt -j 1` |
 | READY rises | 485.42 ns, 16th rising REFCLK edge | tt, code 8, VTUNE 0.55 V, PD falling while REFCLK is high | `signoff sim signoff/skavco.toml func --corner tt -j 1` |
 
-When PD falls while REFCLK is high, as in the function bench, the gate that PD closes on REFCLK at the pin opens into a high clock, and the synchroniser takes that rise as an edge. When PD falls while REFCLK is low, BUF_EN and READY rise one REFCLK period later, on the 15th and 17th rising edges. The wake bench raises BUF_EN together with the release, so its buffers run from the start, while the function bench lets the sequencer raise BUF_EN. The clock on CKP and CKN is valid once READY is high.
+When PD falls while REFCLK is high, as in the function bench, the gate that PD closes on REFCLK at the pin opens into a high clock, and the synchroniser takes that rise as an edge. When PD falls while REFCLK is low, BUF_EN and READY rise one REFCLK period later, on the 15th and 17th rising edges. The wake bench raises BUF_EN through its 1 kohm input 423 ns after the release, the function bench's time at tt, so its buffers and dividers stay static through the growth, while the function bench lets the sequencer raise BUF_EN. The clock on CKP and CKN is valid once READY is high.
 
 ## 6. Curves
 

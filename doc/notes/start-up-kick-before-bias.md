@@ -4,4 +4,4 @@ The function and stress benches place a 1 mV differential kick on the tank at th
 
 So the start in these two benches comes from the small differential step that the release itself leaves on the tank, not from the kick. Neither figure depends on when the growth starts: the function bench measures from 20 ns after READY, 340 ns after the tank reached its swing here, and the stress bench judges peaks up to power-down entry. A tank that never started would fail both, so no figure can pass on a dead oscillator. The wake bench, whose figure is the start-up time, injects the tank's own seeded noise and is not affected.
 
-Fix: the comments in both benches now say what the runs show. Moving the kick to after the bias has settled would make the start the bench's own rather than the release's residue; it was not done here, because it changes both benches' stimulus and needs the three corners rerun.
+Fix: both benches now apply the kick 80 ns after release, at 100 ns in the function bench and at 90 ns in the stress bench. By then the bias node has settled (76.56 ns at slow in the wake bench), and the growth from the release's residue has not begun, so the oscillation grows from the kick as the comments say. The figures that each bench reads after the growth are compared in the note on bench run times above the plan.
