@@ -306,7 +306,9 @@ stack(right_exit[0], PAIR_Y + TANKN_ROW[0], right_exit[1], PAIR_Y + TANKP_ROW[1]
 # Footer
 # ----------------------------------------------------------------------------
 # The fingers lie along x, so that ten 40 um fingers fill the row that eighty
-# 5 um fingers took. Source and drain straps alternate on Metal2 every 2.15 um.
+# 5 um fingers took. Source and drain straps alternate on Metal2 every 2.15 um,
+# which keeps the strips' and cuts' resistance near 0.3 ohm in all, a few
+# percent of the channel's, since the extraction holds no wiring resistance.
 FOOT_FINGER = FOOT_W / FOOT_NG
 footer = Device("nmos", {"w": FOOT_W, "l": PAIR_L, "ng": str(FOOT_NG)},
                 FOOT_FINGER / 2, FOOT_Y, rotation=90)
@@ -320,12 +322,12 @@ FOOT_PITCH = 4.3
 
 
 def foot_strap(x, strips, y1, y2):
-    """Metal2 strap at x over the footer, with Via1 onto the given strips."""
-    box("m2", x - 0.4, y1, x + 0.4, y2)
+    """Metal2 strap at x over the footer, with three Via1 cuts on each strip."""
+    box("m2", x - 0.64, y1, x + 0.64, y2)
     for s in strips:
         cy = s.center().y
-        box("m1", x - 0.4, cy - 0.13, x + 0.4, cy + 0.13)
-        cuts("v1", 0.19, 0.29, x - 0.35, cy - 0.095, x + 0.35, cy + 0.095)
+        box("m1", x - 0.64, cy - 0.13, x + 0.64, cy + 0.13)
+        cuts("v1", 0.19, 0.29, x - 0.59, cy - 0.095, x + 0.59, cy + 0.095)
 
 
 # drain straps under the common-source Metal3 straps, sources between them
