@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# model.py                model bench: block simulations, model and check
+# model.py                model and noise benches: block simulations, model
 # ============================================================================
 import csv
 import os
@@ -33,8 +33,22 @@ HYSTERESIS_V          = 0.05
 HARMONIC_PERIODS      = 30
 RECORD_VTUNE_V        = tuple(round(0.2 + 0.05 * step, 2) for step in range(15))
 RECORD_OFFSETS_HZ     = (1e5, 1.6e5, 2.5e5, 4e5, 6.3e5, 1e6, 1.6e6, 2.5e6, 4e6, 6.3e6, 1e7)
+CORE                  = "xdut.xcore."
+GATE_NODES            = {"p": "xvar_gatep", "n": "xvar_gaten"}
+SHARED_NODE           = "xvar_vgb"
+SINGLE_NODES          = {"bias": "bias", "cs": "cs"}
+SWITCH_NODES          = {f"sw{bit}{side}": f"xarray_sw{bit}{side}"
+                         for bit in range(4) for side in "pn"}
+STATE_CODES           = {"off": 0, "on": 15}
+HOLD_STEP_V           = 0.01
+HOLD_CLOSED_OHM       = "1m"
+HOLD_OPEN_OHM         = "1e15"
+FM_POINTS_PER_DECADE  = 10
+FM_OFFSETS_HZ         = (1e5, 1e7)
+FM_CODE               = 0
 PLACEHOLDERS          = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PROJECT_ROOT", "CM_FREQUENCY",
-                         "FREQUENCY", "VTUNE_SWEEP", "VARACTOR_GATE", "OPERATING_POINT")
+                         "FREQUENCY", "VTUNE_SWEEP", "VARACTOR_GATE", "OPERATING_POINT",
+                         "FM_RUNS", "HOLD_ELEMENTS", "HOLD_RUNS")
 NUMBER                = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -104,6 +118,113 @@ def varactor_gate(lines: list[list[str]]) -> str:
         raise ModelError("no node xvar_gatep in the core's netlist; the model reads the "
                          "drawn core")
     return "xdut.xcore.xvar_gatep"
+
+
+def check_fm_nodes(lines: list[list[str]]) -> None:
+    """Every node that moves the frequency must be in the core's netlist."""
+    nodes = {node for words in lines for node in words[1:5]}
+    wanted = [*GATE_NODES.values(), SHARED_NODE, *SINGLE_NODES.values(), *SWITCH_NODES.values()]
+    missing = [node for node in wanted if node not in nodes]
+    if missing:
+        raise ModelError(f"no node {', '.join(missing)} in the core's netlist")
+
+
+# ----------------------------------------------------------------------------
+# Frequency-modulation decks
+# ----------------------------------------------------------------------------
+def fm_outputs(pairs: dict[str, tuple[str, str]], singles: dict[str, str]) -> list[tuple[str, str]]:
+    """.noise outputs: each node of a pair, their difference, and single nodes."""
+    outputs = []
+    for label, (one, other) in pairs.items():
+        outputs += [(f"{label}p", f"v({CORE}{one})"), (f"{label}n", f"v({CORE}{other})"),
+                    (label, f"v({CORE}{one},{CORE}{other})")]
+    outputs += [(label, f"v({CORE}{node})") for label, node in singles.items()]
+    return outputs
+
+
+def fm_runs(vtunes: tuple[float, ...]) -> str:
+    """Control lines of fm.sp: gates over VTUNE at code 0, the rest per state."""
+    gates = fm_outputs({"gate": (GATE_NODES["p"], GATE_NODES["n"])}, {"vgb": SHARED_NODE})
+    switches = {f"sw{bit}": (SWITCH_NODES[f"sw{bit}p"], SWITCH_NODES[f"sw{bit}n"])
+                for bit in range(model.BITS)}
+    nodes = fm_outputs(switches, SINGLE_NODES)
+    points = [(FM_CODE, vtune, gates) for vtune in vtunes]
+    points += [(code, model.VTUNE_MIDDLE_V, nodes) for code in STATE_CODES.values()]
+    lines = []
+    for code, vtune, outputs in points:
+        lines += ["", f"* code {code}, VTUNE {vtune:.2f} V", f"alterparam code = {code}",
+                  f"alterparam tuning = {vtune:.2f}", "reset"]
+        for label, expression in outputs:
+            lines += [f"noise {expression} ITEST dec {FM_POINTS_PER_DECADE} "
+                      f"{FM_OFFSETS_HZ[0]:g} {FM_OFFSETS_HZ[1]:g}",
+                      "setplot noise1",
+                      "let offset = real(frequency)",
+                      "let density = onoise_spectrum",
+                      "let k = 0",
+                      "while k < length(offset)",
+                      "  let at = offset[k]",
+                      "  let value = density[k]",
+                      f'  echo "fm_noise {code} {vtune:.2f} {label} $&at $&value"',
+                      "  let k = k + 1",
+                      "end",
+                      "destroy all"]
+    return "\n".join(lines)
+
+
+def hold_nodes() -> dict[str, str]:
+    return {"gatep": GATE_NODES["p"], "gaten": GATE_NODES["n"], **SINGLE_NODES, **SWITCH_NODES}
+
+
+def hold_elements() -> str:
+    lines = []
+    for name, node in hold_nodes().items():
+        lines += [f"VH{name}  hold_{name}   0             dc 0",
+                  f"RH{name}  hold_{name}   choke_{name}  {HOLD_OPEN_OHM}",
+                  f"LH{name}  choke_{name}  {CORE}{node}  1"]
+    return "\n".join(lines)
+
+
+def hold_point(code: int, vtune: float, holds: list[tuple[str, str, dict[str, str]]]) -> list[str]:
+    """One operating point: read the levels, then one .ac per hold."""
+    lines = ["", f"* code {code}, VTUNE {vtune:.2f} V", f"alterparam code = {code}",
+             f"alterparam tuning = {vtune:.2f}", "reset", "op"]
+    for name, node in hold_nodes().items():
+        for where, shift in (("at", ""), ("up", f" + {HOLD_STEP_V:g}"),
+                             ("down", f" - {HOLD_STEP_V:g}")):
+            lines += [f"let level = v({CORE}{node}){shift}", f'set {where}_{name} = "$&level"']
+    lines.append("destroy all")
+    for name, step, held in holds:
+        for node, where in held.items():
+            lines += [f"alter RH{node} = {HOLD_CLOSED_OHM}", f"alter VH{node} dc = ${where}_{node}"]
+        lines += [f"ac lin 1 {TANK_HZ:.6g} {TANK_HZ:.6g}",
+                  "let z = v(xdut.tankp) - v(xdut.tankn)",
+                  "let zr = real(z)",
+                  "let zi = imag(z)",
+                  f'echo "hold {name} {step} {code} {vtune:.2f} {TANK_HZ:.6g} $&zr $&zi"',
+                  "destroy all"]
+        lines += [f"alter RH{node} = {HOLD_OPEN_OHM}" for node in held]
+    return lines
+
+
+def hold_runs(sweep: tuple[float, ...]) -> str:
+    """Control lines of hold.sp: gates over the sweep at code 8, the rest per state."""
+    gate_holds = []
+    for side, other in (("p", "n"), ("n", "p")):
+        for step in ("up", "down"):
+            gate_holds.append((f"gate{side}", step, {f"gate{side}": step, f"gate{other}": "at"}))
+    node_holds = []
+    for name in SINGLE_NODES:
+        node_holds += [(name, step, {name: step}) for step in ("up", "down")]
+    for bit in range(model.BITS):
+        for side, other in (("p", "n"), ("n", "p")):
+            node_holds += [(f"sw{bit}{side}", step, {f"sw{bit}{side}": step, f"sw{bit}{other}": "at"})
+                           for step in ("up", "down")]
+    lines = []
+    for vtune in sweep:
+        lines += hold_point(8, vtune, gate_holds)
+    for code in STATE_CODES.values():
+        lines += hold_point(code, model.VTUNE_MIDDLE_V, node_holds)
+    return "\n".join(lines)
 
 
 # ----------------------------------------------------------------------------
@@ -243,6 +364,70 @@ def read_port_noise(output: str) -> float:
     return total_in ** 2
 
 
+def read_fm_noise(output: str, vtunes: tuple[float, ...]) -> tuple[dict, dict]:
+    """Gate spectra per VTUNE at code 0, and the other nodes' per state."""
+    rows: dict[tuple[int, float, str], list[tuple[float, float]]] = {}
+    for code, vtune, label, offset, density in numbers_after(output, "fm_noise", 5):
+        rows.setdefault((int(code), round(as_float(vtune), 2), label), []).append(
+            (as_float(offset), as_float(density)))
+    points = round(FM_POINTS_PER_DECADE * np.log10(FM_OFFSETS_HZ[1] / FM_OFFSETS_HZ[0])) + 1
+
+    def spectrum(key: tuple[int, float, str]) -> model.Spectrum:
+        if key not in rows:
+            raise ModelError(f"no .noise output of {key[2]} at code {key[0]}, VTUNE {key[1]} V")
+        pairs = sorted(rows[key])
+        if len(pairs) != points or not np.isclose(pairs[0][0], FM_OFFSETS_HZ[0]) \
+                or not np.isclose(pairs[-1][0], FM_OFFSETS_HZ[1]):
+            raise ModelError(f"{key[2]} at code {key[0]}, VTUNE {key[1]} V: {len(pairs)} offsets "
+                             f"from {pairs[0][0]:.4g} Hz, expected {points} from "
+                             f"{FM_OFFSETS_HZ[0]:.4g} to {FM_OFFSETS_HZ[1]:.4g} Hz")
+        return model.Spectrum(tuple(p[0] for p in pairs), tuple(p[1] for p in pairs))
+
+    gates = {round(vtune, 2): {"p": spectrum((FM_CODE, round(vtune, 2), "gatep")),
+                               "n": spectrum((FM_CODE, round(vtune, 2), "gaten")),
+                               "difference": spectrum((FM_CODE, round(vtune, 2), "gate")),
+                               "vgb": spectrum((FM_CODE, round(vtune, 2), "vgb"))}
+             for vtune in vtunes}
+    nodes = {}
+    labels = [*SINGLE_NODES, *SWITCH_NODES, *(f"sw{bit}" for bit in range(model.BITS))]
+    for state, code in STATE_CODES.items():
+        for label in labels:
+            nodes[(label, state)] = spectrum((code, model.VTUNE_MIDDLE_V, label))
+    return gates, nodes
+
+
+def read_holds(output: str, coil: model.Coil,
+               sweep: tuple[float, ...]) -> tuple[dict, dict, dict]:
+    """Held varactor curves of each gate, and the other nodes' capacitance slopes."""
+    capacitance: dict[tuple[str, str, int, float], float] = {}
+    for name, step, code, vtune, frequency, real, imaginary in numbers_after(output, "hold", 7):
+        if step not in ("up", "down"):
+            raise ModelError(f"hold {name}: unknown step {step!r}")
+        impedance = complex(as_float(real), as_float(imaginary))
+        if impedance == 0:
+            raise ModelError(f"hold {name} {step} code {code}: zero impedance")
+        frequency = as_float(frequency)
+        admittance = 1 / impedance - coil.differential_admittance_s(frequency)
+        capacitance[(name, step, int(code), round(as_float(vtune), 2))] = \
+            admittance.imag / (2 * np.pi * frequency)
+
+    def held(name: str, step: str, code: int, vtune: float) -> float:
+        key = (name, step, code, round(vtune, 2))
+        if key not in capacitance:
+            raise ModelError(f"no hold {name} {step} at code {code}, VTUNE {vtune:.2f} V")
+        return capacitance[key]
+
+    up = {side: tuple(held(f"gate{side}", "up", 8, v) for v in sweep) for side in "pn"}
+    down = {side: tuple(held(f"gate{side}", "down", 8, v) for v in sweep) for side in "pn"}
+    slopes = {}
+    for state, code in STATE_CODES.items():
+        for name in [*SINGLE_NODES, *SWITCH_NODES]:
+            slopes[(name, state)] = (held(name, "up", code, model.VTUNE_MIDDLE_V)
+                                     - held(name, "down", code, model.VTUNE_MIDDLE_V)) \
+                / (2 * HOLD_STEP_V)
+    return up, down, slopes
+
+
 def check_frequencies(folder: Path) -> dict[int, float]:
     frequencies = {}
     for code in range(model.CODES):
@@ -268,7 +453,11 @@ def environment(name: str) -> str:
     return value
 
 
-def main() -> int:
+def main(arguments: list[str]) -> int:
+    if arguments not in ([], ["noise"]):
+        print(f"error: arguments {arguments!r}; give none for the model bench or 'noise'")
+        return 1
+    checked = not arguments
     try:
         folder = Path(environment("SIGNOFF_DIR"))
         header = environment("SIGNOFF_HEADER")
@@ -276,6 +465,7 @@ def main() -> int:
         vddc = as_float(environment("SIGNOFF_VDD"))
         temperature = as_float(environment("SIGNOFF_TEMP"))
         lines = core_lines(Path(netlist_path).read_text())
+        check_fm_nodes(lines)
         words = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist_path,
                  "PROJECT_ROOT": str(ROOT)}
         coil = model.Coil()
@@ -311,38 +501,82 @@ def main() -> int:
                                       vddc_v=vddc, temperature_c=temperature,
                                       port_noise=worst_port_noise)
 
-        # model against the transistors
-        run_ngspice(write_deck("check", folder, dict(words, RUN_NAME="codes")))
-        transistor = check_frequencies(folder)
-        modelled = {code: oscillator.frequency_hz(code) for code in range(model.CODES)}
-        errors = model.frequency_errors_pct(modelled, transistor)
-        magnitudes = {code: abs(error) for code, error in errors.items()}
-        error_code, _ = model.worst_highest(magnitudes)
+        # noise at the offset on the nodes that move the frequency, and their sensitivity
+        fm_output = run_ngspice(write_deck("fm", folder, dict(
+            words, FM_RUNS=fm_runs(RECORD_VTUNE_V), RUN_NAME="offset")))
+        gate_spectra, node_spectra = read_fm_noise(fm_output, RECORD_VTUNE_V)
+        hold_output = run_ngspice(write_deck("hold", folder, dict(
+            words, FREQUENCY=f"{TANK_HZ:.6g}", HOLD_ELEMENTS=hold_elements(),
+            HOLD_RUNS=hold_runs(VTUNE_SWEEP_V), RUN_NAME="nodes")))
+        gate_up, gate_down, slopes = read_holds(hold_output, coil, VTUNE_SWEEP_V)
+        nodes = model.NodeNoise(step_v=HOLD_STEP_V, gate_up_f=gate_up, gate_down_f=gate_down,
+                                gate_spectra=gate_spectra, capacitance_slope_f_per_v=slopes,
+                                node_spectra=node_spectra)
 
-        # phase noise and figure of merit
-        noise = {code: oscillator.phase_noise_dbc_hz(code) for code in range(model.CODES)}
-        noise_code, worst_noise = model.worst_highest(noise)
-        merit = {code: oscillator.fom_dbc_hz(code) for code in range(model.CODES)}
-        merit_code, worst_merit = model.worst_lowest(merit)
-        write_record(folder, oscillator, os.environ.get("SIGNOFF_CORNER", "corner"))
+        # phase noise over the codes and the tuning range
+        sensitivities, totals = {}, {}
+        for code in range(model.CODES):
+            for vtune in RECORD_VTUNE_V:
+                sensitivities[(code, vtune)] = nodes.sensitivities(oscillator, code, vtune)
+                totals[(code, vtune)] = nodes.phase_noise_dbc_hz(
+                    oscillator, code, vtune, sensitivities=sensitivities[(code, vtune)])
+        (noise_code, noise_vtune), worst_noise = model.worst_highest(totals)
+        worst_k = sensitivities[(noise_code, noise_vtune)]
+        terms = {name: model.dbc_hz(value) for name, value in nodes.terms_per_hz(
+            oscillator, noise_code, noise_vtune, sensitivities=worst_k).items()}
+        fm_total = model.dbc_hz(sum(value for name, value in nodes.terms_per_hz(
+            oscillator, noise_code, noise_vtune, sensitivities=worst_k).items()
+            if name != "leeson"))
+        merit = {key: model.fom_dbc_hz(totals[key], oscillator.frequency_hz(*key), model.OFFSET_HZ,
+                                       oscillator.signal_power_w(key[0]))
+                 for key in totals}
+        (merit_code, merit_vtune), worst_merit = model.worst_lowest(merit)
+        write_record(folder, oscillator, nodes, totals, sensitivities, noise_code, noise_vtune,
+                     os.environ.get("SIGNOFF_CORNER", "corner"))
+
+        # model against the transistors
+        if checked:
+            run_ngspice(write_deck("check", folder, dict(words, RUN_NAME="codes")))
+            transistor = check_frequencies(folder)
+            modelled = {code: oscillator.frequency_hz(code) for code in range(model.CODES)}
+            errors = model.frequency_errors_pct(modelled, transistor)
+            magnitudes = {code: abs(error) for code, error in errors.items()}
+            error_code, _ = model.worst_highest(magnitudes)
     except (ModelError, measure.MeasurementError, OSError) as error:
         print(f"error: {error}")
         return 1
 
-    for code in range(model.CODES):
-        print(f"f_code{code}_ghz = {modelled[code] / 1e9:.5f}")
-        print(f"f_code{code}_transistors_ghz = {transistor[code] / 1e9:.5f}")
-        print(f"error_code{code}_pct = {errors[code]:.3f}")
-    print(f"freq_err_pct = {abs(errors[error_code]):.3f}")
-    print(f"freq_err_code = {error_code}")
+    if checked:
+        for code in range(model.CODES):
+            print(f"f_code{code}_ghz = {modelled[code] / 1e9:.5f}")
+            print(f"f_code{code}_transistors_ghz = {transistor[code] / 1e9:.5f}")
+            print(f"error_code{code}_pct = {errors[code]:.3f}")
+        print(f"freq_err_pct = {abs(errors[error_code]):.3f}")
+        print(f"freq_err_code = {error_code}")
+    gates = nodes.gate_noise(noise_vtune)
     print(f"pn_2m5_dbc = {worst_noise:.2f}")
     print(f"pn_code = {noise_code}")
+    print(f"pn_vtune_v = {noise_vtune:.2f}")
+    print(f"pn_leeson_dbc = {terms['leeson']:.2f}")
+    for name in model.FM_TERMS[1:]:
+        print(f"pn_fm_{name}_dbc = {terms[name]:.2f}")
+    print(f"pn_fm_total_dbc = {fm_total:.2f}")
+    print(f"k_vargate_p_mhz_per_v = {worst_k['gatep'] / 1e6:.2f}")
+    print(f"k_vargate_n_mhz_per_v = {worst_k['gaten'] / 1e6:.2f}")
+    for name in SINGLE_NODES:
+        print(f"k_{name}_mhz_per_v = {max(abs(worst_k[f'{name}_{state}']) for state in STATE_CODES) / 1e6:.3f}")
+    for side in ("p", "n"):
+        print(f"vn_gate{side}_nv = {gates[side].at(model.OFFSET_HZ) * 1e9:.2f}")
+    print(f"vn_gate_difference_nv = {gates['difference'].at(model.OFFSET_HZ) * 1e9:.2f}")
+    print(f"vn_vgb_nv = {gates['vgb'].at(model.OFFSET_HZ) * 1e9:.2f}")
+    print(f"pn_leeson_mid_tune_dbc = {max(oscillator.phase_noise_dbc_hz(c) for c in range(model.CODES)):.2f}")
     print(f"fom_dbc = {worst_merit:.2f}")
     print(f"fom_code = {merit_code}")
+    print(f"fom_vtune_v = {merit_vtune:.2f}")
     print(f"noise_factor_code{noise_code}_db = {10 * np.log10(oscillator.noise_factor(noise_code)):.2f}")
     print(f"port_noise_dc_pa = {np.sqrt(port_noise['dc']) * 1e12:.3f}")
     print(f"port_noise_crossing_pa = {np.sqrt(port_noise['crossing']) * 1e12:.3f}")
-    print(f"q_loaded_code{noise_code} = {oscillator.q(noise_code):.2f}")
+    print(f"q_loaded_code{noise_code} = {oscillator.q(noise_code, noise_vtune):.2f}")
     print(f"rp_code{noise_code}_ohm = {oscillator.loaded_resistance_ohm(noise_code):.1f}")
     print(f"amplitude_v = {waveform.amplitude_v:.4f}")
     print(f"core_mw = {core_power * 1e3:.4f}")
@@ -350,13 +584,20 @@ def main() -> int:
     print(f"transient_code8_ghz = {transient_hz / 1e9:.5f}")
     print(f"pushing_mhz_per_v = {oscillator.pushing_hz_per_v(8) / 1e6:.2f}")
     print("note: the phase noise is a Leeson estimate with its noise factor from .noise "
-          f"at the pair's operating points ({noise_point} worst), not from a periodic noise "
-          "analysis, which ngspice lacks")
+          f"at the pair's operating points ({noise_point} worst), plus frequency modulation "
+          "by node noise from .noise at the offset at the DC point, not from a periodic "
+          "noise analysis, which ngspice lacks")
     return 0
 
 
-def write_record(folder: Path, oscillator: model.Oscillator, corner: str) -> None:
-    """Frequency and phase noise over the tuning range, and noise against offset."""
+def write_record(folder: Path, oscillator: model.Oscillator, nodes: model.NodeNoise,
+                 totals: dict, sensitivities: dict, worst_code: int, worst_vtune: float,
+                 corner: str) -> None:
+    """Frequency and phase noise over the tuning range, and noise against offset.
+
+    The curves against offset are taken at the worst VTUNE, for codes 0, 8,
+    15 and the worst code.
+    """
     with (folder / "model_frequency.csv").open("w", newline="") as stream:
         writer = csv.writer(stream)
         writer.writerow(["code", "vtune_v", "freq_ghz", "pn_2m5_dbc_hz"])
@@ -364,15 +605,15 @@ def write_record(folder: Path, oscillator: model.Oscillator, corner: str) -> Non
             for vtune in RECORD_VTUNE_V:
                 writer.writerow([code, f"{vtune:.2f}",
                                  f"{oscillator.frequency_hz(code, vtune) / 1e9:.5f}",
-                                 f"{oscillator.phase_noise_dbc_hz(code, vtune):.2f}"])
+                                 f"{totals[(code, vtune)]:.2f}"])
     with (folder / "model_phase_noise.csv").open("w", newline="") as stream:
         writer = csv.writer(stream)
         writer.writerow(["label", "offset_hz", "pn_dbc_hz"])
-        for code in (0, 8, 15):
+        for code in sorted({0, 8, 15, worst_code}):
             for offset in RECORD_OFFSETS_HZ:
                 writer.writerow([f"{corner} code {code}", f"{offset:.6g}",
-                                 f"{oscillator.phase_noise_dbc_hz(code, offset_hz=offset):.2f}"])
+                                 f"{nodes.phase_noise_dbc_hz(oscillator, code, worst_vtune, offset, sensitivities[(code, worst_vtune)]):.2f}"])
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -306,3 +306,344 @@ def test_steady_record_passes_and_a_drifting_one_fails():
         bench.check_steady("current falling", *steady_record(-0.02, 0.0))
     with pytest.raises(ModelError):
         bench.check_steady("swing", *steady_record(0.0, 0.02))
+
+
+# ----------------------------------------------------------------------------
+# Refused input
+# ----------------------------------------------------------------------------
+NAN = float("nan")
+INF = float("inf")
+
+
+def plain_oscillator(**changes) -> model.Oscillator:
+    tank = tank_with_varactor(20e-15, 60e-15, 0.8)
+    waveform = model.Waveform((0.0, 0.6, 0.0, 0.05), (0.3, 0.0, 0.04, 0.0))
+    fields = dict(tank=tank, waveform=waveform, core_power_w=0.2e-3, vddc_v=0.28,
+                  temperature_c=27.0, port_noise=4e-23)
+    fields.update(changes)
+    return model.Oscillator(**fields)
+
+
+@pytest.mark.parametrize("call", [
+    lambda: model.lc_resonance_hz(1e-9, NAN),
+    lambda: model.lc_resonance_hz(INF, 1e-12),
+    lambda: model.lc_resonance_hz(-1e-9, 1e-12),
+    lambda: model.loaded_q(970.0, -400e-15, 2.4e9),
+    lambda: model.loaded_q(NAN, 400e-15, 2.4e9),
+    lambda: model.loaded_resistance_ohm(NAN, 0.2e-3),
+    lambda: model.loaded_resistance_ohm(0.6, -0.2e-3),
+    lambda: model.noise_factor(INF, 970.0, 27.0),
+    lambda: model.leeson_dbc_hz(2.5e6, 2.44e9, INF, 2.8e-4, 2.0, 27.0),
+    lambda: model.leeson_dbc_hz(2.5e6, 2.44e9, 7.5, 2.8e-4, 2.0, NAN),
+    lambda: model.fom_dbc_hz(NAN, 2.4e9, 2.5e6, 0.2e-3),
+    lambda: model.fom_dbc_hz(-120.0, 2.4e9, 0.0, 0.2e-3),
+    lambda: model.thermal_noise_w_per_hz(-300.0),
+    lambda: model.frequency_errors_pct({}, {}),
+    lambda: model.frequency_errors_pct({0: NAN}, {0: 2.0e9}),
+    lambda: model.worst_highest({}),
+    lambda: model.worst_highest({0: -120.0, 1: NAN}),
+    lambda: model.worst_lowest([]),
+    lambda: model.Coil(half_h=-1e-9),
+    lambda: model.Coil(coupling=1.2),
+    lambda: model.Coil(half_ohm=NAN),
+    lambda: model.Coil().differential_admittance_s(NAN),
+    lambda: model.Waveform((), ()),
+    lambda: model.Waveform((0.0, NAN), (0.0, 0.0)),
+    lambda: model.Waveform((0.0, 0.6), (0.0,)),
+    lambda: model.Waveform((0.0, 0.6), (0.0, -0.1)),
+    lambda: tank_with_varactor(NAN, 60e-15, 0.8),
+    lambda: tank_with_varactor(-20e-15, 60e-15, 0.8),
+    lambda: tank_with_varactor(20e-15, 60e-15, -0.8),
+    lambda: tank_with_varactor(20e-15, 60e-15, 0.8).large_signal_varactor_f(0.55, -0.6),
+    lambda: tank_with_varactor(20e-15, 60e-15, 0.8).small_signal_varactor_f(NAN),
+    lambda: tank_with_varactor(20e-15, 60e-15, 0.8).differential_f(2.5, 0.55, 0.6),
+    lambda: model.reactive_power_var(2.4e9, -400e-15, 800e-15,
+                                     model.Waveform((0.0, 0.6), (0.0, 0.0)), model.Coil()),
+    lambda: model.oscillation_hz(NAN, 800e-15, model.Waveform((0.0, 0.6), (0.0, 0.0))),
+    lambda: model.harmonic_amplitudes_v(np.array([]), np.array([]), 2.4e9, 1),
+    lambda: model.harmonic_amplitudes_v(np.linspace(0, 1e-8, 100), np.full(100, NAN), 2.4e9, 1),
+    lambda: model.harmonic_amplitudes_v(np.linspace(0, 1e-8, 100), np.zeros(100), NAN, 1),
+    lambda: model.harmonic_amplitudes_v(np.linspace(0, 1e-8, 100), np.zeros(100), 2.4e9, 0),
+    lambda: plain_oscillator(core_power_w=-0.2e-3),
+    lambda: plain_oscillator(port_noise=NAN),
+    lambda: plain_oscillator(reference_code=16),
+    lambda: plain_oscillator().frequency_hz(0, 0.55, extra_f=NAN),
+    lambda: plain_oscillator().pushing_hz_per_v(8, step_v=0.0),
+])
+def test_bad_input_is_refused(call):
+    with pytest.raises(ModelError):
+        call()
+
+
+def test_tank_sweep_must_rise():
+    tank = tank_with_varactor(20e-15, 60e-15, 0.8)
+    with pytest.raises(ModelError):
+        model.Tank(**{**tank.__dict__, "varactor_vtune_v": (0.0, 0.6, 0.5, 1.2)})
+    with pytest.raises(ModelError):
+        model.Tank(**{**tank.__dict__, "bit_f": (1e-15, 2e-15, 3e-15)})
+
+
+# ----------------------------------------------------------------------------
+# Frequency modulation
+# ----------------------------------------------------------------------------
+def test_fm_term_against_a_hand_calculation():
+    # (100 MHz/V x 38 nV)^2 / (2 x (2.5 MHz)^2) = 14.44 / 1.25e13 = 1.1552e-12,
+    # -119.37 dBc/Hz; twice the gain is 6.02 dB more and the sign does not count
+    term = model.fm_noise_per_hz(100e6, 38e-9, 2.5e6)
+    assert term == pytest.approx(1.1552e-12, rel=1e-9)
+    assert model.dbc_hz(term) == pytest.approx(-119.374, abs=1e-3)
+    assert model.dbc_hz(model.fm_noise_per_hz(200e6, 38e-9, 2.5e6)) - model.dbc_hz(term) \
+        == pytest.approx(20 * math.log10(2), abs=1e-9)
+    assert model.fm_noise_per_hz(-100e6, 38e-9, 2.5e6) == pytest.approx(term, rel=1e-12)
+    assert model.fm_noise_per_hz(100e6, 38e-9, 1.25e6) == pytest.approx(4 * term, rel=1e-12)
+
+
+@pytest.mark.parametrize("arguments", [(NAN, 38e-9, 2.5e6), (100e6, -38e-9, 2.5e6),
+                                       (100e6, 38e-9, 0.0), (100e6, INF, 2.5e6)])
+def test_fm_term_refuses_bad_input(arguments):
+    with pytest.raises(ModelError):
+        model.fm_noise_per_hz(*arguments)
+
+
+def test_pair_of_gates_against_a_hand_calculation():
+    # 39 nV own on each gate, 38 nV shared, 50 MHz/V a side:
+    # own = 2 (50 MHz/V x 39 nV)^2 / (2 df^2) = 1.95^2 / 6.25e12 = 6.084e-13, -122.16
+    # shared = (100 MHz/V x 38 nV)^2 / (2 df^2) = 1.1552e-12, -119.37
+    own_v, shared_v = 39e-9, 38e-9
+    node = math.sqrt(own_v ** 2 + shared_v ** 2)
+    difference = math.sqrt(2) * own_v
+    own, shared = model.pair_fm_noise_per_hz(50e6, 50e6, node, node, difference, 2.5e6)
+    assert own == pytest.approx(6.084e-13, rel=1e-9)
+    assert shared == pytest.approx(1.1552e-12, rel=1e-9)
+    assert model.dbc_hz(own) == pytest.approx(-122.158, abs=1e-3)
+
+
+def test_shared_noise_cancels_between_opposite_sensitivities():
+    own, shared = model.pair_fm_noise_per_hz(50e6, -50e6, 38e-9, 38e-9, 0.0, 2.5e6)
+    assert shared == pytest.approx(0.0, abs=1e-30)
+    assert own == pytest.approx(0.0, abs=1e-30)
+    own, shared = model.pair_fm_noise_per_hz(50e6, 50e6, 38e-9, 38e-9, 0.0, 2.5e6)
+    assert shared == pytest.approx(model.fm_noise_per_hz(100e6, 38e-9, 2.5e6), rel=1e-9)
+
+
+def test_uncorrelated_sides_count_once_each():
+    # no shared part: each side with its own gain, 30 and 70 MHz/V
+    own, shared = model.pair_fm_noise_per_hz(30e6, 70e6, 40e-9, 20e-9,
+                                             math.hypot(40e-9, 20e-9), 1e6)
+    assert shared == pytest.approx(0.0, abs=1e-25)
+    assert own == pytest.approx(model.fm_noise_per_hz(30e6, 40e-9, 1e6)
+                                + model.fm_noise_per_hz(70e6, 20e-9, 1e6), rel=1e-9)
+
+
+def test_pair_densities_that_cannot_be_refused():
+    with pytest.raises(ModelError):
+        model.pair_fm_noise_per_hz(50e6, 50e6, 10e-9, 10e-9, 50e-9, 2.5e6)
+    with pytest.raises(ModelError):
+        model.pair_fm_noise_per_hz(50e6, 50e6, NAN, 10e-9, 10e-9, 2.5e6)
+
+
+def test_terms_add_as_powers():
+    # 1.0965e-12 + 1e-13 = 1.1965e-12 for -119.6 and -130
+    assert model.power_sum_dbc_hz([-120.0, -120.0]) == pytest.approx(-116.990, abs=1e-3)
+    assert model.power_sum_dbc_hz([-119.6, -130.0]) == pytest.approx(-119.2210, abs=1e-3)
+    for bad in ([], [-120.0, NAN]):
+        with pytest.raises(ModelError):
+            model.power_sum_dbc_hz(bad)
+    for bad in (0.0, -1e-12, NAN):
+        with pytest.raises(ModelError):
+            model.dbc_hz(bad)
+
+
+def test_sensitivity_sign_and_size():
+    assert model.sensitivity_hz_per_v(2.401e9, 2.399e9, 0.01) == pytest.approx(100e6)
+    assert model.sensitivity_hz_per_v(2.399e9, 2.401e9, 0.01) == pytest.approx(-100e6)
+    with pytest.raises(ModelError):
+        model.sensitivity_hz_per_v(2.401e9, NAN, 0.01)
+
+
+def test_spectrum_interpolates_a_flicker_slope_exactly():
+    offsets = tuple(1e5 * 10 ** (k / 10) for k in range(21))
+    spectrum = model.Spectrum(offsets, tuple(1e-6 / math.sqrt(f) for f in offsets))
+    assert spectrum.at(2.5e6) == pytest.approx(1e-6 / math.sqrt(2.5e6), rel=1e-9)
+    with pytest.raises(ModelError):
+        spectrum.at(2e7)
+    with pytest.raises(ModelError):
+        model.Spectrum((1e5, 1e6), (1e-9, -1e-9))
+    with pytest.raises(ModelError):
+        model.Spectrum((1e6, 1e5), (1e-9, 1e-9))
+    with pytest.raises(ModelError):
+        model.Spectrum((), ())
+
+
+def test_worst_point_over_codes_and_tuning_in_both_orders():
+    points = {(0, 0.45): -117.2, (15, 0.9): -121.0, (3, 0.55): -118.4}
+    assert model.worst_highest(points) == ((0, 0.45), -117.2)
+    assert model.worst_highest(dict(reversed(list(points.items())))) == ((0, 0.45), -117.2)
+
+
+def test_tank_with_another_varactor_curve():
+    tank = tank_with_varactor(20e-15, 60e-15, 0.8)
+    shifted = tank.with_varactor(tuple(c + 5e-15 for c in tank.varactor_f))
+    for vtune in (0.2, 0.55, 0.9):
+        assert shifted.differential_f(3, vtune, 0.6) - tank.differential_f(3, vtune, 0.6) \
+            == pytest.approx(5e-15, rel=1e-6)
+
+
+def flat_spectrum(density: float) -> model.Spectrum:
+    return model.Spectrum((1e5, 1e7), (density, density))
+
+
+def node_noise(oscillator: model.Oscillator, gate_shift_f: float) -> model.NodeNoise:
+    """Gates that each add gate_shift_f per 10 mV up, other nodes silent."""
+    curve = oscillator.tank.varactor_f
+    up = {side: tuple(c + gate_shift_f for c in curve) for side in "pn"}
+    down = {side: tuple(c - gate_shift_f for c in curve) for side in "pn"}
+    gates = {0.55: {"p": flat_spectrum(math.hypot(39e-9, 38e-9)),
+                    "n": flat_spectrum(math.hypot(39e-9, 38e-9)),
+                    "difference": flat_spectrum(math.sqrt(2) * 39e-9)}}
+    slopes, spectra = {}, {}
+    for state in model.NODE_STATES:
+        for bit in range(model.BITS):
+            for node in (f"sw{bit}p", f"sw{bit}n"):
+                slopes[(node, state)] = 0.0
+                spectra[(node, state)] = flat_spectrum(0.0)
+            spectra[(f"sw{bit}", state)] = flat_spectrum(0.0)
+        slopes[("bias", state)] = 1e-15 if state == "on" else 0.5e-15
+        spectra[("bias", state)] = flat_spectrum(10e-9)
+        slopes[("cs", state)] = 0.0
+        spectra[("cs", state)] = flat_spectrum(0.0)
+    return model.NodeNoise(step_v=0.01, gate_up_f=up, gate_down_f=down, gate_spectra=gates,
+                           capacitance_slope_f_per_v=slopes, node_spectra=spectra)
+
+
+def test_node_noise_terms_follow_the_tank_equation():
+    oscillator = plain_oscillator()
+    nodes = node_noise(oscillator, 0.5e-15)
+    per_farad = (oscillator.frequency_hz(5, 0.55, extra_f=1e-15)
+                 - oscillator.frequency_hz(5, 0.55, extra_f=-1e-15)) / 2e-15
+    assert per_farad < 0
+    gains = nodes.sensitivities(oscillator, 5, 0.55)
+    # each gate adds 0.5 fF per 10 mV, 50 fF/V
+    assert gains["gatep"] == pytest.approx(per_farad * 50e-15, rel=1e-3)
+    assert gains["gaten"] == pytest.approx(per_farad * 50e-15, rel=1e-3)
+    assert gains["bias_on"] == pytest.approx(per_farad * 1e-15, rel=1e-6)
+    terms = nodes.terms_per_hz(oscillator, 5, 0.55, sensitivities=gains)
+    own, shared = model.pair_fm_noise_per_hz(gains["gatep"], gains["gaten"],
+                                             math.hypot(39e-9, 38e-9), math.hypot(39e-9, 38e-9),
+                                             math.sqrt(2) * 39e-9, model.OFFSET_HZ)
+    assert terms["vargate"] == pytest.approx(own, rel=1e-9)
+    assert terms["varshared"] == pytest.approx(shared, rel=1e-9)
+    # the larger state's bias term, whichever order the states come in
+    assert terms["bias"] == pytest.approx(model.fm_noise_per_hz(gains["bias_on"], 10e-9,
+                                                                model.OFFSET_HZ), rel=1e-9)
+    assert terms["array"] == 0.0
+    assert terms["leeson"] == pytest.approx(
+        10 ** (oscillator.phase_noise_dbc_hz(5, 0.55) / 10), rel=1e-9)
+    assert nodes.phase_noise_dbc_hz(oscillator, 5, 0.55, sensitivities=gains) == pytest.approx(
+        model.dbc_hz(sum(terms.values())), rel=1e-12)
+    with pytest.raises(ModelError):
+        nodes.terms_per_hz(oscillator, 5, 0.6)
+
+
+# ----------------------------------------------------------------------------
+# Reading the frequency-modulation runs
+# ----------------------------------------------------------------------------
+def fm_offsets() -> list[float]:
+    low, high = bench.FM_OFFSETS_HZ
+    count = round(bench.FM_POINTS_PER_DECADE * math.log10(high / low)) + 1
+    return [low * 10 ** (k / bench.FM_POINTS_PER_DECADE) for k in range(count)]
+
+
+def synthetic_fm_output(vtunes=(0.45, 0.55)) -> str:
+    lines = []
+    labels = {(0, vtune): ("gatep", "gaten", "gate", "vgb") for vtune in vtunes}
+    nodes = ["bias", "cs", *bench.SWITCH_NODES, *(f"sw{bit}" for bit in range(4))]
+    for code in bench.STATE_CODES.values():
+        labels[(code, 0.55)] = labels.get((code, 0.55), ()) + tuple(nodes)
+    for (code, vtune), names in labels.items():
+        for index, name in enumerate(names):
+            for offset in fm_offsets():
+                density = (index + 1) * 1e-9 * (1 + code) * math.sqrt(1e6 / offset)
+                lines.append(f"fm_noise {code} {vtune:.2f} {name} {offset:.6g} {density:.6e}")
+    return "\n".join(lines)
+
+
+def test_read_fm_noise_recovers_the_densities():
+    gates, nodes = bench.read_fm_noise(synthetic_fm_output(), (0.45, 0.55))
+    assert gates[0.45]["p"].at(1e6) == pytest.approx(1e-9, rel=1e-5)
+    assert gates[0.55]["difference"].at(4e6) == pytest.approx(3e-9 / 2, rel=1e-5)
+    assert nodes[("cs", "on")].at(1e6) == pytest.approx(2e-9 * 16, rel=1e-5)
+    assert nodes[("sw3", "off")].at(1e6) == pytest.approx(18e-9, rel=1e-5)
+
+
+def test_read_fm_noise_fails_on_missing_or_garbled_output():
+    text = synthetic_fm_output()
+    with pytest.raises(ModelError):
+        bench.read_fm_noise(text, (0.45, 0.55, 0.9))
+    missing = "\n".join(line for line in text.splitlines() if " 15 0.55 sw2n " not in line)
+    with pytest.raises(ModelError):
+        bench.read_fm_noise(missing, (0.45, 0.55))
+    short = "\n".join(line for line in text.splitlines()
+                      if not line.startswith("fm_noise 0 0.45 gatep 1e+07"))
+    with pytest.raises(ModelError):
+        bench.read_fm_noise(short, (0.45, 0.55))
+    with pytest.raises(ModelError):
+        bench.read_fm_noise(text.replace("fm_noise 0 0.45 gatep 100000 ",
+                                         "fm_noise 0 0.45 gatep 100000 nan ", 1), (0.45, 0.55))
+    with pytest.raises(ModelError):
+        bench.read_fm_noise(text.replace(" vgb 100000 ", " vgb 100000 1e-9 ", 1), (0.45, 0.55))
+    with pytest.raises(ModelError):
+        bench.read_fm_noise("", (0.45,))
+
+
+def synthetic_hold_output(sweep=(0.0, 0.6, 1.2), slope_f_per_v=2e-15) -> str:
+    coil = model.Coil()
+    lines = []
+
+    def line(name, step, code, vtune, capacitance):
+        admittance = 1e-3 + 2j * math.pi * bench.TANK_HZ * capacitance
+        impedance = 1 / (admittance + coil.differential_admittance_s(bench.TANK_HZ))
+        lines.append(f"hold {name} {step} {code} {vtune:.2f} {bench.TANK_HZ:g} "
+                     f"{impedance.real:.12e} {impedance.imag:.12e}")
+
+    sign = {"up": 1, "down": -1}
+    for vtune in sweep:
+        for side in "pn":
+            for step in sign:
+                line(f"gate{side}", step, 8, vtune, 400e-15 + sign[step] * 0.5e-15)
+    for code in bench.STATE_CODES.values():
+        for name in [*bench.SINGLE_NODES, *bench.SWITCH_NODES]:
+            for step in sign:
+                line(name, step, code, 0.55,
+                     400e-15 + sign[step] * slope_f_per_v * bench.HOLD_STEP_V)
+    return "\n".join(lines)
+
+
+def test_read_holds_recovers_the_slopes():
+    up, down, slopes = bench.read_holds(synthetic_hold_output(), model.Coil(), (0.0, 0.6, 1.2))
+    assert up["p"] == pytest.approx((400.5e-15,) * 3, rel=1e-6)
+    assert down["n"] == pytest.approx((399.5e-15,) * 3, rel=1e-6)
+    assert slopes[("sw2n", "on")] == pytest.approx(2e-15, rel=1e-4)
+    _, _, falling = bench.read_holds(synthetic_hold_output(slope_f_per_v=-3e-15), model.Coil(),
+                                     (0.0, 0.6, 1.2))
+    assert falling[("bias", "off")] == pytest.approx(-3e-15, rel=1e-4)
+
+
+def test_read_holds_fails_on_missing_or_garbled_output():
+    text = synthetic_hold_output()
+    with pytest.raises(ModelError):
+        bench.read_holds(text, model.Coil(), (0.0, 0.3, 0.6, 1.2))
+    missing = "\n".join(line for line in text.splitlines() if not line.startswith("hold cs up 15"))
+    with pytest.raises(ModelError):
+        bench.read_holds(missing, model.Coil(), (0.0, 0.6, 1.2))
+    with pytest.raises(ModelError):
+        bench.read_holds(text.replace("hold bias up", "hold bias sideways", 1), model.Coil(),
+                         (0.0, 0.6, 1.2))
+    with pytest.raises(ModelError):
+        bench.read_holds(text.replace("hold bias up 0 0.55", "hold bias up 0 0.55 x", 1),
+                         model.Coil(), (0.0, 0.6, 1.2))
+
+
+def test_fm_nodes_must_be_in_the_netlist():
+    with pytest.raises(ModelError):
+        bench.check_fm_nodes(bench.core_lines(NETLIST))

@@ -1,8 +1,8 @@
 # skavco frequency and phase-noise model
 
-The model in `skavco/model.py` gives the oscillation frequency of every code against VTUNE and VDDC, a Leeson estimate of the phase noise and the figure of merit on core power. Its parameters come from block simulations of the extracted core at the corner being judged, which the command bench `model` (`benches/model.py`) runs through the sign-off's header and netlist. The same bench compares the model's frequency with 16 transients of the analog top, one for each code at VTUNE = 0.55 V.
+The model in `skavco/model.py` gives the oscillation frequency of every code against VTUNE and VDDC, a phase-noise estimate of a Leeson term and frequency-modulation terms, and the figure of merit on core power. Its parameters come from block simulations of the extracted core at the corner being judged, which the command bench `model` (`benches/model.py`) runs through the sign-off's header and netlist. The same bench compares the model's frequency with 16 transients of the analog top, one for each code at VTUNE = 0.55 V. The command bench `noise` (`benches/model.py noise`) runs the same block simulations without those transients and prints the same phase-noise figures.
 
-ngspice has no periodic noise analysis, and its devices are silent in transient. The phase noise is therefore an estimate from .noise at frozen operating points of the pair, not from a periodic noise analysis, and the bench says so in its output.
+ngspice has no periodic noise analysis, and its devices are silent in transient. The phase noise is therefore an estimate from .noise at frozen operating points of the core, not from a periodic noise analysis, and the bench says so in its output.
 
 ## 1. Equations
 
@@ -35,22 +35,79 @@ The noise factor is the noise current across the tank's port, from .noise with e
     L(df) = 10 log10[(2 F k T / Ps) (f0 / (2 Q df))^2],  Ps = A^2 / (2 Rp)
     FOM = -L(df) + 20 log10(f0 / df) - 10 log10(P / 1 mW),  P = Ps
 
-The worst code is the one with the highest estimate at 2.5 MHz, and the figure of merit is read at its own worst code.
+### 1.4 Frequency modulation by node noise
+
+The Leeson term holds only the noise that adds to the carrier. Noise at the offset on a node that sets the tank's capacitance moves the frequency instead, and appears as phase noise at the same offset. For each such node the model adds
+
+    L_FM(df) = (K v_n(df))^2 / (2 df^2)
+
+where v_n(df) is the node's noise density at the offset and K the frequency's sensitivity to the node in Hz/V. The nodes are named as in the extracted core under the analog top (xdut.xcore.NODE) and are listed below.
+
+| Node | Term | Sensitivity taken from |
+|---|---|---|
+| xvar_gatep, xvar_gaten | varactor gates, each its own noise | each gate held in turn, at code 8 over the VTUNE sweep |
+| both gates alike (fed from xvar_vgb) | varactor shared level | the two gates' sensitivities added |
+| bias | pair gate bias | bias held, codes 0 and 15 |
+| cs | common source | cs held, codes 0 and 15 |
+| xarray_sw0p to xarray_sw3n | array switch nodes | each node held in turn, codes 0 and 15 |
+
+The noise densities come from .noise from 100 kHz to 10 MHz, ten points a decade, with the core at its DC operating point with PD low, and are interpolated on logarithmic axes. The gates are run at code 0 at each VTUNE of the judged set, and the other nodes at VTUNE = 0.55 V at code 0, where every switch is off, and at code 15, where every switch is on.
+
+A sensitivity comes from the tank's .ac rerun with the node's DC level held 10 mV above and then below its own level by a 1 H choke from an ideal source, which is open at the carrier. A pair's other node is held at its own level meanwhile, because the varactor feeds share xvar_vgb and an on switch joins its two nodes. For a gate, the held runs give a shifted varactor curve, and the model's tank equation with the large-signal capacitance of section 1.1 turns the two curves into df at each code and VTUNE. For every other node the held runs give a slope of the differential capacitance, which the tank equation turns into df through df/dC at the code and VTUNE.
+
+A pair of nodes p and n (the two gates, or one bit's two switch nodes) is read three times: v(p), v(n) and v(p, n). The real part of their cross spectrum, the noise both see alike, is then S_c = (S_p + S_n - S_d) / 2. The shared part moves the frequency by both sides' sensitivities together, and each node's rest by its own side's alone, about half of the two sides' together:
+
+    L_own = [Kp^2 (S_p - S_c) + Kn^2 (S_n - S_c)] / (2 df^2)
+    L_shared = (Kp + Kn)^2 S_c / (2 df^2)
+
+For the gates, L_own is the varactor-gate term and L_shared the shared-level term. For the array, both parts of every bit are added into one term, each bit in the state that the code sets. The bias and common-source terms take the larger of their two codes' values.
+
+The estimate is the Leeson term plus every L_FM term, added as powers. It is judged at every code and at VTUNE from 0.2 to 0.9 V in 0.05 V steps, which holds each corner's steepest point, and the worst total is the figure. The bench prints each term at that point, the point itself and the gates' sensitivities, so that a review sees which source sets the total.
+
+The terms rest on these assumptions.
+1. The noise is that of the DC operating point. The tank's swing, which moves every device through its cycle, is not in it, since ngspice has no periodic noise analysis.
+2. A sensitivity is that of the tank's small-signal capacitance at the DC point, turned into frequency by the model's tank equation. For the gates the large-signal averaging over the swing is kept, for the other nodes it is not.
+3. The gates' noise does not depend on the code, because the tank nodes sit on VDDC through the coil at the offset. It is taken at code 0.
+4. The bias node's noise is taken at the node itself, before the 20 kohm gate resistors, and its sensitivity with the pair's gates following at DC. The pair's gates' own resistor noise is not a term.
+5. Modulation of the amplitude, and noise at twice the carrier folding down, are not counted.
+
+The worst code and VTUNE are those with the highest total at 2.5 MHz. The figure of merit uses the total and is the lowest over the same points.
 
 ## 2. Block simulations
 
-Each run of the bench simulates the blocks below at its corner, in the order given, and fails on any ngspice error or unread line.
+Each run of the bench simulates the blocks below at its corner, in the order given, and fails on any ngspice error or unread line. The noise bench runs all but the last.
 
 | Deck | Circuit | Analysis | Parameters |
 |---|---|---|---|
 | `benches/model/tank.sp` | analog top (extracted core, coil, buffers) with its divider loads, at the DC point with PD low | .ac at 2.44 GHz, differential at codes 0, 1, 2, 4, 8 and over VTUNE at code 8, common-mode at 4.88 GHz | C0, dC_k, conductance steps, Cvar(VTUNE), r, common-mode capacitance |
 | `benches/model/tran.sp` | analog top with its divider loads, code 8, VTUNE 0.55 V | 120 ns transient from near steady state, last 15 ns read, core current and swing within 0.5% between its halves | harmonic amplitudes, A, core power, the pair's zero-crossing point |
 | `benches/model/noise.sp` | as tank.sp, at the DC point and at the zero-crossing point | .noise at 2.44 GHz | noise current across the port |
+| `benches/model/fm.sp` | as tank.sp, at the DC point | .noise from 100 kHz to 10 MHz on each node of section 1.4 and each pair's difference | v_n of each node |
+| `benches/model/hold.sp` | as tank.sp, with one node held a step either side | .ac at 2.44 GHz, gates at code 8 over VTUNE, other nodes at codes 0 and 15 | held varactor curves, capacitance slopes |
 | `benches/model/check.sp` | analog top with its divider loads, every code, VTUNE 0.55 V | 26 ns transients from near steady state, last 9.9 ns read | the transistors' frequency |
 
 ## 3. Agreement and estimates at the corners
 
-The figures below come from `signoff sim signoff/skavco.toml model --corner tt,slow,fast`, run by `make model-record`, on the extracted core. The worst frequency error is over the 16 codes at VTUNE = 0.55 V. The model reads low at code 0 and its error shrinks code by code to under 0.05% at code 15 at every corner. The phase noise is the worst code's at 2.5 MHz.
+### 3.1 Phase noise with the frequency-modulation terms
+
+The terms below come from `signoff sim signoff/skavco.toml noise --corner fast` on the extracted core, at its worst point, code 0 with VTUNE = 0.70 V. The gates' sensitivities there are -53.7 and -53.9 MHz/V, and their noise at 2.5 MHz is 45.6 nV/sqrt(Hz) each and 52.4 nV/sqrt(Hz) between them.
+
+| Term | At 2.5 MHz |
+|---|---|
+| Leeson | -119.48 dBc/Hz |
+| Varactor gates, each its own | -121.98 dBc/Hz |
+| Varactor shared level | -121.82 dBc/Hz |
+| Pair gate bias | -125.65 dBc/Hz |
+| Common source | -153.83 dBc/Hz |
+| Array switch nodes | -146.65 dBc/Hz |
+| Frequency-modulation terms together | -118.05 dBc/Hz |
+| Total | -115.70 dBc/Hz |
+
+The total misses the specification's -118 dBc/Hz at fast. The varactor bias sets it, and the architecture's section on frequency noise from the bias networks rebuilds that bias.
+
+### 3.2 Record with the Leeson term alone
+
+The figures below come from `signoff sim signoff/skavco.toml model --corner tt,slow,fast`, run by `make model-record`, on the extracted core. The worst frequency error is over the 16 codes at VTUNE = 0.55 V. The model reads low at code 0 and its error shrinks code by code to under 0.05% at code 15 at every corner. The phase noise is the worst code's at 2.5 MHz. The record was made before the frequency-modulation terms and holds the Leeson term alone.
 
 | Corner | Worst frequency error | Phase noise, worst code | Figure of merit, worst code | F, worst code | Loaded Q, worst code | Amplitude | Core power |
 |---|---|---|---|---|---|---|---|
