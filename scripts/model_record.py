@@ -103,12 +103,12 @@ def main() -> int:
              "# skavco model record", "",
              "The model bench was run at the three corners and at tt across the rail and "
              f"temperature ranges (`{options.command}`). Frequencies span the 16 codes and VTUNE "
-             "from 0.2 to 0.9 V, the phase noise is the worst over the same points, and the "
-             "figure of merit, the model's error and the worst code are those of the bench's "
-             "own figures at VTUNE = 0.55 V. The phase noise is an estimate from .noise, not "
-             "from a periodic noise analysis.", "",
+             "from 0.2 to 0.9 V, the phase noise, with its frequency-modulation terms, and the "
+             "figure of merit are the worst over the same points, with the worst code among "
+             "them, and the model's error is that at VTUNE = 0.55 V. The phase noise is an "
+             "estimate from .noise, not from a periodic noise analysis.", "",
              "| Corner | VDDC (V) | Temperature (C) | Lowest (GHz) | Highest (GHz) | "
-             "Phase noise at 2.5 MHz, worst (dBc/Hz) | Worst code at mid tune | "
+             "Phase noise at 2.5 MHz, worst (dBc/Hz) | Worst code | "
              "FOM, worst code (dBc/Hz) | Model error, worst code (%) | Pushing, code 8 (MHz/V) |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     for (corner, vdd, temp), _, figures, (low, high, noise) in sorted(
