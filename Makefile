@@ -6,14 +6,14 @@ PYTHON   ?= python3
 CONFIG   := signoff/skavco.toml
 CORNER   ?= tt
 
-.PHONY: all rtl layout flow typical unit test sim crossings clean
+.PHONY: all rtl layout extract flow typical unit test sim crossings clean
 
 # ----------------------------------------------------------------------------
 # Typical whole-macro simulation
 # ----------------------------------------------------------------------------
 all: typical
 
-typical: rtl
+typical: rtl extract
 	$(SIGNOFF) sim $(CONFIG) func --corner tt
 	$(SIGNOFF) sim $(CONFIG) report --corner tt
 
@@ -46,6 +46,15 @@ layout: build/layout/core.gds
 build/layout/core.gds: layout/core.py
 	$(LAYOUT_PYTHON) layout/core.py
 
+# Magic writes every MOS finger as its own device. The benches simulate its
+# netlist with each device's parallel fingers merged with m, which has the
+# same devices and wiring capacitance and ran 1.7 times faster.
+extract: build/extracted/core_merged.spice
+
+build/extracted/core_merged.spice: build/layout/core.gds spice/core.sp skavco/merge_fingers.py
+	$(SIGNOFF) extract signoff/core.toml core
+	$(PYTHON) -m skavco.merge_fingers build/extracted/core.spice --out $@
+
 # ----------------------------------------------------------------------------
 # Sequencer through the OpenROAD flow
 # ----------------------------------------------------------------------------
@@ -67,12 +76,12 @@ build/flow/sequencer_logic.sp: rtl/sequencer.sv $(wildcard flow/*) skavco/cell_n
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: rtl layout flow unit
+test: rtl layout extract flow unit
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/core.toml
 
 # one bench at one corner while working: make sim BENCH=wake CORNER=slow
-sim: rtl
+sim: rtl extract
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
@@ -96,7 +105,7 @@ crossings: $(CROSSINGS:%=crossing-%)
 	$(PYTHON) crossings/table.py $(CROSSINGS_CONFIG) build/crossings \
 	  --command "make crossings" --out doc/crossings.md
 
-$(CROSSINGS:%=crossing-%): crossing-%: rtl layout
+$(CROSSINGS:%=crossing-%): crossing-%: rtl layout extract
 	mkdir -p build/crossings
 	@$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $* -j $(CROSSINGS_JOBS) \
 	  --out build/crossings/$* > build/crossings/$*.log 2>&1; \
@@ -113,7 +122,7 @@ RECORD_JOBS ?= 3
 
 .PHONY: model-record
 
-model-record: layout
+model-record: layout extract
 	rm -rf build/record
 	$(SIGNOFF) sim $(CONFIG) model --corner tt,slow,fast -j $(RECORD_JOBS) --out build/record/corners
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --at vdd=0.26,0.30 -j $(RECORD_JOBS) --out build/record/supply
@@ -148,7 +157,7 @@ $(PLOTS)/phase_noise.png: scripts/plots/phase_noise.py scripts/plots/figure.py $
 	$(PYTHON) scripts/plots/phase_noise.py $(MODEL_NOISE) --run "$(MODEL_NOISE_RUN)" --out $@
 
 $(PLOTS)/wake_slow.png: scripts/plots/wake.py scripts/plots/figure.py benches/wake.sp \
-                        benches/wake.py build/layout/core.gds
+                        benches/wake.py build/extracted/core_merged.spice
 	$(WAKE_RUN) --out build/plots/wake_slow
 	$(PYTHON) scripts/plots/wake.py build/plots/wake_slow --run-command "$(WAKE_RUN)" --out $@
 
