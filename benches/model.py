@@ -39,6 +39,7 @@ SHARED_NODE           = "xvar_vgb"
 SINGLE_NODES          = {"bias": "bias", "cs": "cs"}
 SWITCH_NODES          = {f"sw{bit}{side}": f"xarray_sw{bit}{side}"
                          for bit in range(4) for side in "pn"}
+PAIR_GATE_NODES       = {"pgp": "gatep", "pgn": "gaten"}
 STATE_CODES           = {"off": 0, "on": 15}
 HOLD_STEP_V           = 0.01
 HOLD_CLOSED_OHM       = "1m"
@@ -123,7 +124,8 @@ def varactor_gate(lines: list[list[str]]) -> str:
 def check_fm_nodes(lines: list[list[str]]) -> None:
     """Every node that moves the frequency must be in the core's netlist."""
     nodes = {node for words in lines for node in words[1:5]}
-    wanted = [*GATE_NODES.values(), SHARED_NODE, *SINGLE_NODES.values(), *SWITCH_NODES.values()]
+    wanted = [*GATE_NODES.values(), SHARED_NODE, *SINGLE_NODES.values(), *SWITCH_NODES.values(),
+              *PAIR_GATE_NODES.values()]
     missing = [node for node in wanted if node not in nodes]
     if missing:
         raise ModelError(f"no node {', '.join(missing)} in the core's netlist")
@@ -147,6 +149,7 @@ def fm_runs(vtunes: tuple[float, ...]) -> str:
     gates = fm_outputs({"gate": (GATE_NODES["p"], GATE_NODES["n"])}, {"vgb": SHARED_NODE})
     switches = {f"sw{bit}": (SWITCH_NODES[f"sw{bit}p"], SWITCH_NODES[f"sw{bit}n"])
                 for bit in range(model.BITS)}
+    switches["pg"] = (PAIR_GATE_NODES["pgp"], PAIR_GATE_NODES["pgn"])
     nodes = fm_outputs(switches, SINGLE_NODES)
     points = [(FM_CODE, vtune, gates) for vtune in vtunes]
     points += [(code, model.VTUNE_MIDDLE_V, nodes) for code in STATE_CODES.values()]
@@ -172,7 +175,8 @@ def fm_runs(vtunes: tuple[float, ...]) -> str:
 
 
 def hold_nodes() -> dict[str, str]:
-    return {"gatep": GATE_NODES["p"], "gaten": GATE_NODES["n"], **SINGLE_NODES, **SWITCH_NODES}
+    return {"gatep": GATE_NODES["p"], "gaten": GATE_NODES["n"], **SINGLE_NODES, **SWITCH_NODES,
+            **PAIR_GATE_NODES}
 
 
 def hold_elements() -> str:
@@ -215,9 +219,9 @@ def hold_runs(sweep: tuple[float, ...]) -> str:
     node_holds = []
     for name in SINGLE_NODES:
         node_holds += [(name, step, {name: step}) for step in ("up", "down")]
-    for bit in range(model.BITS):
+    for pair in [*(f"sw{bit}" for bit in range(model.BITS)), "pg"]:
         for side, other in (("p", "n"), ("n", "p")):
-            node_holds += [(f"sw{bit}{side}", step, {f"sw{bit}{side}": step, f"sw{bit}{other}": "at"})
+            node_holds += [(f"{pair}{side}", step, {f"{pair}{side}": step, f"{pair}{other}": "at"})
                            for step in ("up", "down")]
     lines = []
     for vtune in sweep:
@@ -389,7 +393,8 @@ def read_fm_noise(output: str, vtunes: tuple[float, ...]) -> tuple[dict, dict]:
                                "vgb": spectrum((FM_CODE, round(vtune, 2), "vgb"))}
              for vtune in vtunes}
     nodes = {}
-    labels = [*SINGLE_NODES, *SWITCH_NODES, *(f"sw{bit}" for bit in range(model.BITS))]
+    labels = [*SINGLE_NODES, *SWITCH_NODES, *(f"sw{bit}" for bit in range(model.BITS)),
+              *PAIR_GATE_NODES, "pg"]
     for state, code in STATE_CODES.items():
         for label in labels:
             nodes[(label, state)] = spectrum((code, model.VTUNE_MIDDLE_V, label))
@@ -421,7 +426,7 @@ def read_holds(output: str, coil: model.Coil,
     down = {side: tuple(held(f"gate{side}", "down", 8, v) for v in sweep) for side in "pn"}
     slopes = {}
     for state, code in STATE_CODES.items():
-        for name in [*SINGLE_NODES, *SWITCH_NODES]:
+        for name in [*SINGLE_NODES, *SWITCH_NODES, *PAIR_GATE_NODES]:
             slopes[(name, state)] = (held(name, "up", code, model.VTUNE_MIDDLE_V)
                                      - held(name, "down", code, model.VTUNE_MIDDLE_V)) \
                 / (2 * HOLD_STEP_V)
@@ -563,8 +568,10 @@ def main(arguments: list[str]) -> int:
     print(f"pn_fm_total_dbc = {fm_total:.2f}")
     print(f"k_vargate_p_mhz_per_v = {worst_k['gatep'] / 1e6:.2f}")
     print(f"k_vargate_n_mhz_per_v = {worst_k['gaten'] / 1e6:.2f}")
-    for name in SINGLE_NODES:
+    for name in [*SINGLE_NODES, *PAIR_GATE_NODES]:
         print(f"k_{name}_mhz_per_v = {max(abs(worst_k[f'{name}_{state}']) for state in STATE_CODES) / 1e6:.3f}")
+    for name in [*SINGLE_NODES, *PAIR_GATE_NODES, "pg"]:
+        print(f"vn_{name}_nv = {max(nodes.node_spectra[(name, state)].at(model.OFFSET_HZ) for state in STATE_CODES) * 1e9:.2f}")
     for side in ("p", "n"):
         print(f"vn_gate{side}_nv = {gates[side].at(model.OFFSET_HZ) * 1e9:.2f}")
     print(f"vn_gate_difference_nv = {gates['difference'].at(model.OFFSET_HZ) * 1e9:.2f}")

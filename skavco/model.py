@@ -522,7 +522,8 @@ def sensitivity_hz_per_v(high_hz: float, low_hz: float, step_v: float) -> float:
 
 NODE_STATES  = ("off", "on")       # block runs at code 0 and code 15
 SINGLE_NODES = ("bias", "cs")
-FM_TERMS     = ("leeson", "vargate", "varshared", "bias", "cs", "array")
+PAIR_GATES   = ("pgp", "pgn")     # the pair's gates, whose difference is pg
+FM_TERMS     = ("leeson", "vargate", "varshared", "pairgate", "pairshared", "cs", "array")
 
 
 @dataclass(frozen=True)
@@ -535,7 +536,8 @@ class NodeNoise:
     "difference" at code 0. capacitance_slope_f_per_v and node_spectra map
     (node, state) to the differential capacitance's slope and the node's
     noise, the state "off" from code 0 and "on" from code 15; the nodes are
-    bias, cs and the array's swKp and swKn, whose difference is swK.
+    bias, cs, the pair's gates pgp and pgn, whose difference is pg, and the
+    array's swKp and swKn, whose difference is swK.
     """
     step_v:                     float
     gate_up_f:                  Mapping[str, Sequence[float]]
@@ -557,9 +559,10 @@ class NodeNoise:
                     finite(f"{node} slope", self.capacitance_slope_f_per_v[(node, state)])
                     self.node_spectra[(node, state)]
                 self.node_spectra[(f"sw{bit}", state)]
-            for node in SINGLE_NODES:
+            for node in [*SINGLE_NODES, *PAIR_GATES]:
                 finite(f"{node} slope", self.capacitance_slope_f_per_v[(node, state)])
                 self.node_spectra[(node, state)]
+            self.node_spectra[("pg", state)]
 
     def gate_noise(self, vtune_v: float) -> Mapping[str, Spectrum]:
         key = round(finite("VTUNE", vtune_v), 2)
@@ -593,8 +596,13 @@ class NodeNoise:
                      sensitivities: Mapping[str, float] | None = None) -> dict[str, float]:
         """Leeson term and each frequency-modulation term, as power ratios per hertz.
 
-        bias and cs take the larger of their two states' terms; each array
-        bit takes the state that the code sets.
+        The pair's gate-bias node acts on the frequency through the pair's
+        gates, so it is read there: the gates' shared noise is the bias
+        node's as it reaches them, and each gate's own is its feed's. The
+        bias node's own density and sensitivity are kept for the record but
+        make no term of their own, which would count the shared part twice.
+        The pair's gates and cs take the larger of their two states' terms;
+        each array bit takes the state that the code sets.
         """
         k = sensitivities or self.sensitivities(oscillator, code, vtune_v)
         gates = self.gate_noise(vtune_v)
@@ -603,11 +611,17 @@ class NodeNoise:
                                            gates["difference"].at(offset_hz), offset_hz)
         terms = {"leeson": 10 ** (oscillator.phase_noise_dbc_hz(code, vtune_v, offset_hz) / 10),
                  "vargate": own, "varshared": shared}
-        for node in SINGLE_NODES:
-            terms[node] = max(fm_noise_per_hz(k[f"{node}_{state}"],
-                                              self.node_spectra[(node, state)].at(offset_hz),
-                                              offset_hz)
-                              for state in NODE_STATES)
+        pair = [pair_fm_noise_per_hz(
+                    k[f"pgp_{state}"], k[f"pgn_{state}"],
+                    self.node_spectra[("pgp", state)].at(offset_hz),
+                    self.node_spectra[("pgn", state)].at(offset_hz),
+                    self.node_spectra[("pg", state)].at(offset_hz), offset_hz)
+                for state in NODE_STATES]
+        terms["pairgate"], terms["pairshared"] = max(pair, key=sum)
+        terms["cs"] = max(fm_noise_per_hz(k[f"cs_{state}"],
+                                          self.node_spectra[("cs", state)].at(offset_hz),
+                                          offset_hz)
+                          for state in NODE_STATES)
         terms["array"] = 0.0
         for bit, on in enumerate(oscillator.tank.bits(code)):
             state = NODE_STATES[on]

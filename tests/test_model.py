@@ -510,6 +510,12 @@ def node_noise(oscillator: model.Oscillator, gate_shift_f: float) -> model.NodeN
             spectra[(f"sw{bit}", state)] = flat_spectrum(0.0)
         slopes[("bias", state)] = 1e-15 if state == "on" else 0.5e-15
         spectra[("bias", state)] = flat_spectrum(10e-9)
+        # the pair's gates: 8 nV shared with the other gate and 17 nV of their own,
+        # with 0.5 fF/V each at code 15 and half of it at code 0
+        for node in ("pgp", "pgn"):
+            slopes[(node, state)] = 0.5e-15 if state == "on" else 0.25e-15
+            spectra[(node, state)] = flat_spectrum(math.hypot(8e-9, 17e-9))
+        spectra[("pg", state)] = flat_spectrum(math.sqrt(2) * 17e-9)
         slopes[("cs", state)] = 0.0
         spectra[("cs", state)] = flat_spectrum(0.0)
     return model.NodeNoise(step_v=0.01, gate_up_f=up, gate_down_f=down, gate_spectra=gates,
@@ -533,9 +539,17 @@ def test_node_noise_terms_follow_the_tank_equation():
                                              math.sqrt(2) * 39e-9, model.OFFSET_HZ)
     assert terms["vargate"] == pytest.approx(own, rel=1e-9)
     assert terms["varshared"] == pytest.approx(shared, rel=1e-9)
-    # the larger state's bias term, whichever order the states come in
-    assert terms["bias"] == pytest.approx(model.fm_noise_per_hz(gains["bias_on"], 10e-9,
-                                                                model.OFFSET_HZ), rel=1e-9)
+    # the pair's gates at the larger state's terms; the bias node makes no term
+    assert gains["pgp_on"] == pytest.approx(per_farad * 0.5e-15, rel=1e-6)
+    pair_own, pair_shared = model.pair_fm_noise_per_hz(
+        gains["pgp_on"], gains["pgn_on"], math.hypot(8e-9, 17e-9), math.hypot(8e-9, 17e-9),
+        math.sqrt(2) * 17e-9, model.OFFSET_HZ)
+    assert terms["pairgate"] == pytest.approx(pair_own, rel=1e-9)
+    assert terms["pairshared"] == pytest.approx(pair_shared, rel=1e-9)
+    assert pair_own == pytest.approx(2 * model.fm_noise_per_hz(gains["pgp_on"], 17e-9,
+                                                               model.OFFSET_HZ), rel=1e-6)
+    assert "bias" not in terms
+    assert tuple(terms) == model.FM_TERMS
     assert terms["array"] == 0.0
     assert terms["leeson"] == pytest.approx(
         10 ** (oscillator.phase_noise_dbc_hz(5, 0.55) / 10), rel=1e-9)
@@ -557,7 +571,8 @@ def fm_offsets() -> list[float]:
 def synthetic_fm_output(vtunes=(0.45, 0.55)) -> str:
     lines = []
     labels = {(0, vtune): ("gatep", "gaten", "gate", "vgb") for vtune in vtunes}
-    nodes = ["bias", "cs", *bench.SWITCH_NODES, *(f"sw{bit}" for bit in range(4))]
+    nodes = ["bias", "cs", *bench.SWITCH_NODES, *(f"sw{bit}" for bit in range(4)),
+             *bench.PAIR_GATE_NODES, "pg"]
     for code in bench.STATE_CODES.values():
         labels[(code, 0.55)] = labels.get((code, 0.55), ()) + tuple(nodes)
     for (code, vtune), names in labels.items():
@@ -612,7 +627,7 @@ def synthetic_hold_output(sweep=(0.0, 0.6, 1.2), slope_f_per_v=2e-15) -> str:
             for step in sign:
                 line(f"gate{side}", step, 8, vtune, 400e-15 + sign[step] * 0.5e-15)
     for code in bench.STATE_CODES.values():
-        for name in [*bench.SINGLE_NODES, *bench.SWITCH_NODES]:
+        for name in [*bench.SINGLE_NODES, *bench.SWITCH_NODES, *bench.PAIR_GATE_NODES]:
             for step in sign:
                 line(name, step, code, 0.55,
                      400e-15 + sign[step] * slope_f_per_v * bench.HOLD_STEP_V)
@@ -647,3 +662,34 @@ def test_read_holds_fails_on_missing_or_garbled_output():
 def test_fm_nodes_must_be_in_the_netlist():
     with pytest.raises(ModelError):
         bench.check_fm_nodes(bench.core_lines(NETLIST))
+
+
+def test_pair_gate_terms_take_the_larger_state_in_either_order():
+    oscillator = plain_oscillator()
+    for quiet, loud in (("off", "on"), ("on", "off")):
+        nodes = node_noise(oscillator, 0.5e-15)
+        spectra = dict(nodes.node_spectra)
+        spectra[("pgp", quiet)] = spectra[("pgn", quiet)] = flat_spectrum(1e-12)
+        spectra[("pg", quiet)] = flat_spectrum(1e-12)
+        slopes = dict(nodes.capacitance_slope_f_per_v)
+        slopes[("pgp", loud)] = slopes[("pgn", loud)] = 0.5e-15
+        nodes = model.NodeNoise(step_v=0.01, gate_up_f=nodes.gate_up_f,
+                                gate_down_f=nodes.gate_down_f, gate_spectra=nodes.gate_spectra,
+                                capacitance_slope_f_per_v=slopes, node_spectra=spectra)
+        gains = nodes.sensitivities(oscillator, 5, 0.55)
+        terms = nodes.terms_per_hz(oscillator, 5, 0.55, sensitivities=gains)
+        own, _ = model.pair_fm_noise_per_hz(gains[f"pgp_{loud}"], gains[f"pgn_{loud}"],
+                                            math.hypot(8e-9, 17e-9), math.hypot(8e-9, 17e-9),
+                                            math.sqrt(2) * 17e-9, model.OFFSET_HZ)
+        assert terms["pairgate"] == pytest.approx(own, rel=1e-9)
+
+
+def test_node_noise_without_the_pair_gates_fails():
+    oscillator = plain_oscillator()
+    nodes = node_noise(oscillator, 0.5e-15)
+    spectra = {key: value for key, value in nodes.node_spectra.items() if key[0] != "pg"}
+    with pytest.raises((ModelError, KeyError)):
+        model.NodeNoise(step_v=0.01, gate_up_f=nodes.gate_up_f, gate_down_f=nodes.gate_down_f,
+                        gate_spectra=nodes.gate_spectra,
+                        capacitance_slope_f_per_v=nodes.capacitance_slope_f_per_v,
+                        node_spectra=spectra)

@@ -47,7 +47,8 @@ where v_n(df) is the node's noise density at the offset and K the frequency's se
 |---|---|---|
 | xvar_gatep, xvar_gaten | varactor gates, each its own noise | each gate held in turn, at code 8 over the VTUNE sweep |
 | both gates alike (fed from xvar_vgb) | varactor shared level | the two gates' sensitivities added |
-| bias | pair gate bias | bias held, codes 0 and 15 |
+| gatep, gaten | pair gates, each its own noise | each gate held in turn, codes 0 and 15 |
+| both pair gates alike (fed from bias) | pair gate bias | the two gates' sensitivities added |
 | cs | common source | cs held, codes 0 and 15 |
 | xarray_sw0p to xarray_sw3n | array switch nodes | each node held in turn, codes 0 and 15 |
 
@@ -55,12 +56,12 @@ The noise densities come from .noise from 100 kHz to 10 MHz, ten points a decade
 
 A sensitivity comes from the tank's .ac rerun with the node's DC level held 10 mV above and then below its own level by a 1 H choke from an ideal source, which is open at the carrier. A pair's other node is held at its own level meanwhile, because the varactor feeds share xvar_vgb and an on switch joins its two nodes. For a gate, the held runs give a shifted varactor curve, and the model's tank equation with the large-signal capacitance of section 1.1 turns the two curves into df at each code and VTUNE. For every other node the held runs give a slope of the differential capacitance, which the tank equation turns into df through df/dC at the code and VTUNE.
 
-A pair of nodes p and n (the two gates, or one bit's two switch nodes) is read three times: v(p), v(n) and v(p, n). The real part of their cross spectrum, the noise both see alike, is then S_c = (S_p + S_n - S_d) / 2. The shared part moves the frequency by both sides' sensitivities together, and each node's rest by its own side's alone, about half of the two sides' together:
+A pair of nodes p and n (the two varactor gates, the two pair gates, or one bit's two switch nodes) is read three times: v(p), v(n) and v(p, n). The real part of their cross spectrum, the noise both see alike, is then S_c = (S_p + S_n - S_d) / 2. The shared part moves the frequency by both sides' sensitivities together, and each node's rest by its own side's alone, about half of the two sides' together:
 
     L_own = [Kp^2 (S_p - S_c) + Kn^2 (S_n - S_c)] / (2 df^2)
     L_shared = (Kp + Kn)^2 S_c / (2 df^2)
 
-For the gates, L_own is the varactor-gate term and L_shared the shared-level term. For the array, both parts of every bit are added into one term, each bit in the state that the code sets. The bias and common-source terms take the larger of their two codes' values.
+For the varactor gates, L_own is the varactor-gate term and L_shared the shared-level term. For the pair's gates, L_own is the term of each gate's own feed and L_shared the pair gate-bias term, the bias node's noise as it reaches the gates. The bias node is not a term of its own, since it moves the frequency only through the gates and would count their shared part twice. Its density and sensitivity are still printed. For the array, both parts of every bit are added into one term, each bit in the state that the code sets. The pair-gate and common-source terms take the larger of their two codes' values.
 
 The estimate is the Leeson term plus every L_FM term, added as powers. It is judged at every code and at VTUNE from 0.2 to 0.9 V in 0.05 V steps, which holds each corner's steepest point, and the worst total is the figure. The bench prints each term at that point, the point itself and the gates' sensitivities, so that a review sees which source sets the total.
 
@@ -68,7 +69,7 @@ The terms rest on these assumptions.
 1. The noise is that of the DC operating point. The tank's swing, which moves every device through its cycle, is not in it, since ngspice has no periodic noise analysis.
 2. A sensitivity is that of the tank's small-signal capacitance at the DC point, turned into frequency by the model's tank equation. For the gates the large-signal averaging over the swing is kept, for the other nodes it is not.
 3. The gates' noise does not depend on the code, because the tank nodes sit on VDDC through the coil at the offset. It is taken at code 0.
-4. The bias node's noise is taken at the node itself, before the 20 kohm gate resistors, and its sensitivity with the pair's gates following at DC. The pair's gates' own resistor noise is not a term.
+4. The pair's gate bias is read at the two gates, after their feeds, so each feed's own noise and its filtering of the bias node are both in it. In the first version of these terms it was read at the bias node, before the gates' 20 kohm feeds, and each feed's own noise, about 17 nV/sqrt(Hz) on each gate at fast, was left out.
 5. Modulation of the amplitude, and noise at twice the carrier folding down, are not counted.
 
 The worst code and VTUNE are those with the highest total at 2.5 MHz. The figure of merit uses the total and is the lowest over the same points.
