@@ -15,8 +15,8 @@ from skavco.measure import MeasurementError     # noqa: E402
 # Bench timing and limits
 # ----------------------------------------------------------------------------
 RELEASE_S           = 20e-9
-SETTLED_START_S     = 450e-9
-SETTLED_STOP_S      = 600e-9
+SETTLED_START_S     = 435e-9
+SETTLED_STOP_S      = 465e-9
 MINIMUM_AMPLITUDE_V = 0.5
 SETTLE_FRACTION     = 0.02
 

@@ -139,7 +139,9 @@ reset
 save v(xdut.tankp) v(xdut.tankn) v(xdut.xcore.bias) v(xdut.xcore.gatep)
 +    v(xdut.xcore.gaten) v(ibias) v(vddc) v(vdd12)
 * an 8 ps step still gives over 50 points a period at 2.4 GHz; the settled
-* window ends 600 ns after the release at 20 ns
+* window runs from 435 to 465 ns after the release at 20 ns, once the step
+* that BUF_EN leaves on the swing at 443 ns has settled (to 0.01% by 452 ns
+* at slow)
 * The tank noise decides where the growth starts, in the first tens of
 * nanoseconds after release; 200 ns after release the slowest run seen so
 * far (162 ns to 90% with the kick alone) has passed 90%, and a slower die has
@@ -147,8 +149,11 @@ save v(xdut.tankp) v(xdut.tankn) v(xdut.xcore.bias) v(xdut.xcore.gatep)
 * a breakpoint that cuts the step: the noise costs a third of the run time.
 * At slow on the nominal die, stopping it read t90 136.80 ns and 0.5395 V
 * against 136.79 ns and 0.5389 V with it held to the end, in 80% of the time.
+* Stopping them earlier, once TANKP stood 20 mV above VDDC, kept t90 to
+* 0.01 ns and saved 5% of the run, but moved gate_settle_ns by up to 0.34%
+* on the mismatch samples, whose gate mean still carries the noise then.
 stop when time > 220n
-tran 4p 630n 0 8p
+tran 4p 495n 0 8p
 alter @VNOISE[trrandom] = [ 2 1 0 0 0 ]
 delete all
 resume

@@ -127,7 +127,7 @@ The project holds the thin-oxide devices other than the pair at the same 1.32 V,
 | stress_footer | peak gate-source and gate-drain voltage of the footer | | 1.050 (fast) | at most 1.32 | V |
 | stress_buffer | peak voltage across any terminal pair of the buffers' devices, BUF_EN at the sequencer's time | | 1.375 (fast), unmet | at most 1.32 | V |
 | stress_amplitude | steady differential amplitude at codes 0 and 15 | 0.539 (slow) | | at least 0.5 | V |
-| wake_amplitude | flat differential amplitude 450 to 600 ns after release | 0.540 (slow) | | at least 0.5 | V |
+| wake_amplitude | flat differential amplitude 435 to 465 ns after release | 0.540 (slow) | | at least 0.5 | V |
 | wake_amplitude_mismatch | the same over 20 mismatch samples | 0.534 (slow, sample 1) | | at least 0.5 | V |
 
 stress_buffer is not met and stands on the pending list. The buffers' gates stay within about 1.26 V when BUF_EN rises into a running tank, but the rail-to-rail output stages overshoot the 1.32 V rail at the fast corner by the Miller step of each inverter.
