@@ -72,9 +72,11 @@ Xready  ready_load  ready  vdd12  0  sg13g2_inv_1
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
-* READY rises near 20 ns + 17 REFCLK periods (about 560 ns); the divider is
-* measured over the last 100 ns.
-.tran 2p 700n 0 4p
+* READY rises 485 ns after release, on the REFCLK count, and the divider is
+* measured from 20 ns after READY to the end, over 75 ns. At tt, a 700 ns run
+* whose window was cut to end anywhere from 680 down to 580 ns read the same
+* tank and divider frequencies to 1 kHz.
+.tran 2p 600n 0 4p
 .control
 set wr_singlescale
 set wr_vecnames
