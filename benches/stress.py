@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from skavco import measure  # noqa: E402
 
 # steady stretches at code 0 and code 15, before each code change
-WINDOWS_S = {"code0": (450e-9, 495e-9), "code15": (590e-9, 625e-9)}
+WINDOWS_S = {"code0": (450e-9, 495e-9), "code15": (555e-9, 585e-9)}
 
 # code 0 just before and after BUF_EN rises at 433 ns
 DISABLED_S = (385e-9, 430e-9)

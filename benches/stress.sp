@@ -24,11 +24,14 @@ XIB     ibias  vdd12  0  ibias_mirror
 * ----------------------------------------------------------------------------
 * Release at 10 ns with code 0. BUF_EN rises 423 ns later, when the sequencer
 * raises it into the settled tank, code 15 follows at 500 ns, and power-down
-* at 630 ns resets BUF_EN 0.3 ns behind PD, the sequencer's reset path.
+* at 590 ns resets BUF_EN 0.3 ns behind PD, the sequencer's reset path.
+* stress.py reads the swing at code 15 from 55 to 85 ns after the change.
+* It settles to 0.01% within 40 ns at fast, and at slow, where it still
+* creeps, it reads 0.04% below a window from 90 to 125 ns.
 * VTUNE at 0.2 V puts the largest swing across the varactors.
-VPD     pd_in   0  pwl(0 {vdd12} 10n {vdd12} 10.05n 0 630n 0 630.05n {vdd12})
+VPD     pd_in   0  pwl(0 {vdd12} 10n {vdd12} 10.05n 0 590n 0 590.05n {vdd12})
 RPD     pd_in   pd  1k
-VEN     en_in   0  pwl(0 0 433n 0 433.05n {vdd12} 630.3n {vdd12} 630.35n 0)
+VEN     en_in   0  pwl(0 0 433n 0 433.05n {vdd12} 590.3n {vdd12} 590.35n 0)
 REN     en_in   buf_en  1k
 VVT     vt_in   0  0.2
 RVT     vt_in   vtune  1k
@@ -62,7 +65,7 @@ IKICK   xdut.tankn  xdut.tankp  PULSE(0 40u 90n 1p 1p 9p 1 2)
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
-.tran 2p 680n 0 4p
+.tran 2p 610n 0 4p
 .control
 save v(xdut.tankp) v(xdut.tankn) v(xdut.xcore.gatep) v(xdut.xcore.gaten)
 + v(xdut.xcore.cs) v(xdut.xcore.xfooter_gate) v(vtune)
