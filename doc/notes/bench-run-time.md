@@ -17,3 +17,45 @@ The tune bench, over 20 minutes a corner for its 32 transients when all 8 cores 
 ## The model, sequencer and flow benches
 
 With the model bench (three corners), the sequencer's bench and flow, the flow's cells in the pdown bench and two more planted faults, a clean clone's `.ci/run` took 3362 s on 8 cores: 2381 s for the spec check of `signoff/skavco.toml` and 914 s for its three faults, before the drawn core's own configuration. The model bench takes 8 to 11 minutes a corner, most of it in its 16 check transients, and the fault on the coil's loss reruns it at all three corners. In that run the model bench started only after the wake bench's mismatch samples, which come before it in the configuration, so its three runs and then the fault's three ran after the tune bench's. The model bench was then moved ahead of the start-up, stress and wake benches in `signoff/skavco.toml`, and its one transient lengthened from 60 to 120 ns (note on the model bench's first runs). The next clean-clone `.ci/run` took 4204 s, with 2814 s for the spec check and 1315 s for the faults, so the move did not shorten the run; whether the order or the longer transient cost the difference was not measured. The run is about 40 minutes over the 30 minutes aimed at.
+
+## Shorter wake, function and stress runs
+
+With the merged extraction the large benches still summed to about 4.6 CPU-hours a sign-off run, against 2.5 aimed at. Three benches were cut to what their figures read, with every code, corner, seed and row kept and no step or tolerance changed.
+
+- The wake bench reads its settled window from 435 to 465 ns after release, in place of 450 to 600 ns, and stops at 495 ns in place of 630 ns. BUF_EN still rises at 443 ns, and the step it leaves on the swing has settled to 0.01% by 452 ns at slow. The held tank noise still stops at 220 ns. Stopping it once TANKP stood 20 mV above VDDC (151 ns at slow) left t90 within 0.01 ns and saved about 5% more, but moved gate_settle_ns by up to 0.66 ns (0.34%, mismatch sample 2), so it was not taken.
+- The function bench ends at 600 ns in place of 700 ns. Its window opens 20 ns after READY, which the REFCLK count raises 485 ns after release at every corner, so it still spans 75 ns.
+- The stress bench keeps release, kick, BUF_EN and the code change at 500 ns, and enters power-down at 590 ns in place of 630 ns, ending 20 ns later (610 ns in place of 680 ns). The code-15 swing is read from 555 to 585 ns in place of 590 to 625 ns.
+
+The table below gives the figures that each bench printed before and after, one run each of `signoff sim signoff/skavco.toml BENCH --corner CORNER --samples 0` on the merged extraction. Three of them (function before, stress at slow before, wake after) ran ngspice on a deck that `signoff sim` had written, with the changed lines edited, and post-processed it with the bench's script. The wake bench's tank capacitance, kick and noise density, read before the transient, and its release state at 19.9 ns did not change.
+
+| Bench, corner | Figure | Before | After |
+|---|---|---|---|
+| wake, slow | t90_ns | 135.91 | 135.91 |
+| wake, slow | final_amp_v | 0.5407 | 0.5406 |
+| wake, slow | envelope_ripple_pct | 0.01 | 0.01 |
+| wake, slow | freq_ghz | 2.1651 | 2.1652 |
+| wake, slow | bias_settle_ns | 76.51 | 76.50 |
+| wake, slow | gate_settle_ns | 192.75 | 192.66 |
+| func, tt | bufen_ns, ready_ns | 422.92, 485.42 | 422.92, 485.42 |
+| func, tt | f_tank_ghz, f_divider_ghz, div_ratio | 2.38200, 1.19100, 0.50000 | 2.38200, 1.19100, 0.50000 |
+| stress, fast | vgs_array_v | 1.03826 | 1.03825 |
+| stress, fast | every other peak, amplitude and frequency | as printed | unchanged |
+| stress, slow | amp_code15_v, amp_min_v | 0.5402 | 0.5400 |
+| stress, slow | vgs_array_v | 0.83909 | 0.83910 |
+| stress, slow | every other figure | as printed | unchanged |
+
+The wake bench's first two mismatch samples at slow (`--samples 2`), read from the old records over the new window, moved t90 by 0.00 ns, final_amp_v by 0.0001 V and freq_ghz by 0.0001 GHz. Their gate_settle_ns moved from 197.29 to 196.94 ns and from 195.25 to 195.22 ns, because the gate's mean still creeps after 450 ns and the 2% band is taken from the window's mean. That is 0.18% on sample 1, inside the figure's spread of 1.2 ns over the two samples, and no row reads it. At fast, the shortened wake bench read t90 57.47 ns and 0.626 V with 0.01% ripple (`signoff sim signoff/skavco.toml wake --corner fast --samples 0`, 197 CPU s); no fast run of the old deck was made.
+
+The next table gives the CPU seconds of one run, user plus system, taken with `/usr/bin/time` while other simulations shared the 8 cores (load 5 to 11), so a run's CPU time varied by up to 15% between repeats. The number of time points that ngspice stored does not depend on the load, and its ratio is the better guide.
+
+| Bench, corner | Before (s) | After (s) | Time points before | Time points after | Ratio |
+|---|---|---|---|---|---|
+| wake, slow (alone) | 256 | 201 | 95339 | 78464 | 0.82 |
+| wake, slow (run side by side) | 317 | 228 | 95339 | 78464 | 0.82 |
+| func, tt | 1009 | 701 | 202340 | 171814 | 0.85 |
+| stress, fast | 423 to 473 | 448 | 170052 | 152552 | 0.90 |
+| stress, slow | 561 | 460 | 170051 | 152551 | 0.90 |
+
+Taking the time-point ratios, a whole sign-off run's simulations of these three benches fall from about 10200 to 8500 CPU seconds: wake's 23 runs from about 5900 to 4800, the function bench's three corners from about 3000 to 2550 and the stress bench's from about 1350 to 1200. With the other large benches unchanged (model 3 x 655 s, report 3 x 450 s, tune 3 x 770 to 1060 s and power 240 s, the per-corner figures of the separate-finger extraction divided by 1.7), the sum comes to about 14900 CPU seconds, or 4.1 CPU-hours, before the smaller benches, the faults and the flow. That is still over the review's 3.5 CPU-hours and well over the 2.5 aimed at.
+
+The rest cannot come from shorter windows without moving a figure by more than 0.1%. The tune and model benches read each code's frequency over the last 8 to 10 ns of a 26 to 32 ns run from near steady state, and their figures are differences of those frequencies: the tuning gap of 12.72 MHz at tt moves by 0.1% for a 13 kHz shift, and the model's frequency error of 0.253% at fast is a difference of 0.25% between two frequencies. The power and report benches were not changed. The wake bench must simulate to 485 ns for its window to follow BUF_EN at the sequencer's time, and its noise already stops at 220 ns. KLU in place of Sparse 1.3 took the same time on a 120 ns stress run at fast (59 and 61 s), and it breaks .noise.
