@@ -18,6 +18,9 @@ ENDS           = ("lo", "hi")
 WINDOW_S       = 15e-9
 PUSH_HIGH_V    = 0.30
 PUSH_LOW_V     = 0.26
+RAIL_STEP_V    = 0.05
+CURRENT_STEP_A = 4e-6
+TUNING_STEP_V  = 0.05
 TANK           = ("v(xdut.tankp)", "v(xdut.tankn)")
 CURRENTS       = ("i(vddc)", "i(vdd12)", "i(vib)")
 
@@ -36,6 +39,13 @@ def period_mean(time: np.ndarray, signal: np.ndarray, start: float, stop: float)
     """Mean of a signal from start to stop by the trapezoid rule."""
     inside = (time >= start) & (time <= stop)
     return float(np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def step_slope_mhz(folder: Path, name: str, step: float) -> float:
+    """Frequency change per unit from the runs either side of mid tune, in MHz."""
+    high_hz = oscillation_hz(folder / f"report_{name}_high.dat")
+    low_hz = oscillation_hz(folder / f"report_{name}_low.dat")
+    return (high_hz - low_hz) / step / 1e6
 
 
 def main() -> int:
@@ -79,6 +89,12 @@ def main() -> int:
         # pushing
         high_hz = oscillation_hz(folder / "report_push_high.dat")
         low_hz = oscillation_hz(folder / "report_push_low.dat")
+
+        # steps either side of mid tune
+        slopes = {}
+        for name, step in (("rail", 2 * RAIL_STEP_V), ("current", 2 * CURRENT_STEP_A * 1e6),
+                           ("tune", 2 * TUNING_STEP_V)):
+            slopes[name] = step_slope_mhz(folder, name, step)
     except measure.MeasurementError as error:
         print(f"error: {error}")
         return 1
@@ -93,6 +109,10 @@ def main() -> int:
     print(f"ibias_mw = {ibias_mw:.4f}")
     print(f"total_mw = {core_mw + vdd12_mw + ibias_mw:.4f}")
     print(f"pushing_mhz_per_v = {(high_hz - low_hz) / (PUSH_HIGH_V - PUSH_LOW_V) / 1e6:.1f}")
+    print(f"vdd12_pushing_mhz_per_v = {slopes['rail']:.2f}")
+    print(f"vdd12_pushing_abs_mhz_per_v = {abs(slopes['rail']):.2f}")
+    print(f"ibias_sensitivity_mhz_per_ua = {slopes['current']:.3f}")
+    print(f"vtune_gain_mhz_per_v = {slopes['tune']:.1f}")
     return 0
 
 

@@ -16,14 +16,14 @@ Xpair    tankp  tankn  gatep  gaten  bias  cs  vss                     pair
 Xbias    ibias  bias   pd     pdb    vdd12 vss                         bias
 Xfooter  cs     pd     pdb    vdd12  vss                               footer
 Xarray   tankp  tankn  code0  code1  code2  code3  vddc  vdd12  vss    array
-Xvar     tankp  tankn  vtune  pd     vdd12  vss                        varactor
+Xvar     tankp  tankn  vtune  pd     bias   vdd12  vss                 varactor
 
 * ----------------------------------------------------------------------------
 * Fixed tank capacitance
 * ----------------------------------------------------------------------------
 * sets code 0 at the top of the band on the extracted core, whose wiring and
 * separately simulated MOS fingers add about 60 fF to each tank node
-XCFP  tankp  vss  cap_cmim  w=11.6u  l=11.6u
-XCFN  tankn  vss  cap_cmim  w=11.6u  l=11.6u
+XCFP  tankp  vss  cap_cmim  w=11.2u  l=11.2u
+XCFN  tankn  vss  cap_cmim  w=11.2u  l=11.2u
 
 .ends core

@@ -58,3 +58,19 @@ def test_tank_only_record_dead_tank_fails(tmp_path):
     write_tank(path, 2.4e9, 0.01)
     with pytest.raises(MeasurementError, match="not oscillating"):
         tune.oscillation_hz(path)
+
+
+@pytest.mark.parametrize("high_hz, low_hz", [(2.4010e9, 2.3990e9), (2.3990e9, 2.4010e9)])
+def test_report_step_slope_sign(tmp_path, high_hz, low_hz):
+    report = load(BENCHES / "report.py")
+    write_tank(tmp_path / "report_rail_high.dat", high_hz, 0.6)
+    write_tank(tmp_path / "report_rail_low.dat", low_hz, 0.6)
+    slope = report.step_slope_mhz(tmp_path, "rail", 0.1)
+    assert slope == pytest.approx((high_hz - low_hz) / 0.1 / 1e6, rel=0.02)
+
+
+def test_report_step_slope_missing_run_fails(tmp_path):
+    report = load(BENCHES / "report.py")
+    write_tank(tmp_path / "report_current_high.dat", 2.4e9, 0.6)
+    with pytest.raises((MeasurementError, OSError)):
+        report.step_slope_mhz(tmp_path, "current", 8.0)
