@@ -10,11 +10,11 @@
 * also turns the whole gate bias off. 3 um of length keeps the drain, which
 * moves with VDD12, from steering the current.
 XMI   sink  bias  vss    vss    sg13_lv_nmos  w=1u   l=3u  ng=1  ad=0.34p  as=0.34p  pd=2.68u   ps=2.68u
-* PMOS mirror, six times the sink, so the level charges its filter inside
-* the release window. 2 um of length gives output resistance, and no more,
-* because the sink's 3 uA must charge the mirror's own gate area at release.
-XMPI  sink  sink  vdd12  vdd12  sg13_lv_pmos  w=4u   l=2u  ng=1  ad=1.36p  as=1.36p  pd=8.68u   ps=8.68u
-XMPO  vref  sink  vdd12  vdd12  sg13_lv_pmos  w=24u  l=2u  ng=6  ad=4.56p  as=5.76p  pd=26.28u  ps=34.88u
+* PMOS mirror, six times the sink, so that the level settles inside the
+* release window at fast. 1 um of length keeps the gate area small enough
+* for the sink's 2.3 uA at fast to swing it in time.
+XMPI  sink  sink  vdd12  vdd12  sg13_lv_pmos  w=2u   l=1u  ng=1  ad=0.68p  as=0.68p  pd=4.68u   ps=4.68u
+XMPO  vgb   sink  vdd12  vdd12  sg13_lv_pmos  w=12u  l=1u  ng=6  ad=2.28p  as=2.88p  pd=14.28u  ps=18.88u
 
 * ----------------------------------------------------------------------------
 * Threshold-tracking level
@@ -22,59 +22,55 @@ XMPO  vref  sink  vdd12  vdd12  sg13_lv_pmos  w=24u  l=2u  ng=6  ad=4.56p  as=5.
 * A narrow diode of the varactor's own kind, run well into inversion, sits
 * near Vth + 0.4 V. Its threshold follows the varactor's over process, and
 * its overdrive rises with temperature as the threshold falls, which puts
-* the C-V step near 0.45 V of VTUNE at every corner.
-XMD   vref  vref  vss    vss    sg13_lv_nmos  w=0.6u l=1.2u  ng=1  ad=0.2p  as=0.2p  pd=1.88u  ps=1.88u
-
-* ----------------------------------------------------------------------------
-* Level filter
-* ----------------------------------------------------------------------------
-* A short PMOS whose gate sits on the pair's bias node is held about 0.27 V
-* below its source at every corner, so it conducts in weak inversion as a
-* resistance of tens to hundreds of megohm with little gate area, and puts
-* the level's pole with 1 pF far below the 2.5 MHz offset.
-XMRF  vref  bias  vgb    vdd12  sg13_lv_pmos  w=0.15u l=3u  ng=1  ad=0.05p  as=0.05p  pd=0.98u  ps=0.98u
-* 1 pF, the most that the level current charges in the release window
-XCF   vgb   vss   cap_cmim  w=26u  l=26u
+* the C-V step near 0.45 V of VTUNE at every corner. The level is not
+* filtered on its own, because each gate's feed filters it.
+XMD   vgb   vgb   vss    vss    sg13_lv_nmos  w=0.6u  l=1.2u ng=1  ad=0.2p   as=0.2p   pd=1.88u  ps=1.88u
 
 * ----------------------------------------------------------------------------
 * Gate feeds
 * ----------------------------------------------------------------------------
-* Each gate is fed by the same weak-inversion PMOS, so the gate's 0.35 pF
-* filters its noise far below 2.5 MHz. A long PMOS held on instead carries
-* so much gate capacitance that it shunts its own resistance at the offset.
-* The 100 kohm rhigh between the PMOS and the gate keeps the tank swing off
-* the PMOS, whose exponential conductance would otherwise rectify it into a
-* shift of the gate level that follows amplitude.
-XMFP  vgb   bias  mp     vdd12  sg13_lv_pmos  w=0.15u l=3u  ng=1  ad=0.05p  as=0.05p  pd=0.98u  ps=0.98u
-XMFN  vgb   bias  mn     vdd12  sg13_lv_pmos  w=0.15u l=3u  ng=1  ad=0.05p  as=0.05p  pd=0.98u  ps=0.98u
-* 100 kohm adds under 10 uS to the tank loss
+* A wide diode of the feeds' own kind, its source on the level, sets their
+* gate a weak-inversion Vsg below the level. Each feed, at zero Vds, then
+* conducts its share of the diode's current over Ut, 20 to 50 Mohm over the
+* corners, and the gate's 0.23 pF filters the feed's and the level's noise
+* far below 2.5 MHz. A PMOS gated from a node that does not follow its
+* source spans 24 Mohm to 17 Gohm over the corners.
+XMRS  pgate bias  vss    vss    sg13_lv_nmos  w=0.15u l=20u  ng=1  ad=0.05p  as=0.05p  pd=0.98u   ps=0.98u
+XMRD  pgate pgate vgb    vdd12  sg13_lv_pmos  w=12u   l=3u   ng=4  ad=2.28p  as=3.42p  pd=13.52u  ps=20.28u
+* 1/160 of the diode's width over length
+XMFP  vgb   pgate mp     vdd12  sg13_lv_pmos  w=0.15u l=6u   ng=1  ad=0.05p  as=0.05p  pd=0.98u   ps=0.98u
+XMFN  vgb   pgate mn     vdd12  sg13_lv_pmos  w=0.15u l=6u   ng=1  ad=0.05p  as=0.05p  pd=0.98u   ps=0.98u
+* The 100 kohm rhigh keeps the tank swing off the feed, whose exponential
+* conductance would otherwise rectify it into a shift of the gate level
+* that follows amplitude. It adds under 10 uS to the tank loss.
 XRVP  mp    gatep  vss  rhigh  w=0.5u  l=33.8u
 XRVN  mn    gaten  vss  rhigh  w=0.5u  l=33.8u
 
 * ----------------------------------------------------------------------------
 * Release bypass
 * ----------------------------------------------------------------------------
-* PD reaches the inverter through 580 kohm and 1 pF, so the bypass switches
-* stay closed for 300 to 700 ns after release while the level current charges
-* the filter and both gates, and then open. In power-down they are closed
-* but carry nothing, because the level current is off.
-XRH   pd    delay  vss  rhigh  w=0.5u  l=52u  b=3
+* PD reaches the inverters through 240 kohm and 1 pF, so the bypass switches
+* tie both gates to the level for about 100 to 300 ns after release, and
+* then open. A feed alone would take tens of microseconds to charge its gate.
+* In power-down the switches are closed but carry nothing, because the
+* level current is off.
+XRH   pd    delay  vss  rhigh  w=0.5u  l=40.6u  b=1
 XCH   delay vss    cap_cmim  w=26u  l=26u
-* minimum inverter, its input edge is slow and short-lived
+* minimum inverters, the first one's input edge is slow and short-lived
 XMHN  hold  delay  vss    vss    sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
 XMHP  hold  delay  vdd12  vdd12  sg13_lv_pmos  w=1u    l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-* Each bypass is a transmission gate, NMOS on the slowly falling delay node
-* and PMOS on the inverter's output, because with its n-well on VDD12 a
+XMCN  close hold  vss    vss    sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+XMCP  close hold  vdd12  vdd12  sg13_lv_pmos  w=1u    l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+* Each bypass is a transmission gate, driven at full swing up to the moment
+* it opens, because with its n-well on VDD12 a
 * PMOS alone barely conducts at the 0.6 to 0.8 V level, and an NMOS alone
-* not at all near the top of it at 1.08 V. 1 um each is ample for a few pF
-* in 100 ns, and small enough that the charge injected at opening moves the
-* gates by a few mV.
-XMBFP vref  hold   vgb    vdd12  sg13_lv_pmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XMBFN vref  delay  vgb    vss    sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XMBPP vgb   hold   mp     vdd12  sg13_lv_pmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XMBPN vgb   delay  mp     vss    sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XMBNP vgb   hold   mn     vdd12  sg13_lv_pmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XMBNN vgb   delay  mn     vss    sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+* not at all near the top of it at 1.08 V. They bypass the 100 kohm too,
+* whose time constant with the gate is 23 ns. 1 um each is small enough
+* that the charge injected at opening moves the gates by a few mV.
+XMBPP vgb   hold   gatep  vdd12  sg13_lv_pmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XMBPN vgb   close  gatep  vss    sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XMBNP vgb   hold   gaten  vdd12  sg13_lv_pmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XMBNN vgb   close  gaten  vss    sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 
 * ----------------------------------------------------------------------------
 * Varactors
