@@ -35,11 +35,14 @@ XMD   vgb   vgb   vss    vss    sg13_lv_nmos  w=0.6u  l=1.2u ng=1  ad=0.2p   as=
 * corners, and the gate's 0.23 pF filters the feed's and the level's noise
 * far below 2.5 MHz. A PMOS gated from a node that does not follow its
 * source spans 24 Mohm to 17 Gohm over the corners.
-XMRS  pgate bias  vss    vss    sg13_lv_nmos  w=0.15u l=20u  ng=1  ad=0.05p  as=0.05p  pd=0.98u   ps=0.98u
+* two in series for the 90 nA that the feeds' size needs, at the narrowest
+* active the kit draws
+XMRSA pgate bias  tail   vss    sg13_lv_nmos  w=0.3u  l=20u  ng=1  ad=0.1p   as=0.1p   pd=1.28u   ps=1.28u
+XMRSB tail  bias  vss    vss    sg13_lv_nmos  w=0.3u  l=20u  ng=1  ad=0.1p   as=0.1p   pd=1.28u   ps=1.28u
 XMRD  pgate pgate vgb    vdd12  sg13_lv_pmos  w=12u   l=3u   ng=4  ad=2.28p  as=3.42p  pd=13.52u  ps=20.28u
-* 1/160 of the diode's width over length
-XMFP  vgb   pgate mp     vdd12  sg13_lv_pmos  w=0.15u l=6u   ng=1  ad=0.05p  as=0.05p  pd=0.98u   ps=0.98u
-XMFN  vgb   pgate mn     vdd12  sg13_lv_pmos  w=0.15u l=6u   ng=1  ad=0.05p  as=0.05p  pd=0.98u   ps=0.98u
+* 1/160 of the diode's width over length, at the narrowest active
+XMFP  vgb   pgate mp     vdd12  sg13_lv_pmos  w=0.3u  l=12u  ng=1  ad=0.1p   as=0.1p   pd=1.28u   ps=1.28u
+XMFN  vgb   pgate mn     vdd12  sg13_lv_pmos  w=0.3u  l=12u  ng=1  ad=0.1p   as=0.1p   pd=1.28u   ps=1.28u
 * The 100 kohm rhigh keeps the tank swing off the feed, whose exponential
 * conductance would otherwise rectify it into a shift of the gate level
 * that follows amplitude. It adds under 10 uS to the tank loss.
