@@ -45,13 +45,13 @@ ARRAY_SW_W   = 8.0      # per unit
 ARRAY_RB_W, ARRAY_RB_L = 0.5, 20.0
 INV_N_W, INV_P_W = 0.5, 1.0
 
-VAR_SW_W     = 1.0
 VAR_R_W, VAR_R_L = 0.5, 33.8
-VAR_CB_SIDE  = 8.0
-VAR_CC_SIDE  = 10.0
-VAR_W, VAR_L, VAR_NG = 4.0, 1.0, 2
+VAR_CC_SIDE  = 13.0
+VAR_W, VAR_L, VAR_NG = 8.0, 1.0, 4
+HOLD_R_L, HOLD_R_B = 36.0, 5       # release delay rhigh, per segment
+HOLD_C_W, HOLD_C_L = 10.0, 24.0    # release delay MIM
 
-FIXED_SIDE   = 11.6
+FIXED_SIDE   = 11.2
 
 # ----------------------------------------------------------------------------
 # Layers and cuts
@@ -229,7 +229,7 @@ INNER      = []       # labels of inner nets, placed at the end
 UNIT_PITCH = 1.92
 SPINE_X    = 26.0     # substrate spines, Metal3
 VDDC_X     = 30.0     # array bias rails, Metal3
-TRACK_BIAS, TRACK_PDB, TRACK_TOP, TRACK_VTUNE, TRACK_VDD12 = -48.0, -49.5, -51.0, -52.5, -54.5
+TRACK_BIAS, TRACK_PDB, TRACK_VDD12, TRACK_VTUNE = -48.0, -49.5, -51.0, -52.5
 TRACK_BIAS_RIGHT = 33.0
 PAIR_Y     = 0.0
 FOOT_Y     = PAIR_Y + 7.2
@@ -500,51 +500,34 @@ box("m5", r[0], r[1], -SPINE_X + 0.5, r[3])
 CORE_TOP = CF_Y + CF_SIDE + 3.0
 
 # ----------------------------------------------------------------------------
-# Varactor bias
+# Varactors, their feeds and coupling MIMs, mirrored
 # ----------------------------------------------------------------------------
-CB_Y = CC_TOP - 11.0
-cb = mim(VAR_CB_SIDE, -VAR_CB_SIDE / 2, CB_Y)
-plate = cb.shapes["m5"][0]
-box("tm1", -1.0, plate.bottom - 2.3, 1.0, cb.shapes["tm1"][0].center().y)
-stack(-1.0, plate.bottom - 2.3, 1.0, plate.bottom - 0.6, "m2", "tm1")
-r = tab(cb, "left", plate.center().y, depth=1.2, width=0.6)
-stack(*r, "m2", "m5")
-box("m2", -SPINE_X, r[1], r[2], r[3])
-stack(-SPINE_X - 0.5, r[1], -SPINE_X + 0.5, r[3], "m2", "m3")
-
 BANK_Y = -80.0
-bank = {
-    "rvp": rhigh(VAR_R_W, VAR_R_L, -5.25, BANK_Y),
-    "rt":  rhigh(VAR_R_W, VAR_R_L, -2.75, BANK_Y),
-    "rb":  rhigh(VAR_R_W, VAR_R_L, -0.93, BANK_Y, bends=2),
-    "rvn": rhigh(VAR_R_W, VAR_R_L, 4.75, BANK_Y),
-}
-ends = {name: sorted(res.strips(), key=lambda b: -b.top) for name, res in bank.items()}
-vgb_low = min(e[0].bottom for e in ends.values())
-vgb_high = max(e[0].top for e in ends.values())
-box("m1", -5.23, vgb_low, 5.23, vgb_high)
-stack(-0.3, vgb_high - 0.4, 0.3, vgb_high, "m1", "m2")
-box("m2", -0.3, vgb_high - 0.4, 0.3, plate.bottom - 2.3)
+feeds = {"p": rhigh(VAR_R_W, VAR_R_L, -5.25, BANK_Y), "n": rhigh(VAR_R_W, VAR_R_L, 4.75, BANK_Y)}
+ends = {side: sorted(res.strips(), key=lambda b: -b.top) for side, res in feeds.items()}
 
 VTUNE_Y = (BANK_Y - 1.45, BANK_Y - 1.05)
 VAR_TIE = (BANK_Y - 5.2, BANK_Y - 4.2)
 ptap(-SPINE_X - 0.6, VAR_TIE[0], SPINE_X + 0.6, VAR_TIE[1])
-box("m2", TRACK_VTUNE - 0.2, VTUNE_Y[0], 13.3, VTUNE_Y[1])
+box("m2", TRACK_VTUNE - 0.2, VTUNE_Y[0], 16.2, VTUNE_Y[1])
 stack(TRACK_VTUNE - 0.2, VTUNE_Y[0], TRACK_VTUNE + 0.2, VTUNE_Y[1], "m2", "m3")
-low = ends["rb"][1]
-box("m1", low.left, VAR_TIE[0] + 0.2, low.right, low.top)
-low = ends["rt"][1]
-stack(low.left, low.bottom - 0.07, low.right, low.top + 0.07, "m1", "m4")
-top_y = low.center().y
-box("m4", TRACK_TOP - 0.2, top_y - 0.2, low.right, top_y + 0.2)
-stack(TRACK_TOP - 0.2, top_y - 0.2, TRACK_TOP + 0.2, top_y + 0.2, "m3", "m4")
 
-# ----------------------------------------------------------------------------
-# Varactors and their coupling MIMs, mirrored
-# ----------------------------------------------------------------------------
-for sign, name, exit_ in ((-1, "rvp", left_exit), (1, "rvn", right_exit)):
+# the feed ends away from the gates, to the bias block on Metal4
+MP_Y, MN_Y = ends["p"][0].center().y, -44.6
+for side, y in (("p", MP_Y), ("n", MN_Y)):
+    up = ends[side][0]
+    cx = up.center().x
+    if side == "p":
+        stack(up.left, up.bottom - 0.07, up.right, up.top + 0.07, "m1", "m4")
+    else:
+        stack(up.left, up.bottom - 0.07, up.right, up.top + 0.07, "m1", "m3")
+        box("m3", cx - 0.15, up.bottom, cx + 0.15, y + 0.2)
+        stack(cx - 0.2, y - 0.2, cx + 0.2, y + 0.2, "m3", "m4")
+
+GATE_Y = {"p": -58.4, "n": -56.95}     # gate lines to the release bypass, Metal4
+for sign, side, exit_ in ((-1, "p", left_exit), (1, "n", right_exit)):
     width = mos_width(VAR_L, VAR_NG)
-    x0 = -13.06 if sign < 0 else 10.0
+    x0 = -10.0 - width if sign < 0 else 10.0
     var = mos("nmos", VAR_W, VAR_L, VAR_NG, x0, BANK_Y - 0.5)
     act = var.active()
     vbar = gate_bar(var, "top")
@@ -553,27 +536,297 @@ for sign, name, exit_ in ((-1, "rvp", left_exit), (1, "rvn", right_exit)):
     box("m1", act.left + 0.07, VTUNE_Y[0], act.right - 0.07, VTUNE_Y[1])
     cuts("v1", 0.19, 0.29, act.left + 0.1, VTUNE_Y[0] + 0.05, act.right - 0.1, VTUNE_Y[1] - 0.05)
     gy = vbar.center().y
-    INNER.append(("xvar_gate" + name[-1], "m2", vbar.center().x, gy))
+    INNER.append(("xvar_gate" + side, "m2", vbar.center().x, gy))
     stack(vbar.left, vbar.bottom, vbar.right, vbar.top, "m1", "m2")
-    low = ends[name][1]
+    low = ends[side][1]
     inner = low.center().x
     box("m2", min(vbar.right, inner - 0.15), gy - 0.2, max(vbar.left, inner + 0.15), gy + 0.2)
     box("m2", inner - 0.15, low.bottom, inner + 0.15, gy + 0.2)
     stack(low.left, low.bottom, low.right, low.top, "m1", "m2")
-    cap = mim(VAR_CC_SIDE, -21.4 - VAR_CC_SIDE / 2 if sign < 0 else 21.4 - VAR_CC_SIDE / 2, BANK_Y + 2.0)
+    cap = mim(VAR_CC_SIDE, -21.4 - VAR_CC_SIDE / 2 if sign < 0 else 21.4 - VAR_CC_SIDE / 2, BANK_Y + 3.0)
     tank_vias(cap, exit_)
     p = cap.shapes["m5"][0]
     r = tab(cap, "right" if sign < 0 else "left", p.bottom + 0.6)
     stack(*r, "m2", "m5")
     edge = vbar.left if sign < 0 else vbar.right
     box("m2", min(r[0], edge), gy - 0.2, max(r[2], edge), r[3])
-    fixed = mim(FIXED_SIDE, sign * 21.4 - FIXED_SIDE / 2, BANK_Y + 16.0)
+
+    # gate up to its Metal4 line
+    tx = (r[0] + r[2]) / 2
+    gl = GATE_Y[side]
+    box("m2", tx - 0.2, r[1], tx + 0.2, gl + 0.2)
+    stack(tx - 0.2, gl - 0.2, tx + 0.2, gl + 0.2, "m2", "m4")
+
+    fixed = mim(FIXED_SIDE, sign * 21.4 - FIXED_SIDE / 2, BANK_Y + 18.5)
     tank_vias(fixed, exit_)
     p = fixed.shapes["m5"][0]
     r = tab(fixed, "left" if sign < 0 else "right", p.center().y)
     stack(*r, "m2", "m5")
     box("m2", min(r[0], sign * SPINE_X), r[1], max(r[2], sign * SPINE_X), r[3])
     stack(sign * SPINE_X - 0.5, r[1], sign * SPINE_X + 0.5, r[3], "m2", "m3")
+
+# ----------------------------------------------------------------------------
+# Varactor bias, left of the coupling MIMs
+# ----------------------------------------------------------------------------
+# Nets run on Metal3 trunks at the left edge and Metal2 branches to the
+# devices. The PMOS share one n-well on VDD12, above the NMOS.
+TRUNK = {"delay": -47.0, "sink": -46.4, "pgate": -45.8, "vgb": -45.2}
+MP_X, MN_X = -30.4, -29.8
+DEV_X = -44.0
+VGB_LABEL = (TRUNK["vgb"], -50.0)
+
+
+def pin(x, y1, y2, reach=0.0):
+    """Metal1 patch, one Via1 and a Metal2 pad on a strip between y1 and y2.
+
+    reach widens the Metal2 pad to one side, for pads that only land a via.
+    """
+    grow = 0.05 if y2 - y1 < 0.35 else 0.0
+    box("m1", x - 0.13, y1 - grow, x + 0.13, y2 + grow)
+    cy = (y1 + y2) / 2
+    box("v1", x - 0.095, cy - 0.095, x + 0.095, cy + 0.095)
+    box("m2", x - 0.15 + min(reach, 0.0), y1, x + 0.15 + max(reach, 0.0), y2)
+
+
+def branch(x, y, trunk_x, half=0.15):
+    """Metal2 from a pin at x to a trunk, with the Metal3 junction."""
+    box("m2", min(x, trunk_x) - 0.15, y - half, max(x, trunk_x) + 0.15, y + half)
+    stack(trunk_x - 0.15, y - half, trunk_x + 0.15, y + half, "m2", "m3")
+
+
+def mid(strip):
+    return strip.center().x
+
+
+# level diode of the feeds, level mirror
+xmrd = mos("pmos", 12.0, 3.0, 2, DEV_X, -47.8)
+xmpo = mos("pmos", 12.0, 1.0, 6, DEV_X, -51.2)
+xmpi = mos("pmos", 2.0, 1.0, 1, -34.6, -51.2)
+xmfp = mos("pmos", 0.3, 12.0, 1, DEV_X, -52.6)
+xmfn = mos("pmos", 0.3, 12.0, 1, DEV_X, -54.2)
+box("nwell", DEV_X - 0.4, -57.1, -30.86, -41.4)
+ntap(DEV_X, -56.75, DEV_X + 2.0, -55.75)
+
+# XMRD: sources on the level, drain and gate on the feeds' gate
+s = xmrd.strips()
+bar = gate_bar(xmrd, "bottom", extend=0.0)
+box("m1", TRUNK["pgate"] - 0.15, bar.bottom, bar.left, bar.top)
+stack(TRUNK["pgate"] - 0.15, bar.bottom - 0.02, TRUNK["pgate"] + 0.15, bar.top + 0.02, "m1", "m3")
+box("m2", TRUNK["pgate"] - 0.15, bar.bottom - 0.02, TRUNK["pgate"] + 0.15, bar.top + 0.4)
+box("m1", s[1].left, bar.top - 0.05, s[1].right, s[1].bottom)
+for st in (s[0], s[2]):
+    pin(mid(st), -45.0, -44.6)
+branch(mid(s[2]), -44.8, TRUNK["vgb"], 0.2)
+
+# XMPO and XMPI: sources on VDD12, gates on the sink's diode
+s = xmpo.strips()
+bar = gate_bar(xmpo, "top")
+bar_i = gate_bar(xmpi, "top")
+box("m1", TRUNK["sink"] - 0.15, bar.bottom, bar_i.right, bar.top)
+stack(TRUNK["sink"] - 0.15, bar.bottom - 0.02, TRUNK["sink"] + 0.15, bar.top + 0.02, "m1", "m3")
+box("m2", TRUNK["sink"] - 0.15, -49.4, TRUNK["sink"] + 0.15, bar.top + 0.02)
+si = xmpi.strips()
+box("m1", si[1].left, si[1].top, si[1].right, bar_i.top)
+box("m1", bar_i.left, bar_i.bottom, si[1].right, bar_i.top)
+for i, st in enumerate(s):
+    if i % 2 == 0:
+        pin(mid(st), -50.95, -50.65)
+    else:
+        pin(mid(st), -49.75, -49.45)
+pin(mid(si[0]), -50.95, -50.65)
+box("m2", TRACK_VDD12 - 0.2, -50.95, mid(si[0]) + 0.15, -50.65)
+stack(TRACK_VDD12 - 0.2, -50.95, TRACK_VDD12 + 0.2, -50.65, "m2", "m3")
+branch(mid(s[5]), -49.6, TRUNK["vgb"])
+
+# feeds
+for dev, y, out_x in ((xmfp, -52.45, MP_X), (xmfn, -54.05, MN_X)):
+    left, right = dev.strips()
+    pin(mid(left), y - 0.15, y + 0.15)
+    branch(mid(left), y, TRUNK["vgb"])
+    pin(mid(right), y - 0.15, y + 0.15)
+    branch(mid(right), y, out_x)
+gp = gate_bar(xmfp, "bottom")
+gn = gate_bar(xmfn, "top")
+gx = gp.center().x
+box("poly", gx - 0.22, -53.8, gx + 0.22, -52.7)
+box("m1", gx - 0.2, gn.bottom, gx + 0.2, gp.top)
+pin(gx, -53.4, -53.1)
+branch(gx, -53.25, TRUNK["pgate"])
+for x, y1, y2 in ((MP_X, -52.6, MP_Y), (MN_X, -54.2, MN_Y)):
+    box("m3", x - 0.15, y1, x + 0.15, y2 + 0.2)
+    stack(x - 0.2, y2 - 0.2, x + 0.2, y2 + 0.2, "m3", "m4")
+box("m4", MP_X - 0.2, MP_Y - 0.2, ends["p"][0].right, MP_Y + 0.2)
+box("m4", MN_X - 0.2, MN_Y - 0.2, ends["n"][0].center().x + 0.2, MN_Y + 0.2)
+
+# ntap to VDD12
+cuts("v1", 0.19, 0.29, DEV_X + 0.2, -56.55, DEV_X + 1.8, -56.25)
+box("m2", TRACK_VDD12 - 0.2, -56.55, -38.7, -56.25)
+stack(TRACK_VDD12 - 0.2, -56.55, TRACK_VDD12 + 0.2, -56.25, "m2", "m3")
+box("m3", TRACK_VDD12 - 0.2, -121.85, TRACK_VDD12 + 0.2, -50.65)
+stack(TRACK_VDD12 - 0.4, -121.85, TRACK_VDD12 + 0.4, -121.15, "m1", "m3")
+
+# ----------------------------------------------------------------------------
+# Release delay inverters and bypass switches, one column each
+# ----------------------------------------------------------------------------
+COLUMNS = [-41.0, -39.0, -37.0, -35.0]
+P_Y, N_Y = -56.6, -59.6
+small_p = [mos("pmos", 1.0, PAIR_L, 1, x, P_Y) for x in COLUMNS]
+small_n = [mos("nmos", 0.5 if i < 2 else 1.0, PAIR_L, 1, x, N_Y) for i, x in enumerate(COLUMNS)]
+P_PIN = (-55.9, -55.6)
+N_PIN = (-59.45, -59.15)
+L_PIN = (-56.55, -56.25)
+outs = []
+for i, (pd_, nd) in enumerate(zip(small_p, small_n)):
+    pl, pr = pd_.strips()
+    nl, nr = nd.strips()
+    pin(mid(pr), *P_PIN, reach=0.3)
+    pin(mid(nr), *N_PIN, reach=0.3)
+    x = mid(pr)
+    box("m3", x - 0.1, N_PIN[0], x + 0.1, P_PIN[1])
+    stack(x - 0.15, P_PIN[0], x + 0.15, P_PIN[1], "m2", "m3")
+    stack(x - 0.15, N_PIN[0], x + 0.15, N_PIN[1], "m2", "m3")
+    outs.append(x)
+    if i < 2:
+        # inverter: source to VDD12 and VSS, gates joined across the gap
+        pin(mid(pl), *L_PIN)
+        box("m1", mid(nl) - 0.08, -61.3, mid(nl) + 0.08, nl.bottom)
+        gc = pd_.gates()[0].center().x
+        box("poly", gc - 0.065, N_Y + 0.5, gc + 0.065, P_Y)
+    else:
+        # bypass: the level on the left, a gate on the right
+        x = mid(pl)
+        pin(x, *L_PIN, reach=-0.3)
+        pin(mid(nl), *N_PIN, reach=-0.3)
+        box("m3", x - 0.1, N_PIN[0], x + 0.1, L_PIN[1])
+        stack(x - 0.15, L_PIN[0], x + 0.15, L_PIN[1], "m2", "m3")
+        stack(x - 0.15, N_PIN[0], x + 0.15, N_PIN[1], "m2", "m3")
+        stack(x - 0.15, -57.75, x + 0.15, -57.45, "m2", "m3")
+box("m2", TRUNK["vgb"] - 0.15, -57.75, mid(small_p[3].strips()[0]) + 0.15, -57.45)
+stack(TRUNK["vgb"] - 0.15, -57.75, TRUNK["vgb"] + 0.15, -57.45, "m2", "m3")
+
+# first inverter: gate on the delay node, contact above the PMOS
+bar = gate_bar(small_p[0], "top")
+cx, cy = bar.center().x, bar.center().y
+box("v1", cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
+box("m2", TRUNK["delay"] - 0.15, -55.37, cx + 0.15, -55.07)
+stack(TRUNK["delay"] - 0.15, -55.37, TRUNK["delay"] + 0.15, -55.07, "m2", "m3")
+
+# hold: second inverter and both bypass PMOS gates
+bars = [gate_bar(d, "bottom") for d in small_p[1:]]
+box("m1", outs[0] - 0.15, bars[0].bottom, bars[-1].right, bars[0].top)
+stack(outs[0] - 0.15, bars[0].bottom - 0.02, outs[0] + 0.15, bars[0].top + 0.02, "m1", "m3")
+box("m2", outs[0] - 0.15, bars[0].bottom - 0.02, outs[0] + 0.45, bars[0].top + 0.02)
+box("m3", outs[0] - 0.1, bars[0].bottom - 0.02, outs[0] + 0.1, P_PIN[1])
+gc = small_p[1].gates()[0].center().x
+box("poly", gc - 0.065, N_Y + 0.5, gc + 0.065, bars[0].bottom + 0.1)
+
+# close: both bypass NMOS gates
+bars = [gate_bar(d, "bottom") for d in small_n[2:]]
+box("m1", outs[1] - 0.15, bars[0].bottom, bars[-1].right, bars[0].top)
+stack(outs[1] - 0.15, bars[0].bottom - 0.02, outs[1] + 0.15, bars[0].top + 0.02, "m1", "m3")
+box("m2", outs[1] - 0.15, bars[0].bottom - 0.02, outs[1] + 0.45, bars[0].top + 0.02)
+box("m3", outs[1] - 0.1, bars[0].bottom - 0.02, outs[1] + 0.1, N_PIN[1])
+
+# VDD12 to the inverters' sources
+box("m2", mid(small_p[0].strips()[0]) - 0.15, L_PIN[0], mid(small_p[1].strips()[0]) + 0.15, L_PIN[1])
+
+# gates to the varactors
+for side, x in (("p", outs[2]), ("n", outs[3])):
+    gl = GATE_Y[side]
+    box("m3", x - 0.1, gl - 0.2, x + 0.1, N_PIN[1])
+    stack(x - 0.2, gl - 0.2, x + 0.2, gl + 0.2, "m3", "m4")
+    far = -13.7 if side == "p" else 13.7
+    box("m4", x - 0.2, gl - 0.2, far + 0.2, gl + 0.2)
+
+# ----------------------------------------------------------------------------
+# Level and its sinks
+# ----------------------------------------------------------------------------
+ptap(-41.8, -61.8, -33.0, -61.0)
+ptap(-41.0, -67.6, -33.0, -66.8)
+for y in (-61.4, -67.2):
+    box("m2", -40.0, y - 0.2, -SPINE_X + 0.5, y + 0.2)
+    cuts("v1", 0.19, 0.29, -39.8, y - 0.2, -33.4, y + 0.2)
+    stack(-SPINE_X - 0.5, y - 0.2, -SPINE_X + 0.5, y + 0.2, "m2", "m3")
+
+# two long sinks in series, standing, for the feeds' gate
+xmrs = [Device("nmos", {"w": 0.3, "l": 20.0, "ng": "1"}, x, -80.0, rotation=90)
+        for x in (-43.2, -42.2)]
+BIAS_ROW = (-62.77, -62.47)
+for k, dev in enumerate(xmrs):
+    g = dev.shapes["poly"][0]
+    low, high = sorted(dev.shapes["m1"], key=lambda b: b.bottom)
+    if k == 0:
+        box("poly", g.left - 0.45, BIAS_ROW[0], g.left + 0.05, BIAS_ROW[1])
+        cx = g.left - 0.25
+        top_net = "pgate"
+    else:
+        box("poly", g.right - 0.05, BIAS_ROW[0], g.right + 0.45, BIAS_ROW[1])
+        cx = g.right + 0.25
+        top_net = "vss"
+    box("cont", cx - 0.08, sum(BIAS_ROW) / 2 - 0.08, cx + 0.08, sum(BIAS_ROW) / 2 + 0.08)
+    box("m1", cx - 0.15, BIAS_ROW[0], cx + 0.15, BIAS_ROW[1])
+    box("v1", cx - 0.095, sum(BIAS_ROW) / 2 - 0.095, cx + 0.095, sum(BIAS_ROW) / 2 + 0.095)
+    if top_net == "pgate":
+        hx = high.center().x
+        box("m1", hx - 0.15, high.bottom - 0.07, hx + 0.15, high.top + 0.07)
+        box("v1", hx - 0.095, high.center().y - 0.095, hx + 0.095, high.center().y + 0.095)
+        branch(hx, high.center().y, TRUNK["pgate"])
+    else:
+        box("m1", high.left, high.bottom, -41.4, high.top)
+        box("m1", -41.6, -61.3, -41.4, high.top)
+box("m1", xmrs[0].shapes["m1"][0].left, min(b.bottom for b in xmrs[0].shapes["m1"]),
+    max(b.right for b in xmrs[1].shapes["m1"]), min(b.top for b in xmrs[0].shapes["m1"]))
+
+# sink of the level mirror
+xmi = mos("nmos", 1.0, 3.0, 1, -41.0, -64.0)
+bar = gate_bar(xmi, "top")
+l_, r_ = xmi.strips()
+box("m1", l_.left, l_.top, l_.right, -61.3)
+pin(mid(r_), -63.65, -63.35)
+branch(mid(r_), -63.5, TRUNK["sink"])
+box("v1", bar.center().x - 0.095, bar.center().y - 0.095, bar.center().x + 0.095, bar.center().y + 0.095)
+box("m2", TRACK_BIAS - 0.2, BIAS_ROW[0], bar.center().x + 0.15, BIAS_ROW[1])
+stack(TRACK_BIAS - 0.2, BIAS_ROW[0], TRACK_BIAS + 0.2, BIAS_ROW[1], "m2", "m3")
+box("m3", TRACK_BIAS - 0.2, BIAS_ROW[0], TRACK_BIAS + 0.2, BIAS_Y[1])
+
+# threshold-tracking level diode
+xmd = mos("nmos", 0.6, 1.2, 1, -36.0, -66.0)
+bar = gate_bar(xmd, "top")
+l_, r_ = xmd.strips()
+box("m1", l_.left, -67.1, l_.right, l_.bottom)
+box("m1", r_.left, r_.top, r_.right, bar.bottom + 0.05)
+box("m1", bar.right - 0.05, bar.bottom, r_.right, bar.top)
+pin(mid(r_), -65.85, -65.55)
+branch(mid(r_), -65.7, TRUNK["vgb"])
+
+# trunks
+box("m3", TRUNK["sink"] - 0.15, -63.65, TRUNK["sink"] + 0.15, -48.67)
+box("m3", TRUNK["pgate"] - 0.15, -59.56, TRUNK["pgate"] + 0.15, -48.03)
+box("m3", TRUNK["vgb"] - 0.15, -65.85, TRUNK["vgb"] + 0.15, -44.6)
+
+# ----------------------------------------------------------------------------
+# Release delay
+# ----------------------------------------------------------------------------
+# MIM above the bias block, rhigh below the varactors beside the array
+xch = Device("cmim", {"w": HOLD_C_W, "l": HOLD_C_L}, -46.6, -40.6)
+plate = xch.shapes["tm1"][0]
+box("tm1", plate.left, plate.top - 2.0, plate.left + 1.8, -13.6)
+stack(plate.left, -15.3, plate.left + 1.8, -13.6, "m3", "tm1")
+box("m3", TRUNK["delay"] - 0.15, -15.3, plate.left + 1.8, -13.6)
+r = tab(xch, "bottom", -37.0, depth=0.8)
+stack(*r, "m2", "m5")
+box("m2", r[0], -41.8, -SPINE_X + 0.5, -41.4)
+stack(-SPINE_X - 0.5, -41.8, -SPINE_X + 0.5, -41.4, "m2", "m3")
+
+xrh = rhigh(0.5, HOLD_R_L, -46.6, -118.6, bends=HOLD_R_B)
+a_end, b_end = sorted(xrh.strips(), key=lambda b: b.left)
+stack(a_end.left, a_end.bottom - 0.07, a_end.right, a_end.top + 0.07, "m1", "m2")
+box("m2", TRUNK["delay"] - 0.15, a_end.bottom - 0.07, a_end.right, a_end.top + 0.07)
+stack(TRUNK["delay"] - 0.15, a_end.bottom - 0.07, TRUNK["delay"] + 0.15, a_end.top + 0.07, "m2", "m3")
+box("m3", TRUNK["delay"] - 0.15, a_end.bottom - 0.07, TRUNK["delay"] + 0.15, -13.6)
+PD_TRACK_X = b_end.center().x
+stack(b_end.left, b_end.bottom - 0.07, b_end.right, b_end.top + 0.07, "m1", "m4")
+pd_y = b_end.center().y
 
 # ----------------------------------------------------------------------------
 # Array, bit 3 nearest the varactors
@@ -700,21 +953,11 @@ def to_pd(x):
     stack(x - 0.2, PD_Y[0], x + 0.2, PD_Y[1], "m2", "m3")
 
 
-# power-down switch of the varactor divider
-x = -43.0
-msw = mos("pmos", VAR_SW_W, PAIR_L, 1, x, PMOS_Y)
-to_ntap(msw.strips()[0])
-bar = gate_bar(msw, "bottom", 0.45)
-stack(x - 0.25, bar.bottom - 0.2, x + 0.15, bar.top, "m1", "m2")
-box("m2", x - 0.25, PD_Y[0], x + 0.15, bar.top)
-stack(x - 0.25, PD_Y[0], x + 0.15, PD_Y[1], "m2", "m3")
-pd_left = x - 0.25
-d = msw.strips()[1]
-dy = d.center().y
-stack(d.center().x - 0.2, dy - 0.2, d.center().x + 0.2, dy + 0.2, "m1", "m4")
-box("m4", TRACK_TOP - 0.2, dy - 0.2, d.center().x + 0.2, dy + 0.2)
-stack(TRACK_TOP - 0.2, dy - 0.2, TRACK_TOP + 0.2, dy + 0.2, "m3", "m4")
-box("m3", TRACK_TOP - 0.2, dy - 0.2, TRACK_TOP + 0.2, top_y + 0.2)
+# PD up the left edge to the varactor bias's release delay
+# on Metal4, over the Metal3 of the footer driver's output
+pd_left = PD_TRACK_X - 0.2
+stack(PD_TRACK_X - 0.2, PD_Y[0], PD_TRACK_X + 0.2, PD_Y[1], "m3", "m4")
+box("m4", PD_TRACK_X - 0.2, PD_Y[0], PD_TRACK_X + 0.2, pd_y + 0.2)
 
 # footer driver
 pin, pdb_x = inverter(-40.0, DRV_P_W, DRV_N_W)
@@ -842,8 +1085,7 @@ INNER += [
     ("pdb", "m3", TRACK_PDB, 0.0),
     ("xfooter_gate", "m2", 0.0, foot_bar.center().y),
     ("xbias_drain", "m2", rep_drain, PAIR_Y - 2.0),
-    ("xvar_vgb", "m2", 0.0, vgb_high - 1.0),
-    ("xvar_top", "m4", TRACK_TOP + 2.0, top_y),
+    ("xvar_vgb", "m3", VGB_LABEL[0], VGB_LABEL[1]),
 ]
 for net, layer, x, y in INNER:
     label(net, layer, x, y)

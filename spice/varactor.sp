@@ -57,8 +57,8 @@ XRVN  mn    gaten  vss  rhigh  w=0.5u  l=33.8u
 * then open. A feed alone would take tens of microseconds to charge its gate.
 * In power-down the switches are closed but carry nothing, because the
 * level current is off.
-XRH   pd    delay  vss  rhigh  w=0.5u  l=40.6u  b=1
-XCH   delay vss    cap_cmim  w=26u  l=26u
+XRH   pd    delay  vss  rhigh  w=0.5u  l=36u    b=5
+XCH   delay vss    cap_cmim  w=10u  l=24u
 * minimum inverters, the first one's input edge is slow and short-lived
 XMHN  hold  delay  vss    vss    sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
 XMHP  hold  delay  vdd12  vdd12  sg13_lv_pmos  w=1u    l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
