@@ -601,7 +601,7 @@ def mid(strip):
 # level diode of the feeds, level mirror
 xmrd = mos("pmos", 12.0, 3.0, 2, DEV_X, -47.8)
 xmpo = mos("pmos", 12.0, 1.0, 6, DEV_X, -51.2)
-xmpi = mos("pmos", 2.0, 1.0, 1, -34.6, -51.2)
+xmpi = mos("pmos", 3.0, 1.0, 2, -34.6, -50.7)
 xmfp = mos("pmos", 0.3, 12.0, 1, DEV_X, -52.6)
 xmfn = mos("pmos", 0.3, 12.0, 1, DEV_X, -54.2)
 box("nwell", DEV_X - 0.4, -57.1, -30.86, -41.4)
@@ -633,8 +633,9 @@ for i, st in enumerate(s):
         pin(mid(st), -50.95, -50.65)
     else:
         pin(mid(st), -49.75, -49.45)
-pin(mid(si[0]), -50.95, -50.65)
-box("m2", TRACK_VDD12 - 0.2, -50.95, mid(si[0]) + 0.15, -50.65)
+pin(mid(si[0]), -50.7, -50.4)
+pin(mid(si[2]), -50.7, -50.4)
+box("m2", TRACK_VDD12 - 0.2, -50.95, mid(si[2]) + 0.15, -50.65)
 stack(TRACK_VDD12 - 0.2, -50.95, TRACK_VDD12 + 0.2, -50.65, "m2", "m3")
 branch(mid(s[5]), -49.6, TRUNK["vgb"])
 
@@ -742,8 +743,7 @@ for side, x in (("p", outs[2]), ("n", outs[3])):
 # Level and its sinks
 # ----------------------------------------------------------------------------
 ptap(-41.8, -61.8, -33.0, -61.0)
-ptap(-41.0, -67.6, -33.0, -66.8)
-for y in (-61.4, -67.2):
+for y in (-61.4,):
     box("m2", -40.0, y - 0.2, -SPINE_X + 0.5, y + 0.2)
     cuts("v1", 0.19, 0.29, -39.8, y - 0.2, -33.4, y + 0.2)
     stack(-SPINE_X - 0.5, y - 0.2, -SPINE_X + 0.5, y + 0.2, "m2", "m3")
@@ -789,20 +789,24 @@ box("m2", TRACK_BIAS - 0.2, BIAS_ROW[0], bar.center().x + 0.15, BIAS_ROW[1])
 stack(TRACK_BIAS - 0.2, BIAS_ROW[0], TRACK_BIAS + 0.2, BIAS_ROW[1], "m2", "m3")
 box("m3", TRACK_BIAS - 0.2, BIAS_ROW[0], TRACK_BIAS + 0.2, BIAS_Y[1])
 
-# threshold-tracking level diode
-xmd = mos("nmos", 0.6, 1.2, 1, -36.0, -66.0)
+# threshold-tracking level diode, thick oxide, with its own substrate tie
+xmd = mos("nmosHV", 12.0, 0.6, 1, -36.0, -79.0)
 bar = gate_bar(xmd, "top")
 l_, r_ = xmd.strips()
-box("m1", l_.left, -67.1, l_.right, l_.bottom)
 box("m1", r_.left, r_.top, r_.right, bar.bottom + 0.05)
 box("m1", bar.right - 0.05, bar.bottom, r_.right, bar.top)
-pin(mid(r_), -65.85, -65.55)
-branch(mid(r_), -65.7, TRUNK["vgb"])
+pin(mid(r_), -70.15, -69.85)
+branch(mid(r_), -70.0, TRUNK["vgb"])
+ptap(-37.8, -76.0, -36.8, -67.0)
+box("m1", -37.6, -72.2, l_.right, -71.8)
+box("m2", -37.6, -72.2, -SPINE_X + 0.5, -71.8)
+cuts("v1", 0.19, 0.29, -37.55, -72.2, -37.05, -71.8)
+stack(-SPINE_X - 0.5, -72.2, -SPINE_X + 0.5, -71.8, "m2", "m3")
 
 # trunks
 box("m3", TRUNK["sink"] - 0.15, -63.65, TRUNK["sink"] + 0.15, -48.67)
 box("m3", TRUNK["pgate"] - 0.15, -59.56, TRUNK["pgate"] + 0.15, -48.03)
-box("m3", TRUNK["vgb"] - 0.15, -65.85, TRUNK["vgb"] + 0.15, -44.6)
+box("m3", TRUNK["vgb"] - 0.15, -70.15, TRUNK["vgb"] + 0.15, -44.6)
 
 # ----------------------------------------------------------------------------
 # Release delay

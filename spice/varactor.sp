@@ -10,21 +10,26 @@
 * also turns the whole gate bias off. 3 um of length keeps the drain, which
 * moves with VDD12, from steering the current.
 XMI   sink  bias  vss    vss    sg13_lv_nmos  w=1u   l=3u  ng=1  ad=0.34p  as=0.34p  pd=2.68u   ps=2.68u
-* PMOS mirror, six times the sink, so that the level settles inside the
-* release window at fast. 1 um of length keeps the gate area small enough
-* for the sink's 2.3 uA at fast to swing it in time.
-XMPI  sink  sink  vdd12  vdd12  sg13_lv_pmos  w=2u   l=1u  ng=1  ad=0.68p  as=0.68p  pd=4.68u   ps=4.68u
+* PMOS mirror, four times the sink. The output at slow sits 0.25 V below
+* VDD12 and carries about 16 uA, enough to charge both gates inside the
+* release window at fast, and little enough to stay out of triode. 1 um of
+* length keeps the gate area small enough for the sink's 2.3 uA at fast to
+* swing it in time.
+XMPI  sink  sink  vdd12  vdd12  sg13_lv_pmos  w=3u   l=1u  ng=1  ad=1.02p  as=1.02p  pd=6.68u   ps=6.68u
 XMPO  vgb   sink  vdd12  vdd12  sg13_lv_pmos  w=12u  l=1u  ng=6  ad=2.28p  as=2.88p  pd=14.28u  ps=18.88u
 
 * ----------------------------------------------------------------------------
 * Threshold-tracking level
 * ----------------------------------------------------------------------------
-* A narrow diode of the varactor's own kind, run well into inversion, sits
-* near Vth + 0.4 V. Its threshold follows the varactor's over process, and
-* its overdrive rises with temperature as the threshold falls, which puts
-* the C-V step near 0.45 V of VTUNE at every corner. The level is not
-* filtered on its own, because each gate's feed filters it.
-XMD   vgb   vgb   vss    vss    sg13_lv_nmos  w=0.6u  l=1.2u ng=1  ad=0.2p   as=0.2p   pd=1.88u  ps=1.88u
+* A wide thick-oxide diode near weak inversion. Its threshold stands about
+* the needed 0.27 V above the thin-oxide pair replica's at every corner and
+* temperature, which puts the C-V step near 0.45 V of VTUNE. Near weak
+* inversion it moves only about 60 mV per decade of current, so the mirror,
+* which at slow sits 0.25 V below VDD12 and passes on half of each VDD12
+* step, moves the level by about 40 mV/V. A thin-oxide diode 0.4 V into
+* inversion moved it 126 mV/V. The level is not filtered on its own,
+* because each gate's feed filters it.
+XMD   vgb   vgb   vss    vss    sg13_hv_nmos  w=12u  l=0.6u ng=1  ad=4.08p  as=4.08p  pd=24.68u  ps=24.68u
 
 * ----------------------------------------------------------------------------
 * Gate feeds
