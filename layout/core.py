@@ -51,7 +51,7 @@ VAR_W, VAR_L, VAR_NG = 8.0, 1.0, 4
 HOLD_R_L, HOLD_R_B = 36.0, 5       # release delay rhigh, per segment
 HOLD_C_W, HOLD_C_L = 10.0, 24.0    # release delay MIM
 
-FIXED_SIDE   = 11.2
+FIXED_SIDE   = 10.8
 
 # ----------------------------------------------------------------------------
 # Layers and cuts
@@ -557,7 +557,7 @@ for sign, side, exit_ in ((-1, "p", left_exit), (1, "n", right_exit)):
     box("m2", tx - 0.2, r[1], tx + 0.2, gl + 0.2)
     stack(tx - 0.2, gl - 0.2, tx + 0.2, gl + 0.2, "m2", "m4")
 
-    fixed = mim(FIXED_SIDE, sign * 21.4 - FIXED_SIDE / 2, BANK_Y + 18.5)
+    fixed = mim(FIXED_SIDE, sign * 21.4 - FIXED_SIDE / 2, BANK_Y + 18.9)
     tank_vias(fixed, exit_)
     p = fixed.shapes["m5"][0]
     r = tab(fixed, "left" if sign < 0 else "right", p.center().y)

@@ -21,9 +21,9 @@ Xvar     tankp  tankn  vtune  pd     bias   vdd12  vss                 varactor
 * ----------------------------------------------------------------------------
 * Fixed tank capacitance
 * ----------------------------------------------------------------------------
-* sets code 0 at the top of the band on the extracted core, whose wiring and
-* separately simulated MOS fingers add about 60 fF to each tank node
-XCFP  tankp  vss  cap_cmim  w=11.2u  l=11.2u
-XCFN  tankn  vss  cap_cmim  w=11.2u  l=11.2u
+* centres the band on the extracted core, whose wiring adds to each tank
+* node: equal margin to the top of the band at slow and to its bottom at fast
+XCFP  tankp  vss  cap_cmim  w=10.8u  l=10.8u
+XCFN  tankn  vss  cap_cmim  w=10.8u  l=10.8u
 
 .ends core
