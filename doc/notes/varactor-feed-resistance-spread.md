@@ -8,4 +8,4 @@ The feed's source sits on the level, 0.64 to 0.82 V, and its gate on the pair's 
 
 ## Fix
 
-A wide diode of the feeds' own kind now sets their gate. Its source sits on the level and a sink mirrored from the pair's bias node draws about 90 nA through it, so each feed, at zero Vds, conducts 1/160 of that current over Ut. The same operating points read 28.0 Mohm at fast, 31.3 Mohm at tt and 35.0 Mohm at slow. With 0.3 um by 12 um feeds the gate carries 9.2 nV/sqrt(Hz) at 2.5 MHz at fast, code 0 and VTUNE 0.42 V, of which about 1.6 nV/sqrt(Hz) is shared by the two gates (.noise of the same deck). The level's own filter was dropped, because the feeds filter the level on each gate.
+A wide diode of the feeds' own kind now sets their gate. Its source sits on the level and a sink mirrored from the pair's bias node draws about 90 nA through it, so each feed, at zero Vds, conducts 1/160 of that current over Ut. The same operating points read 28.0 Mohm at fast, 31.3 Mohm at tt and 35.0 Mohm at slow. With 0.3 um by 12 um feeds the gate carries 9.2 nV/sqrt(Hz) at 2.5 MHz at fast, code 0 and VTUNE 0.42 V, of which about 1.6 nV/sqrt(Hz) is shared by the two gates (.noise of the same deck). The level's own filter was dropped, because the feeds filter the level on each gate. On the extracted core, `signoff sim signoff/skavco.toml noise --corner fast` reads -131.57 dBc/Hz for the gates' own noise and -146.81 dBc/Hz for the shared level, at code 0 and VTUNE 0.50 V.

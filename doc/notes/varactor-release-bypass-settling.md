@@ -8,4 +8,4 @@ A feed in weak inversion is a resistance only within a few Ut of zero Vds. Beyon
 
 ## Fix
 
-The level is no longer filtered on its own, and each bypass ties its gate straight to the level, around the feed and its 100 kohm. A second inverter drives the bypass NMOS at full swing until it opens, and the mirror was shortened to 1 um so that its gate swings within the window. The same transients now read the gate 2.2 mV below the level after opening at fast (opening 103 ns after release) and 0.5 mV at slow (281 ns). The remaining offset settles through the feed with about 7 us.
+The level is no longer filtered on its own, and each bypass ties its gate straight to the level, around the feed and its 100 kohm. A second inverter drives the bypass NMOS at full swing until it opens, and the mirror was shortened to 1 um so that its gate swings within the window. The same transients now read the gate 2.2 mV below the level after opening at fast (opening 103 ns after release) and 0.5 mV at slow (281 ns). The remaining offset settles through the feed with about 7 us. On the extracted core, `signoff sim signoff/skavco.toml wake --corner slow --samples 0` reads a t90 of 140.64 ns and 0.5399 V of final amplitude.
