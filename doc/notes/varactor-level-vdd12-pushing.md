@@ -9,3 +9,5 @@ At slow the level sits at 0.81 V on a 1.08 V rail, so the PMOS mirror that feeds
 ## Fix
 
 The level is now a wide thick-oxide diode near weak inversion, whose voltage moves only about 60 mV per decade of current. Its threshold stands 0.25 to 0.28 V above the pair's bias node at all three corners, so the C-V step stays between 0.40 and 0.43 V of VTUNE. The mirror now carries four times the sink instead of six, which keeps it further from triode at slow. The same sweep reads 35 mV/V of level at slow, 19 mV/V at tt and 14 mV/V at fast. Mirror lengths of 2 um or a self-cascode did not help, because at slow the headroom, not the length, limits the mirror.
+
+On the extracted core, `signoff sim signoff/skavco.toml report` reads 5.87 MHz/V at slow and 6.58 MHz/V at fast, but 10.69 MHz/V at tt, where the tuning gain at mid-tune is 128.2 MHz/V. The level's 19 mV/V accounts for only about 2.4 MHz/V of that, so most of the tt figure comes from elsewhere in the macro, and the row is still missed at tt.
