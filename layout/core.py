@@ -24,7 +24,8 @@ PAIR_L       = 0.13
 REPLICA_W    = 15.0
 REPLICA_NG   = 3
 CC_SIDE      = 26.0     # coupling MIM
-RG_W, RG_L   = 0.5, 7.4
+RG_W, RG_L, RG_B = 0.5, 22.0, 35   # gate feed, per segment
+BYPASS_W     = 1.0      # gate feed bypass, each device
 
 SWN_W        = 4.0      # IBIAS switch, NMOS
 SWP_W, SWP_L, SWP_NG = 32.0, 0.25, 8   # IBIAS switch, PMOS, its n-well on IBIAS
@@ -367,7 +368,7 @@ for k in range(-4, 5):
 # ----------------------------------------------------------------------------
 # Replica, beside the pair
 # ----------------------------------------------------------------------------
-RES_TOP = PAIR_Y - 4.0      # upper terminals of the gate and replica resistors
+RES_TOP = PAIR_Y - 4.0      # upper terminal of the replica's drain resistor
 BIAS_Y = (PAIR_Y - 12.24, PAIR_Y - 11.94)
 
 rep_x = right_exit[1] + 0.9
@@ -397,23 +398,6 @@ box("m2", gate_x - 0.15, BIAS_Y[0], gate_x + 0.15, rep_bar.top)
 box("m2", gate_x - 0.15, rls_bottom.bottom, rls_bottom.right, rls_bottom.top)
 stack(rls_bottom.left, rls_bottom.bottom, rls_bottom.right, rls_bottom.top, "m1", "m2")
 
-# ----------------------------------------------------------------------------
-# Gate resistors
-# ----------------------------------------------------------------------------
-rg = []
-for index_, bus in ((9, "gatep"), (count - 10, "gaten")):
-    cx = centers[index_]
-    assert pattern[index_] == "A"
-    res = rhigh(RG_W, RG_L, cx - RG_W / 2, RES_TOP - 0.41 - RG_L)
-    upper, lower = sorted(res.strips(), key=lambda b: -b.top)
-    if bus == "gatep":
-        box("m2", cx - 0.15, upper.bottom, cx + 0.15, PAIR_Y + GATEP_ROW[1])
-        stack(upper.left, upper.bottom, upper.right, upper.top, "m1", "m2")
-    else:
-        stack(upper.left, upper.bottom - 0.07, upper.right, upper.top + 0.07, "m1", "m3")
-        box("m3", cx - 0.15, upper.bottom, cx + 0.15, PAIR_Y + GATEN_ROW[1])
-    stack(lower.left, lower.bottom, lower.right, lower.top, "m1", "m2")
-    rg.append(res)
 box("m2", TRACK_BIAS - 0.3, BIAS_Y[0], TRACK_BIAS_RIGHT + 0.3, BIAS_Y[1])
 
 # ----------------------------------------------------------------------------
@@ -451,6 +435,77 @@ for cap, x, row, low in ((cc2, -9.5, GATEN_ROW, "m3"), (cc1, 9.5, GATEP_ROW, "m2
     stack(*r, "m4", "m5")
     box("m4", x - 0.25, r[1], x + 0.25, PAIR_Y + row[1])
     stack(x - 0.25, PAIR_Y + row[0], x + 0.25, PAIR_Y + row[1], low, "m4")
+
+# ----------------------------------------------------------------------------
+# Gate feeds, each under its own gate's coupling MIM
+# ----------------------------------------------------------------------------
+# Both ends of each serpentine face the pair, the inner one at the MIM's tab.
+# Its plate above is the same gate, so the feed couples to nothing that swings
+# apart from its own end.
+FEED_INNER = 9.9        # inner terminal, from the tank's axis
+FEED_Y     = CC_TOP - 0.2
+BYPASS_X   = 3.0        # inner edge of each bypass switch
+BYPASS_P_Y = CC_TOP - 2.0
+BYPASS_N_Y = CC_TOP - 4.2
+BYPASS_VSS = (CC_TOP - 6.0, CC_TOP - 5.0)
+BYPASS_NW  = (-4.45, BYPASS_P_Y - 0.6, 4.45, CC_TOP)
+GATE_JOIN  = (CC_TOP + 0.4, CC_TOP + 0.8)     # Metal4, to the MIM's tab
+HOLD_X, VDD12_X, CLOSE_X = -1.2, 0.0, 1.2     # Metal3 risers from the release delay
+
+for sign in (-1, 1):
+    # the PCell's terminals sit 23.8 um apart along its lower edge, turned up here
+    origin = -FEED_INNER + 0.25 if sign < 0 else FEED_INNER + 24.05
+    feed = rhigh(RG_W, RG_L, origin, FEED_Y, rotation=180, bends=RG_B)
+    inner, outer = sorted(feed.strips(), key=lambda b: abs(b.center().x))
+    stack(inner.left, inner.bottom - 0.07, inner.right, inner.top + 0.07, "m1", "m4")
+    box("m4", inner.left, inner.bottom - 0.07, inner.right, GATE_JOIN[1])
+    stack(outer.left, outer.bottom - 0.07, outer.right, outer.top + 0.07, "m1", "m2")
+    ox = outer.center().x
+    box("m2", ox - 0.15, outer.bottom - 0.07, ox + 0.15, BIAS_Y[1])
+box("m2", TRACK_BIAS_RIGHT, BIAS_Y[0], FEED_INNER + 24.0, BIAS_Y[1])
+
+# ----------------------------------------------------------------------------
+# Gate feed bypass, between the coupling MIMs
+# ----------------------------------------------------------------------------
+# Each side's PMOS over its NMOS, sources on the bias node inside, drains on
+# the gate outside. Both PMOS share one n-well with the VDD12 tap between
+# them, and the NMOS a substrate row below.
+box("nwell", *BYPASS_NW)
+ntap(-0.5, BYPASS_P_Y, 0.5, BYPASS_P_Y + 1.0)
+stack(VDD12_X - 0.2, BYPASS_P_Y + 0.3, VDD12_X + 0.2, BYPASS_P_Y + 0.7, "m1", "m3")
+ptap(-4.4, BYPASS_VSS[0], 4.4, BYPASS_VSS[1])
+vss_y = sum(BYPASS_VSS) / 2
+box("m2", -SPINE_X - 0.5, vss_y - 0.2, SPINE_X + 0.5, vss_y + 0.2)
+cuts("v1", 0.19, 0.29, -4.2, vss_y - 0.2, 4.2, vss_y + 0.2)
+for sign in (-1, 1):
+    stack(sign * SPINE_X - 0.5, vss_y - 0.2, sign * SPINE_X + 0.5, vss_y + 0.2, "m2", "m3")
+
+for sign in (-1, 1):
+    x0 = BYPASS_X if sign > 0 else -BYPASS_X - mos_width(PAIR_L, 1)
+    pmos_ = mos("pmos", BYPASS_W, PAIR_L, 1, x0, BYPASS_P_Y)
+    nmos_ = mos("nmos", BYPASS_W, PAIR_L, 1, x0, BYPASS_N_Y)
+    reach = BYPASS_X + 0.3
+    gate_bar(pmos_, "top", *((0.0, reach) if sign < 0 else (reach, 0.0)))
+    gate_bar(nmos_, "bottom", *((0.0, reach) if sign < 0 else (reach, 0.0)))
+    source_x = gate_x = None
+    for dev, y in ((pmos_, BYPASS_P_Y), (nmos_, BYPASS_N_Y)):
+        source, drain = sorted(dev.strips(), key=lambda b: abs(b.center().x))
+        strip_via(source, y + 0.05, y + BYPASS_W - 0.05)
+        strip_via(drain, y + 0.05, y + BYPASS_W - 0.05)
+        source_x, gate_x = source.center().x, drain.center().x
+        box("m2", gate_x - 0.13, y + 0.05, gate_x + 0.13, y + BYPASS_W - 0.05)
+        cuts("v2", 0.19, 0.29, gate_x - 0.095, y + 0.1, gate_x + 0.095, y + BYPASS_W - 0.1)
+    box("m2", source_x - 0.13, BYPASS_N_Y + 0.05, source_x + 0.13, BIAS_Y[1])
+    box("m3", gate_x - 0.13, BYPASS_N_Y + 0.05, gate_x + 0.13, GATE_JOIN[1])
+    stack(gate_x - 0.2, GATE_JOIN[0], gate_x + 0.2, GATE_JOIN[1], "m3", "m4")
+    tab_x = sign * 9.5
+    box("m4", min(gate_x, tab_x) - 0.2, GATE_JOIN[0], max(gate_x, tab_x) + 0.2, GATE_JOIN[1])
+
+# hold on the PMOS gates, close on the NMOS gates
+hold_y = BYPASS_P_Y + BYPASS_W + 0.38
+close_y = BYPASS_N_Y - 0.38
+stack(HOLD_X - 0.2, hold_y - 0.2, HOLD_X + 0.2, hold_y + 0.2, "m1", "m3")
+stack(CLOSE_X - 0.2, close_y - 0.2, CLOSE_X + 0.2, close_y + 0.2, "m1", "m3")
 
 # ----------------------------------------------------------------------------
 # Footer gate resistor and common-source MIM
@@ -738,6 +793,15 @@ for side, x in (("p", outs[2]), ("n", outs[3])):
     stack(x - 0.2, gl - 0.2, x + 0.2, gl + 0.2, "m3", "m4")
     far = -13.7 if side == "p" else 13.7
     box("m4", x - 0.2, gl - 0.2, far + 0.2, gl + 0.2)
+
+# hold, close and VDD12 to the pair's gate feed bypass, on Metal4 below the
+# varactor gate lines and up the tank's axis on Metal3
+for x, y, riser, top_y in ((outs[0], -59.3, HOLD_X, hold_y), (outs[1], -59.98, CLOSE_X, close_y),
+                           (TRACK_VDD12, -60.7, VDD12_X, BYPASS_P_Y + 0.5)):
+    stack(x - 0.2, y - 0.2, x + 0.2, y + 0.2, "m3", "m4")
+    box("m4", min(x, riser) - 0.2, y - 0.2, max(x, riser) + 0.2, y + 0.2)
+    stack(riser - 0.2, y - 0.2, riser + 0.2, y + 0.2, "m3", "m4")
+    box("m3", riser - 0.15, y - 0.2, riser + 0.15, top_y)
 
 # ----------------------------------------------------------------------------
 # Level and its sinks

@@ -12,11 +12,11 @@
 * ----------------------------------------------------------------------------
 * Blocks
 * ----------------------------------------------------------------------------
-Xpair    tankp  tankn  gatep  gaten  bias  cs  vss                     pair
+Xpair    tankp  tankn  gatep  gaten  bias  cs  hold  close  vdd12  vss  pair
 Xbias    ibias  bias   pd     pdb    vdd12 vss                         bias
 Xfooter  cs     pd     pdb    vdd12  vss                               footer
 Xarray   tankp  tankn  code0  code1  code2  code3  vddc  vdd12  vss    array
-Xvar     tankp  tankn  vtune  pd     bias   vdd12  vss                 varactor
+Xvar     tankp  tankn  vtune  pd     bias   hold   close  vdd12  vss  varactor
 
 * ----------------------------------------------------------------------------
 * Fixed tank capacitance

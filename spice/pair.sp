@@ -1,7 +1,7 @@
 * ============================================================================
 * pair.sp                 cross-coupled class-D switching pair
 * ============================================================================
-.subckt pair tankp tankn gatep gaten bias cs vss
+.subckt pair tankp tankn gatep gaten bias cs hold close vdd12 vss
 
 * ----------------------------------------------------------------------------
 * Switches
@@ -21,7 +21,25 @@ XCC2  tankp  gaten  cap_cmim  w=26u  l=26u
 * ----------------------------------------------------------------------------
 * Gate bias
 * ----------------------------------------------------------------------------
-* 20 kohm against 1.1 pF settles in 3 time constants well inside the wake-up
-XRG1  bias  gatep  vss  rhigh  w=0.5u  l=7.4u
-XRG2  bias  gaten  vss  rhigh  w=0.5u  l=7.4u
+* A 20 kohm feed left 17 nV/sqrt(Hz) of its own noise on each gate at the
+* 2.5 MHz offset, which moves the frequency. About 2.4 Mohm puts the feed's
+* pole with the gate's 1.1 pF near 60 kHz, and filters the bias node's noise
+* by the same pole. Unlike a MOS feed, the rhigh stays linear under the
+* gate's swing and does not rectify it into a shift of the gate level.
+* serpentine of 36 segments, under the gate's own coupling MIM
+XRG1  bias  gatep  vss  rhigh  w=0.5u  l=22u  b=35
+XRG2  bias  gaten  vss  rhigh  w=0.5u  l=22u  b=35
+
+* ----------------------------------------------------------------------------
+* Release bypass
+* ----------------------------------------------------------------------------
+* The feed alone settles in microseconds, so each gate is tied to the bias
+* node while the varactor bias holds its own gates, and released with them,
+* 100 ns after PD falls at fast and 280 ns at slow. In power-down the bias
+* node sits at VSS and the switches carry nothing.
+* 1 um each, as at the varactor gates, a few kohm beside the gate's 1.1 pF
+XMBPP  bias  hold   gatep  vdd12  sg13_lv_pmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XMBPN  bias  close  gatep  vss    sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XMBNP  bias  hold   gaten  vdd12  sg13_lv_pmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XMBNN  bias  close  gaten  vss    sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 .ends pair

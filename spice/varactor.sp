@@ -1,7 +1,7 @@
 * ============================================================================
 * varactor.sp             AC-coupled NMOS fine-tune varactors
 * ============================================================================
-.subckt varactor tankp tankn vtune pd bias vdd12 vss
+.subckt varactor tankp tankn vtune pd bias hold close vdd12 vss
 
 * ----------------------------------------------------------------------------
 * Level current
