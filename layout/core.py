@@ -450,6 +450,9 @@ BYPASS_N_Y = CC_TOP - 4.2
 BYPASS_VSS = (CC_TOP - 6.0, CC_TOP - 5.0)
 BYPASS_NW  = (-4.45, BYPASS_P_Y - 0.6, 4.45, CC_TOP)
 GATE_JOIN  = (CC_TOP + 0.4, CC_TOP + 0.8)     # Metal4, to the MIM's tab
+BYPASS_R_Y = CC_TOP - 15.1                   # series rhigh, lower end of its body
+BYPASS_C_W, BYPASS_C_L = 5.0, 6.5
+BYPASS_C_Y = CC_TOP - 14.0                   # lower edge of its MIM
 HOLD_X, VDD12_X, CLOSE_X = -1.2, 0.0, 1.2     # Metal3 risers from the release delay
 
 for sign in (-1, 1):
@@ -487,19 +490,35 @@ for sign in (-1, 1):
     reach = BYPASS_X + 0.3
     gate_bar(pmos_, "top", *((0.0, reach) if sign < 0 else (reach, 0.0)))
     gate_bar(nmos_, "bottom", *((0.0, reach) if sign < 0 else (reach, 0.0)))
-    source_x = gate_x = None
+    source_x = drain_x = None
     for dev, y in ((pmos_, BYPASS_P_Y), (nmos_, BYPASS_N_Y)):
         source, drain = sorted(dev.strips(), key=lambda b: abs(b.center().x))
         strip_via(source, y + 0.05, y + BYPASS_W - 0.05)
         strip_via(drain, y + 0.05, y + BYPASS_W - 0.05)
-        source_x, gate_x = source.center().x, drain.center().x
-        box("m2", gate_x - 0.13, y + 0.05, gate_x + 0.13, y + BYPASS_W - 0.05)
-        cuts("v2", 0.19, 0.29, gate_x - 0.095, y + 0.1, gate_x + 0.095, y + BYPASS_W - 0.1)
+        source_x, drain_x = source.center().x, drain.center().x
+        box("m2", drain_x - 0.13, y + 0.05, drain_x + 0.13, y + BYPASS_W - 0.05)
+        cuts("v2", 0.19, 0.29, drain_x - 0.095, y + 0.1, drain_x + 0.095, y + BYPASS_W - 0.1)
     box("m2", source_x - 0.13, BYPASS_N_Y + 0.05, source_x + 0.13, BIAS_Y[1])
-    box("m3", gate_x - 0.13, BYPASS_N_Y + 0.05, gate_x + 0.13, GATE_JOIN[1])
-    stack(gate_x - 0.2, GATE_JOIN[0], gate_x + 0.2, GATE_JOIN[1], "m3", "m4")
-    tab_x = sign * 9.5
-    box("m4", min(gate_x, tab_x) - 0.2, GATE_JOIN[0], max(gate_x, tab_x) + 0.2, GATE_JOIN[1])
+
+    # series rhigh under the MIM, its upper end on the switches and the MIM's
+    # lower plate, its lower end to the gate's coupling MIM at the side
+    rb = rhigh(0.5, 7.4, drain_x - 0.25, BYPASS_R_Y)
+    low, high = sorted(rb.strips(), key=lambda b: b.top)
+    box("m3", drain_x - 0.13, high.bottom - 0.07, drain_x + 0.13, BYPASS_P_Y + BYPASS_W - 0.05)
+    stack(high.left, high.bottom - 0.07, high.right, high.top + 0.07, "m1", "m5")
+    stack(low.left, low.bottom - 0.07, low.right, low.top + 0.07, "m1", "m4")
+    coupling = cc1 if sign > 0 else cc2
+    r = tab(coupling, "left" if sign > 0 else "right", low.center().y)
+    stack(*r, "m4", "m5")
+    box("m4", min(low.left, r[0]), low.bottom - 0.07, max(low.right, r[2]), low.top + 0.07)
+
+    # MIM, lower plate on the switches, upper plate to VSS above
+    cb = Device("cmim", {"w": BYPASS_C_W, "l": BYPASS_C_L},
+                2.3 if sign > 0 else -2.3 - BYPASS_C_W, BYPASS_C_Y)
+    plate = cb.shapes["tm1"][0]
+    tx = 5.0 * sign
+    box("tm1", tx - 0.82, plate.top - 1.0, tx + 0.82, vss_y + 0.82)
+    stack(tx - 0.82, vss_y - 0.82, tx + 0.82, vss_y + 0.82, "m2", "tm1")
 
 # hold on the PMOS gates, close on the NMOS gates
 hold_y = BYPASS_P_Y + BYPASS_W + 0.38

@@ -37,9 +37,20 @@ XRG2  bias  gaten  vss  rhigh  w=0.5u  l=22u  b=35
 * node while the varactor bias holds its own gates, and released with them,
 * 100 ns after PD falls at fast and 280 ns at slow. In power-down the bias
 * node sits at VSS and the switches carry nothing.
-* 1 um each, as at the varactor gates, a few kohm beside the gate's 1.1 pF
-XMBPP  bias  hold   gatep  vdd12  sg13_lv_pmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XMBPN  bias  close  gatep  vss    sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XMBNP  bias  hold   gaten  vdd12  sg13_lv_pmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XMBNN  bias  close  gaten  vss    sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+* Each switch reaches its gate through 20 kohm and sits on 48 fF, which
+* leave it a fifteenth of the gate's swing. A switch on the gate itself
+* rectified the swing, above all while the NMOS turned off alone, and left
+* the gate 67 mV above the bias node at slow, to decay with the feed's
+* microseconds. The branch loads the tank as the 20 kohm feed did.
+* 1 um each, as at the varactor gates
+XMBPP  bias     hold   bypassp  vdd12  sg13_lv_pmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XMBPN  bias     close  bypassp  vss    sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XMBNP  bias     hold   bypassn  vdd12  sg13_lv_pmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XMBNN  bias     close  bypassn  vss    sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+* 20 kohm with the gate's 1.1 pF settles well inside the hold
+XRBP   bypassp  gatep  vss  rhigh  w=0.5u  l=7.4u
+XRBN   bypassn  gaten  vss  rhigh  w=0.5u  l=7.4u
+* about 1.5 kohm at the carrier against the 20 kohm
+XCBP   vss  bypassp  cap_cmim  w=5u  l=6.5u
+XCBN   vss  bypassn  cap_cmim  w=5u  l=6.5u
 .ends pair
