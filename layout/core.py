@@ -25,7 +25,7 @@ REPLICA_W    = 15.0
 REPLICA_NG   = 3
 CC_SIDE      = 26.0     # coupling MIM
 RG_W, RG_L, RG_B = 0.5, 22.0, 35   # gate feed, per segment
-BYPASS_W     = 1.0      # gate feed bypass, each device
+BYPASS_W, BYPASS_NG = 4.0, 2   # gate feed bypass, each device
 
 SWN_W        = 4.0      # IBIAS switch, NMOS
 SWP_W, SWP_L, SWP_NG = 32.0, 0.25, 8   # IBIAS switch, PMOS, its n-well on IBIAS
@@ -445,14 +445,15 @@ for cap, x, row, low in ((cc2, -9.5, GATEN_ROW, "m3"), (cc1, 9.5, GATEP_ROW, "m2
 FEED_INNER = 9.9        # inner terminal, from the tank's axis
 FEED_Y     = CC_TOP - 0.2
 BYPASS_X   = 3.0        # inner edge of each bypass switch
-BYPASS_P_Y = CC_TOP - 2.0
-BYPASS_N_Y = CC_TOP - 4.2
-BYPASS_VSS = (CC_TOP - 6.0, CC_TOP - 5.0)
-BYPASS_NW  = (-4.45, BYPASS_P_Y - 0.6, 4.45, CC_TOP)
+BYPASS_FINGER = BYPASS_W / BYPASS_NG
+BYPASS_P_Y = CC_TOP - 1.0 - BYPASS_FINGER
+BYPASS_N_Y = BYPASS_P_Y - 1.0 - BYPASS_FINGER
+BYPASS_VSS = (CC_TOP - 8.0, CC_TOP - 7.0)
+BYPASS_NW  = (-4.95, BYPASS_P_Y - 0.6, 4.95, CC_TOP)
 GATE_JOIN  = (CC_TOP + 0.4, CC_TOP + 0.8)     # Metal4, to the MIM's tab
-BYPASS_R_Y = CC_TOP - 15.1                   # series rhigh, lower end of its body
+BYPASS_R_Y = CC_TOP - 17.1                   # series rhigh, lower end of its body
 BYPASS_C_W, BYPASS_C_L = 5.0, 6.5
-BYPASS_C_Y = CC_TOP - 14.0                   # lower edge of its MIM
+BYPASS_C_Y = CC_TOP - 16.0                   # lower edge of its MIM
 HOLD_X, VDD12_X, CLOSE_X = -1.2, 0.0, 1.2     # Metal3 risers from the release delay
 
 for sign in (-1, 1):
@@ -484,27 +485,28 @@ for sign in (-1, 1):
     stack(sign * SPINE_X - 0.5, vss_y - 0.2, sign * SPINE_X + 0.5, vss_y + 0.2, "m2", "m3")
 
 for sign in (-1, 1):
-    x0 = BYPASS_X if sign > 0 else -BYPASS_X - mos_width(PAIR_L, 1)
-    pmos_ = mos("pmos", BYPASS_W, PAIR_L, 1, x0, BYPASS_P_Y)
-    nmos_ = mos("nmos", BYPASS_W, PAIR_L, 1, x0, BYPASS_N_Y)
+    x0 = BYPASS_X if sign > 0 else -BYPASS_X - mos_width(PAIR_L, BYPASS_NG)
+    pmos_ = mos("pmos", BYPASS_W, PAIR_L, BYPASS_NG, x0, BYPASS_P_Y)
+    nmos_ = mos("nmos", BYPASS_W, PAIR_L, BYPASS_NG, x0, BYPASS_N_Y)
     reach = BYPASS_X + 0.3
     gate_bar(pmos_, "top", *((0.0, reach) if sign < 0 else (reach, 0.0)))
     gate_bar(nmos_, "bottom", *((0.0, reach) if sign < 0 else (reach, 0.0)))
-    source_x = drain_x = None
+    sources = drain_x = None
     for dev, y in ((pmos_, BYPASS_P_Y), (nmos_, BYPASS_N_Y)):
-        source, drain = sorted(dev.strips(), key=lambda b: abs(b.center().x))
-        strip_via(source, y + 0.05, y + BYPASS_W - 0.05)
-        strip_via(drain, y + 0.05, y + BYPASS_W - 0.05)
-        source_x, drain_x = source.center().x, drain.center().x
-        box("m2", drain_x - 0.13, y + 0.05, drain_x + 0.13, y + BYPASS_W - 0.05)
-        cuts("v2", 0.19, 0.29, drain_x - 0.095, y + 0.1, drain_x + 0.095, y + BYPASS_W - 0.1)
-    box("m2", source_x - 0.13, BYPASS_N_Y + 0.05, source_x + 0.13, BIAS_Y[1])
+        outer_a, drain, outer_b = dev.strips()
+        for strip in (outer_a, drain, outer_b):
+            strip_via(strip, y + 0.05, y + BYPASS_FINGER - 0.05)
+        sources, drain_x = (outer_a.center().x, outer_b.center().x), drain.center().x
+        box("m2", drain_x - 0.13, y + 0.05, drain_x + 0.13, y + BYPASS_FINGER - 0.05)
+        cuts("v2", 0.19, 0.29, drain_x - 0.095, y + 0.1, drain_x + 0.095, y + BYPASS_FINGER - 0.1)
+    for x in sources:
+        box("m2", x - 0.13, BYPASS_N_Y + 0.05, x + 0.13, BIAS_Y[1])
 
     # series rhigh under the MIM, its upper end on the switches and the MIM's
     # lower plate, its lower end to the gate's coupling MIM at the side
     rb = rhigh(0.5, 7.4, drain_x - 0.25, BYPASS_R_Y)
     low, high = sorted(rb.strips(), key=lambda b: b.top)
-    box("m3", drain_x - 0.13, high.bottom - 0.07, drain_x + 0.13, BYPASS_P_Y + BYPASS_W - 0.05)
+    box("m3", drain_x - 0.13, high.bottom - 0.07, drain_x + 0.13, BYPASS_P_Y + BYPASS_FINGER - 0.05)
     stack(high.left, high.bottom - 0.07, high.right, high.top + 0.07, "m1", "m5")
     stack(low.left, low.bottom - 0.07, low.right, low.top + 0.07, "m1", "m4")
     coupling = cc1 if sign > 0 else cc2
@@ -521,7 +523,7 @@ for sign in (-1, 1):
     stack(tx - 0.82, vss_y - 0.82, tx + 0.82, vss_y + 0.82, "m2", "tm1")
 
 # hold on the PMOS gates, close on the NMOS gates
-hold_y = BYPASS_P_Y + BYPASS_W + 0.38
+hold_y = BYPASS_P_Y + BYPASS_FINGER + 0.38
 close_y = BYPASS_N_Y - 0.38
 stack(HOLD_X - 0.2, hold_y - 0.2, HOLD_X + 0.2, hold_y + 0.2, "m1", "m3")
 stack(CLOSE_X - 0.2, close_y - 0.2, CLOSE_X + 0.2, close_y + 0.2, "m1", "m3")
