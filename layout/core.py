@@ -25,7 +25,7 @@ REPLICA_W    = 15.0
 REPLICA_NG   = 3
 CC_SIDE      = 26.0     # coupling MIM
 RG_W, RG_L, RG_B = 0.5, 22.0, 35   # gate feed, per segment
-BYPASS_W, BYPASS_NG = 4.0, 2   # gate feed bypass, each device
+BYPASS_W, BYPASS_NG = 8.0, 2   # gate feed bypass, each device
 
 SWN_W        = 4.0      # IBIAS switch, NMOS
 SWP_W, SWP_L, SWP_NG = 32.0, 0.25, 8   # IBIAS switch, PMOS, its n-well on IBIAS
@@ -442,19 +442,9 @@ for cap, x, row, low in ((cc2, -9.5, GATEN_ROW, "m3"), (cc1, 9.5, GATEP_ROW, "m2
 # Both ends of each serpentine face the pair, the inner one at the MIM's tab.
 # Its plate above is the same gate, so the feed couples to nothing that swings
 # apart from its own end.
-FEED_INNER = 9.9        # inner terminal, from the tank's axis
+FEED_INNER = 9.9                            # inner terminal, from the tank's axis
 FEED_Y     = CC_TOP - 0.2
-BYPASS_X   = 3.0        # inner edge of each bypass switch
-BYPASS_FINGER = BYPASS_W / BYPASS_NG
-BYPASS_P_Y = CC_TOP - 1.0 - BYPASS_FINGER
-BYPASS_N_Y = BYPASS_P_Y - 1.0 - BYPASS_FINGER
-BYPASS_VSS = (CC_TOP - 8.0, CC_TOP - 7.0)
-BYPASS_NW  = (-4.95, BYPASS_P_Y - 0.6, 4.95, CC_TOP)
-GATE_JOIN  = (CC_TOP + 0.4, CC_TOP + 0.8)     # Metal4, to the MIM's tab
-BYPASS_R_Y = CC_TOP - 17.1                   # series rhigh, lower end of its body
-BYPASS_C_W, BYPASS_C_L = 5.0, 6.5
-BYPASS_C_Y = CC_TOP - 16.0                   # lower edge of its MIM
-HOLD_X, VDD12_X, CLOSE_X = -1.2, 0.0, 1.2     # Metal3 risers from the release delay
+GATE_JOIN  = (CC_TOP + 0.4, CC_TOP + 0.8)   # Metal4, to the MIM's tab
 
 for sign in (-1, 1):
     # the PCell's terminals sit 23.8 um apart along its lower edge, turned up here
@@ -474,6 +464,17 @@ box("m2", TRACK_BIAS_RIGHT, BIAS_Y[0], FEED_INNER + 24.0, BIAS_Y[1])
 # Each side's PMOS over its NMOS, sources on the bias node inside, drains on
 # the gate outside. Both PMOS share one n-well with the VDD12 tap between
 # them, and the NMOS a substrate row below.
+BYPASS_X      = 3.0                         # inner edge of each switch
+BYPASS_FINGER = BYPASS_W / BYPASS_NG
+BYPASS_P_Y    = CC_TOP - 1.0 - BYPASS_FINGER
+BYPASS_N_Y    = BYPASS_P_Y - 1.0 - BYPASS_FINGER
+BYPASS_VSS    = (BYPASS_N_Y - 2.0, BYPASS_N_Y - 1.0)
+BYPASS_NW     = (-4.95, BYPASS_P_Y - 0.6, 4.95, CC_TOP)
+BYPASS_R_Y    = BYPASS_N_Y - 11.1           # series rhigh, lower end of its body
+BYPASS_C_W, BYPASS_C_L = 5.0, 6.5
+BYPASS_C_Y    = BYPASS_N_Y - 10.0           # lower edge of its MIM
+HOLD_X, VDD12_X, CLOSE_X = -1.2, 0.0, 1.2   # Metal3 risers from the release delay
+
 box("nwell", *BYPASS_NW)
 ntap(-0.5, BYPASS_P_Y, 0.5, BYPASS_P_Y + 1.0)
 stack(VDD12_X - 0.2, BYPASS_P_Y + 0.3, VDD12_X + 0.2, BYPASS_P_Y + 0.7, "m1", "m3")

@@ -43,12 +43,12 @@ XRG2  bias  gaten  vss  rhigh  w=0.5u  l=22u  b=35
 * the gate 67 mV above the bias node at slow, to decay with the feed's
 * microseconds. The branch loads the tank as the 20 kohm feed did.
 * At slow the bias node sits near 0.54 V, where neither device is far
-* above threshold. 4 um each leaves about 14 kohm there, 1 um left
+* above threshold. 8 um each leaves about 5 kohm there. 1 um left
 * 100 kohm, and the gates lagged the bias node by 50 mV at opening.
-XMBPP  bias     hold   bypassp  vdd12  sg13_lv_pmos  w=4u  l=0.13u  ng=2  ad=0.76p  as=1.36p  pd=4.76u  ps=9.36u
-XMBPN  bias     close  bypassp  vss    sg13_lv_nmos  w=4u  l=0.13u  ng=2  ad=0.76p  as=1.36p  pd=4.76u  ps=9.36u
-XMBNP  bias     hold   bypassn  vdd12  sg13_lv_pmos  w=4u  l=0.13u  ng=2  ad=0.76p  as=1.36p  pd=4.76u  ps=9.36u
-XMBNN  bias     close  bypassn  vss    sg13_lv_nmos  w=4u  l=0.13u  ng=2  ad=0.76p  as=1.36p  pd=4.76u  ps=9.36u
+XMBPP  bias     hold   bypassp  vdd12  sg13_lv_pmos  w=8u  l=0.13u  ng=2  ad=1.52p  as=2.72p  pd=8.76u  ps=17.36u
+XMBPN  bias     close  bypassp  vss    sg13_lv_nmos  w=8u  l=0.13u  ng=2  ad=1.52p  as=2.72p  pd=8.76u  ps=17.36u
+XMBNP  bias     hold   bypassn  vdd12  sg13_lv_pmos  w=8u  l=0.13u  ng=2  ad=1.52p  as=2.72p  pd=8.76u  ps=17.36u
+XMBNN  bias     close  bypassn  vss    sg13_lv_nmos  w=8u  l=0.13u  ng=2  ad=1.52p  as=2.72p  pd=8.76u  ps=17.36u
 * 20 kohm with the gate's 1.1 pF settles well inside the hold
 XRBP   bypassp  gatep  vss  rhigh  w=0.5u  l=7.4u
 XRBN   bypassn  gaten  vss  rhigh  w=0.5u  l=7.4u
