@@ -58,8 +58,14 @@ Xdivn   ckn  divn  vload  0  tspc
 * ----------------------------------------------------------------------------
 * Started near steady state, the core current still drifts by about 2% until
 * 80 ns, so the average is taken over the last 40 ns of 120 ns.
-.ic v(xdut.tankp)=0.6 v(xdut.tankn)=0 v(xdut.xcore.bias)=0.47
-+   v(xdut.xcore.gatep)=0.47 v(xdut.xcore.gaten)=0.47
+* Each gate hangs on megohms, so the charge that its coupling MIM starts with
+* lasts microseconds. Each gate therefore starts where the MIM holds it at
+* its bias once its tank node has settled at VDDC. Gates started at the bias
+* itself kept 0.3 V of opposite offsets and read the core current near three
+* times too high at tt.
+.param gate_bias = 0.47
+.ic v(xdut.tankp)=0.6 v(xdut.tankn)=0
++   v(xdut.xcore.gatep)={gate_bias - vdd} v(xdut.xcore.gaten)={gate_bias + 0.6 - vdd}
 .control
 save i(VDDC) i(VDD12) i(VIB) v(ibias) v(xdut.xcore.bias)
 +    v(xdut.tankp) v(xdut.tankn) v(divp) v(divn)
@@ -69,6 +75,11 @@ let pin_worst = 0
 let switch_worst = 0
 let current_worst = 0
 let steady = 1
+* the bias node's own level, with the gates and the tank held
+op
+let bias_level = v(xdut.xcore.bias)
+alterparam gate_bias = $&bias_level
+echo "gate_bias_v = $&bias_level"
 foreach c 0 15
   alterparam code = $c
   reset
