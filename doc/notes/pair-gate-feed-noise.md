@@ -24,12 +24,14 @@ The figures below are from the extracted core.
 
 | Run | Figure |
 |---|---|
-| fm deck of the noise bench at fast, code 0, VTUNE 0.70 V, `.noise` at 2.5 MHz | each gate 6.2 nV/sqrt(Hz), their difference 9.0 nV/sqrt(Hz), bias node 9.0 nV/sqrt(Hz) |
+| fm deck of the noise bench at fast, code 0, VTUNE 0.70 V, `.noise` at 2.5 MHz | each gate 5.9 nV/sqrt(Hz), their difference 8.6 nV/sqrt(Hz), bias node 9.0 nV/sqrt(Hz) |
 | `signoff sim signoff/skavco.toml wake --corner slow --samples 0` | t90 166.3 ns, amplitude 0.530 V, gates 3.4 and 4.4 mV below the bias node 550 to 600 ns after release |
+| `signoff sim signoff/skavco.toml wake --corner fast --samples 0` | t90 68.3 ns, amplitude 0.614 V, gates 3.9 and 2.8 mV below the bias node 550 to 600 ns after release |
 | `signoff sim signoff/skavco.toml startup --corner slow --samples 0` | startup_margin 2.154 at 85 C, against 2.314 before the change |
 | `signoff sim signoff/skavco.toml stress --corner fast --samples 0` | every row as before; stress_buffer stays at 1.374 V |
+| `signoff sim signoff/skavco.toml power --corner tt --samples 0` | 0.677 mW, against 0.652 mW before the change with the old start |
 
-With 104 MHz/V a side, 6.2 nV/sqrt(Hz) on each gate gives about -135 dBc/Hz a side and -132 dBc/Hz for both. At the DC point at fast, 85 C, the gates sit 0.01 mV below the bias node, so the switch's gate leakage through the feed does not move their level.
+With 104 MHz/V a side, 5.9 nV/sqrt(Hz) on each gate gives about -135 dBc/Hz a side and -132 dBc/Hz for both. At the DC point at fast, 85 C, the gates sit 0.08 mV above the bias node, so the switch's gate leakage through the feed does not move their level.
 
 The start-up margin fell rather than rose. The active conductance at code 15 fell 3.4% and the tank loss rose 28 uS. The serpentine's model puts about 37 fF to VSS on each gate, which lowers the share of the tank's swing that reaches the gate, and the bypass branch loads the gate as the 20 kohm feed did. The margin still holds 2 at slow.
 
