@@ -527,8 +527,9 @@ def main(arguments: list[str]) -> int:
                     oscillator, code, vtune, sensitivities=sensitivities[(code, vtune)])
         (noise_code, noise_vtune), worst_noise = model.worst_highest(totals)
         worst_k = sensitivities[(noise_code, noise_vtune)]
+        # an anti-correlated shared level is folded into the gates' own term
         terms = {name: model.dbc_hz(value) for name, value in nodes.terms_per_hz(
-            oscillator, noise_code, noise_vtune, sensitivities=worst_k).items()}
+            oscillator, noise_code, noise_vtune, sensitivities=worst_k).items() if value > 0}
         fm_total = model.dbc_hz(sum(value for name, value in nodes.terms_per_hz(
             oscillator, noise_code, noise_vtune, sensitivities=worst_k).items()
             if name != "leeson"))
@@ -564,7 +565,10 @@ def main(arguments: list[str]) -> int:
     print(f"pn_vtune_v = {noise_vtune:.2f}")
     print(f"pn_leeson_dbc = {terms['leeson']:.2f}")
     for name in model.FM_TERMS[1:]:
-        print(f"pn_fm_{name}_dbc = {terms[name]:.2f}")
+        if name in terms:
+            print(f"pn_fm_{name}_dbc = {terms[name]:.2f}")
+        else:
+            print(f"note: the {name} term is folded into another, its shared noise being anti-correlated")
     print(f"pn_fm_total_dbc = {fm_total:.2f}")
     print(f"k_vargate_p_mhz_per_v = {worst_k['gatep'] / 1e6:.2f}")
     print(f"k_vargate_n_mhz_per_v = {worst_k['gaten'] / 1e6:.2f}")

@@ -523,7 +523,7 @@ def sensitivity_hz_per_v(high_hz: float, low_hz: float, step_v: float) -> float:
 NODE_STATES  = ("off", "on")       # block runs at code 0 and code 15
 SINGLE_NODES = ("bias", "cs")
 PAIR_GATES   = ("pgp", "pgn")     # the pair's gates, whose difference is pg
-FM_TERMS     = ("leeson", "vargate", "varshared", "pairgate", "pairshared", "cs", "array")
+FM_TERMS     = ("leeson", "vargate", "varshared", "pairgate", "cs", "array")
 
 
 @dataclass(frozen=True)
@@ -598,9 +598,12 @@ class NodeNoise:
 
         The pair's gate-bias node acts on the frequency through the pair's
         gates, so it is read there: the gates' shared noise is the bias
-        node's as it reaches them, and each gate's own is its feed's. The
-        bias node's own density and sensitivity are kept for the record but
-        make no term of their own, which would count the shared part twice.
+        node's as it reaches them, and each gate's own is its feed's. Both
+        parts make one term, because behind megohm feeds the two gates' noise
+        can be slightly anti-correlated, and the shared part alone is then
+        negative. The bias node's own density and sensitivity are kept for
+        the record but make no term of their own, which would count the
+        shared part twice.
         The pair's gates and cs take the larger of their two states' terms;
         each array bit takes the state that the code sets.
         """
@@ -610,14 +613,14 @@ class NodeNoise:
                                            gates["n"].at(offset_hz),
                                            gates["difference"].at(offset_hz), offset_hz)
         terms = {"leeson": 10 ** (oscillator.phase_noise_dbc_hz(code, vtune_v, offset_hz) / 10),
-                 "vargate": own, "varshared": shared}
+                 "vargate": own + min(shared, 0.0), "varshared": max(shared, 0.0)}
         pair = [pair_fm_noise_per_hz(
                     k[f"pgp_{state}"], k[f"pgn_{state}"],
                     self.node_spectra[("pgp", state)].at(offset_hz),
                     self.node_spectra[("pgn", state)].at(offset_hz),
                     self.node_spectra[("pg", state)].at(offset_hz), offset_hz)
                 for state in NODE_STATES]
-        terms["pairgate"], terms["pairshared"] = max(pair, key=sum)
+        terms["pairgate"] = max(sum(parts) for parts in pair)
         terms["cs"] = max(fm_noise_per_hz(k[f"cs_{state}"],
                                           self.node_spectra[("cs", state)].at(offset_hz),
                                           offset_hz)

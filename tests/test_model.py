@@ -544,8 +544,7 @@ def test_node_noise_terms_follow_the_tank_equation():
     pair_own, pair_shared = model.pair_fm_noise_per_hz(
         gains["pgp_on"], gains["pgn_on"], math.hypot(8e-9, 17e-9), math.hypot(8e-9, 17e-9),
         math.sqrt(2) * 17e-9, model.OFFSET_HZ)
-    assert terms["pairgate"] == pytest.approx(pair_own, rel=1e-9)
-    assert terms["pairshared"] == pytest.approx(pair_shared, rel=1e-9)
+    assert terms["pairgate"] == pytest.approx(pair_own + pair_shared, rel=1e-9)
     assert pair_own == pytest.approx(2 * model.fm_noise_per_hz(gains["pgp_on"], 17e-9,
                                                                model.OFFSET_HZ), rel=1e-6)
     assert "bias" not in terms
@@ -678,10 +677,10 @@ def test_pair_gate_terms_take_the_larger_state_in_either_order():
                                 capacitance_slope_f_per_v=slopes, node_spectra=spectra)
         gains = nodes.sensitivities(oscillator, 5, 0.55)
         terms = nodes.terms_per_hz(oscillator, 5, 0.55, sensitivities=gains)
-        own, _ = model.pair_fm_noise_per_hz(gains[f"pgp_{loud}"], gains[f"pgn_{loud}"],
-                                            math.hypot(8e-9, 17e-9), math.hypot(8e-9, 17e-9),
-                                            math.sqrt(2) * 17e-9, model.OFFSET_HZ)
-        assert terms["pairgate"] == pytest.approx(own, rel=1e-9)
+        parts = model.pair_fm_noise_per_hz(gains[f"pgp_{loud}"], gains[f"pgn_{loud}"],
+                                           math.hypot(8e-9, 17e-9), math.hypot(8e-9, 17e-9),
+                                           math.sqrt(2) * 17e-9, model.OFFSET_HZ)
+        assert terms["pairgate"] == pytest.approx(sum(parts), rel=1e-9)
 
 
 def test_node_noise_without_the_pair_gates_fails():
@@ -693,3 +692,22 @@ def test_node_noise_without_the_pair_gates_fails():
                         gate_spectra=nodes.gate_spectra,
                         capacitance_slope_f_per_v=nodes.capacitance_slope_f_per_v,
                         node_spectra=spectra)
+
+
+def test_anti_correlated_varactor_gates_fold_into_one_term():
+    oscillator = plain_oscillator()
+    nodes = node_noise(oscillator, 0.5e-15)
+    gates = {0.55: {"p": flat_spectrum(10e-9), "n": flat_spectrum(10e-9),
+                    "difference": flat_spectrum(16e-9)}}
+    nodes = model.NodeNoise(step_v=0.01, gate_up_f=nodes.gate_up_f, gate_down_f=nodes.gate_down_f,
+                            gate_spectra=gates,
+                            capacitance_slope_f_per_v=nodes.capacitance_slope_f_per_v,
+                            node_spectra=nodes.node_spectra)
+    gains = nodes.sensitivities(oscillator, 5, 0.55)
+    terms = nodes.terms_per_hz(oscillator, 5, 0.55, sensitivities=gains)
+    own, shared = model.pair_fm_noise_per_hz(gains["gatep"], gains["gaten"], 10e-9, 10e-9,
+                                             16e-9, model.OFFSET_HZ)
+    assert shared < 0
+    assert terms["varshared"] == 0.0
+    assert terms["vargate"] == pytest.approx(own + shared, rel=1e-9)
+    assert terms["vargate"] > 0

@@ -47,8 +47,7 @@ where v_n(df) is the node's noise density at the offset and K the frequency's se
 |---|---|---|
 | xvar_gatep, xvar_gaten | varactor gates, each its own noise | each gate held in turn, at code 8 over the VTUNE sweep |
 | both gates alike (fed from xvar_vgb) | varactor shared level | the two gates' sensitivities added |
-| gatep, gaten | pair gates, each its own noise | each gate held in turn, codes 0 and 15 |
-| both pair gates alike (fed from bias) | pair gate bias | the two gates' sensitivities added |
+| gatep, gaten | pair gates, each its own noise and the bias node's as it reaches them, one term | each gate held in turn, codes 0 and 15 |
 | cs | common source | cs held, codes 0 and 15 |
 | xarray_sw0p to xarray_sw3n | array switch nodes | each node held in turn, codes 0 and 15 |
 
@@ -61,7 +60,7 @@ A pair of nodes p and n (the two varactor gates, the two pair gates, or one bit'
     L_own = [Kp^2 (S_p - S_c) + Kn^2 (S_n - S_c)] / (2 df^2)
     L_shared = (Kp + Kn)^2 S_c / (2 df^2)
 
-For the varactor gates, L_own is the varactor-gate term and L_shared the shared-level term. For the pair's gates, L_own is the term of each gate's own feed and L_shared the pair gate-bias term, the bias node's noise as it reaches the gates. The bias node is not a term of its own, since it moves the frequency only through the gates and would count their shared part twice. Its density and sensitivity are still printed. For the array, both parts of every bit are added into one term, each bit in the state that the code sets. The pair-gate and common-source terms take the larger of their two codes' values.
+For the varactor gates, L_own is the varactor-gate term and L_shared the shared-level term. For the pair's gates, L_own (each gate's own feed) and L_shared (the bias node's noise as it reaches the gates) are added into one pair-gate term, because behind megohm feeds the two gates' noise can be slightly anti-correlated, which makes L_shared alone negative. The bias node is not a term of its own, since it moves the frequency only through the gates and would count their shared part twice. Its density and sensitivity are still printed. For the array, both parts of every bit are added into one term, each bit in the state that the code sets. The pair-gate and common-source terms take the larger of their two codes' values.
 
 The estimate is the Leeson term plus every L_FM term, added as powers. It is judged at every code and at VTUNE from 0.2 to 0.9 V in 0.05 V steps, which holds each corner's steepest point, and the worst total is the figure. The bench prints each term at that point, the point itself and the gates' sensitivities, so that a review sees which source sets the total.
 
