@@ -259,3 +259,115 @@ bench and corner that made them.
        extracted core with the 15 um replica (pin at 0.574, 0.473 and 0.372
        V, `signoff sim signoff/skavco.toml power`); row power_down_current
        at fast.
+
+4. Review of the signed-off macro
+=================================
+
+The signed-off macro was read again block by block, bench by bench and layer
+by layer, and short ``.noise`` decks of the varactor block were run. The plan's
+new sections on frequency noise and on the band-select calibration were then
+reviewed against the requirements. The table gives each case, its severity,
+the repair and the run or row that covers it. R11 to R14 and C3 to C5 belong
+to the drawn core's wiring, the buffers' layout and the calibration, which
+are not built yet and stand as open items in the pending list. Unless named
+otherwise, figures come from ``signoff sim signoff/skavco.toml BENCH --corner
+CORNER`` on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Label
+     - Failing case
+     - Severity
+     - Repair
+     - Covered by, and state
+   * - R9
+     - Fast, code 0, steepest VTUNE. The varactor bias's own noise at
+       2.5 MHz (38 nV/sqrt(Hz) shared, 39 nV/sqrt(Hz) on each feed) times
+       about 100 MHz/V was missing from the estimate, which with it read
+       -115.7 dBc/Hz against -118.
+     - high
+     - Frequency-modulation terms in the model for every node that moves
+       the frequency, judged at every code and at VTUNE 0.2 to 0.9 V. The
+       varactor gates are fed through 28 to 35 Mohm from a threshold-tracking
+       level and bypassed for 100 to 280 ns after release. Reading the pair's
+       gates as nodes of their own then showed their 20 kohm feeds adding
+       -122.8 dBc/Hz, so they are fed through 2.4 Mohm with the same bypass.
+     - Rows phase_noise (model bench) and phase_noise_estimate (noise
+       bench). At fast the estimate reads -119.34 dBc/Hz at code 0 and
+       VTUNE 0.50 V: Leeson -119.76, varactor gates -132.07, shared level
+       -147.48, pair gates -133.81, array -147.0, common source -160.3, all
+       modulation terms together -129.69 dBc/Hz.
+   * - C1
+     - Tt, code 0: each varactor gate's 100 kohm feed alone gave about
+       -122 dBc/Hz.
+     - high
+     - Megohm feeds with a release bypass, as in R9.
+     - Term pn_fm_vargate_dbc of the model and noise benches, -132.07
+       dBc/Hz at fast.
+   * - R10
+     - Slow: the varactor gates sat at 0.75 x VDD12, the tuning gain fell to
+       2 MHz/V above 0.7 V, and VDD12 pushed the tank by about 65 MHz/V.
+     - medium
+     - The gates' level is a thick-oxide diode near weak inversion, 0.25 to
+       0.28 V above the pair's bias node, which puts the C-V step at 0.40 to
+       0.43 V of VTUNE at every corner and moves 35 mV per volt of VDD12 at
+       slow. The report bench prints VDD12 pushing, and a project row holds
+       it to 10 MHz/V; the tune bench prints the gain ratio.
+     - Row vdd12_pushing: 11.12 MHz/V at tt, unmet and pending, 5.87 and
+       6.58 MHz/V at slow and fast. Rail steps with the buffers on a fixed
+       supply put -12.7 MHz/V of it in the buffers' input capacitance (note
+       on VDD12 pushing from the clock buffers). The gain ratio reads 95 to
+       169 against an aim of 5 and is listed as open.
+   * - C2
+     - Adjacent codes overlapped by about 10 MHz, too little for a
+       calibration with a 4 MHz count.
+     - high
+     - Varactor doubled (8 um, four fingers) and the band re-centred with
+       10.8 um fixed MIMs.
+     - Bench tune: least overlap 37.7, 39.1 and 36.9 MHz at slow, tt and
+       fast. Code 15 spans 2.25 LSB at slow against 2.5 asked, listed as
+       open. The overlap row comes with the calibration.
+   * - R15
+     - The power bench passed a dead oscillator, which idles near 0.14 mW.
+     - low
+     - A run counts only with the settled swing on the tank in both halves
+       of its window and both dividers toggling.
+     - Row power (bench power), tests of the measurement.
+   * - R16
+     - The model's functions returned NaN or an unphysical number on bad
+       input.
+     - low
+     - Every function refuses a non-finite, empty or unphysical input.
+     - tests/test_model.py, one test for each function.
+   * - R17
+     - CI took 4204 s on 8 cores, about 7 CPU-hours, against 30 minutes.
+     - medium
+     - The benches simulate the extraction with each device's parallel
+       fingers merged with m (1.7 times faster, the same frequencies within
+       0.005%), the footer is drawn in ten fingers, the wake bench holds
+       BUF_EN low until the sequencer's time and reads a shorter window, the
+       function and stress runs end sooner, and the coil fault reruns the
+       noise bench alone.
+     - The note on bench run times records the clean-clone run: wall time,
+       CPU time summed over runs and the longest runs. The aim is not
+       reached and is listed as open.
+   * - start_up_kick
+     - The function and stress benches kicked the tank before the bias had
+       settled.
+     - low
+     - Both benches kick after the bias settles, as the wake bench does.
+     - Rows function and stress_* at three corners in the sign-off run.
+   * - R11, R12, R13
+     - The core's wiring resistance and its asymmetry are not in the
+       capacitance-only extraction.
+     - high to low
+     - Repaired with the drawn core's wiring and the buffers' layout.
+     - Open items core_wiring_resistance and core_symmetry.
+   * - R14, C3, C4, C5
+     - READY at 485 ns, and the calibration's power, count crossing and
+       reset.
+     - medium
+     - Repaired with the calibration.
+     - Open items ready_time and band_calibration.
