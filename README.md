@@ -23,7 +23,7 @@ Every transistor row of the specification has its bench. The core is drawn, clea
 
 ## 2. Results
 
-The rows of the specification are judged by `signoff run signoff/skavco.toml` (the sign-off step of `make test`) at the corners of the lock: tt (0.28 V, 1.2 V, 27 C), slow (ss, 0.26 V, 1.08 V, -20 C, worst-case passives) and fast (ff, 0.30 V, 1.32 V, 85 C, best-case passives). The figures below are the worst corners of that run on a clean clone of the present design (`.ci/run`, 4204 s on 8 cores, ending SIGNOFF OPEN with 27 of 28 rows met and every planted fault caught), with the core simulated from its extraction (capacitance only) and the coil, buffers and dividers from their schematics. The sign-off prints every row "on the schematic", because those blocks are not drawn. Each row's minimum, typical and maximum over its corners are in [the skavco datasheet](doc/datasheet.md), section 4, and in "skavco electrical characteristics", generated from the same run.
+The rows of the specification are judged by `signoff run signoff/skavco.toml` (the sign-off step of `make test`) at the corners of the lock: tt (0.28 V, 1.2 V, 27 C), slow (ss, 0.26 V, 1.08 V, -20 C, worst-case passives) and fast (ff, 0.30 V, 1.32 V, 85 C, best-case passives). The sign-off run of the present design, with the rebuilt varactor bias, the pair's megohm gate feeds and the frequency-modulation terms in the phase-noise estimate, is tabled row by row in "skavco electrical characteristics", which `make datasheet` generated from a clean-clone `.ci/run` on 8 cores; its verdict, wall time and CPU time are in the note on bench run times. The table below still gives the worst corners of the earlier clean-clone run of the signed-off macro (`.ci/run`, 4204 s on 8 cores, ending SIGNOFF OPEN with 27 of 28 rows met and every planted fault caught), before that rebuild, with the core simulated from its extraction (capacitance only) and the coil, buffers and dividers from their schematics. In the present run the phase-noise estimate at fast reads -119.34 dBc/Hz at code 0 and VTUNE 0.50 V with every frequency-modulation term (all of them together -129.69 dBc/Hz, `signoff sim signoff/skavco.toml noise --corner fast`), and the project's new row on VDD12 pushing reads 11.12 MHz/V at tt against 10 (`signoff sim signoff/skavco.toml report --corner tt`), unmet and pending. The sign-off prints every row "on the schematic", because those blocks are not drawn. Each row's minimum, typical and maximum over its corners are in [the skavco datasheet](doc/datasheet.md), section 4, and in "skavco electrical characteristics", generated from the same run.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|

@@ -87,7 +87,7 @@ The benches apply the external parts and loads below.
 
 ## 4. Electrical characteristics
 
-The rows of the specification are listed below with their limits. Min and Max are taken over the corners, temperatures and mismatch samples at which the row is judged, with the place in parentheses, and Typ is the value at tt. The same figures, with every bench figure named, are in "skavco electrical characteristics", which `make datasheet` generates from that run's values.
+The rows of the specification are listed below with their limits, as the earlier clean-clone run of the signed-off macro read them, before the varactor bias and the pair's gate feeds were rebuilt. The present design's run is tabled in "skavco electrical characteristics", and its sensitivities and phase-noise terms are in section 4.2. Min and Max are taken over the corners, temperatures and mismatch samples at which the row is judged, with the place in parentheses, and Typ is the value at tt. The same figures, with every bench figure named, are in "skavco electrical characteristics", which `make datasheet` generates from that run's values.
 
 | Row | Parameter | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
@@ -145,6 +145,29 @@ The tune bench also runs every code at both VTUNE ends into the dividers. The di
 At tt the drain peaks at 2.13 times VDDC (`signoff sim signoff/skavco.toml report --corner tt`), rather than about 3.5 for a class-D tank with ideal switches, because the AC-coupled gate turns each switch off before the opposite drain returns to ground. The drawn core alone with the coil model, judged by `signoff run signoff/core.toml` in the same sign-off run, has a start-up margin of 2.49 at the slow corner and 85 C, and 2.98 at -20 C.
 
 The five crossings of the corner ranges (`make crossings`, outside CI) are tabled in "skavco at the crossings", section 2. Every row holds at each of them except two. stress_buffer reads 1.416 V at fast and cold with the 1.32 V rail, and power_down_current reads as not measured at the two ss crossings, where the bench's reading (58 and 418 pA) is too small for the sign-off to take.
+
+The macro's sensitivity to the inputs whose noise is the user's is given below, so that the radio's designer can budget it. The report bench reads each at code 8, VTUNE 0.55 V, with the input stepped either side of its nominal value (`signoff sim signoff/skavco.toml report --corner tt`, present design).
+
+| Input | Step | Sensitivity at tt |
+|---|---|---|
+| VTUNE | 0.50 to 0.60 V | 119.7 MHz/V |
+| VDDC | 0.26 to 0.30 V | 30 MHz/V |
+| VDD12 | 1.15 to 1.25 V | -11.12 MHz/V |
+| IBIAS | 36 to 44 uA | 0.222 MHz/uA |
+
+The same bench reads VDD12 pushing of 5.87 and 6.58 MHz/V at slow and fast in the varactor's own runs. At tt it misses the project's 10 MHz/V, and most of it comes from the clock buffers' input capacitance (see the note on VDD12 pushing from the clock buffers).
+
+The phase-noise estimate of the present design at fast, the worst corner, reads -119.34 dBc/Hz at code 0 and VTUNE 0.50 V (`signoff sim signoff/skavco.toml noise --corner fast`). Its terms at that point are listed below.
+
+| Term | dBc/Hz at 2.5 MHz |
+|---|---|
+| Leeson, noise at the carrier | -119.76 |
+| Varactor gates, each its own | -132.07 |
+| Varactor shared level | -147.48 |
+| Pair gates, own and bias together | -133.81 |
+| Array switch nodes | -147.0 |
+| Common source | -160.3 |
+| All frequency-modulation terms | -129.69 |
 
 ### 4.3 Model
 
