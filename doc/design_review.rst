@@ -318,16 +318,16 @@ CORNER`` on the extracted core.
      - Row vdd12_pushing: 11.12 MHz/V at tt, unmet and pending, 5.87 and
        6.58 MHz/V at slow and fast. Rail steps with the buffers on a fixed
        supply put -12.7 MHz/V of it in the buffers' input capacitance (note
-       on VDD12 pushing from the clock buffers). The gain ratio reads 95 to
-       169 against an aim of 5 and is listed as open.
+       on VDD12 pushing from the clock buffers). The gain ratio reads 104 to
+       179 against an aim of 5 and is listed as open.
    * - C2
      - Adjacent codes overlapped by about 10 MHz, too little for a
        calibration with a 4 MHz count.
      - high
      - Varactor doubled (8 um, four fingers) and the band re-centred with
        10.8 um fixed MIMs.
-     - Bench tune: least overlap 37.7, 39.1 and 36.9 MHz at slow, tt and
-       fast. Code 15 spans 2.25 LSB at slow against 2.5 asked, listed as
+     - Bench tune in the clean-clone sign-off run: least overlap 41.6,
+       36.6 and 36.1 MHz at slow, tt and fast. Code 15 spans 2.25 LSB at slow against 2.5 asked, listed as
        open. The overlap row comes with the calibration.
    * - R15
      - The power bench passed a dead oscillator, which idles near 0.14 mW.
