@@ -59,3 +59,7 @@ The next table gives the CPU seconds of one run, user plus system, taken with `/
 Taking the time-point ratios, a whole sign-off run's simulations of these three benches fall from about 10200 to 8500 CPU seconds: wake's 23 runs from about 5900 to 4800, the function bench's three corners from about 3000 to 2550 and the stress bench's from about 1350 to 1200. With the other large benches unchanged (model 3 x 655 s, report 3 x 450 s, tune 3 x 770 to 1060 s and power 240 s, the per-corner figures of the separate-finger extraction divided by 1.7), the sum comes to about 14900 CPU seconds, or 4.1 CPU-hours, before the smaller benches, the faults and the flow. That is still over the review's 3.5 CPU-hours and well over the 2.5 aimed at.
 
 The rest cannot come from shorter windows without moving a figure by more than 0.1%. The tune and model benches read each code's frequency over the last 8 to 10 ns of a 26 to 32 ns run from near steady state, and their figures are differences of those frequencies: the tuning gap of 12.72 MHz at tt moves by 0.1% for a 13 kHz shift, and the model's frequency error of 0.253% at fast is a difference of 0.25% between two frequencies. The power and report benches were not changed. The wake bench must simulate to 485 ns for its window to follow BUF_EN at the sequencer's time, and its noise already stops at 220 ns. KLU in place of Sparse 1.3 took the same time on a 120 ns stress run at fast (59 and 61 s), and it breaks .noise.
+
+## Clean-clone run after the rebuild
+
+A clean clone of the landing with the rebuilt varactor bias, the pair's megohm gate feeds and the merged extraction was started with `.ci/run` on 8 cores with an empty HOME at 20:08 UTC. Its build ended at 20:10:48, and the spec check of `signoff/skavco.toml` was still running 54 minutes later, with the model benches at slow and tt, the report bench and the faults still to come, so its wall time and summed CPU time are not recorded here yet. The tune bench took about 14 to 15 minutes a corner and the 23 wake runs about 35 minutes of the spec check's wall time. The run is over the 30 minutes aimed at, and the aim stays on the pending list.
