@@ -62,4 +62,4 @@ The rest cannot come from shorter windows without moving a figure by more than 0
 
 ## Clean-clone run after the rebuild
 
-A clean clone of the landing with the rebuilt varactor bias, the pair's megohm gate feeds and the merged extraction was started with `.ci/run` on 8 cores with an empty HOME at 20:08 UTC. Its build ended at 20:10:48, and the spec check of `signoff/skavco.toml` was still running 54 minutes later, with the model benches at slow and tt, the report bench and the faults still to come, so its wall time and summed CPU time are not recorded here yet. The tune bench took about 14 to 15 minutes a corner and the 23 wake runs about 35 minutes of the spec check's wall time. The run is over the 30 minutes aimed at, and the aim stays on the pending list.
+A clean clone of the landing with the rebuilt varactor bias, the pair's megohm gate feeds and the merged extraction ran `.ci/run` on 8 cores with an empty HOME from 20:08 UTC. It took 3802 s of wall time and 25794 s of user plus 214 s of system CPU time (`/usr/bin/time` around `.ci/run`), about 7.2 CPU-hours. The spec check of `signoff/skavco.toml` took 3452 s and its three faults 204 s; it ended SIGNOFF OPEN, and `signoff/core.toml` ended SIGNOFF PASS. The longest runs were the tune bench, about 14 to 15 minutes a corner, and the model bench at each corner. The run is over both the 30 minutes and the 3.5 CPU-hours aimed at, which stay on the pending list.
