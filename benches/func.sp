@@ -76,7 +76,15 @@ Xready  ready_load  ready  vdd12  0  sg13g2_inv_1
 * measured from 20 ns after READY to the end, over 75 ns. At tt, a 700 ns run
 * whose window was cut to end anywhere from 680 down to 580 ns read the same
 * tank and divider frequencies to 1 kHz.
-.tran 2p 600n 0 4p
+* The figures are counts and times of the logic, and the divider against the
+* tank in the same run, so the step is capped at 8 ps, as in the wake bench,
+* with reltol 1e-3 in this deck alone, which lets the step reach its cap.
+* The edges of the logic and the dividers still set their own steps through
+* the truncation error. With a 4 ps cap and reltol 1e-4, the run at tt read
+* the same BUF_EN and READY times and divide ratio; see the note on bench run
+* times for the tank frequency it read.
+.options reltol=1e-3
+.tran 4p 600n 0 8p
 .control
 set wr_singlescale
 set wr_vecnames

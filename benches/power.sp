@@ -56,18 +56,28 @@ Xdivn   ckn  divn  vload  0  tspc
 * ----------------------------------------------------------------------------
 * Analysis and measures
 * ----------------------------------------------------------------------------
-* Started near steady state, the core current still drifts by about 2% until
-* 80 ns, so the average is taken over the last 40 ns of 120 ns.
-* Each gate hangs on megohms, so the charge that its coupling MIM starts with
-* lasts microseconds. Each gate therefore starts where the MIM holds it at
-* its bias once its tank node has settled at VDDC. Gates started at the bias
-* itself kept 0.3 V of opposite offsets and read the core current near three
-* times too high at tt.
-.param gate_bias = 0.47
-.ic v(xdut.tankp)=0.6 v(xdut.tankn)=0
-+   v(xdut.xcore.gatep)={gate_bias - vdd} v(xdut.xcore.gaten)={gate_bias + 0.6 - vdd}
+* Started near steady state, with the tank held 35 mV either side of VDDC
+* (about 5 mA through each coil half, near its peak current in steady
+* oscillation). Each pair and varactor gate hangs on megohms, so the charge
+* that its coupling MIM starts with lasts microseconds. Each gate therefore
+* starts at its own DC level, read from an operating point before each run,
+* moved by 0.8 of its tank node's offset (the MIM's share of the gate's
+* capacitance), so that it sits at that level once the tank swings about
+* VDDC. With the gates so started, the core current averaged over whole
+* periods stayed within 0.07% from 5 to 120 ns (report bench's run at tt),
+* so the average is taken over 8 to 48 ns. The earlier start, the tank
+* 0.3 V either side of VDDC with only the pair's gates moved by all of it,
+* left each varactor gate's MIM charged for its tank node's 0.3 V offset.
+.param pair_level = 0.45
+.param var_level  = 0.7
+.param mim_share  = 0.8
+.ic v(xdut.tankp)={vdd + 0.035}  v(xdut.tankn)={vdd - 0.035}
++   v(xdut.xcore.gatep)={pair_level - 0.035*mim_share}
++   v(xdut.xcore.gaten)={pair_level + 0.035*mim_share}
++   v(xdut.xcore.xvar_gatep)={var_level + 0.035*mim_share}
++   v(xdut.xcore.xvar_gaten)={var_level - 0.035*mim_share}
 .control
-save i(VDDC) i(VDD12) i(VIB) v(ibias) v(xdut.xcore.bias)
+save i(VDDC) i(VDD12) i(VIB) v(ibias) v(xdut.xcore.bias) v(xdut.xcore.xvar_vgb)
 +    v(xdut.tankp) v(xdut.tankn) v(divp) v(divn)
 let worst = 0
 let pin_worst = 0
@@ -75,24 +85,27 @@ let pin_worst = 0
 let switch_worst = 0
 let current_worst = 0
 let steady = 1
-* the bias node's own level, with the gates and the tank held
-op
-let bias_level = v(xdut.xcore.bias)
-alterparam gate_bias = $&bias_level
-echo "gate_bias_v = $&bias_level"
 foreach c 0 15
   alterparam code = $c
   reset
-  tran 2p 120n 0 4p
-  meas tran idd_core avg i(VDDC) from=80n to=120n
-  meas tran idd_12 avg i(VDD12) from=80n to=120n
-  meas tran idd_bias avg i(VIB) from=80n to=120n
-  meas tran pin avg v(ibias) from=80n to=120n
-  meas tran bias avg v(xdut.xcore.bias) from=80n to=120n
+  * the gates' own levels, with the gates and the tank held
+  op
+  let level_pair = v(xdut.xcore.bias)
+  let level_var  = v(xdut.xcore.xvar_vgb)
+  echo "gate_bias_v_code$c = $&level_pair"
+  alterparam pair_level = $&level_pair
+  alterparam var_level  = $&level_var
+  reset
+  tran 2p 48n 0 4p
+  meas tran idd_core avg i(VDDC) from=8n to=48n
+  meas tran idd_12 avg i(VDD12) from=8n to=48n
+  meas tran idd_bias avg i(VIB) from=8n to=48n
+  meas tran pin avg v(ibias) from=8n to=48n
+  meas tran bias avg v(xdut.xcore.bias) from=8n to=48n
 
   * the two halves of the window must agree, or the run was not steady
-  meas tran core_first avg i(VDDC) from=80n to=100n
-  meas tran core_last avg i(VDDC) from=100n to=120n
+  meas tran core_first avg i(VDDC) from=8n to=28n
+  meas tran core_last avg i(VDDC) from=28n to=48n
   let drift = abs(core_first - core_last) / abs(core_last)
   if drift > 0.02
     echo "error: code $c core current drifts by more than 2% across the window"
@@ -108,10 +121,10 @@ foreach c 0 15
   let divn_edge = 0
   let tank = v(xdut.tankp) - v(xdut.tankn)
   let half = @VLOAD[dc] / 2
-  meas tran swing_first max tank from=80n to=100n
-  meas tran swing_last max tank from=100n to=120n
-  meas tran divp_edge when v(divp)=$&half rise=20 from=80n to=120n
-  meas tran divn_edge when v(divn)=$&half rise=20 from=80n to=120n
+  meas tran swing_first max tank from=8n to=28n
+  meas tran swing_last max tank from=28n to=48n
+  meas tran divp_edge when v(divp)=$&half rise=20 from=8n to=48n
+  meas tran divn_edge when v(divn)=$&half rise=20 from=8n to=48n
   let swing = (swing_first + swing_last - abs(swing_first - swing_last)) / 2
   echo "tank_swing_v_code$c = $&swing"
   if swing < 0.5

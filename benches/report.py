@@ -13,8 +13,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from skavco import measure        # noqa: E402
 from tune import HYSTERESIS_V, oscillation_hz   # noqa: E402
 
-CODES          = (0, 8, 15)
-ENDS           = ("lo", "hi")
 WINDOW_S       = 15e-9
 PUSH_HIGH_V    = 0.30
 PUSH_LOW_V     = 0.26
@@ -59,13 +57,6 @@ def main() -> int:
         vddc = supply("vdd")
         vdd12 = supply("vdd12")
 
-        # band edges
-        frequencies = {}
-        for code in CODES:
-            for end in ENDS:
-                frequencies[f"f_code{code}_{end}_ghz"] = oscillation_hz(
-                    folder / f"report_code{code}_{end}.dat") / 1e9
-
         # swing at mid tune
         path = folder / "report_code8_mid.dat"
         middle_hz = oscillation_hz(path)
@@ -99,8 +90,6 @@ def main() -> int:
         print(f"error: {error}")
         return 1
 
-    for name, value in frequencies.items():
-        print(f"{name} = {value:.5f}")
     print(f"f_code8_mid_ghz = {middle_hz / 1e9:.5f}")
     print(f"amp_diff_v = {amplitude:.4f}")
     print(f"drain_peak_over_vddc = {drain / vddc:.3f}")

@@ -61,97 +61,75 @@ Xdivn  ckn  divn  vload  0  tspc
 * ----------------------------------------------------------------------------
 * Start near steady state
 * ----------------------------------------------------------------------------
-* Only the tank is held apart, so the operating point sets every bias. The
-* 35 mV across each 7 ohm coil half starts the coil near its peak current.
+* The tank is held 35 mV either side of VDDC, which drives about 5 mA
+* through each 7 ohm coil half, near its peak current in steady oscillation.
+* Each pair and varactor gate starts at its own DC level, read from an
+* operating point before each run, moved by 0.8 of its tank node's offset
+* (the coupling MIM's share of the gate's capacitance), so that its
+* megohm-fed charge puts it at that level once the tank swings about VDDC.
+* Started from the tank's .ic alone, the gates kept about 25 mV (pair) and
+* 58 mV (varactor, differential) of offset, which read code 8 at 0.55 V
+* 9.6 MHz low and the core current 2.5% high at tt.
+.param pair_level = 0.45
+.param var_level  = 0.7
+.param mim_share  = 0.8
 .ic v(xdut.tankp)={supply + 0.035}  v(xdut.tankn)={supply - 0.035}
++   v(xdut.xcore.gatep)={pair_level - 0.035*mim_share}
++   v(xdut.xcore.gaten)={pair_level + 0.035*mim_share}
++   v(xdut.xcore.xvar_gatep)={var_level + 0.035*mim_share}
++   v(xdut.xcore.xvar_gaten)={var_level - 0.035*mim_share}
 
 * ----------------------------------------------------------------------------
 * Runs
 * ----------------------------------------------------------------------------
-* 40 ns each, stored from 24 ns on. report.py measures over the last 15 ns.
+* The band edges of every code come from the tune bench. Here the swing and
+* power run is 30 ns long and measured over its last 15 ns; each step run is
+* 16 ns long and read over its last 8 ns, as in the tune bench, where the
+* frequency settles within 4 ns of the start.
 .control
 set wr_singlescale
 set wr_vecnames
-set ends    = ( lo  hi  )
-set tunings = ( 0.2 0.9 )
 save v(xdut.tankp) v(xdut.tankn) i(VDDC) i(VDD12) i(VIB)
-
-* band edges
-foreach c 0 8 15
-  alterparam code = $c
-  foreach k 1 2
-    alterparam tuning = $tunings[$k]
-    reset
-    tran 2p 40n 24n 4p
-    wrdata report_code{$c}_$ends[$k].dat v(xdut.tankp) v(xdut.tankn)
-    destroy all
-  end
-end
++    v(xdut.xcore.bias) v(xdut.xcore.xvar_vgb)
 
 * swing and power at mid tune
-* The core current still drifts by about 2% until 80 ns, so this run is
-* 120 ns long and its last 15 ns are measured.
-alterparam code = 8
-alterparam tuning = 0.55
+op
+let level_pair = v(xdut.xcore.bias)
+let level_var  = v(xdut.xcore.xvar_vgb)
+alterparam pair_level = $&level_pair
+alterparam var_level  = $&level_var
 reset
-tran 2p 120n 80n 4p
+tran 2p 30n 14n 4p
 wrdata report_code8_mid.dat v(xdut.tankp) v(xdut.tankn) i(VDDC) i(VDD12) i(VIB)
 destroy all
 
-* VDD12 pushing, IBIAS sensitivity and tuning gain at mid tune
-* Each is a step of 50 mV, 4 uA or 50 mV either side of mid tune. The
-* logic inputs ride on VDD12, as they do in the macro.
-alterparam step = 0.05
-reset
-tran 2p 40n 24n 4p
-wrdata report_rail_high.dat v(xdut.tankp) v(xdut.tankn)
-destroy all
-
-alterparam step = -0.05
-reset
-tran 2p 40n 24n 4p
-wrdata report_rail_low.dat v(xdut.tankp) v(xdut.tankn)
-destroy all
-alterparam step = 0
-
-alterparam current = 44u
-reset
-tran 2p 40n 24n 4p
-wrdata report_current_high.dat v(xdut.tankp) v(xdut.tankn)
-destroy all
-
-alterparam current = 36u
-reset
-tran 2p 40n 24n 4p
-wrdata report_current_low.dat v(xdut.tankp) v(xdut.tankn)
-destroy all
-alterparam current = 40u
-
-alterparam tuning = 0.60
-reset
-tran 2p 40n 24n 4p
-wrdata report_tune_high.dat v(xdut.tankp) v(xdut.tankn)
-destroy all
-
-alterparam tuning = 0.50
-reset
-tran 2p 40n 24n 4p
-wrdata report_tune_low.dat v(xdut.tankp) v(xdut.tankn)
-destroy all
-alterparam tuning = 0.55
-
-* VDDC pushing
-alterparam supply = 0.30
-reset
-tran 2p 40n 24n 4p
-wrdata report_push_high.dat v(xdut.tankp) v(xdut.tankn)
-destroy all
-
-alterparam supply = 0.26
-reset
-tran 2p 40n 24n 4p
-wrdata report_push_low.dat v(xdut.tankp) v(xdut.tankn)
-destroy all
+* VDD12 pushing, IBIAS sensitivity, tuning gain and VDDC pushing at mid
+* tune. Each is a step either side of mid tune: 50 mV of VDD12, 4 uA of
+* IBIAS, 50 mV of VTUNE, and VDDC at 0.26 and 0.30 V. The logic inputs ride
+* on VDD12, as they do in the macro.
+set names  = ( rail_high   rail_low    current_high  current_low
++              tune_high   tune_low    push_high     push_low )
+set params = ( step        step        current       current
++              tuning      tuning      supply        supply )
+set values = ( 0.05        -0.05       44u           36u
++              0.60        0.50        0.30          0.26 )
+* VDDC is stepped last, so only the other three go back to mid tune
+foreach k 1 2 3 4 5 6 7 8
+  alterparam step    = 0
+  alterparam current = 40u
+  alterparam tuning  = 0.55
+  alterparam $params[$k] = $values[$k]
+  reset
+  op
+  let level_pair = v(xdut.xcore.bias)
+  let level_var  = v(xdut.xcore.xvar_vgb)
+  alterparam pair_level = $&level_pair
+  alterparam var_level  = $&level_var
+  reset
+  tran 2p 16n 7n 4p
+  wrdata report_$names[$k].dat v(xdut.tankp) v(xdut.tankn)
+  destroy all
+end
 .endc
 
 .end

@@ -14,7 +14,7 @@ from skavco import measure  # noqa: E402
 TUNINGS_V          = (0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
 TANKP              = "v(xdut.tankp)"
 TANKN              = "v(xdut.tankn)"
-WINDOW_S           = 15e-9
+WINDOW_S           = 8e-9
 SETTLED_LIMIT      = 0.002
 MINIMUM_AMPLITUDE  = 0.1
 HYSTERESIS_V       = 0.05

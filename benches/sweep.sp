@@ -52,23 +52,37 @@ Xdivn  ckn  divn  vdd12  0  tspc
 * ----------------------------------------------------------------------------
 * Start near steady state
 * ----------------------------------------------------------------------------
-* as in the tune bench, 5 mA through the coil at time zero
+* as in the tune bench, 5 mA through the coil at time zero and each gate at
+* its own level moved by 0.8 of its tank node's offset
+.param pair_level = 0.45
+.param var_level  = 0.7
+.param mim_share  = 0.8
 .ic v(xdut.tankp)={vdd + 0.035}  v(xdut.tankn)={vdd - 0.035}
++   v(xdut.xcore.gatep)={pair_level - 0.035*mim_share}
++   v(xdut.xcore.gaten)={pair_level + 0.035*mim_share}
++   v(xdut.xcore.xvar_gatep)={var_level + 0.035*mim_share}
++   v(xdut.xcore.xvar_gaten)={var_level - 0.035*mim_share}
 
 * ----------------------------------------------------------------------------
 * Runs
 * ----------------------------------------------------------------------------
-* 40 ns each at 0.1 V steps, stored from 24 ns on, with the tune bench's step
+* 16 ns each at 0.1 V steps, stored from 7 ns on, with the tune bench's step
 .control
 set wr_singlescale
 set wr_vecnames
 set tunings = ( 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 )
-save v(xdut.tankp) v(xdut.tankn)
+save v(xdut.tankp) v(xdut.tankn) v(xdut.xcore.bias) v(xdut.xcore.xvar_vgb)
 
 foreach k 1 2 3 4 5 6 7 8
   alterparam tuning = $tunings[$k]
   reset
-  tran 2p 40n 24n 4p
+  op
+  let level_pair = v(xdut.xcore.bias)
+  let level_var  = v(xdut.xcore.xvar_vgb)
+  alterparam pair_level = $&level_pair
+  alterparam var_level  = $&level_var
+  reset
+  tran 2p 16n 7n 4p
   wrdata sweep_{$k}.dat v(xdut.tankp) v(xdut.tankn)
   destroy all
 end

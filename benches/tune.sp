@@ -52,35 +52,59 @@ Xdivn  ckn  divn  vdd12  0  tspc
 * ----------------------------------------------------------------------------
 * Start near steady state
 * ----------------------------------------------------------------------------
-* Only the tank is held apart. The operating point under .ic then puts the
-* bias node, pair gates and varactor gates at their own DC levels at every
-* corner, and drives 35 mV / 7 ohm = 5 mA through the coil, close to its
-* peak current in steady oscillation.
+* The tank is held 35 mV either side of VDDC, which drives 35 mV / 7 ohm =
+* 5 mA through each coil half, close to its peak current in steady
+* oscillation. Each pair gate and varactor gate hangs on megohms, so the
+* charge that its coupling MIM starts with stays for microseconds. Each gate
+* therefore starts at its own DC level, read from an operating point before
+* each run, moved by 0.8 of its tank node's offset: the MIM's share of the
+* gate's capacitance, so that the gate sits at its level once the tank swings
+* about VDDC. Gates left to the operating point under the tank's .ic kept
+* about 25 mV (pair) and 58 mV (varactor, differential) of offset for the
+* whole run, which read code 8 at 0.55 V 9.6 MHz low at tt; with the 0.8
+* share they kept 0.3 to 10 mV.
+.param pair_level = 0.45
+.param var_level  = 0.7
+.param mim_share  = 0.8
 .ic v(xdut.tankp)={vdd + 0.035}  v(xdut.tankn)={vdd - 0.035}
++   v(xdut.xcore.gatep)={pair_level - 0.035*mim_share}
++   v(xdut.xcore.gaten)={pair_level + 0.035*mim_share}
++   v(xdut.xcore.xvar_gatep)={var_level + 0.035*mim_share}
++   v(xdut.xcore.xvar_gaten)={var_level - 0.035*mim_share}
 
 * ----------------------------------------------------------------------------
 * Runs
 * ----------------------------------------------------------------------------
-* 32 ns each, stored from 23 ns on. tune.py takes the frequency from the last
-* 8 ns, checks that it has settled, and counts the dividers against it. At tt
-* the frequency has settled by 24 ns: the 32 records of 40 ns, cut at 32 ns
-* and read over 24 to 32 ns, moved fmin and fmax by under 0.004% and the
-* overlap, divide ratio and duty cycle not at all.
+* 16 ns each, stored from 7 ns on. tune.py takes the frequency from the last
+* 8 ns, checks that it has settled, and counts the dividers against it. With
+* the gates started at their levels, frequency and swing settle within 4 ns:
+* from 4 to 40 ns the frequency moved by under 0.0006% at tt, slow and fast,
+* codes 0 and 15, except code 0 at 0.45 V at slow, whose frequency creeps by
+* 0.002% over 30 ns.
 * A 4 ps step reads a code about 2 MHz away from a 2 ps step, at half the
 * run time.
+* Each gate's DC level comes from an operating point at the run's own code
+* and tuning, with the gates held at the previous levels by the .ic above;
+* the 2.4 Mohm and 30 Mohm feeds then draw too little to move the levels.
 .control
 set wr_singlescale
 set wr_vecnames
 set ends    = ( lo  hi  )
 set tunings = ( 0.2 0.9 )
-save v(xdut.tankp) v(xdut.tankn) v(ckp) v(ckn) v(divp) v(divn)
+save v(xdut.tankp) v(xdut.tankn) v(ckp) v(ckn) v(divp) v(divn) v(xdut.xcore.bias) v(xdut.xcore.xvar_vgb)
 
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $c
   foreach k 1 2
     alterparam tuning = $tunings[$k]
     reset
-    tran 2p 32n 23n 4p
+    op
+    let level_pair = v(xdut.xcore.bias)
+    let level_var  = v(xdut.xcore.xvar_vgb)
+    alterparam pair_level = $&level_pair
+    alterparam var_level  = $&level_var
+    reset
+    tran 2p 16n 7n 4p
     wrdata tune_code{$c}_$ends[$k].dat v(xdut.tankp) v(xdut.tankn) v(ckp) v(ckn) v(divp) v(divn)
     destroy all
   end
@@ -93,7 +117,13 @@ alterparam code = 0
 foreach k 1 2 3 4 5 6
   alterparam tuning = $midv[$k]
   reset
-  tran 2p 32n 23n 4p
+  op
+  let level_pair = v(xdut.xcore.bias)
+  let level_var  = v(xdut.xcore.xvar_vgb)
+  alterparam pair_level = $&level_pair
+  alterparam var_level  = $&level_var
+  reset
+  tran 2p 16n 7n 4p
   wrdata tune_code0_$mids[$k]mv.dat v(xdut.tankp) v(xdut.tankn)
   destroy all
 end

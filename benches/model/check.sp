@@ -51,22 +51,42 @@ Xdivn  ckn  divn  vdd12  0  tspc
 * ----------------------------------------------------------------------------
 * Start near steady state
 * ----------------------------------------------------------------------------
+* The tank is held 35 mV either side of VDDC, which drives about 5 mA
+* through each coil half, near its peak current in steady oscillation. Each
+* pair and varactor gate starts at its own DC level, read from an operating
+* point, moved by 0.8 of its tank node's offset (the coupling MIM's share of
+* the gate's capacitance), so that its megohm-fed charge puts it at that
+* level once the tank swings about VDDC; tune.sp gives the figures.
+.param pair_level = 0.45
+.param var_level  = 0.7
+.param mim_share  = 0.8
 .ic v(xdut.tankp)={vdd + 0.035}  v(xdut.tankn)={vdd - 0.035}
++   v(xdut.xcore.gatep)={pair_level - 0.035*mim_share}
++   v(xdut.xcore.gaten)={pair_level + 0.035*mim_share}
++   v(xdut.xcore.xvar_gatep)={var_level + 0.035*mim_share}
++   v(xdut.xcore.xvar_gaten)={var_level - 0.035*mim_share}
 
 * ----------------------------------------------------------------------------
 * Runs
 * ----------------------------------------------------------------------------
-* 26 ns each from near steady state, stored from 16 ns on; the frequency is
-* read over the last 10 ns.
+* 16 ns each from near steady state, stored from 5 ns on; the frequency is
+* read over the last 10 ns. With the gates started at their levels, the
+* frequency settles within 4 ns (tune.sp).
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdut.tankp) v(xdut.tankn)
+save v(xdut.tankp) v(xdut.tankn) v(xdut.xcore.bias) v(xdut.xcore.xvar_vgb)
 
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $c
   reset
-  tran 2p 26n 16n 4p
+  op
+  let level_pair = v(xdut.xcore.bias)
+  let level_var  = v(xdut.xcore.xvar_vgb)
+  alterparam pair_level = $&level_pair
+  alterparam var_level  = $&level_var
+  reset
+  tran 2p 16n 5n 4p
   wrdata model_check_code{$c}.dat v(xdut.tankp) v(xdut.tankn)
   destroy all
 end

@@ -51,19 +51,41 @@ Xdivn  ckn  divn  vdd12  0  tspc
 * ----------------------------------------------------------------------------
 * Start near steady state
 * ----------------------------------------------------------------------------
+* The tank is held 35 mV either side of VDDC, which drives about 5 mA
+* through each coil half, near its peak current in steady oscillation. Each
+* pair and varactor gate starts at its own DC level, read from an operating
+* point, moved by 0.8 of its tank node's offset (the coupling MIM's share of
+* the gate's capacitance), so that its megohm-fed charge puts it at that
+* level once the tank swings about VDDC; tune.sp gives the figures.
+.param pair_level = 0.45
+.param var_level  = 0.7
+.param mim_share  = 0.8
 .ic v(xdut.tankp)={vdd + 0.035}  v(xdut.tankn)={vdd - 0.035}
++   v(xdut.xcore.gatep)={pair_level - 0.035*mim_share}
++   v(xdut.xcore.gaten)={pair_level + 0.035*mim_share}
++   v(xdut.xcore.xvar_gatep)={var_level + 0.035*mim_share}
++   v(xdut.xcore.xvar_gaten)={var_level - 0.035*mim_share}
 
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
-* The core current settles more slowly than the swing (1.4% across the last
-* 15 ns of a 60 ns run at fast), so this run is 120 ns long and the model
-* reads its last 15 ns, where it checks both for drift.
+* The model reads the last 15 ns of a 30 ns run and checks both the swing
+* and the core current for drift there. With the gates started at their
+* levels, the core current averaged over whole periods stayed within 0.07%
+* from 5 to 120 ns at tt; started from the tank's .ic alone, it read 2.5%
+* high for the whole 120 ns.
 .control
 set wr_singlescale
 set wr_vecnames
 save v(xdut.tankp) v(xdut.tankn) v(xdut.xcore.gatep) v(xdut.xcore.gaten) i(VDDC)
-tran 2p 120n 104n 4p
++    v(xdut.xcore.bias) v(xdut.xcore.xvar_vgb)
+op
+let level_pair = v(xdut.xcore.bias)
+let level_var  = v(xdut.xcore.xvar_vgb)
+alterparam pair_level = $&level_pair
+alterparam var_level  = $&level_var
+reset
+tran 2p 30n 14n 4p
 wrdata model_tran.dat v(xdut.tankp) v(xdut.tankn) v(xdut.xcore.gatep) v(xdut.xcore.gaten) i(VDDC)
 .endc
 
