@@ -81,7 +81,7 @@ GNOISE  xdut.tankn  xdut.tankp  noise  0  1u
 * Analysis
 * ----------------------------------------------------------------------------
 * KLU must stay off, because it breaks .noise.
-* The 8 ps step is limited by the truncation error at reltol 1e-4, and 1e-3
+* The step is limited by the truncation error at reltol 1e-4, and 1e-3
 * lets it reach its cap. On one seed at slow, with the earlier 10 um
 * replica, the two read the same t90
 * (132.25 and 132.24 ns) and final amplitude (0.5492 and 0.5488 V), and the
@@ -118,13 +118,16 @@ set f_high_value = "$&f_high"
 
 * noise current density at resonance
 * Each held value is a breakpoint that cuts the time step, so values are
-* held for 40 ps. The held spectrum is still flat within 3% at the carrier.
-let step = 40e-12
+* held for 80 ps. The held spectrum falls as sinc^2 of the carrier frequency
+* times the hold, 10% at 2.2 GHz, which the deviation makes up at the
+* carrier.
+let step = 80e-12
 set step_value = "$&step"
 noise v(xdut.tankp, xdut.tankn) ikick lin 3 $f_low_value $f_high_value
 setplot noise1
 let density = onoise_spectrum[1] ^ 2 / $rtank_value ^ 2
-let sigma   = sqrt(density / (2 * $step_value))
+let hold_phase = pi * ($f_low_value + $f_high_value) / 2 * $step_value
+let sigma   = sqrt(density / (2 * $step_value)) * hold_phase / sin(hold_phase)
 let noise_pa_rthz  = sqrt(density) * 1e12
 let noise_sigma_ua = sigma * 1e6
 echo "noise_pa_rthz = $&noise_pa_rthz"
@@ -138,7 +141,7 @@ alterparam noise_step = $step_value
 reset
 save v(xdut.tankp) v(xdut.tankn) v(xdut.xcore.bias) v(xdut.xcore.gatep)
 +    v(xdut.xcore.gaten) v(ibias) v(vddc) v(vdd12)
-* an 8 ps step still gives over 50 points a period at 2.4 GHz; the settled
+* a 10 ps step still gives over 40 points a period at 2.4 GHz; the settled
 * window runs from 435 to 465 ns after the release at 20 ns, once the step
 * that BUF_EN leaves on the swing at 443 ns has settled (to 0.01% by 452 ns
 * at slow)
@@ -153,13 +156,13 @@ save v(xdut.tankp) v(xdut.tankn) v(xdut.xcore.bias) v(xdut.xcore.gatep)
 * 0.01 ns and saved 5% of the run, but moved gate_settle_ns by up to 0.34%
 * on the mismatch samples, whose gate mean still carries the noise then.
 stop when time > 220n
-tran 4p 495n 0 8p
+tran 5p 495n 0 10p
 alter @VNOISE[trrandom] = [ 2 1 0 0 0 ]
 delete all
 resume
 meas tran ibias_pin_v find v(ibias) at=19.9n
 
-* waveform on a 4 ps grid
+* waveform on a 5 ps grid
 * The raw record repeats time points at the release breakpoint, which the
 * waveform reader refuses, so the vectors are resampled before writing.
 linearize v(xdut.tankp) v(xdut.tankn) v(xdut.xcore.bias) v(xdut.xcore.gatep)
