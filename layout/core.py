@@ -51,6 +51,8 @@ VAR_CC_SIDE  = 13.0
 VAR_W, VAR_L, VAR_NG = 8.0, 1.0, 4
 HOLD_R_L, HOLD_R_B = 36.0, 5       # release delay rhigh, per segment
 HOLD_C_W, HOLD_C_L = 10.0, 24.0    # release delay MIM
+VAR_BP_R_L   = 14.8     # varactor bypass series rhigh, w 0.5 um
+VAR_BP_C_W, VAR_BP_C_L = 5.0, 6.5  # varactor bypass MIM
 
 FIXED_SIDE   = 10.8
 
@@ -601,7 +603,8 @@ for side, y in (("p", MP_Y), ("n", MN_Y)):
         box("m3", cx - 0.15, up.bottom, cx + 0.15, y + 0.2)
         stack(cx - 0.2, y - 0.2, cx + 0.2, y + 0.2, "m3", "m4")
 
-GATE_Y = {"p": -58.4, "n": -56.95}     # gate lines to the release bypass, Metal4
+GATE_Y = {"p": -58.4, "n": -56.95}     # bypass lines to the release switches, Metal4
+GATE_RISER = {}
 for sign, side, exit_ in ((-1, "p", left_exit), (1, "n", right_exit)):
     width = mos_width(VAR_L, VAR_NG)
     x0 = -10.0 - width if sign < 0 else 10.0
@@ -628,11 +631,8 @@ for sign, side, exit_ in ((-1, "p", left_exit), (1, "n", right_exit)):
     edge = vbar.left if sign < 0 else vbar.right
     box("m2", min(r[0], edge), gy - 0.2, max(r[2], edge), r[3])
 
-    # gate up to its Metal4 line
-    tx = (r[0] + r[2]) / 2
-    gl = GATE_Y[side]
-    box("m2", tx - 0.2, r[1], tx + 0.2, gl + 0.2)
-    stack(tx - 0.2, gl - 0.2, tx + 0.2, gl + 0.2, "m2", "m4")
+    # gate riser to the bypass rhigh
+    GATE_RISER[side] = ((r[0] + r[2]) / 2, r[1])
 
     fixed = mim(FIXED_SIDE, sign * 21.4 - FIXED_SIDE / 2, BANK_Y + 18.9)
     tank_vias(fixed, exit_)
@@ -641,6 +641,48 @@ for sign, side, exit_ in ((-1, "p", left_exit), (1, "n", right_exit)):
     stack(*r, "m2", "m5")
     box("m2", min(r[0], sign * SPINE_X), r[1], max(r[2], sign * SPINE_X), r[3])
     stack(sign * SPINE_X - 0.5, r[1], sign * SPINE_X + 0.5, r[3], "m2", "m3")
+
+# ----------------------------------------------------------------------------
+# Varactor bypass rhigh and MIM, beside each coupling MIM
+# ----------------------------------------------------------------------------
+# The rhigh stands beside the gate's riser, its lower end on the gate. Its
+# upper end meets the MIM's lower plate and the line from the switches, and
+# the upper plate drops to the substrate tie under the varactors.
+VAR_BP_R_X   = 12.35                # rhigh centre, from the tank's axis
+VAR_BP_R_Y   = -75.4                # lower end of its body
+VAR_BP_C_X   = 6.3                  # inner MIM edge
+VAR_BP_C_Y   = -69.5                # lower MIM edge
+VAR_BP_VSS   = (8.8, -72.0)         # upper plate's drop, centre
+
+for sign, side in ((-1, "p"), (1, "n")):
+    tx, ty = GATE_RISER[side]
+    rx = sign * VAR_BP_R_X
+    rb = rhigh(0.5, VAR_BP_R_L, rx - 0.25, VAR_BP_R_Y)
+    low, high = sorted(rb.strips(), key=lambda b: b.top)
+    stack(low.left, low.bottom - 0.07, low.right, low.top + 0.07, "m1", "m2")
+    box("m2", tx - 0.2, ty, tx + 0.2, low.top + 0.07)
+    box("m2", min(tx - 0.2, low.left), low.bottom - 0.07, max(tx + 0.2, low.right), low.top + 0.07)
+
+    cb = Device("cmim", {"w": VAR_BP_C_W, "l": VAR_BP_C_L},
+                VAR_BP_C_X if sign > 0 else -VAR_BP_C_X - VAR_BP_C_W, VAR_BP_C_Y)
+    r = tab(cb, "top", sign * (VAR_BP_C_X + VAR_BP_C_W - 0.5))
+    stack(*r, "m2", "m5")
+    stack(high.left, high.bottom - 0.07, high.right, high.top + 0.07, "m1", "m2")
+    box("m2", min(r[0], high.left), r[3] - 0.4, max(r[2], high.right), high.top + 0.07)
+
+    # switch line down to the rhigh's upper end
+    gl = GATE_Y[side]
+    box("m2", rx - 0.2, high.bottom, rx + 0.2, gl + 0.2)
+    stack(rx - 0.2, gl - 0.2, rx + 0.2, gl + 0.2, "m2", "m4")
+    INNER.append(("xvar_bypass" + side, "m2", rx, high.top + 0.5))
+
+    # upper plate to VSS
+    plate = cb.shapes["tm1"][0]
+    vx, vy = sign * VAR_BP_VSS[0], VAR_BP_VSS[1]
+    box("tm1", vx - 0.82, vy - 0.82, vx + 0.82, plate.bottom + 1.0)
+    stack(vx - 0.82, vy - 0.82, vx + 0.82, vy + 0.82, "m3", "tm1")
+    box("m3", vx - 0.3, VAR_TIE[0] + 0.15, vx + 0.3, vy)
+    stack(vx - 0.4, VAR_TIE[0] + 0.15, vx + 0.4, VAR_TIE[1] - 0.15, "m1", "m3")
 
 # ----------------------------------------------------------------------------
 # Varactor bias, left of the coupling MIMs
@@ -813,7 +855,7 @@ for side, x in (("p", outs[2]), ("n", outs[3])):
     gl = GATE_Y[side]
     box("m3", x - 0.1, gl - 0.2, x + 0.1, N_PIN[1])
     stack(x - 0.2, gl - 0.2, x + 0.2, gl + 0.2, "m3", "m4")
-    far = -13.7 if side == "p" else 13.7
+    far = -VAR_BP_R_X if side == "p" else VAR_BP_R_X
     box("m4", x - 0.2, gl - 0.2, far + 0.2, gl + 0.2)
 
 # hold, close and VDD12 to the pair's gate feed bypass, on Metal4 below the

@@ -73,12 +73,22 @@ XMCP  close hold  vdd12  vdd12  sg13_lv_pmos  w=1u    l=0.13u  ng=1  ad=0.34p  a
 * With its n-well on VDD12 a PMOS alone barely conducts at the 0.6 to 0.8 V
 * level, and an NMOS driven from the falling delay node had stopped
 * conducting at fast before the level settled. The switches go round the
-* 100 kohm too, whose time constant with the gate is 23 ns. 1 um each
-* injects a few mV into the gates as they open.
-XMBPP vgb   hold   gatep  vdd12  sg13_lv_pmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XMBPN vgb   close  gatep  vss    sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XMBNP vgb   hold   gaten  vdd12  sg13_lv_pmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XMBNN vgb   close  gaten  vss    sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+* 100 kohm too. 1 um each injects a few mV as they open.
+XMBPP vgb   hold   bypassp  vdd12  sg13_lv_pmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XMBPN vgb   close  bypassp  vss    sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XMBNP vgb   hold   bypassn  vdd12  sg13_lv_pmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XMBNN vgb   close  bypassn  vss    sg13_lv_nmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+* The tank is already swinging when the switches open, and a switch tied
+* straight to a gate pumped it about 60 mV above the level, which the feed
+* took microseconds to drain. Each switch therefore sees its gate through
+* a series rhigh onto a MIM to VSS, as at the pair's gates.
+* 40 kohm settles the gate in about 12 ns, and twice the pair's 20 kohm
+* halves the load that the branch puts on the tank
+XRBP  bypassp  gatep  vss  rhigh  w=0.5u  l=14.8u
+XRBN  bypassn  gaten  vss  rhigh  w=0.5u  l=14.8u
+* about 1.4 kohm at the carrier against the 40 kohm
+XCBP  vss  bypassp  cap_cmim  w=5u  l=6.5u
+XCBN  vss  bypassn  cap_cmim  w=5u  l=6.5u
 
 * ----------------------------------------------------------------------------
 * Varactors
