@@ -359,6 +359,33 @@ CORNER`` on the extracted core.
      - low
      - Both benches kick after the bias settles, as the wake bench does.
      - Rows function and stress_* at three corners in the sign-off run.
+   * - gate_start
+     - Benches started near steady state held the tank 35 mV off VDDC under
+       ``.ic`` and left every other node at its operating point, so the
+       megohm-fed gates kept their coupling MIMs' charge: at tt the pair's
+       gates sat 23.5 mV above and 30.8 mV below the bias node, and the
+       varactor's at 0.683 and 0.741 V against 0.719 V, over a 120 ns run
+       (copy of the report deck, ngspice alone).
+     - low
+     - Each pair and varactor gate starts at its DC level, read by an
+       operating point at the run's code and tuning, moved by 0.8 of its
+       tank node's offset. The tune, model, report, sweep and power runs were
+       then shortened.
+     - Note on benches started with the gates off their levels. At tt the
+       tune bench's frequencies over 7.5 to 11.5 ns and over 12 to 16 ns
+       agreed within 2.6 ppm in all 38 runs.
+   * - bypass_pumping
+     - Tt, function bench: the varactor's release bypass, tied straight to
+       the gates, rectified the gates' swing as it opened into a running
+       tank and left them 60 to 72 mV above their level, which the 4 us
+       feeds drain only after READY; the macro ran about 9 MHz low.
+     - medium
+     - Each varactor bypass reaches its gate through 40 kohm of rhigh from a
+       switch node held by a 48 fF MIM, as the pair's bypass does.
+     - Note on the varactor gates pumped above the level by the release
+       bypass: 13.3 and 8.1 mV above the level at the end of the function
+       bench's run at tt. Rows function, wake_up and startup_margin in the
+       sign-off run.
    * - R11, R12, R13
      - The core's wiring resistance and its asymmetry are not in the
        capacitance-only extraction.

@@ -27,7 +27,9 @@ SOURCES = {
     "power":   "extracted core",
     "pdown":   "extracted core",
     "bufloop": "schematic",
+    "report":  "extracted core",
     "model":   "model",
+    "noise":   "model",
     "seq":     "RTL",
     "flow":    "routed sequencer",
 }
