@@ -17,17 +17,23 @@ VDIV   vdiv    0       {vdd12}
 VEN    en_drv  0       {vdd12}
 REN    en_drv  en      1k
 
-* tank node at its mean level, 10 ohm like the switched pair's on-resistance
+* tank nodes at their mean level, 10 ohm like the switched pair's on-resistance
 VTANK  tank_drv 0      {vdd}
 RTANK  tank_drv tank   10
+RTANKN tank_drv tankn  10
 
 * ----------------------------------------------------------------------------
 * Buffer with the loop open at the feedback resistor
 * ----------------------------------------------------------------------------
-XDUT   tank  gate  fb  ckp  en  vbuf  0  buffer_core
+XDUT   tank  gate  fb  ckp  en  vbuf  0  first  partner  buffer_core
 VINJ   gate  fb    dc 0  ac 1
 IINJ   0     gate  dc 0  ac 0
 XDIV   ckp   qp    vdiv  0  tspc
+
+* the other buffer, closed, whose first inverter's output neutralises this
+* one's gate and takes this one's in turn, so the loop sees both MIMs
+XPART  tankn gaten gaten ckn en vbuf 0  partner  first  buffer_core
+XDIVN  ckn   qn    vdiv  0  tspc
 
 * ----------------------------------------------------------------------------
 * Analysis

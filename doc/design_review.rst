@@ -315,11 +315,13 @@ CORNER`` on the extracted core.
        0.43 V of VTUNE at every corner and moves 35 mV per volt of VDD12 at
        slow. The report bench prints VDD12 pushing, and a project row holds
        it to 10 MHz/V; the tune bench prints the gain ratio.
-     - Row vdd12_pushing: 11.12 MHz/V at tt, unmet and pending, 5.87 and
-       6.58 MHz/V at slow and fast. Rail steps with the buffers on a fixed
-       supply put -12.7 MHz/V of it in the buffers' input capacitance (note
-       on VDD12 pushing from the clock buffers). The gain ratio reads 104 to
-       179 against an aim of 5 and is listed as open.
+     - Row vdd12_pushing. The clock buffers' first inverters drew a charge
+       that grows with VDD12 through their gate-drain capacitance, -12.7
+       MHz/V at tt. A minimum MIM from each buffer's first-inverter output
+       to the other buffer's gate neutralises it, and the first inverter is
+       4 um over 2.67 um to carry the MIM at the band's top at slow (note on
+       VDD12 pushing from the clock buffers). The gain ratio reads 105 to
+       193 against an aim of 5 and is listed as open.
    * - C2
      - Adjacent codes overlapped by about 10 MHz, too little for a
        calibration with a 4 MHz count.

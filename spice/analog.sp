@@ -12,8 +12,8 @@ Xcoil  tankp  tankn  vddc  coil
 * ----------------------------------------------------------------------------
 * Buffers
 * ----------------------------------------------------------------------------
-Xbufp  tankp  ckp  buf_en  vdd12  vss  buffer
-Xbufn  tankn  ckn  buf_en  vdd12  vss  buffer
+Xbufp  tankp  ckp  buf_en  vdd12  vss  firstp  firstn  buffer
+Xbufn  tankn  ckn  buf_en  vdd12  vss  firstn  firstp  buffer
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads

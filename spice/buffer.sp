@@ -7,7 +7,9 @@
 * ----------------------------------------------------------------------------
 * The feedback resistor returns to fb, so the stability testbench can break
 * the loop between fb and gate while the product ties them together below.
-.subckt buffer_core tank gate fb out en vdd12 vss
+* out1 is the first inverter's output, and partner is the other buffer's,
+* which swings in antiphase to this one's and so in phase with this gate.
+.subckt buffer_core tank gate fb out en vdd12 vss out1 partner
 
 * coupling and self-bias
 * 50 fF keeps about 0.8 of the tank swing on the gate and loads the tank with
@@ -30,13 +32,15 @@ XMNA  active enb     vss   vss   sg13_lv_nmos  w=0.15u l=0.13u ng=1  ad=0.051p a
 * first inverter
 * The tank node rests at 0 V for half a period, so the gate spends half the
 * cycle only about 0.25 V below its mean. Only 1.5:1 keeps the trip point low
-* enough for the PMOS to pull out1 up at the slow corner.
-XMP1  out1   gate    head  vdd12 sg13_lv_pmos  w=3u    l=0.13u ng=2  ad=0.57p  as=1.02p  pd=3.76u  ps=7.36u
-XMN1  out1   gate    foot  vss   sg13_lv_nmos  w=2u    l=0.13u ng=2  ad=0.38p  as=0.68p  pd=2.76u  ps=5.36u
-* header twice MP1, so its drop stays small
+* enough for the PMOS to pull out1 up at the slow corner. 4 um over 2.67 um
+* carries the other buffer's neutralising MIM on out1 at the band's top at
+* slow, where 3 um over 2 um left the divider stopped.
+XMP1  out1   gate    head  vdd12 sg13_lv_pmos  w=4u    l=0.13u ng=2  ad=0.76p  as=1.36p  pd=4.76u  ps=9.36u
+XMN1  out1   gate    foot  vss   sg13_lv_nmos  w=2.67u l=0.13u ng=2  ad=0.51p  as=0.91p  pd=3.43u  ps=6.7u
+* header 1.5 times MP1, so its drop stays small
 XMPH  head   enb     vdd12 vdd12 sg13_lv_pmos  w=6u    l=0.13u ng=2  ad=1.14p  as=2.04p  pd=6.76u  ps=13.36u
-* footer as wide as MN1, since a wider one pulled out1 below VSS through its
-* gate overlap when BUF_EN fell
+* footer 2 um, since a wider one pulled out1 below VSS through its gate
+* overlap when BUF_EN fell
 XMNF  foot   active  vss   vss   sg13_lv_nmos  w=2u    l=0.13u ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 
 * disabled bias
@@ -49,6 +53,15 @@ XMNF  foot   active  vss   vss   sg13_lv_nmos  w=2u    l=0.13u ng=1  ad=0.68p  a
 XMNT  gate   enb     tie   vss   sg13_lv_nmos  w=0.15u l=0.13u ng=1  ad=0.051p as=0.051p pd=0.98u  ps=0.98u
 * like XRF, so the gate follows the core rail within about 10 ns
 XRT   tie    tank    vss  rhigh    w=0.5u  l=40u
+
+* Miller neutralisation
+* The first inverter swings out1 from rail to rail, so the charge that its
+* gate-drain capacitance draws from the gate grows with VDD12, and the tank
+* felt it as -12 MHz/V of VDD12 at tt. The other buffer's out1 swings by the
+* same amount with the same delay but in phase with this gate, so a MIM of
+* about MP1's and MN1's gate-drain capacitance from it returns that charge.
+* Minimum MIM, about 2 fF.
+XCN   gate   partner cap_cmim      w=1.14u l=1.14u
 
 * input capacitance matching
 * The first inverter's gate looks lighter when disabled, because it loses
@@ -85,6 +98,7 @@ XMN4  out    drive   vss   vss   sg13_lv_nmos  w=2.5u  l=0.13u ng=1  ad=0.85p  a
 * ----------------------------------------------------------------------------
 * Buffer
 * ----------------------------------------------------------------------------
-.subckt buffer in out en vdd12 vss
-X1    in    gate  gate  out   en    vdd12 vss   buffer_core
+* first is this buffer's first-inverter output, partner the other buffer's.
+.subckt buffer in out en vdd12 vss first partner
+X1    in    gate  gate  out   en    vdd12 vss   first partner buffer_core
 .ends buffer
