@@ -105,7 +105,7 @@ crossings: $(CROSSINGS:%=crossing-%)
 	$(PYTHON) crossings/table.py $(CROSSINGS_CONFIG) build/crossings \
 	  --command "make crossings" --out doc/crossings.md
 
-$(CROSSINGS:%=crossing-%): crossing-%: rtl layout extract
+$(CROSSINGS:%=crossing-%): crossing-%: rtl layout extract flow
 	mkdir -p build/crossings
 	@$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $* -j $(CROSSINGS_JOBS) \
 	  --out build/crossings/$* > build/crossings/$*.log 2>&1; \

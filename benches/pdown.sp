@@ -59,6 +59,11 @@ Xready  ready_load  ready  vload  0  sg13g2_inv_1
 * ----------------------------------------------------------------------------
 * Analysis and measures
 * ----------------------------------------------------------------------------
+* The first Newton pass from zero blew up at the slow, cold crossing once the
+* buffers' first inverters were widened, and every later fallback then
+* failed. Going straight to gmin stepping finds the same point.
+.options noopiter
+
 * 200 ns of settling, then the average over seven REFCLK periods
 .tran 20p 420n 0 100p
 .control

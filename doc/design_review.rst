@@ -296,15 +296,16 @@ CORNER`` on the extracted core.
        -122.8 dBc/Hz, so they are fed through 2.4 Mohm with the same bypass.
      - Rows phase_noise (model bench) and phase_noise_estimate (noise
        bench). At fast the estimate reads -119.34 dBc/Hz at code 0 and
-       VTUNE 0.50 V: Leeson -119.76, varactor gates -132.07, shared level
-       -147.48, pair gates -133.81, array -147.0, common source -160.3, all
-       modulation terms together -129.69 dBc/Hz.
+       VTUNE 0.50 V: Leeson -119.78, varactor gates -131.85, shared level
+       -152.08, pair gates -133.70, array -146.91, common source -160.19,
+       all modulation terms together -129.56 dBc/Hz (clean-clone sign-off
+       run).
    * - C1
      - Tt, code 0: each varactor gate's 100 kohm feed alone gave about
        -122 dBc/Hz.
      - high
      - Megohm feeds with a release bypass, as in R9.
-     - Term pn_fm_vargate_dbc of the model and noise benches, -132.07
+     - Term pn_fm_vargate_dbc of the model and noise benches, -131.85
        dBc/Hz at fast.
    * - R10
      - Slow: the varactor gates sat at 0.75 x VDD12, the tuning gain fell to
@@ -328,9 +329,10 @@ CORNER`` on the extracted core.
      - high
      - Varactor doubled (8 um, four fingers) and the band re-centred with
        10.8 um fixed MIMs.
-     - Bench tune in the clean-clone sign-off run: least overlap 41.6,
-       36.6 and 36.1 MHz at slow, tt and fast. Code 15 spans 2.25 LSB at slow against 2.5 asked, listed as
-       open. The overlap row comes with the calibration.
+     - Bench tune in the clean-clone sign-off run: least overlap 45.7,
+       40.7 and 38.7 MHz at slow, tt and fast. Code 15 spans 2.39 LSB at
+       slow against 2.5 asked, listed as open. The overlap row comes with
+       the calibration.
    * - R15
      - The power bench passed a dead oscillator, which idles near 0.14 mW.
      - low
@@ -349,12 +351,16 @@ CORNER`` on the extracted core.
      - The benches simulate the extraction with each device's parallel
        fingers merged with m (1.7 times faster, the same frequencies within
        0.005%), the footer is drawn in ten fingers, the wake bench holds
-       BUF_EN low until the sequencer's time and reads a shorter window, the
-       function and stress runs end sooner, and the coil fault reruns the
-       noise bench alone.
-     - The note on bench run times records the clean-clone run: wall time,
-       CPU time summed over runs and the longest runs. The aim is not
-       reached and is listed as open.
+       BUF_EN low until the sequencer's time, reads a shorter window, steps
+       at up to 10 ps and holds its noise for 80 ps, the function and stress
+       runs end sooner, the function bench steps at up to 8 ps, every gate
+       starts at its level so that the tune, model, report and power runs
+       are half as long or less, and the coil fault reruns the noise bench
+       alone.
+     - Note on bench run times: a clean-clone ``.ci/run`` on this machine
+       took 1107 s and 1.93 CPU-hours. Unchanged benches ran 1.7 to 2.9
+       times faster here than on the machine of the earlier runs, so the
+       CPU aim would likely not hold there; listed as open.
    * - start_up_kick
      - The function and stress benches kicked the tank before the bias had
        settled.

@@ -22,21 +22,21 @@ Each row below gives the figure that signoff judged at each crossing and its ver
 
 | Row | Limit | slow_cold | fast_hot_low | fast_cold_high | slow_fast_passives | fast_slow_passives |
 |---|---|---|---|---|---|---|
-| startup_margin | at least 2 | 2.8382 met | 2.5154 met | 3.1781 met | 2.684 met | 3.0532 met |
-| stress_vgs | at most 1.32 V | 0.80801 met | 0.60845 met | 0.7468 met | 0.78157 met | 0.70207 met |
-| stress_vds | at most 1.32 V | 0.57477 met | 0.55942 met | 0.68525 met | 0.61404 met | 0.62317 met |
-| stress_pair_gate_drain | at most 1.32 V | 0.80862 met | 0.60972 met | 0.74184 met | 0.78227 met | 0.70416 met |
-| stress_array | at most 1.32 V | 0.83887 met | 0.8343 met | 1.0418 met | 0.93627 met | 0.94052 met |
-| stress_varactor | at most 1.32 V | 0.83044 met | 0.81201 met | 1.0399 met | 0.92536 met | 0.93719 met |
-| stress_footer | at most 1.32 V | 0.86163 met | 0.85822 met | 1.0518 met | 0.95336 met | 0.9578 met |
-| stress_buffer | at most 1.32 V | 1.1949 met | 1.1467 met | 1.4159 missed | 1.2977 met | 1.2757 met |
-| stress_amplitude | at least 0.5 V | 0.5387 met | 0.5291 met | 0.641 met | 0.5823 met | 0.589 met |
-| buffer_stability | at least 60 deg | 73.296 met | 73.841 met | 76.082 met | 72.392 met | 78.982 met |
-| power_down_current | at most 1 uA | not measured | 0.25476 met | 0.0056267 met | not measured | 0.028978 met |
-| wake_up | at most 400 ns | 136.79 met | 64.38 met | 70.71 met | 77.24 met | 104.78 met |
-| wake_amplitude | at least 0.5 V | 0.5389 met | 0.5291 met | 0.6415 met | 0.5824 met | 0.5893 met |
-| tuning_rise | at least 0 MHz | 0.04 met | 1.64 met | 0.79 met | 0.86 met | 1.16 met |
-| tuning_step_inside | at least 0.3, at most 0.8 V | 0.45 met | 0.55 met | 0.75 met | 0.55 met | 0.65 met |
+| startup_margin | at least 2 | 2.6512 met | 2.3216 met | 2.9046 met | 2.473 met | 2.8714 met |
+| stress_vgs | at most 1.32 V | 0.78823 met | 0.58755 met | 0.71346 met | 0.7573 met | 0.68312 met |
+| stress_vds | at most 1.32 V | 0.56407 met | 0.54927 met | 0.66239 met | 0.59991 met | 0.61414 met |
+| stress_pair_gate_drain | at most 1.32 V | 0.78966 met | 0.58728 met | 0.71176 met | 0.75867 met | 0.68486 met |
+| stress_array | at most 1.32 V | 0.83719 met | 0.8327 met | 1.0393 met | 0.93434 met | 0.93864 met |
+| stress_varactor | at most 1.32 V | 0.82515 met | 0.58937 met | 0.72693 met | 0.78359 met | 0.68854 met |
+| stress_footer | at most 1.32 V | 0.86113 met | 0.85792 met | 1.0515 met | 0.95299 met | 0.95747 met |
+| stress_buffer | at most 1.32 V | 1.1908 met | 1.1445 met | 1.3842 missed | 1.2987 met | 1.273 met |
+| stress_amplitude | at least 0.5 V | 0.5314 met | 0.5191 met | 0.631 met | 0.573 met | 0.5816 met |
+| buffer_stability | at least 60 deg | 75.161 met | 77.526 met | 80.716 met | 78.093 met | 83.485 met |
+| power_down_current | at most 1 uA | 0.00056119 met | 0.59718 met | 0.026004 met | 0.0019643 met | 0.081415 met |
+| wake_up | at most 400 ns | 162.55 met | 67.11 met | 76.51 met | 87.45 met | 113.03 met |
+| wake_amplitude | at least 0.5 V | 0.5325 met | 0.5194 met | 0.6326 met | 0.5738 met | 0.5827 met |
+| tuning_rise | at least 0 MHz | 0.08 met | 0.11 met | 0.13 met | 0.11 met | 0.12 met |
+| tuning_step_inside | at least 0.3, at most 0.8 V | 0.45 met | 0.35 met | 0.35 met | 0.35 met | 0.35 met |
 
 ## 3. Figures
 
@@ -44,75 +44,73 @@ Every figure that each bench printed is listed below, and a run that printed non
 
 | Figure | slow_cold | fast_hot_low | fast_cold_high | slow_fast_passives | fast_slow_passives |
 |---|---|---|---|---|---|
-| startup.fres | 2.175e+09 | 2.305e+09 | 2.294e+09 | 2.312e+09 | 2.164e+09 |
-| startup.g_active | 0.0020863 | 0.0016715 | 0.002052 | 0.001747 | 0.0022036 |
-| startup.g_tank | 0.0007351 | 0.0006645 | 0.0006457 | 0.0006509 | 0.0007217 |
-| startup.gm_ratio | 2.8382 | 2.5154 | 3.1781 | 2.684 | 3.0532 |
+| startup.fres | 2.135e+09 | 2.263e+09 | 2.251e+09 | 2.266e+09 | 2.13e+09 |
+| startup.g_active | 0.0020287 | 0.0016093 | 0.0019746 | 0.0016841 | 0.0021326 |
+| startup.g_tank | 0.0007652 | 0.0006932 | 0.0006798 | 0.000681 | 0.0007427 |
+| startup.gm_ratio | 2.6512 | 2.3216 | 2.9046 | 2.473 | 2.8714 |
 | startup.worst_code | 15 | 15 | 15 | 15 | 15 |
-| stress.vgs_peak_v | 0.80801 | 0.60845 | 0.7468 | 0.78157 | 0.70207 |
-| stress.vds_peak_v | 0.57477 | 0.55942 | 0.68525 | 0.61404 | 0.62317 |
-| stress.vgd_pair_v | 0.80862 | 0.60972 | 0.74184 | 0.78227 | 0.70416 |
-| stress.vgs_array_v | 0.83887 | 0.8343 | 1.0418 | 0.93627 | 0.94052 |
-| stress.vgs_varactor_v | 0.83044 | 0.81201 | 1.0399 | 0.92536 | 0.93719 |
-| stress.vgs_footer_v | 0.86163 | 0.85822 | 1.0518 | 0.95336 | 0.9578 |
-| stress.vgs_buffer_v | 1.1949 | 1.1467 | 1.4159 | 1.2977 | 1.2757 |
-| stress.vgs_buffer_input_v | 1.0352 | 1.0263 | 1.2662 | 1.1532 | 1.1503 |
-| stress.ck_disabled_max_v | 1.59e-05 | 1.681e-05 | 2.206e-05 | 1.377e-05 | 1.775e-05 |
-| stress.amp_code0_v | 0.5729 | 0.555 | 0.6665 | 0.6085 | 0.6209 |
-| stress.amp_code15_v | 0.5387 | 0.5291 | 0.641 | 0.5823 | 0.589 |
-| stress.amp_min_v | 0.5387 | 0.5291 | 0.641 | 0.5823 | 0.589 |
-| stress.f_disabled_ghz | 2.5145 | 2.6085 | 2.6081 | 2.6177 | 2.5086 |
-| stress.f_enabled_ghz | 2.5178 | 2.6072 | 2.604 | 2.6188 | 2.5069 |
-| stress.enable_step_mhz | 3.29 | -1.31 | -4.08 | 1.13 | -1.72 |
-| bufloop.dc_gain_db | 25.987 | 23.545 | 24.762 | 25.148 | 24.295 |
-| bufloop.ugf | 9.383e+07 | 2.226e+08 | 2.149e+08 | 1.778e+08 | 1.33e+08 |
-| bufloop.phase_ugf | -106.7 | -106.16 | -103.92 | -107.61 | -101.02 |
-| bufloop.pm_deg | 73.296 | 73.841 | 76.082 | 72.392 | 78.982 |
-| bufloop.ugf_mhz | 93.828 | 222.62 | 214.91 | 177.76 | 132.99 |
-| pdown.vddc_ua | -8.978e-06 | 0.09287 | -0.0016116 | 1.949e-05 | 0.0071036 |
-| pdown.vdd12_ua | 6.43e-05 | 0.13652 | 0.0070303 | 0.0003459 | 0.019645 |
-| pdown.ibias_ua | 3.06e-06 | 0.025371 | 0.000208 | 5.227e-05 | 0.0022296 |
-| pdown.idd_ua | 5.839e-05 | 0.25476 | 0.0056267 | 0.0004177 | 0.028978 |
-| wake.tank_f_hz | 2.224e+09 | 2.359e+09 | 2.359e+09 | 2.366e+09 | 2.218e+09 |
-| wake.tank_r_ohm | 1428.4 | 1648.1 | 1725.2 | 1668.7 | 1514.7 |
-| wake.tank_b_low_s | -0.0001153 | -0.0001029 | -0.0001028 | -0.0001022 | -0.0001161 |
-| wake.tank_b_high_s | 0.0001144 | 0.0001019 | 0.000102 | 0.0001014 | 0.000115 |
-| wake.tank_c_ff | 457.03 | 407.45 | 407.48 | 405.03 | 459.76 |
-| wake.kick_ua | 45.703 | 40.745 | 40.748 | 40.503 | 45.976 |
-| wake.noise_pa_rthz | 3.1429 | 3.4792 | 2.8529 | 3.1629 | 3.3187 |
-| wake.noise_sigma_ua | 0.35139 | 0.38899 | 0.31896 | 0.35362 | 0.37105 |
+| stress.vgs_peak_v | 0.78823 | 0.58755 | 0.71346 | 0.7573 | 0.68312 |
+| stress.vds_peak_v | 0.56407 | 0.54927 | 0.66239 | 0.59991 | 0.61414 |
+| stress.vgd_pair_v | 0.78966 | 0.58728 | 0.71176 | 0.75867 | 0.68486 |
+| stress.vgs_array_v | 0.83719 | 0.8327 | 1.0393 | 0.93434 | 0.93864 |
+| stress.vgs_varactor_v | 0.82515 | 0.58937 | 0.72693 | 0.78359 | 0.68854 |
+| stress.vgs_footer_v | 0.86113 | 0.85792 | 1.0515 | 0.95299 | 0.95747 |
+| stress.vgs_buffer_v | 1.1908 | 1.1445 | 1.3842 | 1.2987 | 1.273 |
+| stress.vgs_buffer_input_v | 1.0209 | 1.0124 | 1.2454 | 1.138 | 1.1355 |
+| stress.ck_disabled_max_v | 1.244e-05 | 1.354e-05 | 1.466e-05 | 1.117e-05 | 1.19e-05 |
+| stress.amp_code0_v | 0.5634 | 0.544 | 0.6541 | 0.5971 | 0.6116 |
+| stress.amp_code15_v | 0.5314 | 0.5191 | 0.631 | 0.573 | 0.5816 |
+| stress.amp_min_v | 0.5314 | 0.5191 | 0.631 | 0.573 | 0.5816 |
+| stress.f_disabled_ghz | 2.45 | 2.5436 | 2.5381 | 2.5475 | 2.45 |
+| stress.f_enabled_ghz | 2.4541 | 2.5446 | 2.537 | 2.5501 | 2.4513 |
+| stress.enable_step_mhz | 4.02 | 1.02 | -1.18 | 2.58 | 1.29 |
+| bufloop.dc_gain_db | 25.842 | 23.473 | 24.771 | 25.041 | 24.261 |
+| bufloop.ugf | 9.437e+07 | 2.126e+08 | 2.011e+08 | 1.974e+08 | 1.25e+08 |
+| bufloop.phase_ugf | -104.84 | -102.47 | -99.284 | -101.91 | -96.515 |
+| bufloop.pm_deg | 75.161 | 77.526 | 80.716 | 78.093 | 83.485 |
+| bufloop.ugf_mhz | 94.375 | 212.58 | 201.1 | 197.35 | 125.03 |
+| pdown.vddc_ua | -6.992e-06 | 0.1339 | -0.0011155 | 6.841e-05 | 0.011699 |
+| pdown.vdd12_ua | 0.0005651 | 0.4379 | 0.026911 | 0.0018437 | 0.067486 |
+| pdown.ibias_ua | 3.059e-06 | 0.025371 | 0.000208 | 5.226e-05 | 0.0022296 |
+| pdown.idd_ua | 0.0005612 | 0.59718 | 0.026004 | 0.0019643 | 0.081415 |
+| wake.tank_f_hz | 2.207e+09 | 2.323e+09 | 2.333e+09 | 2.34e+09 | 2.198e+09 |
+| wake.tank_r_ohm | 1368.1 | 1550.9 | 1620 | 1573.7 | 1445.2 |
+| wake.tank_b_low_s | -0.0001172 | -0.0001059 | -0.0001051 | -0.0001044 | -0.0001182 |
+| wake.tank_b_high_s | 0.0001161 | 0.000105 | 0.0001042 | 0.0001035 | 0.0001171 |
+| wake.tank_c_ff | 464.13 | 419.68 | 416.34 | 413.63 | 468.24 |
+| wake.kick_ua | 46.413 | 41.968 | 41.634 | 41.363 | 46.824 |
+| wake.noise_pa_rthz | 3.2108 | 3.7389 | 2.96 | 3.2598 | 3.4416 |
+| wake.noise_sigma_ua | 0.26733 | 0.31307 | 0.24797 | 0.27319 | 0.28643 |
 | wake.ibias_pin_v | 1.08 | 1.0799 | 1.32 | 1.2 | 1.2 |
-| wake.release_bias_mv | 0 | 0.0223 | 0.0003 | 0.0001 | 0.0016 |
-| wake.release_gatep_mv | 0.0159 | 0.0647 | 0.0373 | 0.04 | 0.0189 |
-| wake.release_gaten_mv | -0.0159 | -0.0199 | -0.0367 | -0.0397 | -0.0154 |
-| wake.release_tankp_mv | -0.0185 | -0.0512 | -0.0446 | -0.0477 | -0.02 |
-| wake.release_tankn_mv | 0.0185 | 0.0507 | 0.0447 | 0.0479 | 0.0199 |
+| wake.release_bias_mv | 0 | 0.0237 | 0.0019 | 0.0001 | 0.0031 |
+| wake.release_gatep_mv | -0.0048 | 0.0167 | -0.0045 | -0.009 | -0.002 |
+| wake.release_gaten_mv | 0.005 | 0.0311 | 0.0085 | 0.0094 | 0.0087 |
+| wake.release_tankp_mv | 0.0059 | 0.0085 | 0.008 | 0.0114 | 0.0065 |
+| wake.release_tankn_mv | -0.0058 | -0.0093 | -0.0079 | -0.0113 | -0.0065 |
 | wake.release_ibias_mv | -0.0001 | -0.1476 | -0.0014 | -0.0004 | -0.0124 |
-| wake.t90_ns | 136.79 | 64.38 | 70.71 | 77.24 | 104.78 |
-| wake.final_amp_v | 0.5389 | 0.5291 | 0.6415 | 0.5824 | 0.5893 |
-| wake.envelope_ripple_pct | 0.08 | 0.1 | 0.09 | 0.1 | 0.09 |
-| wake.freq_ghz | 2.1674 | 2.2946 | 2.2915 | 2.3024 | 2.1602 |
-| wake.bias_settle_ns | 76.55 | 49.94 | 51.85 | 51.68 | 78.54 |
-| wake.gate_settle_ns | 193.02 | 87.6 | 105.65 | 97.92 | 177.12 |
-| sweep.f_vtune200_ghz | 2.3114 | 2.4255 | 2.423 | 2.435 | 2.303 |
-| sweep.f_vtune300_ghz | 2.3162 | 2.4273 | 2.4238 | 2.437 | 2.3042 |
-| sweep.f_vtune400_ghz | 2.3249 | 2.431 | 2.4252 | 2.4421 | 2.3065 |
-| sweep.f_vtune500_ghz | 2.3346 | 2.439 | 2.4288 | 2.4509 | 2.3121 |
-| sweep.f_vtune600_ghz | 2.3431 | 2.4494 | 2.4365 | 2.4608 | 2.3207 |
-| sweep.f_vtune700_ghz | 2.3469 | 2.4591 | 2.4463 | 2.4698 | 2.33 |
-| sweep.f_vtune800_ghz | 2.3473 | 2.4652 | 2.4563 | 2.4747 | 2.3381 |
-| sweep.f_vtune900_ghz | 2.3473 | 2.4669 | 2.4644 | 2.4755 | 2.3424 |
-| sweep.range_mhz | 35.98 | 41.33 | 41.4 | 40.49 | 39.36 |
-| sweep.rise_min_mhz | 0.04 | 1.64 | 0.79 | 0.86 | 1.16 |
-| sweep.steepest_mhz | 9.73 | 10.42 | 9.99 | 9.94 | 9.2 |
-| sweep.steepest_v | 0.45 | 0.55 | 0.75 | 0.55 | 0.65 |
+| wake.t90_ns | 162.55 | 67.11 | 76.51 | 87.45 | 113.03 |
+| wake.final_amp_v | 0.5325 | 0.5194 | 0.6326 | 0.5738 | 0.5827 |
+| wake.envelope_ripple_pct | 0.04 | 0.07 | 0.06 | 0.06 | 0.09 |
+| wake.freq_ghz | 2.1195 | 2.2432 | 2.2371 | 2.2471 | 2.1174 |
+| wake.bias_settle_ns | 82.18 | 54.95 | 57.03 | 57.39 | 84.22 |
+| wake.gate_settle_ns | 209.62 | 84.89 | 102.94 | 97.96 | 170.77 |
+| sweep.f_vtune200_ghz | 2.2625 | 2.3752 | 2.3689 | 2.3798 | 2.2603 |
+| sweep.f_vtune300_ghz | 2.2717 | 2.3894 | 2.3817 | 2.3907 | 2.2728 |
+| sweep.f_vtune400_ghz | 2.2891 | 2.4091 | 2.4002 | 2.4087 | 2.29 |
+| sweep.f_vtune500_ghz | 2.307 | 2.4261 | 2.4179 | 2.4264 | 2.3063 |
+| sweep.f_vtune600_ghz | 2.3211 | 2.4367 | 2.4321 | 2.4402 | 2.3186 |
+| sweep.f_vtune700_ghz | 2.3274 | 2.44 | 2.4393 | 2.4467 | 2.324 |
+| sweep.f_vtune800_ghz | 2.328 | 2.4404 | 2.4405 | 2.4477 | 2.3248 |
+| sweep.f_vtune900_ghz | 2.3281 | 2.4405 | 2.4406 | 2.4478 | 2.3249 |
+| sweep.range_mhz | 65.6 | 65.3 | 71.66 | 67.96 | 64.63 |
+| sweep.rise_min_mhz | 0.08 | 0.11 | 0.13 | 0.11 | 0.12 |
+| sweep.steepest_mhz | 17.94 | 19.7 | 18.46 | 17.98 | 17.27 |
+| sweep.steepest_v | 0.45 | 0.35 | 0.35 | 0.35 | 0.35 |
 
 ## 4. Misses and failed runs
 
 signoff gave the verdicts below for the rows that were not met.
 
-- slow_cold: power_down_current, not measured: idd_ua is 5.8387e-05 against at most 1 uA, so it seems not to be printed in uA; if it is right, give the [[bench]] as_printed = ["idd_ua"]
-- fast_cold_high: stress_buffer, missed on the schematic: 1.41594 V (at most 1.32) at fast_cold_high
-- slow_fast_passives: power_down_current, not measured: idd_ua is 0.0004177 against at most 1 uA, so it seems not to be printed in uA; if it is right, give the [[bench]] as_printed = ["idd_ua"]
+- fast_cold_high: stress_buffer, missed on the schematic: 1.38421 V (at most 1.32) at fast_cold_high
 
 No run stopped with an error.

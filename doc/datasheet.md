@@ -4,11 +4,11 @@ Class-D LC VCO hard macro for a 2.4 GHz Bluetooth Low Energy radio, IHP SG13G2
 
 ## 1. Description
 
-skavco generates the local-oscillator clock of a duty-cycled 2.4 GHz Bluetooth Low Energy radio. A grounded-source cross-coupled NMOS pair switches each tank node to ground for half a period while the tank rings the other node up in a half sine. The pair's gates are AC-coupled through MIM capacitors and biased through rhigh resistors from a threshold-tracking replica, so the pair has gain from the low core rail. A 4-bit binary switched-capacitor array selects one of 16 bands, and an AC-coupled NMOS varactor tunes within a band. Each tank node drives an AC-coupled self-biased inverter buffer, followed by an enable NOR and two inverters, which delivers CKP and CKN at 1.2 V logic levels.
+skavco generates the local-oscillator clock of a duty-cycled 2.4 GHz Bluetooth Low Energy radio. A grounded-source cross-coupled NMOS pair switches each tank node to ground for half a period while the tank rings the other node up in a half sine. The pair's gates are AC-coupled through MIM capacitors and biased through rhigh resistors from a threshold-tracking replica, so the pair has gain from the low core rail. A 4-bit binary switched-capacitor array selects one of 16 bands, and an AC-coupled NMOS varactor tunes within a band. Each tank node drives an AC-coupled self-biased inverter buffer, followed by an enable NOR and two inverters, which delivers CKP and CKN at 1.2 V logic levels. A small MIM from each buffer's first inverter output to the other buffer's input cancels the Miller charge that would otherwise make the tank follow VDD12.
 
 PD stops the core, the bias and the buffers at once. After PD falls, a SystemVerilog sequencer counts reference-clock cycles, then enables the buffers and asserts READY. The coil is a lumped differential model outside the drawn core. The drawn core holds the pair, the coupling capacitors, the replica, the footer, the array and the varactors, and is clean in DRC and LVS.
 
-Figures in this datasheet come from the sign-off run of a clean clone of the present design (`.ci/run`, 4204 s on 8 cores, in which `signoff run signoff/skavco.toml` ended SIGNOFF OPEN with 27 of its 28 rows met and its three planted faults caught, and `signoff run signoff/core.toml` SIGNOFF PASS), unless a table or caption names another run. In every bench the core is simulated from its extraction (capacitance only), while the coil model, the buffers and the dividers are simulated from their schematics.
+Figures in this datasheet come from the sign-off run of a clean clone of the present design (`.ci/run`, 1107 s on 8 cores, in which `signoff run signoff/skavco.toml` ended SIGNOFF OPEN with 29 of its 30 rows met and its three planted faults caught, and `signoff run signoff/core.toml` SIGNOFF PASS), unless a table or caption names another run. In every bench the core is simulated from its extraction (capacitance only), while the coil model, the buffers and the dividers are simulated from their schematics.
 
 ### 1.1 Block diagram
 
@@ -87,127 +87,137 @@ The benches apply the external parts and loads below.
 
 ## 4. Electrical characteristics
 
-The rows of the specification are listed below with their limits, as the earlier clean-clone run of the signed-off macro read them, before the varactor bias and the pair's gate feeds were rebuilt. The present design's run is tabled in "skavco electrical characteristics", and its sensitivities and phase-noise terms are in section 4.2. Min and Max are taken over the corners, temperatures and mismatch samples at which the row is judged, with the place in parentheses, and Typ is the value at tt. The same figures, with every bench figure named, are in "skavco electrical characteristics", which `make datasheet` generates from that run's values.
+The rows of the specification are listed below with their limits. Min and Max are taken over the corners, temperatures and mismatch samples at which the row is judged, with the place in parentheses, and Typ is the value at tt. The same figures, with every bench figure named, are in "skavco electrical characteristics", which `make datasheet` generates from that run's values.
 
 | Row | Parameter | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
 | function_typical | divider output over tank frequency after READY, code 8, VTUNE 0.55 V | 0.5000 (tt) | 0.5000 | 0.5000 (tt) | 0.4975 to 0.5025 | | extracted core, bench func |
 | function | the same at every corner | 0.5000 (every corner) | 0.5000 | 0.5000 (every corner) | 0.4975 to 0.5025 | | extracted core, bench func |
-| tuning_low | lowest frequency over the 16 codes and the VTUNE range | 2.170 (slow) | 2.230 | 2.298 (fast) | at most 2.36 | GHz | extracted core, bench tune |
-| tuning_high | highest frequency over the 16 codes and the VTUNE range | 2.566 (slow) | 2.613 | 2.655 (fast) | at least 2.52 | GHz | extracted core, bench tune |
-| tuning_gap | least overlap of adjacent codes inside 2.36 to 2.52 GHz | 10.25 (fast) | 12.7 | 12.7 (tt) | at least 0 | MHz | extracted core, bench tune |
-| startup_margin | worst code's negative conductance over tank loss at 0.26 V | 2.34 (slow, 85 C) | | 2.84 (slow, -20 C) | at least 2 | | extracted core, bench startup |
-| stress_vgs | peak gate-source voltage of the pair | 0.656 (fast) | 0.738 | 0.808 (slow) | at most 1.32 | V | extracted core, bench stress |
-| stress_vds | peak drain-source voltage of the pair | 0.575 (slow) | 0.615 | 0.656 (fast) | at most 1.32 | V | extracted core, bench stress |
-| wake_up | PD release to 90% of the final differential amplitude | 59.5 (fast) | 91.5 | 136.8 (slow) | at most 400 | ns | extracted core, bench wake |
-| wake_up_mismatch | the same over 20 mismatch samples | 133.4 (slow, sample 10) | | 148.1 (slow, sample 7) | at most 400 | ns | extracted core, bench wake |
-| power | core, buffers and bias in steady oscillation, worse of codes 0 and 15 | 0.636 (tt, code 0) | 0.636 | 0.636 (tt, code 0) | at most 1.4 | mW | extracted core, bench power |
-| power_down_current | every supply and IBIAS with PD high, REFCLK running, sequencer as the flow's cell netlist | 0.618 (fast) | | 0.618 (fast) | at most 1 | uA | extracted core and routed sequencer's cells, bench pdown |
-| buffer_stability | phase margin of the buffer's feedback loop, loaded by its next stage | 73.3 (slow) | 73.7 | 78.1 (fast) | at least 60 | deg | buffer schematic, bench bufloop |
-| model_frequency | model against transistors, worst frequency error over the 16 codes at VTUNE 0.55 V | 0.24 (fast) | 0.32 | 0.50 (slow) | at most 1.5 | % | model and extracted core, bench model |
-| phase_noise | worst code's phase-noise estimate at 2.5 MHz offset, from .noise | -120.2 (slow) | -119.9 | -119.6 (fast) | at most -118 | dBc/Hz | model, bench model |
-| fom | figure of merit on core power at 2.5 MHz offset, worst code, tt | | 187.4, unmet | | at least 188 (stretch) | dBc/Hz | model, bench model |
+| tuning_low | lowest frequency over the 16 codes and the VTUNE range | 2.130 (slow) | 2.190 | 2.257 (fast) | at most 2.36 | GHz | extracted core, bench tune |
+| tuning_high | highest frequency over the 16 codes and the VTUNE range | 2.540 (slow) | 2.583 | 2.630 (fast) | at least 2.52 | GHz | extracted core, bench tune |
+| tuning_gap | least overlap of adjacent codes inside 2.36 to 2.52 GHz | 38.69 (fast) | 40.65 | 45.71 (slow) | at least 0 | MHz | extracted core, bench tune |
+| startup_margin | worst code's negative conductance over tank loss at 0.26 V | 2.21 (slow, 85 C) | | 2.65 (slow, -20 C) | at least 2 | | extracted core, bench startup |
+| stress_vgs | peak gate-source voltage of the pair | 0.632 (fast) | 0.718 | 0.788 (slow) | at most 1.32 | V | extracted core, bench stress |
+| stress_vds | peak drain-source voltage of the pair | 0.564 (slow) | 0.605 | 0.644 (fast) | at most 1.32 | V | extracted core, bench stress |
+| wake_up | PD release to 90% of the final differential amplitude | 63.5 (fast) | 100.5 | 162.6 (slow) | at most 400 | ns | extracted core, bench wake |
+| wake_up_mismatch | the same over 20 mismatch samples | 158.3 (slow, sample 19) | | 175.0 (slow, sample 6) | at most 400 | ns | extracted core, bench wake |
+| power | core, buffers and bias in steady oscillation, worse of codes 0 and 15 | 0.675 (tt, code 0) | 0.675 | 0.675 (tt, code 0) | at most 1.4 | mW | extracted core, bench power |
+| power_down_current | every supply and IBIAS with PD high, REFCLK running, sequencer as the flow's cell netlist | 0.701 (fast) | | 0.701 (fast) | at most 1 | uA | extracted core and routed sequencer's cells, bench pdown |
+| buffer_stability | phase margin of the buffer's feedback loop, loaded by its next stage and the other buffer | 75.2 (slow) | 78.3 | 81.9 (fast) | at least 60 | deg | buffer schematic, bench bufloop |
+| model_frequency | model against transistors, worst frequency error over the 16 codes at VTUNE 0.55 V | 0.141 (fast) | 0.269 | 0.455 (slow) | at most 1.5 | % | model and extracted core, bench model |
+| phase_noise | worst code and VTUNE's phase-noise estimate at 2.5 MHz offset, with every frequency-modulation term | -120.01 (slow) | -119.81 | -119.34 (fast) | at most -118 | dBc/Hz | model, bench model |
+| fom | figure of merit on core power at 2.5 MHz offset, worst code, tt | | 187.29, unmet | | at least 188 (stretch) | dBc/Hz | model, bench model |
 | sequencer_bench | failures of the self-checking bench | | 0 | | at most 0 | | RTL in Icarus, bench seq |
 | sequencer_reset | outputs unknown after reset in Icarus | | 0 | | at most 0 | | RTL in Icarus, bench seq |
 | sequencer_slack_slow | worst setup or hold slack at the flow's slow corner (1.08 V, 125 C), 5% derate | | 0.380 | | at least 0 | ns | routed sequencer, bench flow |
 | sequencer_slack_fast | worst setup or hold slack at the flow's fast corner (1.32 V, -40 C), 5% derate | | 0.129 | | at least 0 | ns | routed sequencer, bench flow |
 | sequencer_route | routing and DRC violations | | 0 | | at most 0 | | routed sequencer, bench flow |
 
-The power row is judged at tt alone. The same bench reads 0.466 mW at slow and 0.876 mW at fast (`signoff sim signoff/skavco.toml power --corner C`). The model's rows and the sequencer's come from the same sign-off run, and `make model-record` and `signoff sim signoff/skavco.toml seq flow --corner tt` read the same figures. The phase noise is an estimate built from .noise at the pair's operating points, not from a periodic noise analysis, which ngspice lacks (section 4.3). The figure of merit misses its stretch goal at tt by 0.6 dB and is listed as open. The sequencer's cells draw 0.33 uA of the power-down current at fast, over the 0.15 uA that the plan gave them, because its eight flops alone leak 0.16 uA there.
+The power row is judged at tt alone. The report bench reads 0.665 mW at tt, 0.495 mW at slow and 0.928 mW at fast at code 8 and VTUNE 0.55 V in the same run. The model's rows and the sequencer's come from the same sign-off run, and `signoff sim signoff/skavco.toml seq flow --corner tt` reads the same sequencer figures. The phase noise is an estimate built from .noise at the pair's operating points and at the offset, not from a periodic noise analysis, which ngspice lacks (section 4.3). The figure of merit misses its stretch goal at tt by 0.7 dB and is listed as open.
 
 ### 4.1 Project rows
 
-The project holds the thin-oxide devices other than the pair at the same 1.32 V, and asks for a settled amplitude of at least 0.5 V differential peak, so that a die that never oscillates cannot pass the wake-up row on its noise floor. These rows are judged in the same run.
+The project holds the thin-oxide devices other than the pair at the same 1.32 V, asks for a settled amplitude of at least 0.5 V differential peak, so that a die that never oscillates cannot pass the wake-up row on its noise floor, and holds VDD12 pushing to 10 MHz/V, so that a regulator's 100 nV/sqrt(Hz) of rail noise adds under -130 dBc/Hz at 2.5 MHz. These rows are judged in the same run.
 
 | Row | Parameter | Min | Max | Limit | Unit |
 |---|---|---|---|---|---|
-| stress_pair_gate_drain | peak gate-drain voltage of the pair | | 0.809 (slow) | at most 1.32 | V |
-| stress_array | peak gate-channel voltage of the array switches | | 1.038 (fast) | at most 1.32 | V |
-| stress_varactor | peak gate-channel voltage of the varactors | | 1.027 (fast) | at most 1.32 | V |
+| stress_pair_gate_drain | peak gate-drain voltage of the pair | | 0.790 (slow) | at most 1.32 | V |
+| stress_array | peak gate-channel voltage of the array switches | | 1.036 (fast) | at most 1.32 | V |
+| stress_varactor | peak gate-channel voltage of the varactors | | 0.825 (slow) | at most 1.32 | V |
 | stress_footer | peak gate-source and gate-drain voltage of the footer | | 1.050 (fast) | at most 1.32 | V |
 | stress_buffer | peak voltage across any terminal pair of the buffers' devices, BUF_EN at the sequencer's time | | 1.375 (fast), unmet | at most 1.32 | V |
-| stress_amplitude | steady differential amplitude at codes 0 and 15 | 0.539 (slow) | | at least 0.5 | V |
-| wake_amplitude | flat differential amplitude 435 to 465 ns after release | 0.540 (slow) | | at least 0.5 | V |
-| wake_amplitude_mismatch | the same over 20 mismatch samples | 0.534 (slow, sample 1) | | at least 0.5 | V |
+| stress_amplitude | steady differential amplitude at codes 0 and 15 | 0.531 (slow) | | at least 0.5 | V |
+| vdd12_pushing | frequency change per volt of VDD12, 50 mV either side, code 8, VTUNE 0.55 V | 1.98 (slow) | 5.57 (tt) | at most 10 | MHz/V |
+| phase_noise_estimate | the phase-noise estimate of the short noise bench at its worst corner | -119.34 (fast) | -119.34 (fast) | at most -118 | dBc/Hz |
+| wake_amplitude | flat differential amplitude 435 to 465 ns after release | 0.533 (slow) | | at least 0.5 | V |
+| wake_amplitude_mismatch | the same over 20 mismatch samples | 0.527 (slow, sample 17) | | at least 0.5 | V |
 
-stress_buffer is not met and stands on the pending list. The buffers' gates stay within about 1.26 V when BUF_EN rises into a running tank, but the rail-to-rail output stages overshoot the 1.32 V rail at the fast corner by the Miller step of each inverter.
+stress_buffer is not met and stands on the pending list, out of reach after three recorded attempts. The buffers' gates stay within about 1.26 V when BUF_EN rises into a running tank, but the rail-to-rail output stages overshoot the 1.32 V rail at the fast corner by the Miller step of each inverter.
 
 ### 4.2 Further figures
 
-The tune bench also runs every code at both VTUNE ends into the dividers. The divide ratio reads 0.49999 to 0.50001 at every corner, and the buffers' duty cycle reads as below.
+The tune bench also runs every code at both VTUNE ends into the dividers. The divide ratio reads 0.49996 to 0.50002 at every corner, and the buffers' duty cycle reads as below.
 
 | Corner | Duty cycle of the buffer output |
 |---|---|
-| slow | 0.439 to 0.460 |
+| slow | 0.391 to 0.451 |
 | tt | 0.476 to 0.478 |
-| fast | 0.477 to 0.482 |
+| fast | 0.477 to 0.480 |
 
-At tt the drain peaks at 2.13 times VDDC (`signoff sim signoff/skavco.toml report --corner tt`), rather than about 3.5 for a class-D tank with ideal switches, because the AC-coupled gate turns each switch off before the opposite drain returns to ground. The drawn core alone with the coil model, judged by `signoff run signoff/core.toml` in the same sign-off run, has a start-up margin of 2.49 at the slow corner and 85 C, and 2.98 at -20 C.
+The same bench reads the least overlap of adjacent codes over the whole band, which the band-select calibration needs to be about 30 MHz, and the tuning range of code 15 in units of the mean step between codes (LSB).
 
-The five crossings of the corner ranges (`make crossings`, outside CI) are tabled in "skavco at the crossings", section 2. Every row holds at each of them except two. stress_buffer reads 1.416 V at fast and cold with the 1.32 V rail, and power_down_current reads as not measured at the two ss crossings, where the bench's reading (58 and 418 pA) is too small for the sign-off to take.
+| Corner | Least overlap | Code 15's range | Mean LSB | Code 15's range in LSB |
+|---|---|---|---|---|
+| slow | 45.71 MHz | 54.37 MHz | 22.77 MHz | 2.39 |
+| tt | 40.65 MHz | 55.69 MHz | 21.60 MHz | 2.58 |
+| fast | 38.69 MHz | 55.49 MHz | 20.34 MHz | 2.73 |
 
-The macro's sensitivity to the inputs whose noise is the user's is given below, so that the radio's designer can budget it. The report bench reads each at code 8, VTUNE 0.55 V, with the input stepped either side of its nominal value (`signoff sim signoff/skavco.toml report --corner tt`, present design).
+At tt the drain peaks at 2.11 times VDDC (report bench), rather than about 3.5 for a class-D tank with ideal switches, because the AC-coupled gate turns each switch off before the opposite drain returns to ground. The drawn core alone with the coil model, judged by `signoff run signoff/core.toml` in the same sign-off run, has a start-up margin of 2.30 at the slow corner and 85 C, and 2.74 at -20 C.
 
-| Input | Step | Sensitivity at tt |
-|---|---|---|
-| VTUNE | 0.50 to 0.60 V | 119.7 MHz/V |
-| VDDC | 0.26 to 0.30 V | 30 MHz/V |
-| VDD12 | 1.15 to 1.25 V | -11.12 MHz/V |
-| IBIAS | 36 to 44 uA | 0.222 MHz/uA |
+The five crossings of the corner ranges (`make crossings`, outside CI) are tabled in "skavco at the crossings", section 2. Every row holds at each of them except stress_buffer, which reads 1.384 V at fast and cold with the 1.32 V rail. The power-down current at the slow, cold crossing is 0.00056 uA.
 
-The same bench reads VDD12 pushing of 5.87 and 6.58 MHz/V at slow and fast in the varactor's own runs. At tt it misses the project's 10 MHz/V, and most of it comes from the clock buffers' input capacitance (see the note on VDD12 pushing from the clock buffers).
+The macro's sensitivity to the inputs whose noise is the user's is given below, so that the radio's designer can budget it. The report bench reads each at code 8, VTUNE 0.55 V, with the input stepped either side of its nominal value (the sign-off run's report bench at each corner).
 
-The phase-noise estimate of the present design at fast, the worst corner, reads -119.34 dBc/Hz at code 0 and VTUNE 0.50 V (`signoff sim signoff/skavco.toml noise --corner fast`). Its terms at that point are listed below.
+| Input | Step | tt | slow | fast |
+|---|---|---|---|---|
+| VTUNE | 0.50 to 0.60 V | 129.9 MHz/V | 141.1 MHz/V | 115.0 MHz/V |
+| VDDC | 0.26 to 0.30 V | 14.8 MHz/V | 23.8 MHz/V | 12.6 MHz/V |
+| VDD12 | 50 mV either side | -5.57 MHz/V | -1.98 MHz/V | -4.18 MHz/V |
+| IBIAS | 36 to 44 uA | 0.215 MHz/uA | 0.216 MHz/uA | 0.187 MHz/uA |
+
+VTUNE's gain at code 0 is steepest near 0.4 V, 211 to 221 MHz/V over 0.3 to 0.5 V at the three corners, and falls to 1.2 to 2.0 MHz/V between 0.8 and 0.9 V (tune bench), so a noisy VTUNE matters most in the lower half of its range. The two clock buffers neutralise each other's Miller charge, which keeps VDD12 pushing low (see the note on VDD12 pushing from the clock buffers).
+
+The phase-noise estimate at fast, the worst corner, reads -119.34 dBc/Hz at code 0 and VTUNE 0.50 V (model bench at fast in the same run). Its terms at that point are listed below.
 
 | Term | dBc/Hz at 2.5 MHz |
 |---|---|
-| Leeson, noise at the carrier | -119.76 |
-| Varactor gates, each its own | -132.07 |
-| Varactor shared level | -147.48 |
-| Pair gates, own and bias together | -133.81 |
-| Array switch nodes | -147.0 |
-| Common source | -160.3 |
-| All frequency-modulation terms | -129.69 |
+| Leeson, noise at the carrier | -119.78 |
+| Varactor gates, each its own | -131.85 |
+| Varactor shared level | -152.08 |
+| Pair gates, own and bias together | -133.70 |
+| Array switch nodes | -146.91 |
+| Common source | -160.19 |
+| All frequency-modulation terms | -129.56 |
 
 ### 4.3 Model
 
-The model of "skavco frequency and phase-noise model" takes the tank's capacitance per bit, the varactor's C-V, the harmonics of the steady swing, the core power and the noise at the tank's port from block simulations of the extracted core at each corner. It is checked against 16 transients of the analog top at VTUNE = 0.55 V. The figures at each corner are given below (`signoff sim signoff/skavco.toml model --corner tt,slow,fast`, run by `make model-record`).
+The model of "skavco frequency and phase-noise model" takes the tank's capacitance per bit, the varactor's C-V, the harmonics of the steady swing, the core power and the noise at the tank's port and at every node that moves the frequency from block simulations of the extracted core at each corner. It is checked against 16 transients of the analog top at VTUNE = 0.55 V. The figures at each corner are given below (model bench in the sign-off run; `make model-record` runs the same bench).
 
-| Corner | Worst frequency error | Phase noise at 2.5 MHz, worst code | Figure of merit, worst code | Noise factor | Loaded Q | Differential amplitude | Core power |
-|---|---|---|---|---|---|---|---|
-| tt | 0.32% (code 0) | -119.9 dBc/Hz (code 0) | 187.4 dBc/Hz | 4.0 dB | 5.34 | 0.603 V | 0.193 mW |
-| slow | 0.50% (code 0) | -120.2 dBc/Hz (code 0) | 188.2 dBc/Hz | 4.1 dB | 5.41 | 0.561 V | 0.172 mW |
-| fast | 0.24% (code 0) | -119.6 dBc/Hz (code 0) | 186.7 dBc/Hz | 3.9 dB | 5.32 | 0.643 V | 0.215 mW |
+| Corner | Worst frequency error | Phase noise at 2.5 MHz, worst point | Leeson term | Frequency-modulation terms | Figure of merit, worst code | Noise factor, code 0 | Loaded Q, code 0 | Differential amplitude | Core power |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.269% (code 0) | -119.81 dBc/Hz (code 0, 0.50 V) | -120.24 dBc/Hz | -130.04 dBc/Hz | 187.29 dBc/Hz | 3.73 dB | 5.38 | 0.598 V | 0.190 mW |
+| slow | 0.455% (code 0) | -120.01 dBc/Hz (code 0, 0.50 V) | -120.44 dBc/Hz | -130.31 dBc/Hz | 187.90 dBc/Hz | 3.90 dB | 5.40 | 0.556 V | 0.171 mW |
+| fast | 0.141% (code 0) | -119.34 dBc/Hz (code 0, 0.50 V) | -119.78 dBc/Hz | -129.56 dBc/Hz | 186.46 dBc/Hz | 3.61 dB | 5.28 | 0.636 V | 0.213 mW |
 
-The phase noise is a Leeson estimate whose noise factor comes from .noise at the pair's DC point and at its zero crossing, with every device counted as if that point held for the whole cycle, so it errs high. ngspice has no periodic noise analysis. The loaded Q includes the switches and the footer through the energy balance of the steady swing.
+The phase noise is a Leeson estimate whose noise factor comes from .noise at the pair's DC point and at its zero crossing, with every device counted as if that point held for the whole cycle, plus the frequency-modulation terms, each a node's noise density at the offset times the frequency's sensitivity to that node. It errs high, and ngspice has no periodic noise analysis. The loaded Q includes the switches and the footer through the energy balance of the steady swing.
 
 ### 4.4 Model record over the rail and temperature
 
-`make model-record` runs the model bench at tt across VDDC and temperature, outside CI. The table below gives the model's tuning span over the 16 codes and VTUNE from 0.2 to 0.9 V, its worst phase-noise estimate over the same points, and its error against the 16 transients at VTUNE = 0.55 V. "skavco model record" holds the same run with the three corners.
+`make model-record` runs the model bench at tt across VDDC and temperature, outside CI. The table below gives the model's tuning span over the 16 codes and VTUNE from 0.2 to 0.9 V, its worst phase-noise estimate over the same points with every frequency-modulation term, and its error against the 16 transients at VTUNE = 0.55 V. "skavco model record" holds the same run with the three corners.
 
 | VDDC | Temperature | Lowest | Highest | Phase noise at 2.5 MHz, worst | Model error, worst code |
 |---|---|---|---|---|---|
-| 0.26 V | 27 C | 2.229 GHz | 2.599 GHz | -119.2 dBc/Hz | 0.22% |
-| 0.28 V | -20 C | 2.225 GHz | 2.592 GHz | -120.4 dBc/Hz | 0.49% |
-| 0.28 V | 27 C | 2.229 GHz | 2.598 GHz | -119.7 dBc/Hz | 0.32% |
-| 0.28 V | 85 C | 2.233 GHz | 2.605 GHz | -119.1 dBc/Hz | 0.14% |
-| 0.30 V | 27 C | 2.229 GHz | 2.598 GHz | -120.2 dBc/Hz | 0.43% |
+| 0.26 V | 27 C | 2.193 GHz | 2.575 GHz | -119.3 dBc/Hz | 0.18% |
+| 0.28 V | -20 C | 2.188 GHz | 2.569 GHz | -120.3 dBc/Hz | 0.42% |
+| 0.28 V | 27 C | 2.194 GHz | 2.575 GHz | -119.8 dBc/Hz | 0.27% |
+| 0.28 V | 85 C | 2.200 GHz | 2.581 GHz | -119.2 dBc/Hz | 0.09% |
+| 0.30 V | 27 C | 2.195 GHz | 2.575 GHz | -120.3 dBc/Hz | 0.36% |
 
-The model's pushing at code 8 is under 12 MHz/V at tt over that range, because the class-D swing moves the varactor's large-signal capacitance only a little. The tune bench's transistors are not run at these points.
+The model's own pushing at code 8 reads -49 to -56 MHz/V over that range. It counts only the swing's effect on the varactor's large-signal capacitance and on the harmonics, while VDDC also moves the tank's DC level against the varactor's gates, and the report bench's transistors read +14.8 MHz/V at tt (section 4.2). The transistor figure is the one to budget with.
 
 ## 5. Power-down and wake-up timing
 
-With PD high the footer is off, the pair's gates are pulled to VSS, the IBIAS path is open, the varactor bias is off, the buffers are disabled with their outputs low, and the sequencer's clock gate is closed, so REFCLK may keep running. PD acts asynchronously, and the stress rows of section 4 include power-down entry while the core oscillates. In power-down the macro draws 0.618 uA at fast with REFCLK running (row power_down_current), of which the sequencer's routed cells take 0.33 uA, and 0.011 uA at tt (`signoff sim signoff/skavco.toml pdown --corner tt`).
+With PD high the footer is off, the pair's gates are pulled to VSS, the IBIAS path is open, the varactor bias is off, the buffers are disabled with their outputs low, and the sequencer's clock gate is closed, so REFCLK may keep running. PD acts asynchronously, and the stress rows of section 4 include power-down entry while the core oscillates. In power-down the macro draws 0.701 uA at fast with REFCLK running (row power_down_current): 0.136 uA from VDDC, 0.538 uA from VDD12 and 0.027 uA into IBIAS.
 
 After PD falls, IBIAS charges the bias node, the gates follow through Rg, and the tank grows from its own noise to its final amplitude. The sequencer's reset is released through two flops on REFCLK, and its count then raises BUF_EN and, two cycles later, READY. The events below are measured from the fall of PD, and every run in the table simulates the extracted core.
 
 | Event | Time after PD falls | Condition | Run |
 |---|---|---|---|
-| bias node within 2% of its final value | 76.56 ns | slow, code 15, VTUNE 0.2 V | `signoff sim signoff/skavco.toml wake --corner slow --samples 0 -j 1` |
+| bias node within 2% of its final value | 82.18 ns | slow, code 15, VTUNE 0.2 V | sign-off run, bench wake |
 | tank at 90% of its final amplitude | row wake_up, section 4 | slow, code 15, VTUNE 0.2 V | sign-off run |
-| gates' mean over a period within 2% of its final value | 194.01 ns | slow, code 15, VTUNE 0.2 V | `signoff sim signoff/skavco.toml wake --corner slow --samples 0 -j 1` |
-| BUF_EN rises | 422.92 ns, 14th rising REFCLK edge | tt, code 8, VTUNE 0.55 V, PD falling while REFCLK is high | `signoff sim signoff/skavco.toml func --corner tt -j 1` |
-| READY rises | 485.42 ns, 16th rising REFCLK edge | tt, code 8, VTUNE 0.55 V, PD falling while REFCLK is high | `signoff sim signoff/skavco.toml func --corner tt -j 1` |
+| gates' mean over a period within 2% of its final value | 209.62 ns | slow, code 15, VTUNE 0.2 V | sign-off run, bench wake |
+| BUF_EN rises | 422.92 ns, 14th rising REFCLK edge | tt, code 8, VTUNE 0.55 V, PD falling while REFCLK is high | sign-off run, bench func |
+| READY rises | 485.43 ns, 16th rising REFCLK edge | tt, code 8, VTUNE 0.55 V, PD falling while REFCLK is high | sign-off run, bench func |
 
 When PD falls while REFCLK is high, as in the function bench, the gate that PD closes on REFCLK at the pin opens into a high clock, and the synchroniser takes that rise as an edge. When PD falls while REFCLK is low, BUF_EN and READY rise one REFCLK period later, on the 15th and 17th rising edges. The wake bench raises BUF_EN through its 1 kohm input 423 ns after the release, the function bench's time at tt, so its buffers and dividers stay static through the growth, while the function bench lets the sequencer raise BUF_EN. The clock on CKP and CKN is valid once READY is high.
 
@@ -215,7 +225,7 @@ When PD falls while REFCLK is high, as in the function bench, the gate that PD c
 
 ### 6.1 Frequency against VTUNE
 
-The figure below shows the model's frequency of each of the 16 codes against VTUNE at tt, with the band of 2.36 to 2.52 GHz shaded. At the VTUNE ends the model's band edges lie within 0.7% of the tune bench's transistor figures (2.550 against 2.566 GHz at the slow corner's top, 2.298 against 2.298 GHz at the fast corner's bottom). The same curves at the other corners, supplies and temperatures are summed up in "skavco model record".
+The figure below shows the model's frequency of each of the 16 codes against VTUNE at tt, with the band of 2.36 to 2.52 GHz shaded. At the VTUNE ends the model's band edges lie within 0.6% of the tune bench's transistor figures (2.527 against 2.540 GHz at the slow corner's top, 2.263 against 2.257 GHz at the fast corner's bottom). The same curves at the other corners, supplies and temperatures are summed up in "skavco model record".
 
 ![Frequency against VTUNE](plots/frequency.png)
 
@@ -231,7 +241,7 @@ Figure 2. Start-up envelope at the slow corner. Run: `signoff sim signoff/skavco
 
 ### 6.3 Phase noise against offset
 
-The figure below shows the model's phase-noise estimate of the worst code (code 0) at each corner against offset, with the limit of -118 dBc/Hz at 2.5 MHz marked. It is a Leeson estimate from .noise at the pair's operating points, not a periodic noise analysis, so it holds the 1/f^2 region alone.
+The figure below shows the model's phase-noise estimate of the worst code (code 0) at each corner against offset, at that code's worst VTUNE, with the limit of -118 dBc/Hz at 2.5 MHz marked. It is the Leeson estimate from .noise at the pair's operating points plus the frequency-modulation terms from .noise of each node at each offset, not a periodic noise analysis.
 
 ![Phase noise against offset](plots/phase_noise.png)
 
@@ -239,7 +249,7 @@ Figure 3. Phase-noise estimate against offset, worst code at tt, slow and fast. 
 
 ### 6.4 Layout
 
-The figure below shows the drawn core, 18209 um2, with the tank's axis vertical, TANKP on the left and TANKN on the right. From the top edge down it holds the coil connections and the footer's MIM, the footer, the pair, the gate buses, the coupling MIMs, the varactors and fixed MIMs, the array and a logic row, with the pins along the bottom edge.
+The figure below shows the drawn core, 18293 um2, with the tank's axis vertical, TANKP on the left and TANKN on the right. From the top edge down it holds the coil connections and the footer's MIM, the footer, the pair, the gate buses, the coupling MIMs, the varactors and fixed MIMs, the array and a logic row, with the pins along the bottom edge.
 
 ![Layout of the drawn core](core_layout.png)
 

@@ -80,42 +80,42 @@ Each run of the bench simulates the blocks below at its corner, in the order giv
 | Deck | Circuit | Analysis | Parameters |
 |---|---|---|---|
 | `benches/model/tank.sp` | analog top (extracted core, coil, buffers) with its divider loads, at the DC point with PD low | .ac at 2.44 GHz, differential at codes 0, 1, 2, 4, 8 and over VTUNE at code 8, common-mode at 4.88 GHz | C0, dC_k, conductance steps, Cvar(VTUNE), r, common-mode capacitance |
-| `benches/model/tran.sp` | analog top with its divider loads, code 8, VTUNE 0.55 V | 120 ns transient from near steady state, last 15 ns read, core current and swing within 0.5% between its halves | harmonic amplitudes, A, core power, the pair's zero-crossing point |
+| `benches/model/tran.sp` | analog top with its divider loads, code 8, VTUNE 0.55 V | 30 ns transient from near steady state with every gate at its level, last 15 ns read, core current and swing within 0.5% between its halves | harmonic amplitudes, A, core power, the pair's zero-crossing point |
 | `benches/model/noise.sp` | as tank.sp, at the DC point and at the zero-crossing point | .noise at 2.44 GHz | noise current across the port |
 | `benches/model/fm.sp` | as tank.sp, at the DC point | .noise from 100 kHz to 10 MHz on each node of section 1.4 and each pair's difference | v_n of each node |
 | `benches/model/hold.sp` | as tank.sp, with one node held a step either side | .ac at 2.44 GHz, gates at code 8 over VTUNE, other nodes at codes 0 and 15 | held varactor curves, capacitance slopes |
-| `benches/model/check.sp` | analog top with its divider loads, every code, VTUNE 0.55 V | 26 ns transients from near steady state, last 9.9 ns read | the transistors' frequency |
+| `benches/model/check.sp` | analog top with its divider loads, every code, VTUNE 0.55 V | 16 ns transients from near steady state with every gate at its level, last 9.9 ns read | the transistors' frequency |
 
 ## 3. Agreement and estimates at the corners
 
 ### 3.1 Phase noise with the frequency-modulation terms
 
-The terms below come from `signoff sim signoff/skavco.toml noise --corner fast` on the extracted core, at its worst point, code 0 with VTUNE = 0.70 V. The gates' sensitivities there are -53.7 and -53.9 MHz/V, and their noise at 2.5 MHz is 45.6 nV/sqrt(Hz) each and 52.4 nV/sqrt(Hz) between them.
+The terms below come from the model bench at fast in the clean-clone sign-off run, on the extracted core, at its worst point, code 0 with VTUNE = 0.50 V. The gates' sensitivities there are -69.3 and -69.5 MHz/V, and their noise at 2.5 MHz is 9.2 nV/sqrt(Hz) each and 13.0 nV/sqrt(Hz) between them.
 
 | Term | At 2.5 MHz |
 |---|---|
-| Leeson | -119.48 dBc/Hz |
-| Varactor gates, each its own | -121.98 dBc/Hz |
-| Varactor shared level | -121.82 dBc/Hz |
-| Pair gate bias | -125.65 dBc/Hz |
-| Common source | -153.83 dBc/Hz |
-| Array switch nodes | -146.65 dBc/Hz |
-| Frequency-modulation terms together | -118.05 dBc/Hz |
-| Total | -115.70 dBc/Hz |
+| Leeson | -119.78 dBc/Hz |
+| Varactor gates, each its own | -131.85 dBc/Hz |
+| Varactor shared level | -152.08 dBc/Hz |
+| Pair gates, own and bias together | -133.70 dBc/Hz |
+| Common source | -160.19 dBc/Hz |
+| Array switch nodes | -146.91 dBc/Hz |
+| Frequency-modulation terms together | -129.56 dBc/Hz |
+| Total | -119.34 dBc/Hz |
 
-The total misses the specification's -118 dBc/Hz at fast. The varactor bias sets it, and the architecture's section on frequency noise from the bias networks rebuilds that bias.
+The frequency-modulation terms together stay under -126 dBc/Hz at every corner (-130.04 at tt, -130.31 at slow), and the Leeson term sets the total. At slow the shared level's term is folded into the gates' own, because its noise there is anti-correlated with theirs.
 
-### 3.2 Record with the Leeson term alone
+### 3.2 Agreement and estimate at each corner
 
-The figures below come from `signoff sim signoff/skavco.toml model --corner tt,slow,fast`, run by `make model-record`, on the extracted core. The worst frequency error is over the 16 codes at VTUNE = 0.55 V. The model reads low at code 0 and its error shrinks code by code to under 0.05% at code 15 at every corner. The phase noise is the worst code's at 2.5 MHz. The record was made before the frequency-modulation terms and holds the Leeson term alone.
+The figures below come from the model bench at the three corners in the same run, on the extracted core. The worst frequency error is over the 16 codes at VTUNE = 0.55 V. The phase noise is that of the worst code and VTUNE at 2.5 MHz, with every term.
 
-| Corner | Worst frequency error | Phase noise, worst code | Figure of merit, worst code | F, worst code | Loaded Q, worst code | Amplitude | Core power |
+| Corner | Worst frequency error | Phase noise, worst point | Figure of merit, worst code | F, code 0 | Loaded Q, code 0 | Amplitude | Core power |
 |---|---|---|---|---|---|---|---|
-| tt | 0.32% (code 0) | -119.9 dBc/Hz (code 0) | 187.4 dBc/Hz | 4.0 dB | 5.34 | 0.603 V | 0.193 mW |
-| slow | 0.50% (code 0) | -120.2 dBc/Hz (code 0) | 188.2 dBc/Hz | 4.1 dB | 5.41 | 0.561 V | 0.172 mW |
-| fast | 0.24% (code 0) | -119.6 dBc/Hz (code 0) | 186.7 dBc/Hz | 3.9 dB | 5.32 | 0.643 V | 0.215 mW |
+| tt | 0.269% (code 0) | -119.81 dBc/Hz (code 0, 0.50 V) | 187.29 dBc/Hz | 3.73 dB | 5.38 | 0.598 V | 0.190 mW |
+| slow | 0.455% (code 0) | -120.01 dBc/Hz (code 0, 0.50 V) | 187.90 dBc/Hz | 3.90 dB | 5.40 | 0.556 V | 0.171 mW |
+| fast | 0.141% (code 0) | -119.34 dBc/Hz (code 0, 0.50 V) | 186.46 dBc/Hz | 3.61 dB | 5.28 | 0.636 V | 0.213 mW |
 
-The specification's limits are 1.5% for the frequency error and -118 dBc/Hz for the phase noise at the worst corner, and the stretch goal for the figure of merit is 188 dBc/Hz at tt. The figure of merit misses that goal at tt by 0.6 dB with this noise factor. The noise factor of the pair alone, 1 + gamma with gamma from the same .noise referred to the pair's transconductance, read 2.4 dB at every corner in runs of an earlier version of the bench, which were not kept, which would put the estimate near -121.5 dBc/Hz and the figure of merit near 189 at tt. The model keeps the larger noise factor, which counts every device.
+The specification's limits are 1.5% for the frequency error and -118 dBc/Hz for the phase noise at the worst corner, and the stretch goal for the figure of merit is 188 dBc/Hz at tt. The figure of merit misses that goal at tt by 0.7 dB with this noise factor. The noise factor of the pair alone, 1 + gamma with gamma from the same .noise referred to the pair's transconductance, read 2.4 dB at every corner in runs of an earlier version of the bench, which were not kept, which would put the figure of merit near 189 at tt. The model keeps the larger noise factor, which counts every device.
 
 Code 0 is the worst code at every corner, because its tank has the least capacitance for the same loss, and so the lowest Q.
 

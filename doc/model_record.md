@@ -2,14 +2,14 @@
 
 # skavco model record
 
-The model bench was run at the three corners and at tt across the rail and temperature ranges (`make model-record`). Frequencies span the 16 codes and VTUNE from 0.2 to 0.9 V, the phase noise is the worst over the same points, and the figure of merit, the model's error and the worst code are those of the bench's own figures at VTUNE = 0.55 V. The phase noise is an estimate from .noise, not from a periodic noise analysis.
+The model bench was run at the three corners and at tt across the rail and temperature ranges (`make model-record`). Frequencies span the 16 codes and VTUNE from 0.2 to 0.9 V, the phase noise, with its frequency-modulation terms, and the figure of merit are the worst over the same points, with the worst code among them, and the model's error is that at VTUNE = 0.55 V. The phase noise is an estimate from .noise, not from a periodic noise analysis.
 
-| Corner | VDDC (V) | Temperature (C) | Lowest (GHz) | Highest (GHz) | Phase noise at 2.5 MHz, worst (dBc/Hz) | Worst code at mid tune | FOM, worst code (dBc/Hz) | Model error, worst code (%) | Pushing, code 8 (MHz/V) |
+| Corner | VDDC (V) | Temperature (C) | Lowest (GHz) | Highest (GHz) | Phase noise at 2.5 MHz, worst (dBc/Hz) | Worst code | FOM, worst code (dBc/Hz) | Model error, worst code (%) | Pushing, code 8 (MHz/V) |
 |---|---|---|---|---|---|---|---|---|---|
-| fast | 0.30 | 85 | 2.298 | 2.649 | -119.3 | 0 | 186.7 | 0.24 | 20.3 |
-| slow | 0.26 | -20 | 2.171 | 2.550 | -120.1 | 0 | 188.2 | 0.50 | -29.6 |
-| tt | 0.26 | 27 | 2.229 | 2.599 | -119.2 | 0 | 187.5 | 0.22 | 3.7 |
-| tt | 0.28 | -20 | 2.225 | 2.592 | -120.4 | 0 | 187.9 | 0.49 | -4.2 |
-| tt | 0.28 | 27 | 2.229 | 2.598 | -119.7 | 0 | 187.4 | 0.32 | 2.7 |
-| tt | 0.28 | 85 | 2.233 | 2.605 | -119.1 | 0 | 186.8 | 0.14 | 11.1 |
-| tt | 0.30 | 27 | 2.229 | 2.598 | -120.2 | 0 | 187.3 | 0.43 | 2.0 |
+| fast | 0.30 | 85 | 2.263 | 2.626 | -119.3 | 0 | 186.5 | 0.14 | -50.3 |
+| slow | 0.26 | -20 | 2.132 | 2.527 | -120.0 | 0 | 187.9 | 0.46 | -54.4 |
+| tt | 0.26 | 27 | 2.193 | 2.575 | -119.3 | 0 | 187.4 | 0.18 | -55.7 |
+| tt | 0.28 | -20 | 2.188 | 2.569 | -120.3 | 0 | 187.7 | 0.42 | -54.6 |
+| tt | 0.28 | 27 | 2.194 | 2.575 | -119.8 | 0 | 187.3 | 0.27 | -52.7 |
+| tt | 0.28 | 85 | 2.200 | 2.581 | -119.2 | 0 | 186.8 | 0.09 | -49.4 |
+| tt | 0.30 | 27 | 2.195 | 2.575 | -120.3 | 0 | 187.2 | 0.36 | -49.3 |

@@ -63,3 +63,30 @@ The rest cannot come from shorter windows without moving a figure by more than 0
 ## Clean-clone run after the rebuild
 
 A clean clone of the landing with the rebuilt varactor bias, the pair's megohm gate feeds and the merged extraction ran `.ci/run` on 8 cores with an empty HOME from 20:08 UTC. It took 3802 s of wall time and 25794 s of user plus 214 s of system CPU time (`/usr/bin/time` around `.ci/run`), about 7.2 CPU-hours. The spec check of `signoff/skavco.toml` took 3452 s and its three faults 204 s; it ended SIGNOFF OPEN, and `signoff/core.toml` ended SIGNOFF PASS. The longest runs were the tune bench, about 14 to 15 minutes a corner, and the model bench at each corner. The run is over both the 30 minutes and the 3.5 CPU-hours aimed at, which stay on the pending list.
+
+## Gates started at their levels, shorter runs and a faster machine
+
+The next changes kept every code, corner, seed and row.
+
+- Every pair and varactor gate of the tune, report, model, sweep and power benches now starts at its own level (note on benches started with the gates off their levels), so frequency and swing settle within 4 ns. At tt the tune bench's frequencies over 7.5 to 11.5 ns and over 12 to 16 ns then agreed within 2.6 ppm in all 38 runs. Each tune and model check run is 16 ns long and read from 7 ns, in place of 32 ns read from 23 ns. The model's own transient is 30 ns in place of 120 ns. The report bench's mid-tune run is 30 ns and its eight step runs 16 ns, and it leaves the band edges to the tune bench. The power runs are 48 ns, read over 8 to 48 ns. A 12 ns tune run at slow kept every frequency within 10 kHz but moved the divider's figures (div_ratio 0.49938), so the runs stay at 16 ns.
+- The function bench steps at up to 8 ps with reltol 1e-3. Its row reads the divide ratio, 0.50000 either way, and at tt f_tank_ghz read 2.34656 against 2.35404 at 4 ps. The stress bench at 8 ps moved the pair's peaks by 0.6 to 0.8% and stays at 4 ps.
+- The wake bench steps at up to 10 ps and holds its tank noise for 80 ps, with the noise's deviation raised to make up the hold's sinc loss at the carrier. On the nominal die at slow it read t90 165.35 ns and 0.5314 V against 166.83 ns and 0.5310 V, in about 30% less time.
+
+Running one tune transient with 4 and with 8 simulations side by side on the 8 cores took 28.5 s and 37 to 39 s of user time, so a run's CPU time grows about 1.3 times when every core is busy.
+
+A clean clone of the present design ran `.ci/run` with an empty HOME on this machine (8 cores, AMD EPYC) from 00:35 UTC on 2026-12-25. It took 1107 s of wall time and 6856 s of user plus 84 s of system CPU time (`/usr/bin/time` around `.ci/run`), 1.93 CPU-hours. The runs' own durations in the sign-off's logs (each log's command file to its log) add up to 6940 s. The spec check of `signoff/skavco.toml` took 922 s and its three faults 82 s. Both aims, 30 minutes and 3.5 CPU-hours, are met in this run.
+
+| Bench | Runs | Sum of run times (s) |
+|---|---|---|
+| wake | 23 | 2486 |
+| tune | 3 | 1215 |
+| stress | 3 | 970 |
+| model | 3 | 744 |
+| func | 3 | 680 |
+| report | 3 | 291 |
+| fault coil_half_loss_doubled | 3 | 163 |
+| every other bench and fault | | 391 |
+
+The five longest runs were the tune bench at fast, tt and slow (419, 405 and 390 s) and the stress bench at tt and fast (337 and 322 s).
+
+This machine is not the one of the earlier runs. Benches whose decks did not change ran 1.7 to 2.9 times faster here than in the clean-clone run after the rebuild (startup 66 to 39 s, flow 114 to 50 s, pdown 101 to 35 s), so part of the gain is the machine's. Scaled by those ratios, the same run would take about 12000 to 20000 CPU seconds on the earlier machine, 3.3 to 5.6 CPU-hours, around and over the 3.5 aimed at. That scaling is an estimate; the present design was not run on the earlier machine.
