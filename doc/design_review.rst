@@ -331,8 +331,10 @@ CORNER`` on the extracted core.
        10.8 um fixed MIMs.
      - Bench tune in the clean-clone sign-off run: least overlap 45.7,
        40.7 and 38.7 MHz at slow, tt and fast. Code 15 spans 2.39 LSB at
-       slow against 2.5 asked, listed as open. The overlap row comes with
-       the calibration.
+       slow against 2.5 asked, listed as open. A higher varactor gate level
+       reached 2.55 LSB but pushed the tank by 59 MHz/V of VDD12 at slow
+       and was not kept (note on the varactor range at slow). The overlap
+       row comes with the calibration.
    * - R15
      - The power bench passed a dead oscillator, which idles near 0.14 mW.
      - low

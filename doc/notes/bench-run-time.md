@@ -89,4 +89,6 @@ A clean clone of the present design ran `.ci/run` with an empty HOME on this mac
 
 The five longest runs were the tune bench at fast, tt and slow (419, 405 and 390 s) and the stress bench at tt and fast (337 and 322 s).
 
+A clean clone of the next landing, whose power-down bench goes straight to gmin stepping, ran `.ci/run` from 01:37 UTC while other simulations of about three cores shared the machine. It took 1370 s of wall time and 7343 s of user CPU time, ended the same way and read every row's figure the same to five digits. Its times are not a measure of the sign-off alone.
+
 This machine is not the one of the earlier runs. Benches whose decks did not change ran 1.7 to 2.9 times faster here than in the clean-clone run after the rebuild (startup 66 to 39 s, flow 114 to 50 s, pdown 101 to 35 s), so part of the gain is the machine's. Scaled by those ratios, the same run would take about 12000 to 20000 CPU seconds on the earlier machine, 3.3 to 5.6 CPU-hours, around and over the 3.5 aimed at. That scaling is an estimate; the present design was not run on the earlier machine.
