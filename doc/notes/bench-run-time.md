@@ -91,4 +91,6 @@ The five longest runs were the tune bench at fast, tt and slow (419, 405 and 390
 
 A clean clone of the next landing, whose power-down bench goes straight to gmin stepping, ran `.ci/run` from 01:37 UTC while other simulations of about three cores shared the machine. It took 1370 s of wall time and 7343 s of user CPU time, ended the same way and read every row's figure the same to five digits. Its times are not a measure of the sign-off alone.
 
+A clean clone of the landing after it, which changed only documents and the text of the open items, ran `.ci/run` from 02:04 UTC on the otherwise idle machine. It took 1126 s of wall time and 6870 s of user plus 88 s of system CPU time, 1.93 CPU-hours, and its runs' durations add up to 6967 s. It ended SIGNOFF OPEN with 29 of 30 rows met and the same figures, only stress_buffer open, three faults caught, and `signoff/core.toml` SIGNOFF PASS.
+
 This machine is not the one of the earlier runs. Benches whose decks did not change ran 1.7 to 2.9 times faster here than in the clean-clone run after the rebuild (startup 66 to 39 s, flow 114 to 50 s, pdown 101 to 35 s), so part of the gain is the machine's. Scaled by those ratios, the same run would take about 12000 to 20000 CPU seconds on the earlier machine, 3.3 to 5.6 CPU-hours, around and over the 3.5 aimed at. That scaling is an estimate; the present design was not run on the earlier machine.
