@@ -88,7 +88,7 @@ let steady = 1
 foreach c 0 15
   alterparam code = $c
   reset
-  * the gates' own levels, with the gates and the tank held
+  * the gates' own DC levels; the operating point does not apply .ic
   op
   let level_pair = v(xdut.xcore.bias)
   let level_var  = v(xdut.xcore.xvar_vgb)

@@ -84,8 +84,7 @@ Xdivn  ckn  divn  vdd12  0  tspc
 * A 4 ps step reads a code about 2 MHz away from a 2 ps step, at half the
 * run time.
 * Each gate's DC level comes from an operating point at the run's own code
-* and tuning, with the gates held at the previous levels by the .ic above;
-* the 2.4 Mohm and 30 Mohm feeds then draw too little to move the levels.
+* and tuning, which does not apply the .ic above.
 .control
 set wr_singlescale
 set wr_vecnames
