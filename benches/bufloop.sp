@@ -25,14 +25,17 @@ RTANKN tank_drv tankn  10
 * ----------------------------------------------------------------------------
 * Buffer with the loop open at the feedback resistor
 * ----------------------------------------------------------------------------
-XDUT   tank  gate  fb  ckp  en  vbuf  0  first  partner  buffer_core
+XDUT   tank  gate  fb  ckp  en  vbuf  0  gaten  buffer_core
 VINJ   gate  fb    dc 0  ac 1
 IINJ   0     gate  dc 0  ac 0
 XDIV   ckp   qp    vdiv  0  tspc
 
-* the other buffer, closed, whose first inverter's output neutralises this
-* one's gate and takes this one's in turn, so the loop sees both MIMs
-XPART  tankn gaten gaten ckn en vbuf 0  partner  first  buffer_core
+* the other buffer, closed, whose neutralising MIM reaches this one's gate
+* and takes this one's in turn, so the loop sees both MIMs, each gate with
+* the wire between the buffers
+XPART  tankn gaten gaten ckn en vbuf 0  gate  buffer_core
+CWP    gate  0  5f
+CWN    gaten 0  5f
 XDIVN  ckn   qn    vdiv  0  tspc
 
 * ----------------------------------------------------------------------------

@@ -74,10 +74,10 @@ save v(xdut.tankp) v(xdut.tankn) v(xdut.xcore.gatep) v(xdut.xcore.gaten)
 + v(xdut.xcore.xarray_gate1) v(xdut.xcore.xarray_sw1p) v(xdut.xcore.xarray_sw1n)
 + v(xdut.xcore.xarray_gate2) v(xdut.xcore.xarray_sw2p) v(xdut.xcore.xarray_sw2n)
 + v(xdut.xcore.xarray_gate3) v(xdut.xcore.xarray_sw3p) v(xdut.xcore.xarray_sw3n)
-+ v(xdut.xbufp.gate) v(xdut.firstp) v(xdut.xbufp.x1.head) v(xdut.xbufp.x1.foot)
++ v(xdut.bufgatep) v(xdut.xbufp.x1.out1) v(xdut.xbufp.x1.head) v(xdut.xbufp.x1.foot)
 + v(xdut.xbufp.x1.tie) v(xdut.xbufp.x1.enb) v(xdut.xbufp.x1.active) v(xdut.xbufp.x1.comp)
 + v(xdut.xbufp.x1.nor) v(xdut.xbufp.x1.head2) v(xdut.xbufp.x1.drive)
-+ v(xdut.xbufn.gate) v(xdut.firstn) v(xdut.xbufn.x1.head) v(xdut.xbufn.x1.foot)
++ v(xdut.bufgaten) v(xdut.xbufn.x1.out1) v(xdut.xbufn.x1.head) v(xdut.xbufn.x1.foot)
 + v(xdut.xbufn.x1.tie) v(xdut.xbufn.x1.enb) v(xdut.xbufn.x1.active) v(xdut.xbufn.x1.comp)
 + v(xdut.xbufn.x1.nor) v(xdut.xbufn.x1.head2) v(xdut.xbufn.x1.drive)
 + v(ckp) v(ckn) v(buf_en) v(pd) v(vdd12)
@@ -145,8 +145,8 @@ set second = ( $second zero )
 let buf = 0
 let input = 0
 foreach side p n
-  let gate   = v(xdut.xbuf{$side}.gate)
-  let out1   = v(xdut.first{$side})
+  let gate   = v(xdut.bufgate{$side})
+  let out1   = v(xdut.xbuf{$side}.x1.out1)
   let head   = v(xdut.xbuf{$side}.x1.head)
   let foot   = v(xdut.xbuf{$side}.x1.foot)
   let tie    = v(xdut.xbuf{$side}.x1.tie)

@@ -12,8 +12,8 @@ Xcoil  tankp  tankn  vddc  coil
 * ----------------------------------------------------------------------------
 * Buffers
 * ----------------------------------------------------------------------------
-Xbufp  tankp  ckp  buf_en  vdd12  vss  firstp  firstn  buffer
-Xbufn  tankn  ckn  buf_en  vdd12  vss  firstn  firstp  buffer
+Xbufp  tankp  ckp  buf_en  vdd12  vss  bufgaten  bufgatep  buffer
+Xbufn  tankn  ckn  buf_en  vdd12  vss  bufgatep  bufgaten  buffer
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
@@ -24,4 +24,8 @@ Cw_coiln  tankn  vss  15f
 Cw_ckp    ckp    vss  5f
 Cw_ckn    ckn    vss  5f
 Cw_buf_en buf_en vss  5f
+* each buffer's neutralising MIM reaches the other buffer's gate across the
+* 43 um between the tank pins
+Cw_bufgatep  bufgatep  vss  5f
+Cw_bufgaten  bufgaten  vss  5f
 .ends analog

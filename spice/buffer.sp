@@ -7,9 +7,8 @@
 * ----------------------------------------------------------------------------
 * The feedback resistor returns to fb, so the stability testbench can break
 * the loop between fb and gate while the product ties them together below.
-* out1 is the first inverter's output, and partner is the other buffer's,
-* which swings in antiphase to this one's and so in phase with this gate.
-.subckt buffer_core tank gate fb out en vdd12 vss out1 partner
+* cross is the other buffer's gate, which swings in antiphase to this gate.
+.subckt buffer_core tank gate fb out en vdd12 vss cross
 
 * coupling and self-bias
 * 50 fF keeps about 0.8 of the tank swing on the gate and loads the tank with
@@ -32,12 +31,13 @@ XMNA  active enb     vss   vss   sg13_lv_nmos  w=0.15u l=0.13u ng=1  ad=0.051p a
 * first inverter
 * The tank node rests at 0 V for half a period, so the gate spends half the
 * cycle only about 0.25 V below its mean. Only 1.5:1 keeps the trip point low
-* enough for the PMOS to pull out1 up at the slow corner. 4 um over 2.67 um
-* carries the other buffer's neutralising MIM on out1 at the band's top at
-* slow, where 3 um over 2 um left the divider stopped.
-XMP1  out1   gate    head  vdd12 sg13_lv_pmos  w=4u    l=0.13u ng=2  ad=0.76p  as=1.36p  pd=4.76u  ps=9.36u
-XMN1  out1   gate    foot  vss   sg13_lv_nmos  w=2.67u l=0.13u ng=2  ad=0.51p  as=0.91p  pd=3.43u  ps=6.7u
-* header 1.5 times MP1, so its drop stays small
+* enough for the PMOS to pull out1 up at the slow corner. 5 um over 3.33 um
+* carries the neutralising MIM on out1, and the other gate its wire, at the
+* band's top at slow, where 3 um over 2 um stopped the divider with the MIM
+* alone and 4 um over 2.67 um with 5 fF more on each gate.
+XMP1  out1   gate    head  vdd12 sg13_lv_pmos  w=5u    l=0.13u ng=2  ad=0.95p  as=1.7p   pd=5.76u  ps=11.36u
+XMN1  out1   gate    foot  vss   sg13_lv_nmos  w=3.33u l=0.13u ng=2  ad=0.63p  as=1.13p  pd=4.09u  ps=8.02u
+* header 1.2 times MP1, so its drop stays small
 XMPH  head   enb     vdd12 vdd12 sg13_lv_pmos  w=6u    l=0.13u ng=2  ad=1.14p  as=2.04p  pd=6.76u  ps=13.36u
 * footer 2 um, since a wider one pulled out1 below VSS through its gate
 * overlap when BUF_EN fell
@@ -57,11 +57,13 @@ XRT   tie    tank    vss  rhigh    w=0.5u  l=40u
 * Miller neutralisation
 * The first inverter swings out1 from rail to rail, so the charge that its
 * gate-drain capacitance draws from the gate grows with VDD12, and the tank
-* felt it as -12 MHz/V of VDD12 at tt. The other buffer's out1 swings by the
-* same amount with the same delay but in phase with this gate, so a MIM of
-* about MP1's and MN1's gate-drain capacitance from it returns that charge.
+* felt it as -12 MHz/V of VDD12 at tt. This out1 swings in phase with the
+* other buffer's gate, and that buffer's out1 in phase with this gate, with
+* the same delay, so a MIM of about the gate-drain capacitance from each
+* out1 to the other gate returns the charge. The MIM sits here, beside out1,
+* so that the wire between the buffers loads the other gate and not out1.
 * Minimum MIM, about 2 fF.
-XCN   gate   partner cap_cmim      w=1.14u l=1.14u
+XCN   cross  out1    cap_cmim      w=1.14u l=1.14u
 
 * input capacitance matching
 * The first inverter's gate looks lighter when disabled, because it loses
@@ -98,7 +100,7 @@ XMN4  out    drive   vss   vss   sg13_lv_nmos  w=2.5u  l=0.13u ng=1  ad=0.85p  a
 * ----------------------------------------------------------------------------
 * Buffer
 * ----------------------------------------------------------------------------
-* first is this buffer's first-inverter output, partner the other buffer's.
-.subckt buffer in out en vdd12 vss first partner
-X1    in    gate  gate  out   en    vdd12 vss   first partner buffer_core
+* gate is this buffer's input node, cross the other buffer's.
+.subckt buffer in out en vdd12 vss cross gate
+X1    in    gate  gate  out   en    vdd12 vss   cross buffer_core
 .ends buffer
