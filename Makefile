@@ -66,7 +66,8 @@ flow: build/flow/sequencer_logic.sp
 
 build/flow/sequencer_logic.sp: rtl/sequencer.sv $(wildcard flow/*) skavco/cell_netlist.py
 	rm -f $@
-	flow/run.sh build/flow
+	# The flow's own make fails when it inherits this make's job slots.
+	env -u MAKEFLAGS -u MFLAGS flow/run.sh build/flow
 	$(PYTHON) -m skavco.cell_netlist $(FLOW_RESULTS)/6_final.v --spef $(FLOW_RESULTS)/6_final.spef \
 	  --subckt sequencer_logic --ports pd refclk buf_en ready --supplies vdd12 vss --out $@
 
