@@ -295,17 +295,17 @@ CORNER`` on the extracted core.
        gates as nodes of their own then showed their 20 kohm feeds adding
        -122.8 dBc/Hz, so they are fed through 2.4 Mohm with the same bypass.
      - Rows phase_noise (model bench) and phase_noise_estimate (noise
-       bench). At fast the estimate reads -119.34 dBc/Hz at code 0 and
-       VTUNE 0.50 V: Leeson -119.78, varactor gates -131.85, shared level
-       -152.08, pair gates -133.70, array -146.91, common source -160.19,
-       all modulation terms together -129.56 dBc/Hz (clean-clone sign-off
+       bench). At fast the estimate reads -119.40 dBc/Hz at code 0 and
+       VTUNE 0.50 V: Leeson -119.83, varactor gates -131.94, shared level
+       -152.16, pair gates -133.79, array -147.00, common source -160.28,
+       all modulation terms together -129.65 dBc/Hz (clean-clone sign-off
        run).
    * - C1
      - Tt, code 0: each varactor gate's 100 kohm feed alone gave about
        -122 dBc/Hz.
      - high
      - Megohm feeds with a release bypass, as in R9.
-     - Term pn_fm_vargate_dbc of the model and noise benches, -131.85
+     - Term pn_fm_vargate_dbc of the model and noise benches, -131.94
        dBc/Hz at fast.
    * - R10
      - Slow: the varactor gates sat at 0.75 x VDD12, the tuning gain fell to
@@ -316,12 +316,17 @@ CORNER`` on the extracted core.
        0.43 V of VTUNE at every corner and moves 35 mV per volt of VDD12 at
        slow. The report bench prints VDD12 pushing, and a project row holds
        it to 10 MHz/V; the tune bench prints the gain ratio.
-     - Row vdd12_pushing. The clock buffers' first inverters drew a charge
+     - Row vdd12_pushing: 7.98, 4.43 and 5.00 MHz/V at tt, slow and fast
+       in the clean-clone sign-off run. The clock buffers' first inverters
+       drew a charge
        that grows with VDD12 through their gate-drain capacitance, -12.7
        MHz/V at tt. A minimum MIM from each buffer's first-inverter output
-       to the other buffer's gate neutralises it, and the first inverter is
-       4 um over 2.67 um to carry the MIM at the band's top at slow (note on
-       VDD12 pushing from the clock buffers). The gain ratio reads 105 to
+       to the other buffer's gate neutralises it. The MIM sits beside its
+       out1, the wire between the buffers loads the other gate with an
+       estimated 5 fF, and the first inverter is 5 um over 3.33 um to drive
+       the band's top at slow (notes on VDD12 pushing from the clock buffers
+       and on buffer drive at the band's top at slow). Twice that wire stops
+       the divider there, listed as open. The gain ratio reads 105 to
        193 against an aim of 5 and is listed as open.
    * - C2
      - Adjacent codes overlapped by about 10 MHz, too little for a
@@ -329,8 +334,8 @@ CORNER`` on the extracted core.
      - high
      - Varactor doubled (8 um, four fingers) and the band re-centred with
        10.8 um fixed MIMs.
-     - Bench tune in the clean-clone sign-off run: least overlap 45.7,
-       40.7 and 38.7 MHz at slow, tt and fast. Code 15 spans 2.39 LSB at
+     - Bench tune in the clean-clone sign-off run: least overlap 45.3,
+       40.3 and 40.1 MHz at slow, tt and fast. Code 15 spans 2.39 LSB at
        slow against 2.5 asked, listed as open. A higher varactor gate level
        reached 2.55 LSB but pushed the tank by 59 MHz/V of VDD12 at slow
        and was not kept (note on the varactor range at slow). The overlap
@@ -360,7 +365,7 @@ CORNER`` on the extracted core.
        are half as long or less, and the coil fault reruns the noise bench
        alone.
      - Note on bench run times: a clean-clone ``.ci/run`` on this machine
-       took 1107 s and 1.93 CPU-hours. Unchanged benches ran 1.7 to 2.9
+       took 1139 s and 1.99 CPU-hours. Unchanged benches ran 1.7 to 2.9
        times faster here than on the machine of the earlier runs, so the
        CPU aim would likely not hold there; listed as open.
    * - start_up_kick
@@ -396,6 +401,15 @@ CORNER`` on the extracted core.
        bypass: 13.3 and 8.1 mV above the level at the end of the function
        bench's run at tt. Rows function, wake_up and startup_margin in the
        sign-off run.
+   * - divide_every_code
+     - The tune bench printed the divide ratio of every code at both VTUNE
+       ends, but no row judged it, so a buffer that stopped the divider at
+       the band's top at slow passed the sign-off (seen with the first
+       neutralised buffer, divide ratio 0 at code 0 and VTUNE 0.2 V).
+     - medium
+     - Two project rows hold the least and greatest divide ratio of the
+       tune bench to 0.4975 and 0.5025 at every corner.
+     - Rows divide_every_code_low and divide_every_code_high.
    * - R11, R12, R13
      - The core's wiring resistance and its asymmetry are not in the
        capacitance-only extraction.

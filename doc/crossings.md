@@ -22,20 +22,20 @@ Each row below gives the figure that signoff judged at each crossing and its ver
 
 | Row | Limit | slow_cold | fast_hot_low | fast_cold_high | slow_fast_passives | fast_slow_passives |
 |---|---|---|---|---|---|---|
-| startup_margin | at least 2 | 2.6512 met | 2.3216 met | 2.9046 met | 2.473 met | 2.8714 met |
-| stress_vgs | at most 1.32 V | 0.78823 met | 0.58755 met | 0.71346 met | 0.7573 met | 0.68312 met |
-| stress_vds | at most 1.32 V | 0.56407 met | 0.54927 met | 0.66239 met | 0.59991 met | 0.61414 met |
-| stress_pair_gate_drain | at most 1.32 V | 0.78966 met | 0.58728 met | 0.71176 met | 0.75867 met | 0.68486 met |
-| stress_array | at most 1.32 V | 0.83719 met | 0.8327 met | 1.0393 met | 0.93434 met | 0.93864 met |
-| stress_varactor | at most 1.32 V | 0.82515 met | 0.58937 met | 0.72693 met | 0.78359 met | 0.68854 met |
-| stress_footer | at most 1.32 V | 0.86113 met | 0.85792 met | 1.0515 met | 0.95299 met | 0.95747 met |
-| stress_buffer | at most 1.32 V | 1.1908 met | 1.1445 met | 1.3842 missed | 1.2987 met | 1.273 met |
-| stress_amplitude | at least 0.5 V | 0.5314 met | 0.5191 met | 0.631 met | 0.573 met | 0.5816 met |
-| buffer_stability | at least 60 deg | 75.161 met | 77.526 met | 80.716 met | 78.093 met | 83.485 met |
-| power_down_current | at most 1 uA | 0.00056119 met | 0.59718 met | 0.026004 met | 0.0019643 met | 0.081415 met |
-| wake_up | at most 400 ns | 162.55 met | 67.11 met | 76.51 met | 87.45 met | 113.03 met |
-| wake_amplitude | at least 0.5 V | 0.5325 met | 0.5194 met | 0.6326 met | 0.5738 met | 0.5827 met |
-| tuning_rise | at least 0 MHz | 0.08 met | 0.11 met | 0.13 met | 0.11 met | 0.12 met |
+| startup_margin | at least 2 | 2.6297 met | 2.3006 met | 2.8772 met | 2.447 met | 2.8338 met |
+| stress_vgs | at most 1.32 V | 0.78821 met | 0.58749 met | 0.7101 met | 0.75736 met | 0.68321 met |
+| stress_vds | at most 1.32 V | 0.56405 met | 0.54875 met | 0.65714 met | 0.60121 met | 0.61326 met |
+| stress_pair_gate_drain | at most 1.32 V | 0.78969 met | 0.58728 met | 0.71169 met | 0.75869 met | 0.68481 met |
+| stress_array | at most 1.32 V | 0.83712 met | 0.83264 met | 1.0393 met | 0.93435 met | 0.9386 met |
+| stress_varactor | at most 1.32 V | 0.82506 met | 0.58935 met | 0.72718 met | 0.7836 met | 0.68804 met |
+| stress_footer | at most 1.32 V | 0.86114 met | 0.85793 met | 1.0515 met | 0.953 met | 0.95747 met |
+| stress_buffer | at most 1.32 V | 1.1905 met | 1.1459 met | 1.3845 missed | 1.2983 met | 1.2753 met |
+| stress_amplitude | at least 0.5 V | 0.5307 met | 0.5183 met | 0.6304 met | 0.5722 met | 0.5807 met |
+| buffer_stability | at least 60 deg | 76.164 met | 80.837 met | 83.881 met | 81.14 met | 86.219 met |
+| power_down_current | at most 1 uA | 0.00056098 met | 0.59721 met | 0.025971 met | 0.0019424 met | 0.081418 met |
+| wake_up | at most 400 ns | 162.65 met | 67.12 met | 76.53 met | 88.01 met | 112.96 met |
+| wake_amplitude | at least 0.5 V | 0.5318 met | 0.5186 met | 0.632 met | 0.5729 met | 0.5819 met |
+| tuning_rise | at least 0 MHz | 0.08 met | 0.11 met | 0.13 met | 0.11 met | 0.11 met |
 | tuning_step_inside | at least 0.3, at most 0.8 V | 0.45 met | 0.35 met | 0.35 met | 0.35 met | 0.35 met |
 
 ## 3. Figures
@@ -44,73 +44,73 @@ Every figure that each bench printed is listed below, and a run that printed non
 
 | Figure | slow_cold | fast_hot_low | fast_cold_high | slow_fast_passives | fast_slow_passives |
 |---|---|---|---|---|---|
-| startup.fres | 2.135e+09 | 2.263e+09 | 2.251e+09 | 2.266e+09 | 2.13e+09 |
+| startup.fres | 2.13e+09 | 2.257e+09 | 2.245e+09 | 2.261e+09 | 2.125e+09 |
 | startup.g_active | 0.0020287 | 0.0016093 | 0.0019746 | 0.0016841 | 0.0021326 |
-| startup.g_tank | 0.0007652 | 0.0006932 | 0.0006798 | 0.000681 | 0.0007427 |
-| startup.gm_ratio | 2.6512 | 2.3216 | 2.9046 | 2.473 | 2.8714 |
+| startup.g_tank | 0.0007715 | 0.0006995 | 0.0006863 | 0.0006882 | 0.0007525 |
+| startup.gm_ratio | 2.6297 | 2.3006 | 2.8772 | 2.447 | 2.8338 |
 | startup.worst_code | 15 | 15 | 15 | 15 | 15 |
-| stress.vgs_peak_v | 0.78823 | 0.58755 | 0.71346 | 0.7573 | 0.68312 |
-| stress.vds_peak_v | 0.56407 | 0.54927 | 0.66239 | 0.59991 | 0.61414 |
-| stress.vgd_pair_v | 0.78966 | 0.58728 | 0.71176 | 0.75867 | 0.68486 |
-| stress.vgs_array_v | 0.83719 | 0.8327 | 1.0393 | 0.93434 | 0.93864 |
-| stress.vgs_varactor_v | 0.82515 | 0.58937 | 0.72693 | 0.78359 | 0.68854 |
-| stress.vgs_footer_v | 0.86113 | 0.85792 | 1.0515 | 0.95299 | 0.95747 |
-| stress.vgs_buffer_v | 1.1908 | 1.1445 | 1.3842 | 1.2987 | 1.273 |
-| stress.vgs_buffer_input_v | 1.0209 | 1.0124 | 1.2454 | 1.138 | 1.1355 |
-| stress.ck_disabled_max_v | 1.244e-05 | 1.354e-05 | 1.466e-05 | 1.117e-05 | 1.19e-05 |
-| stress.amp_code0_v | 0.5634 | 0.544 | 0.6541 | 0.5971 | 0.6116 |
-| stress.amp_code15_v | 0.5314 | 0.5191 | 0.631 | 0.573 | 0.5816 |
-| stress.amp_min_v | 0.5314 | 0.5191 | 0.631 | 0.573 | 0.5816 |
-| stress.f_disabled_ghz | 2.45 | 2.5436 | 2.5381 | 2.5475 | 2.45 |
-| stress.f_enabled_ghz | 2.4541 | 2.5446 | 2.537 | 2.5501 | 2.4513 |
-| stress.enable_step_mhz | 4.02 | 1.02 | -1.18 | 2.58 | 1.29 |
-| bufloop.dc_gain_db | 25.842 | 23.473 | 24.771 | 25.041 | 24.261 |
-| bufloop.ugf | 9.437e+07 | 2.126e+08 | 2.011e+08 | 1.974e+08 | 1.25e+08 |
-| bufloop.phase_ugf | -104.84 | -102.47 | -99.284 | -101.91 | -96.515 |
-| bufloop.pm_deg | 75.161 | 77.526 | 80.716 | 78.093 | 83.485 |
-| bufloop.ugf_mhz | 94.375 | 212.58 | 201.1 | 197.35 | 125.03 |
-| pdown.vddc_ua | -6.992e-06 | 0.1339 | -0.0011155 | 6.841e-05 | 0.011699 |
-| pdown.vdd12_ua | 0.0005651 | 0.4379 | 0.026911 | 0.0018437 | 0.067486 |
-| pdown.ibias_ua | 3.059e-06 | 0.025371 | 0.000208 | 5.226e-05 | 0.0022296 |
-| pdown.idd_ua | 0.0005612 | 0.59718 | 0.026004 | 0.0019643 | 0.081415 |
-| wake.tank_f_hz | 2.207e+09 | 2.323e+09 | 2.333e+09 | 2.34e+09 | 2.198e+09 |
-| wake.tank_r_ohm | 1368.1 | 1550.9 | 1620 | 1573.7 | 1445.2 |
-| wake.tank_b_low_s | -0.0001172 | -0.0001059 | -0.0001051 | -0.0001044 | -0.0001182 |
-| wake.tank_b_high_s | 0.0001161 | 0.000105 | 0.0001042 | 0.0001035 | 0.0001171 |
-| wake.tank_c_ff | 464.13 | 419.68 | 416.34 | 413.63 | 468.24 |
-| wake.kick_ua | 46.413 | 41.968 | 41.634 | 41.363 | 46.824 |
-| wake.noise_pa_rthz | 3.2108 | 3.7389 | 2.96 | 3.2598 | 3.4416 |
-| wake.noise_sigma_ua | 0.26733 | 0.31307 | 0.24797 | 0.27319 | 0.28643 |
+| stress.vgs_peak_v | 0.78821 | 0.58749 | 0.7101 | 0.75736 | 0.68321 |
+| stress.vds_peak_v | 0.56405 | 0.54875 | 0.65714 | 0.60121 | 0.61326 |
+| stress.vgd_pair_v | 0.78969 | 0.58728 | 0.71169 | 0.75869 | 0.68481 |
+| stress.vgs_array_v | 0.83712 | 0.83264 | 1.0393 | 0.93435 | 0.9386 |
+| stress.vgs_varactor_v | 0.82506 | 0.58935 | 0.72718 | 0.7836 | 0.68804 |
+| stress.vgs_footer_v | 0.86114 | 0.85793 | 1.0515 | 0.953 | 0.95747 |
+| stress.vgs_buffer_v | 1.1905 | 1.1459 | 1.3845 | 1.2983 | 1.2753 |
+| stress.vgs_buffer_input_v | 1.012 | 0.99557 | 1.2259 | 1.1157 | 1.1215 |
+| stress.ck_disabled_max_v | 1.301e-05 | 1.377e-05 | 1.466e-05 | 1.134e-05 | 1.19e-05 |
+| stress.amp_code0_v | 0.5626 | 0.5431 | 0.6533 | 0.5961 | 0.6105 |
+| stress.amp_code15_v | 0.5307 | 0.5183 | 0.6304 | 0.5722 | 0.5807 |
+| stress.amp_min_v | 0.5307 | 0.5183 | 0.6304 | 0.5722 | 0.5807 |
+| stress.f_disabled_ghz | 2.4445 | 2.5381 | 2.5327 | 2.5419 | 2.4447 |
+| stress.f_enabled_ghz | 2.4469 | 2.5365 | 2.5286 | 2.5423 | 2.4431 |
+| stress.enable_step_mhz | 2.37 | -1.59 | -4.16 | 0.34 | -1.65 |
+| bufloop.dc_gain_db | 25.761 | 23.422 | 24.767 | 24.979 | 24.231 |
+| bufloop.ugf | 7.928e+07 | 1.901e+08 | 1.746e+08 | 1.772e+08 | 1.087e+08 |
+| bufloop.phase_ugf | -103.84 | -99.163 | -96.119 | -98.86 | -93.781 |
+| bufloop.pm_deg | 76.164 | 80.837 | 83.881 | 81.14 | 86.219 |
+| bufloop.ugf_mhz | 79.277 | 190.09 | 174.56 | 177.18 | 108.66 |
+| pdown.vddc_ua | -6.996e-06 | 0.13378 | -0.0011168 | 6.827e-05 | 0.011688 |
+| pdown.vdd12_ua | 0.0005649 | 0.43806 | 0.02688 | 0.0018218 | 0.067501 |
+| pdown.ibias_ua | 3.06e-06 | 0.025371 | 0.000208 | 5.226e-05 | 0.0022296 |
+| pdown.idd_ua | 0.000561 | 0.59721 | 0.025971 | 0.0019424 | 0.081418 |
+| wake.tank_f_hz | 2.203e+09 | 2.319e+09 | 2.329e+09 | 2.336e+09 | 2.194e+09 |
+| wake.tank_r_ohm | 1367.1 | 1549.4 | 1617.5 | 1572.5 | 1443 |
+| wake.tank_b_low_s | -0.0001176 | -0.0001063 | -0.0001055 | -0.0001048 | -0.0001187 |
+| wake.tank_b_high_s | 0.0001165 | 0.0001054 | 0.0001045 | 0.0001039 | 0.0001175 |
+| wake.tank_c_ff | 465.78 | 421.19 | 417.83 | 415.14 | 469.86 |
+| wake.kick_ua | 46.578 | 42.118 | 41.783 | 41.514 | 46.986 |
+| wake.noise_pa_rthz | 3.2108 | 3.7393 | 2.9616 | 3.26 | 3.4433 |
+| wake.noise_sigma_ua | 0.26728 | 0.31304 | 0.24805 | 0.27315 | 0.28651 |
 | wake.ibias_pin_v | 1.08 | 1.0799 | 1.32 | 1.2 | 1.2 |
 | wake.release_bias_mv | 0 | 0.0237 | 0.0019 | 0.0001 | 0.0031 |
-| wake.release_gatep_mv | -0.0048 | 0.0167 | -0.0045 | -0.009 | -0.002 |
-| wake.release_gaten_mv | 0.005 | 0.0311 | 0.0085 | 0.0094 | 0.0087 |
-| wake.release_tankp_mv | 0.0059 | 0.0085 | 0.008 | 0.0114 | 0.0065 |
-| wake.release_tankn_mv | -0.0058 | -0.0093 | -0.0079 | -0.0113 | -0.0065 |
+| wake.release_gatep_mv | -0.005 | 0.0175 | -0.0038 | -0.0082 | -0.0023 |
+| wake.release_gaten_mv | 0.0052 | 0.0303 | 0.0078 | 0.0086 | 0.0089 |
+| wake.release_tankp_mv | 0.0062 | 0.0075 | 0.0072 | 0.0104 | 0.0068 |
+| wake.release_tankn_mv | -0.0061 | -0.0083 | -0.0071 | -0.0102 | -0.0068 |
 | wake.release_ibias_mv | -0.0001 | -0.1476 | -0.0014 | -0.0004 | -0.0124 |
-| wake.t90_ns | 162.55 | 67.11 | 76.51 | 87.45 | 113.03 |
-| wake.final_amp_v | 0.5325 | 0.5194 | 0.6326 | 0.5738 | 0.5827 |
-| wake.envelope_ripple_pct | 0.04 | 0.07 | 0.06 | 0.06 | 0.09 |
-| wake.freq_ghz | 2.1195 | 2.2432 | 2.2371 | 2.2471 | 2.1174 |
-| wake.bias_settle_ns | 82.18 | 54.95 | 57.03 | 57.39 | 84.22 |
-| wake.gate_settle_ns | 209.62 | 84.89 | 102.94 | 97.96 | 170.77 |
-| sweep.f_vtune200_ghz | 2.2625 | 2.3752 | 2.3689 | 2.3798 | 2.2603 |
-| sweep.f_vtune300_ghz | 2.2717 | 2.3894 | 2.3817 | 2.3907 | 2.2728 |
-| sweep.f_vtune400_ghz | 2.2891 | 2.4091 | 2.4002 | 2.4087 | 2.29 |
-| sweep.f_vtune500_ghz | 2.307 | 2.4261 | 2.4179 | 2.4264 | 2.3063 |
-| sweep.f_vtune600_ghz | 2.3211 | 2.4367 | 2.4321 | 2.4402 | 2.3186 |
-| sweep.f_vtune700_ghz | 2.3274 | 2.44 | 2.4393 | 2.4467 | 2.324 |
-| sweep.f_vtune800_ghz | 2.328 | 2.4404 | 2.4405 | 2.4477 | 2.3248 |
-| sweep.f_vtune900_ghz | 2.3281 | 2.4405 | 2.4406 | 2.4478 | 2.3249 |
-| sweep.range_mhz | 65.6 | 65.3 | 71.66 | 67.96 | 64.63 |
-| sweep.rise_min_mhz | 0.08 | 0.11 | 0.13 | 0.11 | 0.12 |
-| sweep.steepest_mhz | 17.94 | 19.7 | 18.46 | 17.98 | 17.27 |
+| wake.t90_ns | 162.65 | 67.12 | 76.53 | 88.01 | 112.96 |
+| wake.final_amp_v | 0.5318 | 0.5186 | 0.632 | 0.5729 | 0.5819 |
+| wake.envelope_ripple_pct | 0.04 | 0.06 | 0.05 | 0.06 | 0.1 |
+| wake.freq_ghz | 2.1148 | 2.2376 | 2.2313 | 2.2416 | 2.1119 |
+| wake.bias_settle_ns | 82.19 | 54.95 | 57.03 | 57.38 | 84.23 |
+| wake.gate_settle_ns | 209.27 | 85.03 | 103.04 | 98.08 | 171.75 |
+| sweep.f_vtune200_ghz | 2.2569 | 2.3685 | 2.362 | 2.3734 | 2.2537 |
+| sweep.f_vtune300_ghz | 2.266 | 2.3826 | 2.3748 | 2.3842 | 2.2661 |
+| sweep.f_vtune400_ghz | 2.2832 | 2.4022 | 2.3931 | 2.402 | 2.2833 |
+| sweep.f_vtune500_ghz | 2.301 | 2.4191 | 2.4106 | 2.4197 | 2.2994 |
+| sweep.f_vtune600_ghz | 2.315 | 2.4296 | 2.4247 | 2.4333 | 2.3115 |
+| sweep.f_vtune700_ghz | 2.3212 | 2.4328 | 2.4319 | 2.4398 | 2.3169 |
+| sweep.f_vtune800_ghz | 2.3219 | 2.4332 | 2.433 | 2.4407 | 2.3177 |
+| sweep.f_vtune900_ghz | 2.322 | 2.4333 | 2.4331 | 2.4408 | 2.3178 |
+| sweep.range_mhz | 65.11 | 64.77 | 71.04 | 67.42 | 64.08 |
+| sweep.rise_min_mhz | 0.08 | 0.11 | 0.13 | 0.11 | 0.11 |
+| sweep.steepest_mhz | 17.82 | 19.56 | 18.31 | 17.86 | 17.13 |
 | sweep.steepest_v | 0.45 | 0.35 | 0.35 | 0.35 | 0.35 |
 
 ## 4. Misses and failed runs
 
 signoff gave the verdicts below for the rows that were not met.
 
-- fast_cold_high: stress_buffer, missed on the schematic: 1.38421 V (at most 1.32) at fast_cold_high
+- fast_cold_high: stress_buffer, missed on the schematic: 1.3845 V (at most 1.32) at fast_cold_high
 
 No run stopped with an error.

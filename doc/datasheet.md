@@ -4,11 +4,11 @@ Class-D LC VCO hard macro for a 2.4 GHz Bluetooth Low Energy radio, IHP SG13G2
 
 ## 1. Description
 
-skavco generates the local-oscillator clock of a duty-cycled 2.4 GHz Bluetooth Low Energy radio. A grounded-source cross-coupled NMOS pair switches each tank node to ground for half a period while the tank rings the other node up in a half sine. The pair's gates are AC-coupled through MIM capacitors and biased through rhigh resistors from a threshold-tracking replica, so the pair has gain from the low core rail. A 4-bit binary switched-capacitor array selects one of 16 bands, and an AC-coupled NMOS varactor tunes within a band. Each tank node drives an AC-coupled self-biased inverter buffer, followed by an enable NOR and two inverters, which delivers CKP and CKN at 1.2 V logic levels. A small MIM from each buffer's first inverter output to the other buffer's input cancels the Miller charge that would otherwise make the tank follow VDD12.
+skavco generates the local-oscillator clock of a duty-cycled 2.4 GHz Bluetooth Low Energy radio. A grounded-source cross-coupled NMOS pair switches each tank node to ground for half a period while the tank rings the other node up in a half sine. The pair's gates are AC-coupled through MIM capacitors and biased through rhigh resistors from a threshold-tracking replica, so the pair has gain from the low core rail. A 4-bit binary switched-capacitor array selects one of 16 bands, and an AC-coupled NMOS varactor tunes within a band. Each tank node drives an AC-coupled self-biased inverter buffer, followed by an enable NOR and two inverters, which delivers CKP and CKN at 1.2 V logic levels. A small MIM from each buffer's first-inverter output to the other buffer's input cancels the Miller charge that would otherwise make the tank follow VDD12.
 
 PD stops the core, the bias and the buffers at once. After PD falls, a SystemVerilog sequencer counts reference-clock cycles, then enables the buffers and asserts READY. The coil is a lumped differential model outside the drawn core. The drawn core holds the pair, the coupling capacitors, the replica, the footer, the array and the varactors, and is clean in DRC and LVS.
 
-Figures in this datasheet come from the sign-off run of a clean clone of the present design (`.ci/run` on 8 cores, in which `signoff run signoff/skavco.toml` ended SIGNOFF OPEN with 29 of its 30 rows met and its three planted faults caught, and `signoff run signoff/core.toml` SIGNOFF PASS), unless a table or caption names another run. In every bench the core is simulated from its extraction (capacitance only), while the coil model, the buffers and the dividers are simulated from their schematics.
+Figures in this datasheet come from the sign-off run of a clean clone of the present design (`.ci/run` on 8 cores, in which `signoff run signoff/skavco.toml` ended SIGNOFF OPEN with 31 of its 32 rows met and its three planted faults caught, and `signoff run signoff/core.toml` SIGNOFF PASS), unless a table or caption names another run. In every bench the core is simulated from its extraction (capacitance only), while the coil model, the buffers and the dividers are simulated from their schematics.
 
 ### 1.1 Block diagram
 
@@ -93,31 +93,31 @@ The rows of the specification are listed below with their limits. Min and Max ar
 |---|---|---|---|---|---|---|---|
 | function_typical | divider output over tank frequency after READY, code 8, VTUNE 0.55 V | 0.5000 (tt) | 0.5000 | 0.5000 (tt) | 0.4975 to 0.5025 | | extracted core, bench func |
 | function | the same at every corner | 0.5000 (every corner) | 0.5000 | 0.5000 (every corner) | 0.4975 to 0.5025 | | extracted core, bench func |
-| tuning_low | lowest frequency over the 16 codes and the VTUNE range | 2.130 (slow) | 2.190 | 2.257 (fast) | at most 2.36 | GHz | extracted core, bench tune |
-| tuning_high | highest frequency over the 16 codes and the VTUNE range | 2.540 (slow) | 2.583 | 2.630 (fast) | at least 2.52 | GHz | extracted core, bench tune |
-| tuning_gap | least overlap of adjacent codes inside 2.36 to 2.52 GHz | 38.69 (fast) | 40.65 | 45.71 (slow) | at least 0 | MHz | extracted core, bench tune |
-| startup_margin | worst code's negative conductance over tank loss at 0.26 V | 2.21 (slow, 85 C) | | 2.65 (slow, -20 C) | at least 2 | | extracted core, bench startup |
+| tuning_low | lowest frequency over the 16 codes and the VTUNE range | 2.125 (slow) | 2.184 | 2.251 (fast) | at most 2.36 | GHz | extracted core, bench tune |
+| tuning_high | highest frequency over the 16 codes and the VTUNE range | 2.532 (slow) | 2.574 | 2.621 (fast) | at least 2.52 | GHz | extracted core, bench tune |
+| tuning_gap | least overlap of adjacent codes inside 2.36 to 2.52 GHz | 40.14 (fast) | 40.31 | 45.34 (slow) | at least 0 | MHz | extracted core, bench tune |
+| startup_margin | worst code's negative conductance over tank loss at 0.26 V | 2.19 (slow, 85 C) | | 2.63 (slow, -20 C) | at least 2 | | extracted core, bench startup |
 | stress_vgs | peak gate-source voltage of the pair | 0.632 (fast) | 0.718 | 0.788 (slow) | at most 1.32 | V | extracted core, bench stress |
-| stress_vds | peak drain-source voltage of the pair | 0.564 (slow) | 0.605 | 0.644 (fast) | at most 1.32 | V | extracted core, bench stress |
-| wake_up | PD release to 90% of the final differential amplitude | 63.5 (fast) | 100.5 | 162.6 (slow) | at most 400 | ns | extracted core, bench wake |
-| wake_up_mismatch | the same over 20 mismatch samples | 158.3 (slow, sample 19) | | 175.0 (slow, sample 6) | at most 400 | ns | extracted core, bench wake |
-| power | core, buffers and bias in steady oscillation, worse of codes 0 and 15 | 0.675 (tt, code 0) | 0.675 | 0.675 (tt, code 0) | at most 1.4 | mW | extracted core, bench power |
+| stress_vds | peak drain-source voltage of the pair | 0.564 (slow) | 0.605 | 0.645 (fast) | at most 1.32 | V | extracted core, bench stress |
+| wake_up | PD release to 90% of the final differential amplitude | 63.5 (fast) | 100.9 | 162.7 (slow) | at most 400 | ns | extracted core, bench wake |
+| wake_up_mismatch | the same over 20 mismatch samples | 158.2 (slow, sample 19) | | 175.6 (slow, sample 17) | at most 400 | ns | extracted core, bench wake |
+| power | core, buffers and bias in steady oscillation, worse of codes 0 and 15 | 0.693 (tt, code 0) | 0.693 | 0.693 (tt, code 0) | at most 1.4 | mW | extracted core, bench power |
 | power_down_current | every supply and IBIAS with PD high, REFCLK running, sequencer as the flow's cell netlist | 0.701 (fast) | | 0.701 (fast) | at most 1 | uA | extracted core and routed sequencer's cells, bench pdown |
-| buffer_stability | phase margin of the buffer's feedback loop, loaded by its next stage and the other buffer | 75.2 (slow) | 78.3 | 81.9 (fast) | at least 60 | deg | buffer schematic, bench bufloop |
-| model_frequency | model against transistors, worst frequency error over the 16 codes at VTUNE 0.55 V | 0.141 (fast) | 0.269 | 0.455 (slow) | at most 1.5 | % | model and extracted core, bench model |
-| phase_noise | worst code and VTUNE's phase-noise estimate at 2.5 MHz offset, with every frequency-modulation term | -120.01 (slow) | -119.81 | -119.34 (fast) | at most -118 | dBc/Hz | model, bench model |
-| fom | figure of merit on core power at 2.5 MHz offset, worst code, tt | | 187.29, unmet | | at least 188 (stretch) | dBc/Hz | model, bench model |
+| buffer_stability | phase margin of the buffer's feedback loop, loaded by its next stage and the other buffer | 76.2 (slow) | 82.3 | 84.7 (fast) | at least 60 | deg | buffer schematic, bench bufloop |
+| model_frequency | model against transistors, worst frequency error over the 16 codes at VTUNE 0.55 V | 0.156 (fast) | 0.262 | 0.438 (slow) | at most 1.5 | % | model and extracted core, bench model |
+| phase_noise | worst code and VTUNE's phase-noise estimate at 2.5 MHz offset, with every frequency-modulation term | -120.06 (slow) | -119.85 | -119.40 (fast) | at most -118 | dBc/Hz | model, bench model |
+| fom | figure of merit on core power at 2.5 MHz offset, worst code, tt | | 187.28, unmet | | at least 188 (stretch) | dBc/Hz | model, bench model |
 | sequencer_bench | failures of the self-checking bench | | 0 | | at most 0 | | RTL in Icarus, bench seq |
 | sequencer_reset | outputs unknown after reset in Icarus | | 0 | | at most 0 | | RTL in Icarus, bench seq |
 | sequencer_slack_slow | worst setup or hold slack at the flow's slow corner (1.08 V, 125 C), 5% derate | | 0.380 | | at least 0 | ns | routed sequencer, bench flow |
 | sequencer_slack_fast | worst setup or hold slack at the flow's fast corner (1.32 V, -40 C), 5% derate | | 0.129 | | at least 0 | ns | routed sequencer, bench flow |
 | sequencer_route | routing and DRC violations | | 0 | | at most 0 | | routed sequencer, bench flow |
 
-The power row is judged at tt alone. The report bench reads 0.665 mW at tt, 0.495 mW at slow and 0.928 mW at fast at code 8 and VTUNE 0.55 V in the same run. The model's rows and the sequencer's come from the same sign-off run, and `signoff sim signoff/skavco.toml seq flow --corner tt` reads the same sequencer figures. The phase noise is an estimate built from .noise at the pair's operating points and at the offset, not from a periodic noise analysis, which ngspice lacks (section 4.3). The figure of merit misses its stretch goal at tt by 0.7 dB and is listed as open.
+The power row is judged at tt alone. The report bench reads 0.683 mW at tt, 0.498 mW at slow and 0.989 mW at fast at code 8 and VTUNE 0.55 V in the same run. The model's rows and the sequencer's come from the same sign-off run, and `signoff sim signoff/skavco.toml seq flow --corner tt` reads the same sequencer figures. The phase noise is an estimate built from .noise at the pair's operating points and at the offset, not from a periodic noise analysis, which ngspice lacks (section 4.3). The figure of merit misses its stretch goal at tt by 0.7 dB and is listed as open.
 
 ### 4.1 Project rows
 
-The project holds the thin-oxide devices other than the pair at the same 1.32 V, asks for a settled amplitude of at least 0.5 V differential peak, so that a die that never oscillates cannot pass the wake-up row on its noise floor, and holds VDD12 pushing to 10 MHz/V, so that a regulator's 100 nV/sqrt(Hz) of rail noise adds under -130 dBc/Hz at 2.5 MHz. These rows are judged in the same run.
+The project holds the thin-oxide devices other than the pair at the same 1.32 V, asks for a settled amplitude of at least 0.5 V differential peak, so that a die that never oscillates cannot pass the wake-up row on its noise floor, holds the dividers at every code and both VTUNE ends, which the function rows check at code 8 alone, and holds VDD12 pushing to 10 MHz/V, so that a regulator's 100 nV/sqrt(Hz) of rail noise adds under -130 dBc/Hz at 2.5 MHz. These rows are judged in the same run.
 
 | Row | Parameter | Min | Max | Limit | Unit |
 |---|---|---|---|---|---|
@@ -125,59 +125,61 @@ The project holds the thin-oxide devices other than the pair at the same 1.32 V,
 | stress_array | peak gate-channel voltage of the array switches | | 1.036 (fast) | at most 1.32 | V |
 | stress_varactor | peak gate-channel voltage of the varactors | | 0.825 (slow) | at most 1.32 | V |
 | stress_footer | peak gate-source and gate-drain voltage of the footer | | 1.050 (fast) | at most 1.32 | V |
-| stress_buffer | peak voltage across any terminal pair of the buffers' devices, BUF_EN at the sequencer's time | | 1.375 (fast), unmet | at most 1.32 | V |
+| stress_buffer | peak voltage across any terminal pair of the buffers' devices, BUF_EN at the sequencer's time | | 1.374 (fast), unmet | at most 1.32 | V |
 | stress_amplitude | steady differential amplitude at codes 0 and 15 | 0.531 (slow) | | at least 0.5 | V |
-| vdd12_pushing | frequency change per volt of VDD12, 50 mV either side, code 8, VTUNE 0.55 V | 1.98 (slow) | 5.57 (tt) | at most 10 | MHz/V |
-| phase_noise_estimate | the phase-noise estimate of the short noise bench at its worst corner | -119.34 (fast) | -119.34 (fast) | at most -118 | dBc/Hz |
-| wake_amplitude | flat differential amplitude 435 to 465 ns after release | 0.533 (slow) | | at least 0.5 | V |
-| wake_amplitude_mismatch | the same over 20 mismatch samples | 0.527 (slow, sample 17) | | at least 0.5 | V |
+| vdd12_pushing | frequency change per volt of VDD12, 50 mV either side, code 8, VTUNE 0.55 V | 4.43 (slow) | 7.98 (tt) | at most 10 | MHz/V |
+| divide_every_code_low | least divider output over tank frequency, 16 codes at both VTUNE ends | 0.49994 (slow) | | at least 0.4975 | |
+| divide_every_code_high | greatest divider output over tank frequency, 16 codes at both VTUNE ends | | 0.50002 (tt) | at most 0.5025 | |
+| phase_noise_estimate | the phase-noise estimate of the short noise bench at its worst corner | -119.40 (fast) | -119.40 (fast) | at most -118 | dBc/Hz |
+| wake_amplitude | flat differential amplitude 435 to 465 ns after release | 0.532 (slow) | | at least 0.5 | V |
+| wake_amplitude_mismatch | the same over 20 mismatch samples | 0.526 (slow, sample 17) | | at least 0.5 | V |
 
 stress_buffer is not met and stands on the pending list, out of reach after three recorded attempts. The buffers' gates stay within about 1.26 V when BUF_EN rises into a running tank, but the rail-to-rail output stages overshoot the 1.32 V rail at the fast corner by the Miller step of each inverter.
 
 ### 4.2 Further figures
 
-The tune bench also runs every code at both VTUNE ends into the dividers. The divide ratio reads 0.49996 to 0.50002 at every corner, and the buffers' duty cycle reads as below.
+The tune bench also runs every code at both VTUNE ends into the dividers. The divide ratio reads 0.49994 to 0.50002 at every corner, and the buffers' duty cycle reads as below.
 
 | Corner | Duty cycle of the buffer output |
 |---|---|
-| slow | 0.391 to 0.451 |
+| slow | 0.378 to 0.450 |
 | tt | 0.476 to 0.478 |
-| fast | 0.477 to 0.480 |
+| fast | 0.476 to 0.480 |
 
 The same bench reads the least overlap of adjacent codes over the whole band, which the band-select calibration needs to be about 30 MHz, and the tuning range of code 15 in units of the mean step between codes (LSB).
 
 | Corner | Least overlap | Code 15's range | Mean LSB | Code 15's range in LSB |
 |---|---|---|---|---|
-| slow | 45.71 MHz | 54.37 MHz | 22.77 MHz | 2.39 |
-| tt | 40.65 MHz | 55.69 MHz | 21.60 MHz | 2.58 |
-| fast | 38.69 MHz | 55.49 MHz | 20.34 MHz | 2.73 |
+| slow | 45.34 MHz | 54.01 MHz | 22.59 MHz | 2.39 |
+| tt | 40.31 MHz | 55.28 MHz | 21.42 MHz | 2.58 |
+| fast | 40.14 MHz | 55.07 MHz | 20.16 MHz | 2.73 |
 
 At tt the drain peaks at 2.11 times VDDC (report bench), rather than about 3.5 for a class-D tank with ideal switches, because the AC-coupled gate turns each switch off before the opposite drain returns to ground. The drawn core alone with the coil model, judged by `signoff run signoff/core.toml` in the same sign-off run, has a start-up margin of 2.30 at the slow corner and 85 C, and 2.74 at -20 C.
 
-The five crossings of the corner ranges (`make crossings`, outside CI) are tabled in "skavco at the crossings", section 2. Every row holds at each of them except stress_buffer, which reads 1.384 V at fast and cold with the 1.32 V rail. The power-down current at the slow, cold crossing is 0.00056 uA.
+The five crossings of the corner ranges (`make crossings`, outside CI) are tabled in "skavco at the crossings", section 2. Every row holds at each of them except stress_buffer, which reads 1.385 V at fast and cold with the 1.32 V rail. The power-down current at the slow, cold crossing is 0.00056 uA.
 
 The macro's sensitivity to the inputs whose noise is the user's is given below, so that the radio's designer can budget it. The report bench reads each at code 8, VTUNE 0.55 V, with the input stepped either side of its nominal value (the sign-off run's report bench at each corner).
 
 | Input | Step | tt | slow | fast |
 |---|---|---|---|---|
-| VTUNE | 0.50 to 0.60 V | 129.9 MHz/V | 141.1 MHz/V | 115.0 MHz/V |
-| VDDC | 0.26 to 0.30 V | 14.8 MHz/V | 23.8 MHz/V | 12.6 MHz/V |
-| VDD12 | 50 mV either side | -5.57 MHz/V | -1.98 MHz/V | -4.18 MHz/V |
-| IBIAS | 36 to 44 uA | 0.215 MHz/uA | 0.216 MHz/uA | 0.187 MHz/uA |
+| VTUNE | 0.50 to 0.60 V | 128.9 MHz/V | 140.1 MHz/V | 114.0 MHz/V |
+| VDDC | 0.26 to 0.30 V | 15.7 MHz/V | 23.2 MHz/V | 15.2 MHz/V |
+| VDD12 | 50 mV either side | -7.98 MHz/V | -4.43 MHz/V | -5.00 MHz/V |
+| IBIAS | 36 to 44 uA | 0.212 MHz/uA | 0.212 MHz/uA | 0.187 MHz/uA |
 
-VTUNE's gain at code 0 is steepest near 0.4 V, 211 to 221 MHz/V over 0.3 to 0.5 V at the three corners, and falls to 1.2 to 2.0 MHz/V between 0.8 and 0.9 V (tune bench), so a noisy VTUNE matters most in the lower half of its range. The two clock buffers neutralise each other's Miller charge, which keeps VDD12 pushing low (see the note on VDD12 pushing from the clock buffers).
+VTUNE's gain at code 0 is steepest near 0.4 V, 210 to 220 MHz/V over 0.3 to 0.5 V at the three corners, and falls to 1.1 to 2.0 MHz/V between 0.8 and 0.9 V (tune bench), so a noisy VTUNE matters most in the lower half of its range. The two clock buffers neutralise each other's Miller charge, which keeps VDD12 pushing low (see the note on VDD12 pushing from the clock buffers).
 
-The phase-noise estimate at fast, the worst corner, reads -119.34 dBc/Hz at code 0 and VTUNE 0.50 V (model bench at fast in the same run). Its terms at that point are listed below.
+The phase-noise estimate at fast, the worst corner, reads -119.40 dBc/Hz at code 0 and VTUNE 0.50 V (model bench at fast in the same run). Its terms at that point are listed below.
 
 | Term | dBc/Hz at 2.5 MHz |
 |---|---|
-| Leeson, noise at the carrier | -119.78 |
-| Varactor gates, each its own | -131.85 |
-| Varactor shared level | -152.08 |
-| Pair gates, own and bias together | -133.70 |
-| Array switch nodes | -146.91 |
-| Common source | -160.19 |
-| All frequency-modulation terms | -129.56 |
+| Leeson, noise at the carrier | -119.83 |
+| Varactor gates, each its own | -131.94 |
+| Varactor shared level | -152.16 |
+| Pair gates, own and bias together | -133.79 |
+| Array switch nodes | -147.00 |
+| Common source | -160.28 |
+| All frequency-modulation terms | -129.65 |
 
 ### 4.3 Model
 
@@ -185,9 +187,9 @@ The model of "skavco frequency and phase-noise model" takes the tank's capacitan
 
 | Corner | Worst frequency error | Phase noise at 2.5 MHz, worst point | Leeson term | Frequency-modulation terms | Figure of merit, worst code | Noise factor, code 0 | Loaded Q, code 0 | Differential amplitude | Core power |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.269% (code 0) | -119.81 dBc/Hz (code 0, 0.50 V) | -120.24 dBc/Hz | -130.04 dBc/Hz | 187.29 dBc/Hz | 3.73 dB | 5.38 | 0.598 V | 0.190 mW |
-| slow | 0.455% (code 0) | -120.01 dBc/Hz (code 0, 0.50 V) | -120.44 dBc/Hz | -130.31 dBc/Hz | 187.90 dBc/Hz | 3.90 dB | 5.40 | 0.556 V | 0.171 mW |
-| fast | 0.141% (code 0) | -119.34 dBc/Hz (code 0, 0.50 V) | -119.78 dBc/Hz | -129.56 dBc/Hz | 186.46 dBc/Hz | 3.61 dB | 5.28 | 0.636 V | 0.213 mW |
+| tt | 0.262% (code 0) | -119.85 dBc/Hz (code 0, 0.50 V) | -120.28 dBc/Hz | -130.12 dBc/Hz | 187.28 dBc/Hz | 3.68 dB | 5.34 | 0.597 V | 0.191 mW |
+| slow | 0.438% (code 0) | -120.06 dBc/Hz (code 0, 0.50 V) | -120.48 dBc/Hz | -130.38 dBc/Hz | 187.89 dBc/Hz | 3.86 dB | 5.37 | 0.555 V | 0.172 mW |
+| fast | 0.156% (code 0) | -119.40 dBc/Hz (code 0, 0.50 V) | -119.83 dBc/Hz | -129.65 dBc/Hz | 186.46 dBc/Hz | 3.58 dB | 5.26 | 0.635 V | 0.214 mW |
 
 The phase noise is a Leeson estimate whose noise factor comes from .noise at the pair's DC point and at its zero crossing, with every device counted as if that point held for the whole cycle, plus the frequency-modulation terms, each a node's noise density at the offset times the frequency's sensitivity to that node. It errs high, and ngspice has no periodic noise analysis. The loaded Q includes the switches and the footer through the energy balance of the steady swing.
 
@@ -197,13 +199,13 @@ The phase noise is a Leeson estimate whose noise factor comes from .noise at the
 
 | VDDC | Temperature | Lowest | Highest | Phase noise at 2.5 MHz, worst | Model error, worst code |
 |---|---|---|---|---|---|
-| 0.26 V | 27 C | 2.193 GHz | 2.575 GHz | -119.3 dBc/Hz | 0.18% |
-| 0.28 V | -20 C | 2.188 GHz | 2.569 GHz | -120.3 dBc/Hz | 0.42% |
-| 0.28 V | 27 C | 2.194 GHz | 2.575 GHz | -119.8 dBc/Hz | 0.27% |
-| 0.28 V | 85 C | 2.200 GHz | 2.581 GHz | -119.2 dBc/Hz | 0.09% |
-| 0.30 V | 27 C | 2.195 GHz | 2.575 GHz | -120.3 dBc/Hz | 0.36% |
+| 0.26 V | 27 C | 2.188 GHz | 2.566 GHz | -119.3 dBc/Hz | 0.17% |
+| 0.28 V | -20 C | 2.183 GHz | 2.560 GHz | -120.4 dBc/Hz | 0.41% |
+| 0.28 V | 27 C | 2.188 GHz | 2.566 GHz | -119.8 dBc/Hz | 0.26% |
+| 0.28 V | 85 C | 2.194 GHz | 2.572 GHz | -119.3 dBc/Hz | 0.09% |
+| 0.30 V | 27 C | 2.189 GHz | 2.566 GHz | -120.3 dBc/Hz | 0.35% |
 
-The model's own pushing at code 8 reads -49 to -56 MHz/V over that range. It counts only the swing's effect on the varactor's large-signal capacitance and on the harmonics, while VDDC also moves the tank's DC level against the varactor's gates, and the report bench's transistors read +14.8 MHz/V at tt (section 4.2). The transistor figure is the one to budget with.
+The model's own pushing at code 8 reads -49 to -55 MHz/V over that range. It counts only the swing's effect on the varactor's large-signal capacitance and on the harmonics, while VDDC also moves the tank's DC level against the varactor's gates, and the report bench's transistors read +15.7 MHz/V at tt (section 4.2). The transistor figure is the one to budget with.
 
 ## 5. Power-down and wake-up timing
 
@@ -213,9 +215,9 @@ After PD falls, IBIAS charges the bias node, the gates follow through Rg, and th
 
 | Event | Time after PD falls | Condition | Run |
 |---|---|---|---|
-| bias node within 2% of its final value | 82.18 ns | slow, code 15, VTUNE 0.2 V | sign-off run, bench wake |
+| bias node within 2% of its final value | 82.19 ns | slow, code 15, VTUNE 0.2 V | sign-off run, bench wake |
 | tank at 90% of its final amplitude | row wake_up, section 4 | slow, code 15, VTUNE 0.2 V | sign-off run |
-| gates' mean over a period within 2% of its final value | 209.62 ns | slow, code 15, VTUNE 0.2 V | sign-off run, bench wake |
+| gates' mean over a period within 2% of its final value | 209.27 ns | slow, code 15, VTUNE 0.2 V | sign-off run, bench wake |
 | BUF_EN rises | 422.92 ns, 14th rising REFCLK edge | tt, code 8, VTUNE 0.55 V, PD falling while REFCLK is high | sign-off run, bench func |
 | READY rises | 485.43 ns, 16th rising REFCLK edge | tt, code 8, VTUNE 0.55 V, PD falling while REFCLK is high | sign-off run, bench func |
 
@@ -225,7 +227,7 @@ When PD falls while REFCLK is high, as in the function bench, the gate that PD c
 
 ### 6.1 Frequency against VTUNE
 
-The figure below shows the model's frequency of each of the 16 codes against VTUNE at tt, with the band of 2.36 to 2.52 GHz shaded. At the VTUNE ends the model's band edges lie within 0.6% of the tune bench's transistor figures (2.527 against 2.540 GHz at the slow corner's top, 2.263 against 2.257 GHz at the fast corner's bottom). The same curves at the other corners, supplies and temperatures are summed up in "skavco model record".
+The figure below shows the model's frequency of each of the 16 codes against VTUNE at tt, with the band of 2.36 to 2.52 GHz shaded. At the VTUNE ends the model's band edges lie within 0.5% of the tune bench's transistor figures (2.520 against 2.532 GHz at the slow corner's top, 2.257 against 2.251 GHz at the fast corner's bottom). The same curves at the other corners, supplies and temperatures are summed up in "skavco model record".
 
 ![Frequency against VTUNE](plots/frequency.png)
 
