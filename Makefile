@@ -43,7 +43,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 layout: build/layout/core.gds
 
-build/layout/core.gds: layout/core.py
+build/layout/core.gds: layout/core.py layout/draw.py
 	$(LAYOUT_PYTHON) layout/core.py
 
 # Magic writes every MOS finger as its own device. The benches simulate its
