@@ -65,7 +65,12 @@ UNIT_PITCH = 1.92
 SPINE_X    = 26.0     # substrate spines, Metal3
 VDDC_X     = 30.0     # array bias rails, Metal3
 TRACK_BIAS, TRACK_PDB, TRACK_VDD12, TRACK_VTUNE = -48.0, -49.5, -51.0, -52.5
-TRACK_BIAS_RIGHT = 33.0
+# right of CC1's plate, so that the bias does not couple to one gate only
+TRACK_BIAS_RIGHT = 36.4
+# each tank node's TopMetal2 run, |x|, 10 um wide to the coil pin
+TANK_RUN   = (13.4, 23.4)
+LEFT_RUN   = (-TANK_RUN[1], -TANK_RUN[0])
+RIGHT_RUN  = TANK_RUN
 PAIR_Y     = 0.0
 FOOT_Y     = PAIR_Y + 7.2
 
@@ -91,8 +96,9 @@ height = active.height()
 TANKP_ROW = (height - 1.45, height - 0.15)
 CS_ROW    = (height / 2 - 0.65, height / 2 + 0.65)
 TANKN_ROW = (0.15, 1.45)
-GATEP_ROW = (-0.55, -0.21)
-GATEN_ROW = (-1.75, -1.35)
+GATEP_ROW = (-1.10, -0.70)
+GATEN_ROW = (-2.10, -1.70)
+SHIELD_ROWS = ((-0.45, -0.15), (-2.72, -2.47))
 
 first = pair[1][1].active().left
 last = pair[-2][1].active().right
@@ -104,8 +110,14 @@ box("m2", first - 0.1, PAIR_Y + CS_ROW[0], last + 0.1, PAIR_Y + CS_ROW[1])
 box("m2", first - 0.1, PAIR_Y + TANKN_ROW[0], right_exit[1], PAIR_Y + TANKN_ROW[1])
 box("m2", left_exit[0], PAIR_Y + TANKN_ROW[0], left_exit[1], PAIR_Y + TANKP_ROW[1])
 box("m2", right_exit[0], PAIR_Y + TANKN_ROW[0], right_exit[1], PAIR_Y + TANKP_ROW[1])
-box("m2", left_exit[0], PAIR_Y + GATEP_ROW[0], right_exit[1] - 2.5, PAIR_Y + GATEP_ROW[1])
+box("m3", left_exit[0], PAIR_Y + GATEP_ROW[0], right_exit[1] - 2.5, PAIR_Y + GATEP_ROW[1])
 box("m3", left_exit[0], PAIR_Y + GATEN_ROW[0], right_exit[1] - 2.5, PAIR_Y + GATEN_ROW[1])
+
+# Both gate buses lie on Metal3 between two VSS shields, which keep the
+# nearer drain row off GATEP. The common-source straps cross both drain
+# rows, so each drain row sees the same common-source capacitance.
+for row in SHIELD_ROWS:
+    box("m3", -SPINE_X - 0.5, PAIR_Y + row[0], SPINE_X + 0.5, PAIR_Y + row[1])
 
 for kind, dev in pair:
     strips = dev.strips()
@@ -121,21 +133,31 @@ for kind, dev in pair:
     for s in (strips[0], strips[2]):
         strip_via(s, PAIR_Y + CS_ROW[0] + 0.05, PAIR_Y + CS_ROW[1] - 0.05)
     cx = dev.active().center().x
-    if kind == "A":
-        cuts("v1", 0.19, 0.29, bar.left + 0.05, bar.bottom + 0.035, bar.right - 0.05, bar.top - 0.035)
-    else:
-        box("m1", cx - 0.2, PAIR_Y + GATEN_ROW[0], cx + 0.2, bar.top)
-        stack(cx - 0.2, PAIR_Y + GATEN_ROW[0], cx + 0.2, PAIR_Y + GATEN_ROW[1], "m1", "m3")
+    row = GATEP_ROW if kind == "A" else GATEN_ROW
+    box("m1", cx - 0.2, PAIR_Y + row[0], cx + 0.2, bar.top)
+    stack(cx - 0.2, PAIR_Y + row[0], cx + 0.2, PAIR_Y + row[1], "m1", "m3")
 
 # substrate ties above and below the row
 PAIR_TIE = (PAIR_Y + height + 0.6, PAIR_Y + height + 1.6)
-ptap(-SPINE_X - 0.6, PAIR_TIE[0], SPINE_X + 2.2, PAIR_TIE[1])
+ptap(-SPINE_X - 0.6, PAIR_TIE[0], SPINE_X + 4.4, PAIR_TIE[1])
 PAIR_LOW_TIE = (PAIR_Y - 3.1, PAIR_Y - 2.3)
 ptap(-SPINE_X - 0.6, PAIR_LOW_TIE[0], SPINE_X + 0.6, PAIR_LOW_TIE[1])
 
 # coil connections, TANKP at the left end and TANKN at the right
 stack(left_exit[0], PAIR_Y + TANKN_ROW[0], left_exit[1], PAIR_Y + TANKP_ROW[1], "m2", "tm2")
 stack(right_exit[0], PAIR_Y + TANKN_ROW[0], right_exit[1], PAIR_Y + TANKP_ROW[1], "m2", "tm2")
+
+# drain rows strapped on Metal4 along their whole length, through Metal3
+# pads between the common-source straps, so the far switches see no more
+# wiring than the near ones
+for row, x1, x2 in ((TANKP_ROW, left_exit[1] + 0.3, last + 0.1),
+                    (TANKN_ROW, first - 0.1, right_exit[0] - 0.3)):
+    y1, y2 = PAIR_Y + row[0], PAIR_Y + row[1]
+    box("m4", left_exit[0] if row is TANKP_ROW else x1, y1, x2 if row is TANKP_ROW else right_exit[1], y2)
+    for k in range(-5, 5):
+        a, b = max(x1, k * 4.3 + 0.61), min(x2, (k + 1) * 4.3 - 0.61)
+        if b - a > 0.6:
+            stack(a, y1, b, y2, "m2", "m4")
 
 # ----------------------------------------------------------------------------
 # Footer
@@ -192,10 +214,25 @@ FOOT_TOP = foot_bar.top + 0.35
 FOOT_TIE = (FOOT_TOP + 0.6, FOOT_TOP + 1.6)
 ptap(-SPINE_X - 0.6, FOOT_TIE[0], SPINE_X + 0.6, FOOT_TIE[1])
 
+# VSS return, stacked from every source strap to a plate on Metal4, Metal5
+# and TopMetal1 over the footer, which runs on TopMetal1 to the pin at the
+# top edge between the coil's
+VSS_PLATE = (FOOT_Y - 0.2, FOOT_TOP + 0.9)
+VSS_TM1 = 12.6
+for k in range(-5, 5):
+    x = (k + 0.5) * FOOT_PITCH
+    stack(x - 0.64, VSS_PLATE[0], x + 0.64, foot_strips[-1].center().y + 0.145, "m2", "m4")
+stack(fact.left - 0.3, VSS_PLATE[0], fact.right + 0.3, VSS_PLATE[1], "m4", "m5")
+stack(-VSS_TM1, VSS_PLATE[0], VSS_TM1, VSS_PLATE[1], "m5", "tm1")
+for sign in (-1, 1):
+    box("m4", min(sign * (fact.right + 0.3), sign * (SPINE_X + 0.5)), FOOT_Y,
+        max(sign * (fact.right + 0.3), sign * (SPINE_X + 0.5)), FOOT_Y + 2.0)
+    stack(sign * SPINE_X - 0.5, FOOT_Y, sign * SPINE_X + 0.5, FOOT_Y + 2.0, "m3", "m4")
+
 # common source between the pair and the footer
 for k in range(-4, 5):
     x = k * FOOT_PITCH
-    box("m3", x - 0.4, PAIR_Y + CS_ROW[0], x + 0.4, FOOT_Y + FOOT_CS_ROW[1])
+    box("m3", x - 0.4, PAIR_Y + TANKN_ROW[0], x + 0.4, FOOT_Y + FOOT_CS_ROW[1])
     cuts("v2", 0.19, 0.29, x - 0.35, PAIR_Y + CS_ROW[0] + 0.05, x + 0.35, PAIR_Y + CS_ROW[1] - 0.05)
 
 
@@ -205,31 +242,35 @@ for k in range(-4, 5):
 RES_TOP = PAIR_Y - 4.0      # upper terminal of the replica's drain resistor
 BIAS_Y = (PAIR_Y - 12.24, PAIR_Y - 11.94)
 
+# one pair unit as a dummy on each side, at the pair's own spacing
 rep_x = right_exit[1] + 0.9
-replica = mos("nmos", REPLICA_W, PAIR_L, REPLICA_NG, rep_x, PAIR_Y)
-rep_dummy = mos("nmos", 2 * finger, PAIR_L, 2, rep_x + mos_width(PAIR_L, REPLICA_NG) + 0.6, PAIR_Y)
-for dev in (replica, rep_dummy):
+rep_dummies = [mos("nmos", 2 * finger, PAIR_L, 2, rep_x, PAIR_Y)]
+replica = mos("nmos", REPLICA_W, PAIR_L, REPLICA_NG, rep_x + UNIT_PITCH, PAIR_Y)
+rep_dummies.append(mos("nmos", 2 * finger, PAIR_L, 2,
+                       replica.active().right + UNIT_PITCH - mos_width(PAIR_L, 2), PAIR_Y))
+for dev in [replica] + rep_dummies:
     for i, s in enumerate(dev.strips()):
-        if dev is rep_dummy or i % 2 == 0:
+        if dev is not replica or i % 2 == 0:
             box("m1", s.left, s.top, s.right, PAIR_TIE[0] + 0.15)
-bar = gate_bar(rep_dummy, "bottom", 0.2)
-s = rep_dummy.strips()[0]
-box("m1", s.left, bar.top - 0.05, s.right, s.bottom)
+for dev in rep_dummies:
+    bar = gate_bar(dev, "bottom", 0.2)
+    s = dev.strips()[0]
+    box("m1", s.left, bar.top - 0.05, s.right, s.bottom)
 
-rep_bar = gate_bar(replica, "bottom", 0.8, 0.0)
+rep_bar = gate_bar(replica, "bottom")
 rep_drain = replica.strips()[1].center().x
 drains = replica.strips()[1::2]
 for s in drains:
     strip_via(s, PAIR_Y + 2.0, PAIR_Y + 3.0)
 box("m2", rep_drain - 0.15, PAIR_Y + 2.0, drains[-1].center().x + 0.15, PAIR_Y + 3.0)
-rls = rhigh(RLS_W, RLS_L, rep_drain - RLS_W / 2, RES_TOP - 0.41 - RLS_L)
+rls = rhigh(RLS_W, RLS_L, rep_drain - RLS_W / 2 - 0.3, RES_TOP - 0.41 - RLS_L)
 rls_top, rls_bottom = sorted(rls.strips(), key=lambda b: -b.top)
 box("m2", rep_drain - 0.15, rls_top.bottom, rep_drain + 0.15, PAIR_Y + 3.0)
 stack(rls_top.left, rls_top.bottom, rls_top.right, rls_top.top, "m1", "m2")
-gate_x = rep_x - 0.45
+gate_x = replica.gates()[-1].center().x
 cuts("v1", 0.19, 0.29, gate_x - 0.1, rep_bar.bottom + 0.035, gate_x + 0.1, rep_bar.top - 0.035)
 box("m2", gate_x - 0.15, BIAS_Y[0], gate_x + 0.15, rep_bar.top)
-box("m2", gate_x - 0.15, rls_bottom.bottom, rls_bottom.right, rls_bottom.top)
+box("m2", rls_bottom.left, rls_bottom.bottom, gate_x + 0.15, rls_bottom.top)
 stack(rls_bottom.left, rls_bottom.bottom, rls_bottom.right, rls_bottom.top, "m1", "m2")
 
 box("m2", TRACK_BIAS - 0.3, BIAS_Y[0], TRACK_BIAS_RIGHT + 0.3, BIAS_Y[1])
@@ -262,9 +303,9 @@ def tank_vias(cap, exit_):
 
 cc2 = mim(CC_SIDE, -8.9 - CC_SIDE, CC_TOP - CC_SIDE)   # TANKP over GATEN
 cc1 = mim(CC_SIDE, 8.9, CC_TOP - CC_SIDE)              # TANKN over GATEP
-tank_vias(cc2, left_exit)
-tank_vias(cc1, right_exit)
-for cap, x, row, low in ((cc2, -9.5, GATEN_ROW, "m3"), (cc1, 9.5, GATEP_ROW, "m2")):
+tank_vias(cc2, LEFT_RUN)
+tank_vias(cc1, RIGHT_RUN)
+for cap, x, row, low in ((cc2, -9.5, GATEN_ROW, "m3"), (cc1, 9.5, GATEP_ROW, "m3")):
     r = tab(cap, "top", x)
     stack(*r, "m4", "m5")
     box("m4", x - 0.25, r[1], x + 0.25, PAIR_Y + row[1])
@@ -387,15 +428,17 @@ pdb_y = rgf_pdb.center().y
 box("m4", TRACK_PDB - 0.2, pdb_y - 0.25, rgf_pdb.right, pdb_y + 0.25)
 stack(TRACK_PDB - 0.2, pdb_y - 0.25, TRACK_PDB + 0.2, pdb_y + 0.25, "m3", "m4")
 
+# The lower plate takes the common source from the straps below it, and the
+# upper plate is the VSS plate, so the MIM returns to the footer's sources
+# on TopMetal1 alone.
 CF_Y = FOOT_TOP + 5.0
+CORE_TOP = CF_Y + CF_SIDE + 3.0
 cf = mim(CF_SIDE, -CF_SIDE / 2, CF_Y)
-stack(-17.6, CF_Y - 3.4, 17.6, CF_Y - 1.2, "m3", "tm1")
-box("tm1", -CF_SIDE / 2 + 0.4, CF_Y - 3.4, CF_SIDE / 2 - 0.4, CF_Y + 1.0)
+stack(-17.6, CF_Y - 3.4, 17.6, CF_Y - 1.2, "m3", "m5")
+box("m5", -CF_SIDE / 2, CF_Y - 3.4, CF_SIDE / 2, CF_Y - 0.4)
 for k in range(-4, 5):
     box("m3", k * 4.3 - 0.4, FOOT_Y + FOOT_CS_ROW[0], k * 4.3 + 0.4, CF_Y - 1.2)
-r = tab(cf, "right", CF_Y + 2.6)
-stack(*r, "m1", "m5")
-box("m1", r[0] + 0.2, FOOT_TIE[0] + 0.2, r[2] - 0.2, r[3])
+box("tm1", -VSS_TM1, VSS_PLATE[0], VSS_TM1, CORE_TOP)
 
 # ----------------------------------------------------------------------------
 # Bias decoupling
@@ -408,7 +451,6 @@ stack(TRACK_BIAS - 0.82, cd_y - 0.82, TRACK_BIAS + 0.82, cd_y + 0.82, "m3", "tm1
 r = tab(cd, "right", cd_y, depth=0.8)
 stack(-SPINE_X - 0.5, r[1], -SPINE_X + 0.5, r[3], "m3", "m5")
 box("m5", r[0], r[1], -SPINE_X + 0.5, r[3])
-CORE_TOP = CF_Y + CF_SIDE + 3.0
 
 # ----------------------------------------------------------------------------
 # Varactors, their feeds and coupling MIMs, mirrored
@@ -437,7 +479,8 @@ for side, y in (("p", MP_Y), ("n", MN_Y)):
 
 GATE_Y = {"p": -58.4, "n": -56.95}     # bypass lines to the release switches, Metal4
 GATE_RISER = {}
-for sign, side, exit_ in ((-1, "p", left_exit), (1, "n", right_exit)):
+fixed_plates = []
+for sign, side, exit_ in ((-1, "p", LEFT_RUN), (1, "n", RIGHT_RUN)):
     width = mos_width(VAR_L, VAR_NG)
     x0 = -10.0 - width if sign < 0 else 10.0
     var = mos("nmos", VAR_W, VAR_L, VAR_NG, x0, BANK_Y - 0.5)
@@ -469,10 +512,16 @@ for sign, side, exit_ in ((-1, "p", left_exit), (1, "n", right_exit)):
     fixed = mim(FIXED_SIDE, sign * 21.4 - FIXED_SIDE / 2, BANK_Y + 18.9)
     tank_vias(fixed, exit_)
     p = fixed.shapes["m5"][0]
+    fixed_plates.append(p)
     r = tab(fixed, "left" if sign < 0 else "right", p.center().y)
     stack(*r, "m2", "m5")
     box("m2", min(r[0], sign * SPINE_X), r[1], max(r[2], sign * SPINE_X), r[3])
     stack(sign * SPINE_X - 0.5, r[1], sign * SPINE_X + 0.5, r[3], "m2", "m3")
+
+# The fixed MIMs' lower plates are joined across the axis by a Metal5 bar as
+# tall as the MIMs, so their differential current returns through it.
+plates = sorted(fixed_plates, key=lambda b: b.left)
+box("m5", plates[0].right - 0.2, plates[0].bottom + 0.8, plates[1].left + 0.2, plates[0].top - 0.6)
 
 # ----------------------------------------------------------------------------
 # Varactor bypass rhigh and MIM, beside each coupling MIM
@@ -802,6 +851,28 @@ UNIT_X = 7.5                                # inner MIM edge of each side
 UNIT_STEP = UNIT_SIDE + 0.6
 ARRAY_TIE_X = 5.3
 ARRAY_VSS_Y = (ARRAY_Y[0] - 1.8, ARRAY_Y[0] - 1.4)
+# Metal3 tracks that cross the array rows: substrate spine, VDDC, bias
+ARRAY_KEEPOUT = [(SPINE_X - 0.71, SPINE_X + 0.71), (VDDC_X - 0.51, VDDC_X + 0.51),
+                 (TRACK_BIAS_RIGHT - 0.51, TRACK_BIAS_RIGHT + 0.51)]
+
+
+def switch_band(sign, inner, outer, y1, y2):
+    """A switch node's row, stacked from Metal2 to the units' lower plates along its length.
+
+    Metal3 and its cuts stop short of the tracks that cross the row.
+    """
+    spans = [(inner, outer)]
+    for a, b in ARRAY_KEEPOUT:
+        spans = [piece for lo, hi in spans
+                 for piece in (((lo, min(hi, a)), (max(lo, b), hi)) if lo < b and a < hi else ((lo, hi),))
+                 if piece[1] - piece[0] > 0.6]
+    for lo, hi in spans:
+        x1, x2 = sorted((sign * lo, sign * hi))
+        stack(x1, y1, x2, y2, "m2", "m4")
+    x1, x2 = sorted((sign * inner, sign * outer))
+    box("m2", x1, y1, x2, y2)
+    stack(x1, y1, x2, y2, "m4", "m5")
+
 
 for bit, y in enumerate(ARRAY_Y):
     ng = 2 << bit
@@ -815,9 +886,9 @@ for bit, y in enumerate(ARRAY_Y):
         strip_via(s, row[0] + 0.05, row[1] - 0.05)
     box("m2", -UNIT_X - 0.4, rows["p"][0], act.right + 0.1, rows["p"][1])
     box("m2", act.left - 0.1, rows["n"][0], UNIT_X + 0.4, rows["n"][1])
-    for sign, side in ((-1, "p"), (1, "n")):
-        stack(min(sign * (UNIT_X - 0.4), sign * (UNIT_X + 0.4)), rows[side][0],
-              max(sign * (UNIT_X - 0.4), sign * (UNIT_X + 0.4)), rows[side][1], "m2", "m5")
+    outer = UNIT_X + (1 << bit) * UNIT_STEP - 0.6
+    for sign in (-1, 1):
+        switch_band(sign, UNIT_X - 0.4, outer + 0.4, y + 0.15, y + act.height() - 0.15)
     gbar = gate_bar(switch, "bottom")
     gx = GATE_X[bit]
     INNER.append(("xarray_gate%d" % bit, "m3", gx, JOG_Y[bit] + 0.5))
@@ -826,18 +897,20 @@ for bit, y in enumerate(ARRAY_Y):
     stack(gx - 0.3, gbar.bottom, gx + 0.3, gbar.top, "m1", "m3")
     box("m3", gx - 0.15, JOG_Y[bit] - 0.2, gx + 0.15, gbar.top)
 
-    # units, their top plates joined into one strip per side
-    for sign, exit_ in ((-1, left_exit), (1, right_exit)):
+    # units, their top plates joined into one strip per side under a
+    # TopMetal2 bar from the tank run, with TopVia2 along the whole strip
+    for sign, run in ((-1, LEFT_RUN), (1, RIGHT_RUN)):
         plates = []
         for j in range(1 << bit):
             inner = UNIT_X + j * UNIT_STEP
             x = inner if sign > 0 else -inner - UNIT_SIDE
             plates.append(mim(UNIT_SIDE, x, y + 0.5).shapes["tm1"][0])
         low, high = plates[0].bottom, plates[0].top
-        x1 = min([p.left for p in plates] + [exit_[0]])
-        x2 = max([p.right for p in plates] + [exit_[1]])
+        x1 = min([p.left for p in plates] + [run[0]])
+        x2 = max([p.right for p in plates] + [run[1]])
         box("tm1", x1, low, x2, high)
-        cuts("tv2", 0.9, 1.06, exit_[0] + 0.5, low + 0.5, exit_[1] - 0.5, high - 0.5)
+        box("tm2", x1, low, x2, high)
+        cuts("tv2", 0.9, 1.06, x1 + 0.5, low + 0.5, x2 - 0.5, high - 0.5)
 
         # bias resistor from the switch node to VDDC
         res = rhigh(ARRAY_RB_W, ARRAY_RB_L, sign * (UNIT_X + 0.5),
@@ -1012,9 +1085,8 @@ for sign in (-1, 1):
     stack(vx - 0.3, VDDC_Y[0], vx + 0.3, VDDC_Y[1], "m3", "m4")
 box("m4", -VDDC_X - 0.3, VDDC_Y[0], VDDC_X + 0.3, VDDC_Y[1])
 box("m3", VDDC_X - 0.3, EDGE, VDDC_X + 0.3, VDDC_Y[0])
-for exit_ in (left_exit, right_exit):
-    box("tm2", exit_[0], ARRAY_Y[0], exit_[1], CORE_TOP)
-    box("tm2", exit_[0] - 2.0, CORE_TOP - 8.0, exit_[1] + 2.0, CORE_TOP)
+for run in (LEFT_RUN, RIGHT_RUN):
+    box("tm2", run[0], ARRAY_Y[0], run[1], CORE_TOP)
 
 # supply and input pins along the bottom edge
 stack(LOGIC_LEFT + 0.2, NTAP_ROW[0] + 0.15, LOGIC_LEFT + 1.0, NTAP_ROW[1] - 0.15, "m1", "m3")
@@ -1028,8 +1100,9 @@ box("m3", TRACK_VTUNE - 0.2, EDGE, TRACK_VTUNE + 0.2, VTUNE_Y[1])
 # Labels
 # ----------------------------------------------------------------------------
 PINS = [
-    ("tankp", "tm2", (left_exit[0] + left_exit[1]) / 2, CORE_TOP - 4.0),
-    ("tankn", "tm2", (right_exit[0] + right_exit[1]) / 2, CORE_TOP - 4.0),
+    ("tankp", "tm2", sum(LEFT_RUN) / 2, CORE_TOP - 4.0),
+    ("tankn", "tm2", sum(RIGHT_RUN) / 2, CORE_TOP - 4.0),
+    ("vss", "tm1", 0.0, CORE_TOP - 0.5),
     ("vdd12", "m3", LOGIC_LEFT + 0.6, EDGE + 0.3),
     ("vss", "m3", 24.0, EDGE + 0.3),
     ("vddc", "m3", VDDC_X, EDGE + 0.3),

@@ -29,5 +29,5 @@ XMF  cs  gate  vss  vss  sg13_lv_nmos  w=400u  l=0.13u  ng=10  ad=76p  as=88p  p
 * Common-source bypass
 * ----------------------------------------------------------------------------
 * 1 pF carries part of the current at twice the carrier
-XCF  cs  vss  cap_cmim  w=26u  l=26u
+XCF  vss  cs  cap_cmim  w=26u  l=26u
 .ends footer
