@@ -52,7 +52,7 @@ HOLD_C_W, HOLD_C_L = 10.0, 24.0    # release delay MIM
 VAR_BP_R_L   = 14.8     # varactor bypass series rhigh, w 0.5 um
 VAR_BP_C_W, VAR_BP_C_L = 5.0, 6.5  # varactor bypass MIM
 
-FIXED_SIDE   = 10.8
+FIXED_SIDE   = 9.6 
 
 # ----------------------------------------------------------------------------
 # Floorplan
@@ -513,7 +513,7 @@ for sign, side, exit_ in ((-1, "p", LEFT_RUN), (1, "n", RIGHT_RUN)):
     tank_vias(fixed, exit_)
     p = fixed.shapes["m5"][0]
     fixed_plates.append(p)
-    r = tab(fixed, "left" if sign < 0 else "right", p.center().y)
+    r = tab(fixed, "left" if sign < 0 else "right", p.top - 1.6)
     stack(*r, "m2", "m5")
     box("m2", min(r[0], sign * SPINE_X), r[1], max(r[2], sign * SPINE_X), r[3])
     stack(sign * SPINE_X - 0.5, r[1], sign * SPINE_X + 0.5, r[3], "m2", "m3")

@@ -23,7 +23,7 @@ Xvar     tankp  tankn  vtune  pd     bias   hold   close  vdd12  vss  varactor
 * ----------------------------------------------------------------------------
 * centres the band on the extracted core, whose wiring adds to each tank
 * node: equal margin to the top of the band at slow and to its bottom at fast
-XCFP  tankp  vss  cap_cmim  w=10.8u  l=10.8u
-XCFN  tankn  vss  cap_cmim  w=10.8u  l=10.8u
+XCFP  tankp  vss  cap_cmim  w=9.6u  l=9.6u
+XCFN  tankn  vss  cap_cmim  w=9.6u  l=9.6u
 
 .ends core
