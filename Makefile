@@ -56,6 +56,20 @@ build/extracted/core_merged.spice: build/layout/core.gds spice/core.sp skavco/me
 	$(PYTHON) -m skavco.merge_fingers build/extracted/core.spice --out $@
 
 # ----------------------------------------------------------------------------
+# Wiring resistance of the drawn core, outside CI
+# ----------------------------------------------------------------------------
+# Its own extraction with resistance goes to build/wiring, apart from the
+# capacitance-only netlist that the benches simulate. The via count reads the
+# GDS with the klayout module of the EDA Python, and its solves are held to
+# one thread, which numpy's BLAS would otherwise spread over every core.
+.PHONY: wiring
+
+wiring: build/layout/core.gds
+	$(SIGNOFF) extract layout/wiring.toml core --to build/wiring --out build/wiring/log
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(LAYOUT_PYTHON) -m skavco.wiring build/wiring/core.spice --layout build/layout/core.gds \
+	  --out build/wiring/report.md
+
+# ----------------------------------------------------------------------------
 # Sequencer through the OpenROAD flow
 # ----------------------------------------------------------------------------
 # The flow's routed netlist, as kit cells with their wire capacitance, is the

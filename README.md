@@ -84,6 +84,7 @@ make seq      # the sequencer's self-checking bench and reset test in Icarus
 make model-record   # the model at the corners and over VDDC and temperature, outside CI
 make plots          # the datasheet's curves into doc/plots
 make datasheet      # electrical characteristics from the last signoff run
+make wiring         # the core's wiring resistance and tank loss into build/wiring, outside CI
 ```
 
 `make sim BENCH=wake CORNER=slow` runs one bench at one corner while working.
@@ -128,10 +129,10 @@ The state of each view is given below.
 | `spice/` | one subcircuit a file: pair, bias, footer, array, varactor, coil, buffer, tspc, and the levels above (core, analog top, macro top, sequencer wrapper) |
 | `rtl/` | the wake-up sequencer |
 | `benches/` | ngspice decks and their measurement scripts |
-| `skavco/` | measurement code (zero crossings, peaks, envelope, wake-up time), the model, the flow's report reader and cell-netlist writer, the datasheet's readers |
+| `skavco/` | measurement code (zero crossings, peaks, envelope, wake-up time), the model, the flow's report reader and cell-netlist writer, the datasheet's readers, the wiring estimate of the drawn core |
 | `tests/` | unit tests, planted faults, and the test inputs in `tests/cases/` |
 | `signoff/` | sign-off configurations (macro and drawn core), the locked limits and the pending list |
-| `layout/` | the script that draws the core |
+| `layout/` | the script that draws the core, and the configuration of its resistance extraction |
 | `flow/` | the OpenROAD flow script, its configuration and constraints |
 | `scripts/` | the datasheet's plot scripts, its table generator and the model record's collector |
 | `crossings/` | configuration and table script of `make crossings`, outside CI |
