@@ -535,8 +535,8 @@ def table(header: list[str], rows: list[list[str]]) -> list[str]:
     return aligned
 
 
-def report(result: Estimate, loads: list[tuple[str, float, list, list]], netlist: str,
-           layout: str) -> str:
+def report(result: Estimate, loads: list[tuple[str, float, list, list]], pins: dict[str, int],
+           netlist: str, layout: str) -> str:
     omega, f_ghz = result.omega, result.frequency_hz / 1e9
     coil_s = result.coil.parallel_s(result.frequency_hz)
     low, high = result.lef_span
@@ -556,6 +556,11 @@ def report(result: Estimate, loads: list[tuple[str, float, list, list]], netlist
                      f"{path.ohms * path.current_a * 1e3:.1f}",
                      f"{lef_low:.1f} to {path.ohms * high:.1f}"])
     lines += table(["Path", "Between", "Ohm", "mA", "Drop, mV", "LEF values, ohm"], rows)
+    for name, count in sorted(pins.items()):
+        if count > 1:
+            lines += ["", f"The layout has {count} {name} pins, and the extraction keeps one node for "
+                      f"them, at one label, so the figure above runs to that pin alone. The LEF "
+                      f"column's lower bound and the currents below take every {name} pin."]
 
     lines += ["", "## Tank loss", "",
               f"At {f_ghz:g} GHz each side's series resistance R adds (omega C)^2 R / 4 across the "
@@ -671,15 +676,17 @@ def main(arguments: list[str]) -> int:
         span = lef_ratio(read_magic_resistance(kit / KIT_MAGIC), lef)
         result = estimate(extraction, schematic, coil, span, options.frequency)
         drawn = Layout(str(options.layout))
-        loads = []
+        loads, pins = [], {}
         for name, _, start, end, amps in DC_PATHS:
             ends = [drawn.terminals(group.gates, group.net) if isinstance(group, Terminals)
                     else drawn.pin(group.name) for group in (start, end)]
+            if isinstance(end, Pin):
+                pins[end.name] = len(ends[1])
             loads.append((name, *drawn.loads(*ends, amps, lef)))
     except (WiringError, CutError, NetworkError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    text = report(result, loads, str(options.netlist), str(options.layout))
+    text = report(result, loads, pins, str(options.netlist), str(options.layout))
     options.out.parent.mkdir(parents=True, exist_ok=True)
     options.out.write_text(text)
     print(text, end="")
