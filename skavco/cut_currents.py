@@ -248,7 +248,7 @@ class Layout:
         """Resistance of the cuts alone at the LEF's values, and each array's and each
         wire's share of a DC current from the start conductors to the end ones."""
         resistors = []
-        for number, group in enumerate(self.cuts):
+        for group in self.cuts:
             per_cut = lef[LEF_LAYER[group.layer]].per_cut
             if per_cut is None:
                 raise CutError(f"the LEF gives no resistance for {LEF_LAYER[group.layer]}")
@@ -307,6 +307,7 @@ class Layout:
             piece = next((p for p in (polygon & db.Region(band)).each()
                           if p.bbox().contains(centre)), None)
             if piece is None:
-                raise CutError(f"a via array at {self._um(centre)} lies off its {self.conductors[number].layer}")
+                layer = self.conductors[number].layer
+                raise CutError(f"a via array at {self._um(centre)} lies off its {layer}")
             spans.append(max(piece.bbox().width(), piece.bbox().height()))
         return min(spans) * self.dbu
