@@ -96,9 +96,9 @@ height = active.height()
 TANKP_ROW = (height - 1.45, height - 0.15)
 CS_ROW    = (height / 2 - 0.65, height / 2 + 0.65)
 TANKN_ROW = (0.15, 1.45)
-GATEP_ROW = (-1.10, -0.70)
-GATEN_ROW = (-2.10, -1.70)
-SHIELD_ROWS = ((-0.45, -0.15), (-2.72, -2.47))
+GATEP_ROW = (-1.65, -0.70)
+GATEN_ROW = (-3.20, -2.25)
+SHIELD_ROWS = ((-0.45, -0.15), (-3.82, -3.57))
 
 first = pair[1][1].active().left
 last = pair[-2][1].active().right
@@ -112,6 +112,8 @@ box("m2", left_exit[0], PAIR_Y + TANKN_ROW[0], left_exit[1], PAIR_Y + TANKP_ROW[
 box("m2", right_exit[0], PAIR_Y + TANKN_ROW[0], right_exit[1], PAIR_Y + TANKP_ROW[1])
 box("m3", left_exit[0], PAIR_Y + GATEP_ROW[0], right_exit[1] - 2.5, PAIR_Y + GATEP_ROW[1])
 box("m3", left_exit[0], PAIR_Y + GATEN_ROW[0], right_exit[1] - 2.5, PAIR_Y + GATEN_ROW[1])
+for row in (GATEP_ROW, GATEN_ROW):
+    stack(left_exit[0], PAIR_Y + row[0], right_exit[1] - 2.5, PAIR_Y + row[1], "m3", "m4")
 
 # Both gate buses lie on Metal3 between two VSS shields, which keep the
 # nearer drain row off GATEP. The common-source straps cross both drain
@@ -134,13 +136,13 @@ for kind, dev in pair:
         strip_via(s, PAIR_Y + CS_ROW[0] + 0.05, PAIR_Y + CS_ROW[1] - 0.05)
     cx = dev.active().center().x
     row = GATEP_ROW if kind == "A" else GATEN_ROW
-    box("m1", cx - 0.2, PAIR_Y + row[0], cx + 0.2, bar.top)
-    stack(cx - 0.2, PAIR_Y + row[0], cx + 0.2, PAIR_Y + row[1], "m1", "m3")
+    box("m1", cx - 0.45, PAIR_Y + row[0], cx + 0.45, bar.top)
+    stack(cx - 0.45, PAIR_Y + row[0], cx + 0.45, PAIR_Y + row[1], "m1", "m3")
 
 # substrate ties above and below the row
 PAIR_TIE = (PAIR_Y + height + 0.6, PAIR_Y + height + 1.6)
 ptap(-SPINE_X - 0.6, PAIR_TIE[0], SPINE_X + 4.4, PAIR_TIE[1])
-PAIR_LOW_TIE = (PAIR_Y - 3.1, PAIR_Y - 2.3)
+PAIR_LOW_TIE = (PAIR_Y - 5.0, PAIR_Y - 4.2)
 ptap(-SPINE_X - 0.6, PAIR_LOW_TIE[0], SPINE_X + 0.6, PAIR_LOW_TIE[1])
 
 # coil connections, TANKP at the left end and TANKN at the right
@@ -239,7 +241,7 @@ for k in range(-4, 5):
 # ----------------------------------------------------------------------------
 # Replica, beside the pair
 # ----------------------------------------------------------------------------
-RES_TOP = PAIR_Y - 4.0      # upper terminal of the replica's drain resistor
+RES_TOP = PAIR_Y - 6.0      # upper terminal of the replica's drain resistor
 BIAS_Y = (PAIR_Y - 12.24, PAIR_Y - 11.94)
 
 # one pair unit as a dummy on each side, at the pair's own spacing
@@ -305,11 +307,14 @@ cc2 = mim(CC_SIDE, -8.9 - CC_SIDE, CC_TOP - CC_SIDE)   # TANKP over GATEN
 cc1 = mim(CC_SIDE, 8.9, CC_TOP - CC_SIDE)              # TANKN over GATEP
 tank_vias(cc2, LEFT_RUN)
 tank_vias(cc1, RIGHT_RUN)
-for cap, x, row, low in ((cc2, -9.5, GATEN_ROW, "m3"), (cc1, 9.5, GATEP_ROW, "m3")):
-    r = tab(cap, "top", x)
-    stack(*r, "m4", "m5")
-    box("m4", x - 0.25, r[1], x + 0.25, PAIR_Y + row[1])
-    stack(x - 0.25, PAIR_Y + row[0], x + 0.25, PAIR_Y + row[1], low, "m4")
+# Each MIM's lower plate rises on Metal5 as wide as the gate bus allows and
+# lands on its own bus's Metal4 strap along its width. Both risers reach the
+# upper bus, so each crosses the other gate's strap once.
+GATE_RISER_X = (8.5, 19.0)
+for cap, sign, row in ((cc2, -1, GATEN_ROW), (cc1, 1, GATEP_ROW)):
+    x1, x2 = sorted((sign * GATE_RISER_X[0], sign * GATE_RISER_X[1]))
+    box("m5", x1, cap.shapes["m5"][0].top - 0.5, x2, PAIR_Y + GATEP_ROW[1])
+    stack(x1, PAIR_Y + row[0], x2, PAIR_Y + row[1], "m4", "m5")
 
 # ----------------------------------------------------------------------------
 # Gate feeds, each under its own gate's coupling MIM
@@ -328,6 +333,7 @@ for sign in (-1, 1):
     inner, outer = sorted(feed.strips(), key=lambda b: abs(b.center().x))
     stack(inner.left, inner.bottom - 0.07, inner.right, inner.top + 0.07, "m1", "m4")
     box("m4", inner.left, inner.bottom - 0.07, inner.right, GATE_JOIN[1])
+    stack(inner.left, GATE_JOIN[0], inner.right, GATE_JOIN[1], "m4", "m5")
     stack(outer.left, outer.bottom - 0.07, outer.right, outer.top + 0.07, "m1", "m2")
     ox = outer.center().x
     box("m2", ox - 0.15, outer.bottom - 0.07, ox + 0.15, BIAS_Y[1])
@@ -480,16 +486,38 @@ for side, y in (("p", MP_Y), ("n", MN_Y)):
 GATE_Y = {"p": -58.4, "n": -56.95}     # bypass lines to the release switches, Metal4
 GATE_RISER = {}
 fixed_plates = []
+
+# The varactors' channels carry the tank current across VTUNE, so the two
+# join on a 2 um bar, and each gate takes four contacts a finger.
+VTUNE_BAR = (BANK_Y - 3.05, BANK_Y - 1.05)
+box("m2", -16.2, VTUNE_BAR[0], 16.2, VTUNE_BAR[1])
+
+
+def varactor_gate_bar(dev):
+    active, gates = dev.active(), dev.gates()
+    left, right = gates[0].left, gates[-1].right
+    y0 = active.top
+    box("poly", left, y0 + 0.10, right, y0 + 0.95)
+    for g in gates:
+        cx = g.center().x
+        for dx in (-0.17, 0.17):
+            for cy in (0.38, 0.74):
+                box("cont", cx + dx - 0.08, y0 + cy - 0.08, cx + dx + 0.08, y0 + cy + 0.08)
+    bar = db.DBox(left, y0 + 0.23, right, y0 + 0.89)
+    box("m1", bar.left, bar.bottom, bar.right, bar.top)
+    return bar
+
+
 for sign, side, exit_ in ((-1, "p", LEFT_RUN), (1, "n", RIGHT_RUN)):
     width = mos_width(VAR_L, VAR_NG)
     x0 = -10.0 - width if sign < 0 else 10.0
     var = mos("nmos", VAR_W, VAR_L, VAR_NG, x0, BANK_Y - 0.5)
     act = var.active()
-    vbar = gate_bar(var, "top")
+    vbar = varactor_gate_bar(var)
     for s in var.strips():
-        box("m1", s.left, VTUNE_Y[0], s.right, s.bottom)
-    box("m1", act.left + 0.07, VTUNE_Y[0], act.right - 0.07, VTUNE_Y[1])
-    cuts("v1", 0.19, 0.29, act.left + 0.1, VTUNE_Y[0] + 0.05, act.right - 0.1, VTUNE_Y[1] - 0.05)
+        box("m1", s.left, VTUNE_BAR[0], s.right, s.bottom)
+    box("m1", act.left + 0.07, VTUNE_BAR[0], act.right - 0.07, VTUNE_BAR[1])
+    cuts("v1", 0.19, 0.29, act.left + 0.1, VTUNE_BAR[0] + 0.05, act.right - 0.1, VTUNE_BAR[1] - 0.05)
     gy = vbar.center().y
     INNER.append(("xvar_gate" + side, "m2", vbar.center().x, gy))
     stack(vbar.left, vbar.bottom, vbar.right, vbar.top, "m1", "m2")
@@ -501,7 +529,7 @@ for sign, side, exit_ in ((-1, "p", LEFT_RUN), (1, "n", RIGHT_RUN)):
     cap = mim(VAR_CC_SIDE, -21.4 - VAR_CC_SIDE / 2 if sign < 0 else 21.4 - VAR_CC_SIDE / 2, BANK_Y + 3.0)
     tank_vias(cap, exit_)
     p = cap.shapes["m5"][0]
-    r = tab(cap, "right" if sign < 0 else "left", p.bottom + 0.6)
+    r = tab(cap, "right" if sign < 0 else "left", p.bottom + 1.6, width=3.0)
     stack(*r, "m2", "m5")
     edge = vbar.left if sign < 0 else vbar.right
     box("m2", min(r[0], edge), gy - 0.2, max(r[2], edge), r[3])
@@ -1085,8 +1113,26 @@ for sign in (-1, 1):
     stack(vx - 0.3, VDDC_Y[0], vx + 0.3, VDDC_Y[1], "m3", "m4")
 box("m4", -VDDC_X - 0.3, VDDC_Y[0], VDDC_X + 0.3, VDDC_Y[1])
 box("m3", VDDC_X - 0.3, EDGE, VDDC_X + 0.3, VDDC_Y[0])
+# TopMetal1 under each run, 1.7 um clear of the VSS plate, with TopVia2 along
+run_cuts = []
 for run in (LEFT_RUN, RIGHT_RUN):
     box("tm2", run[0], ARRAY_Y[0], run[1], CORE_TOP)
+    x1, x2 = (run[0], -TANK_RUN[0] - 0.9) if run[0] < 0 else (TANK_RUN[0] + 0.9, run[1])
+    box("tm1", x1, ARRAY_Y[0], x2, CORE_TOP)
+    run_cuts.append((x1 + 0.5, ARRAY_Y[0] + 0.5, x2 - 0.5, CORE_TOP - 0.5))
+
+# run cuts only where no MIM's or array strip's TopVia2 already stands
+placed = db.Region(top.begin_shapes_rec(draw.index["tv2"]))
+keep = placed.sized(int(1.06 / layout.dbu))
+for x1, y1, x2, y2 in run_cuts:
+    nx, ny = int((x2 - x1 - 0.9) / 1.96) + 1, int((y2 - y1 - 0.9) / 1.96) + 1
+    for i in range(nx):
+        for j in range(ny):
+            x, y = round((x1 + i * 1.96) * 200) / 200, round((y1 + j * 1.96) * 200) / 200
+            cut = db.Box(int(round(x / layout.dbu)), int(round(y / layout.dbu)),
+                         int(round((x + 0.9) / layout.dbu)), int(round((y + 0.9) / layout.dbu)))
+            if keep.interacting(db.Region(cut)).is_empty():
+                box("tv2", x, y, x + 0.9, y + 0.9)
 
 # supply and input pins along the bottom edge
 stack(LOGIC_LEFT + 0.2, NTAP_ROW[0] + 0.15, LOGIC_LEFT + 1.0, NTAP_ROW[1] - 0.15, "m1", "m3")
@@ -1115,7 +1161,7 @@ for net, layer, x, y in PINS:
 
 # inner nets that the benches probe, named as the extraction names them
 INNER += [
-    ("gatep", "m2", first, PAIR_Y + sum(GATEP_ROW) / 2),
+    ("gatep", "m3", first, PAIR_Y + sum(GATEP_ROW) / 2),
     ("gaten", "m3", first, PAIR_Y + sum(GATEN_ROW) / 2),
     ("cs", "m2", 0.0, PAIR_Y + sum(CS_ROW) / 2),
     ("bias", "m2", 0.0, sum(BIAS_Y) / 2),
