@@ -36,24 +36,31 @@ seq:
 	SIGNOFF_DIR=build/seq $(PYTHON) benches/seq.py
 
 # ----------------------------------------------------------------------------
-# Drawn core
+# Drawn core and buffer
 # ----------------------------------------------------------------------------
 # The kit's PCells load only in the EDA Python that carries the klayout module.
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-layout: build/layout/core.gds
+layout: build/layout/core.gds build/layout/buffer_core.gds
 
 build/layout/core.gds: layout/core.py layout/draw.py
 	$(LAYOUT_PYTHON) layout/core.py
 
+build/layout/buffer_core.gds: layout/buffer.py layout/draw.py
+	$(LAYOUT_PYTHON) layout/buffer.py
+
 # Magic writes every MOS finger as its own device. The benches simulate its
 # netlist with each device's parallel fingers merged with m, which has the
 # same devices and wiring capacitance and ran 1.7 times faster.
-extract: build/extracted/core_merged.spice
+extract: build/extracted/core_merged.spice build/extracted/buffer_core_merged.spice
 
 build/extracted/core_merged.spice: build/layout/core.gds spice/core.sp skavco/merge_fingers.py
 	$(SIGNOFF) extract signoff/core.toml core
 	$(PYTHON) -m skavco.merge_fingers build/extracted/core.spice --out $@
+
+build/extracted/buffer_core_merged.spice: build/layout/buffer_core.gds spice/buffer.sp skavco/merge_fingers.py
+	$(SIGNOFF) extract signoff/buffer.toml buffer_core
+	$(PYTHON) -m skavco.merge_fingers build/extracted/buffer_core.spice --out $@
 
 # ----------------------------------------------------------------------------
 # Sequencer through the OpenROAD flow

@@ -15,8 +15,9 @@
 * about 10 fF
 XCB   tank   gate    cap_cmim      w=5.75u l=5.75u
 * 118 kohm puts the bias loop's dominant pole near 10 MHz, far below the
-* output pole, and still lets the duty cycle settle within 20 ns of enable
-XRF   out1   fb      vss  rhigh    w=0.5u  l=40u
+* output pole, and still lets the duty cycle settle within 20 ns of enable.
+* Folded in six, which the kit's model counts as 40 um of body.
+XRF   out1   fb      vss  rhigh    w=0.5u  l=6.1u  b=5
 
 * enable, inverse and buffered
 * minimum size, enb only drives static gates
@@ -51,8 +52,9 @@ XMNF  foot   active  vss   vss   sg13_lv_nmos  w=2u    l=0.13u ng=1  ad=0.68p  a
 * gate at VSS instead put 1.56 V across MP1 at the fast corner.
 * minimum size, it carries only leakage
 XMNT  gate   enb     tie   vss   sg13_lv_nmos  w=0.15u l=0.13u ng=1  ad=0.051p as=0.051p pd=0.98u  ps=0.98u
-* like XRF, so the gate follows the core rail within about 10 ns
-XRT   tie    tank    vss  rhigh    w=0.5u  l=40u
+* 118 kohm like XRF, so the gate follows the core rail within about 10 ns;
+* folded in eight to fit under the coupling MIM
+XRT   tie    tank    vss  rhigh    w=0.5u  l=4.405u b=7
 
 * Miller neutralisation
 * The first inverter swings out1 from rail to rail, so the charge that its
@@ -62,8 +64,9 @@ XRT   tie    tank    vss  rhigh    w=0.5u  l=40u
 * the same delay, so a MIM of about the gate-drain capacitance from each
 * out1 to the other gate returns the charge. The MIM sits here, beside out1,
 * so that the wire between the buffers loads the other gate and not out1.
-* Minimum MIM, about 2 fF.
-XCN   cross  out1    cap_cmim      w=1.14u l=1.14u
+* The smallest MIM that the kit allows, 1.31 um2 with the minimum width,
+* about 2 fF.
+XCN   cross  out1    cap_cmim      w=1.14u l=1.15u
 
 * input capacitance matching
 * The first inverter's gate looks lighter when disabled, because it loses
