@@ -31,11 +31,8 @@ IINJ   0     gate  dc 0  ac 0
 XDIV   ckp   qp    vdiv  0  tspc
 
 * the other buffer, closed, whose neutralising MIM reaches this one's gate
-* and takes this one's in turn, so the loop sees both MIMs, each gate with
-* the wire between the buffers
+* and takes this one's in turn, so the loop sees both MIMs
 XPART  tankn gaten gaten ckn en vbuf 0  gate  buffer_core
-CWP    gate  0  5f
-CWN    gaten 0  5f
 XDIVN  ckn   qn    vdiv  0  tspc
 
 * ----------------------------------------------------------------------------

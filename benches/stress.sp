@@ -74,12 +74,12 @@ save v(xdut.tankp) v(xdut.tankn) v(xdut.xcore.gatep) v(xdut.xcore.gaten)
 + v(xdut.xcore.xarray_gate1) v(xdut.xcore.xarray_sw1p) v(xdut.xcore.xarray_sw1n)
 + v(xdut.xcore.xarray_gate2) v(xdut.xcore.xarray_sw2p) v(xdut.xcore.xarray_sw2n)
 + v(xdut.xcore.xarray_gate3) v(xdut.xcore.xarray_sw3p) v(xdut.xcore.xarray_sw3n)
-+ v(xdut.bufgatep) v(xdut.xbufp.x1.out1) v(xdut.xbufp.x1.head) v(xdut.xbufp.x1.foot)
-+ v(xdut.xbufp.x1.tie) v(xdut.xbufp.x1.enb) v(xdut.xbufp.x1.active) v(xdut.xbufp.x1.comp)
-+ v(xdut.xbufp.x1.nor) v(xdut.xbufp.x1.head2) v(xdut.xbufp.x1.drive)
-+ v(xdut.bufgaten) v(xdut.xbufn.x1.out1) v(xdut.xbufn.x1.head) v(xdut.xbufn.x1.foot)
-+ v(xdut.xbufn.x1.tie) v(xdut.xbufn.x1.enb) v(xdut.xbufn.x1.active) v(xdut.xbufn.x1.comp)
-+ v(xdut.xbufn.x1.nor) v(xdut.xbufn.x1.head2) v(xdut.xbufn.x1.drive)
++ v(xdut.bufgatep) v(xdut.xbufp.out1) v(xdut.xbufp.head) v(xdut.xbufp.foot)
++ v(xdut.xbufp.tie) v(xdut.xbufp.enb) v(xdut.xbufp.active) v(xdut.xbufp.comp)
++ v(xdut.xbufp.nor) v(xdut.xbufp.head2) v(xdut.xbufp.drive)
++ v(xdut.bufgaten) v(xdut.xbufn.out1) v(xdut.xbufn.head) v(xdut.xbufn.foot)
++ v(xdut.xbufn.tie) v(xdut.xbufn.enb) v(xdut.xbufn.active) v(xdut.xbufn.comp)
++ v(xdut.xbufn.nor) v(xdut.xbufn.head2) v(xdut.xbufn.drive)
 + v(ckp) v(ckn) v(buf_en) v(pd) v(vdd12)
 run
 
@@ -146,16 +146,16 @@ let buf = 0
 let input = 0
 foreach side p n
   let gate   = v(xdut.bufgate{$side})
-  let out1   = v(xdut.xbuf{$side}.x1.out1)
-  let head   = v(xdut.xbuf{$side}.x1.head)
-  let foot   = v(xdut.xbuf{$side}.x1.foot)
-  let tie    = v(xdut.xbuf{$side}.x1.tie)
-  let enb    = v(xdut.xbuf{$side}.x1.enb)
-  let active = v(xdut.xbuf{$side}.x1.active)
-  let comp   = v(xdut.xbuf{$side}.x1.comp)
-  let nor    = v(xdut.xbuf{$side}.x1.nor)
-  let head2  = v(xdut.xbuf{$side}.x1.head2)
-  let drive  = v(xdut.xbuf{$side}.x1.drive)
+  let out1   = v(xdut.xbuf{$side}.out1)
+  let head   = v(xdut.xbuf{$side}.head)
+  let foot   = v(xdut.xbuf{$side}.foot)
+  let tie    = v(xdut.xbuf{$side}.tie)
+  let enb    = v(xdut.xbuf{$side}.enb)
+  let active = v(xdut.xbuf{$side}.active)
+  let comp   = v(xdut.xbuf{$side}.comp)
+  let nor    = v(xdut.xbuf{$side}.nor)
+  let head2  = v(xdut.xbuf{$side}.head2)
+  let drive  = v(xdut.xbuf{$side}.drive)
   let out    = v(ck{$side})
   let en     = v(buf_en)
   let vdd12  = v(vdd12)

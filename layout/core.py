@@ -52,7 +52,7 @@ HOLD_C_W, HOLD_C_L = 10.0, 24.0    # release delay MIM
 VAR_BP_R_L   = 14.8     # varactor bypass series rhigh, w 0.5 um
 VAR_BP_C_W, VAR_BP_C_L = 5.0, 6.5  # varactor bypass MIM
 
-FIXED_SIDE   = 9.6 
+FIXED_SIDE   = 8.2 
 
 # ----------------------------------------------------------------------------
 # Floorplan
@@ -543,8 +543,10 @@ for sign, side, exit_ in ((-1, "p", LEFT_RUN), (1, "n", RIGHT_RUN)):
     fixed_plates.append(p)
     r = tab(fixed, "left" if sign < 0 else "right", p.top - 1.6)
     stack(*r, "m2", "m5")
-    box("m2", min(r[0], sign * SPINE_X), r[1], max(r[2], sign * SPINE_X), r[3])
-    stack(sign * SPINE_X - 0.5, r[1], sign * SPINE_X + 0.5, r[3], "m2", "m3")
+    # the tab lands on the spine itself, or reaches it on Metal2
+    if not (r[0] < sign * SPINE_X + 0.5 and r[2] > sign * SPINE_X - 0.5):
+        box("m2", min(r[0], sign * SPINE_X), r[1], max(r[2], sign * SPINE_X), r[3])
+        stack(sign * SPINE_X - 0.5, r[1], sign * SPINE_X + 0.5, r[3], "m2", "m3")
 
 # The fixed MIMs' lower plates are joined across the axis by a Metal5 bar as
 # tall as the MIMs, so their differential current returns through it.

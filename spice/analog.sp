@@ -12,8 +12,11 @@ Xcoil  tankp  tankn  vddc  coil
 * ----------------------------------------------------------------------------
 * Buffers
 * ----------------------------------------------------------------------------
-Xbufp  tankp  ckp  buf_en  vdd12  vss  bufgaten  bufgatep  buffer
-Xbufn  tankn  ckn  buf_en  vdd12  vss  bufgatep  bufgaten  buffer
+* Each buffer's gate joins its own feedback pin, and its neutralising MIM
+* reaches the other buffer's gate, on straps across the axis between the
+* two mirrored cells.
+Xbufp  tankp  bufgatep  bufgatep  ckp  buf_en  vdd12  vss  bufgaten  buffer_core
+Xbufn  tankn  bufgaten  bufgaten  ckn  buf_en  vdd12  vss  bufgatep  buffer_core
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
@@ -24,8 +27,4 @@ Cw_coiln  tankn  vss  15f
 Cw_ckp    ckp    vss  5f
 Cw_ckn    ckn    vss  5f
 Cw_buf_en buf_en vss  5f
-* each buffer's neutralising MIM reaches the other buffer's gate across the
-* 43 um between the tank pins
-Cw_bufgatep  bufgatep  vss  5f
-Cw_bufgaten  bufgaten  vss  5f
 .ends analog

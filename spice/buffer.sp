@@ -32,14 +32,13 @@ XMNA  active enb     vss   vss   sg13_lv_nmos  w=0.15u l=0.13u ng=1  ad=0.051p a
 * first inverter
 * The tank node rests at 0 V for half a period, so the gate spends half the
 * cycle only about 0.25 V below its mean. Only 1.5:1 keeps the trip point low
-* enough for the PMOS to pull out1 up at the slow corner. 5 um over 3.33 um
-* carries the neutralising MIM on out1, and the other gate its wire, at the
-* band's top at slow, where 3 um over 2 um stopped the divider with the MIM
-* alone and 4 um over 2.67 um with 5 fF more on each gate.
-XMP1  out1   gate    head  vdd12 sg13_lv_pmos  w=5u    l=0.13u ng=2  ad=0.95p  as=1.7p   pd=5.76u  ps=11.36u
-XMN1  out1   gate    foot  vss   sg13_lv_nmos  w=3.33u l=0.13u ng=2  ad=0.63p  as=1.13p  pd=4.09u  ps=8.02u
+* enough for the PMOS to pull out1 up at the slow corner. 10 um over 6.67 um
+* drives out1 with its drawn wiring at the band's top at slow, where 5 um over
+* 3.33 um left out1 0.59 V of swing and the divider stopped.
+XMP1  out1   gate    head  vdd12 sg13_lv_pmos  w=10u   l=0.13u ng=2  ad=1.9p   as=3.4p   pd=10.76u ps=21.36u
+XMN1  out1   gate    foot  vss   sg13_lv_nmos  w=6.67u l=0.13u ng=2  ad=1.27p  as=2.27p  pd=7.43u  ps=14.7u
 * header 1.2 times MP1, so its drop stays small
-XMPH  head   enb     vdd12 vdd12 sg13_lv_pmos  w=6u    l=0.13u ng=2  ad=1.14p  as=2.04p  pd=6.76u  ps=13.36u
+XMPH  head   enb     vdd12 vdd12 sg13_lv_pmos  w=12u   l=0.13u ng=2  ad=2.28p  as=4.08p  pd=12.76u ps=25.36u
 * footer 2 um, since a wider one pulled out1 below VSS through its gate
 * overlap when BUF_EN fell
 XMNF  foot   active  vss   vss   sg13_lv_nmos  w=2u    l=0.13u ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
@@ -64,27 +63,29 @@ XRT   tie    tank    vss  rhigh    w=0.5u  l=4.405u b=7
 * the same delay, so a MIM of about the gate-drain capacitance from each
 * out1 to the other gate returns the charge. The MIM sits here, beside out1,
 * so that the wire between the buffers loads the other gate and not out1.
-* The smallest MIM that the kit allows, 1.31 um2 with the minimum width,
-* about 2 fF.
-XCN   cross  out1    cap_cmim      w=1.14u l=1.15u
+* 1.62 um square, about 4 fF, twice the smallest MIM, as the first inverter
+* is twice the width it had with the smallest.
+XCN   cross  out1    cap_cmim      w=1.62u l=1.62u
 
 * input capacitance matching
 * The first inverter's gate looks lighter when disabled, because it loses
 * the Miller multiplication. This MIM is switched to the rail only then, so
 * the tank frequency steps by only a few MHz when BUF_EN rises.
-* 4.5 fF centres the step between the slow and fast corners
-XCM   gate   comp    cap_cmim      w=1.73u l=1.73u
-* 1 um keeps the switch near 1.5 kohm, well below the MIM's 15 kohm reactance
-XMPM  comp   active  vdd12 vdd12 sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+* 9 fF, twice the 4.5 fF that centred the step between the slow and fast
+* corners with a first inverter half as wide
+XCM   gate   comp    cap_cmim      w=2.45u l=2.45u
+* 2 um keeps the switch near 0.8 kohm, well below the MIM's 7 kohm reactance
+XMPM  comp   active  vdd12 vdd12 sg13_lv_pmos  w=2u    l=0.13u ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 
 * second stage, NOR of out1 and enb
 * It only drives the output inverter's input, so its series pull-up no
-* longer limits the clock swing at the top of the band. 1.5:1 with its
-* header in series keeps its trip point near the first inverter's.
-XMP2  nor    out1    head2 vdd12 sg13_lv_pmos  w=1.5u  l=0.13u ng=1  ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
+* longer limits the clock swing at the top of the band. 2:1 with its
+* header in series keeps its trip point near out1's mean at the slow
+* corner, where 1.5:1 left the NOR short of VDD12 at the band's top.
+XMP2  nor    out1    head2 vdd12 sg13_lv_pmos  w=2u    l=0.13u ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 XMN2  nor    out1    vss   vss   sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 * header twice MP2, so its drop stays small
-XMPH2 head2  enb     vdd12 vdd12 sg13_lv_pmos  w=3u    l=0.13u ng=2  ad=0.57p  as=1.02p  pd=3.76u  ps=7.36u
+XMPH2 head2  enb     vdd12 vdd12 sg13_lv_pmos  w=4u    l=0.13u ng=2  ad=0.76p  as=1.36p  pd=4.76u  ps=9.36u
 * weak, it only holds the NOR low while disabled
 XMNO  nor    enb     vss   vss   sg13_lv_nmos  w=0.3u  l=0.13u ng=1  ad=0.102p as=0.102p pd=1.28u  ps=1.28u
 * When BUF_EN falls with out1 high, head2 floats and the header's gate lifts
@@ -99,11 +100,3 @@ XMN3  drive  nor     vss   vss   sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p  a
 XMP4  out    drive   vdd12 vdd12 sg13_lv_pmos  w=4u    l=0.13u ng=2  ad=0.76p  as=1.36p  pd=4.76u  ps=9.36u
 XMN4  out    drive   vss   vss   sg13_lv_nmos  w=2.5u  l=0.13u ng=1  ad=0.85p  as=0.85p  pd=5.68u  ps=5.68u
 .ends buffer_core
-
-* ----------------------------------------------------------------------------
-* Buffer
-* ----------------------------------------------------------------------------
-* gate is this buffer's input node, cross the other buffer's.
-.subckt buffer in out en vdd12 vss cross gate
-X1    in    gate  gate  out   en    vdd12 vss   cross buffer_core
-.ends buffer

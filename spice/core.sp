@@ -23,7 +23,7 @@ Xvar     tankp  tankn  vtune  pd     bias   hold   close  vdd12  vss  varactor
 * ----------------------------------------------------------------------------
 * centres the band on the extracted core, whose wiring adds to each tank
 * node: equal margin to the top of the band at slow and to its bottom at fast
-XCFP  tankp  vss  cap_cmim  w=9.6u  l=9.6u
-XCFN  tankn  vss  cap_cmim  w=9.6u  l=9.6u
+XCFP  tankp  vss  cap_cmim  w=8.2u  l=8.2u
+XCFN  tankn  vss  cap_cmim  w=8.2u  l=8.2u
 
 .ends core
