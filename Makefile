@@ -36,18 +36,22 @@ seq:
 	SIGNOFF_DIR=build/seq $(PYTHON) benches/seq.py
 
 # ----------------------------------------------------------------------------
-# Drawn core and buffer
+# Drawn core, buffer and analog floorplan
 # ----------------------------------------------------------------------------
 # The kit's PCells load only in the EDA Python that carries the klayout module.
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-layout: build/layout/core.gds build/layout/buffer_core.gds
+layout: build/layout/core.gds build/layout/buffer_core.gds build/layout/analog.gds
 
 build/layout/core.gds: layout/core.py layout/draw.py
 	$(LAYOUT_PYTHON) layout/core.py
 
 build/layout/buffer_core.gds: layout/buffer.py layout/draw.py
 	$(LAYOUT_PYTHON) layout/buffer.py
+
+# floorplan of the analog top, the two cells with the straps between them
+build/layout/analog.gds: layout/analog.py layout/draw.py build/layout/core.gds build/layout/buffer_core.gds
+	$(LAYOUT_PYTHON) layout/analog.py
 
 # Magic writes every MOS finger as its own device. The benches simulate its
 # netlist with each device's parallel fingers merged with m, which has the
