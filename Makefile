@@ -135,6 +135,24 @@ $(CROSSINGS:%=crossing-%): crossing-%: rtl layout extract flow
 	[ $$status -eq 0 ] || echo "crossing $*: signoff sim exited with $$status"
 
 # ----------------------------------------------------------------------------
+# Replayed tank swing, outside CI
+# ----------------------------------------------------------------------------
+# The buffer bench of signoff/buffer.toml replays the tank swing of the tune
+# bench at slow, code 0 and VTUNE 0.9 V. Run this when the tank or the
+# buffers' load on it changes, and commit the file it writes. A tune row that
+# misses does not stop it, since the records stay; the generator refuses a
+# record that is missing or holds no oscillation.
+REPLAY_RUN := $(SIGNOFF) sim $(CONFIG) tune --corner slow --samples 0 -j 2 --out build/replay
+
+.PHONY: tank-replay
+
+tank-replay: extract
+	-$(REPLAY_RUN)
+	$(PYTHON) -m skavco.tank_replay build/replay/spec/tune/slow/tune_code0_hi.dat \
+	  --out tests/cases/tank_band_top_slow.sp \
+	  --run "tune bench at slow, code 0, VTUNE 0.9 V ($(REPLAY_RUN))"
+
+# ----------------------------------------------------------------------------
 # Model record, outside CI
 # ----------------------------------------------------------------------------
 # The model bench at the three corners and across the rail and temperature

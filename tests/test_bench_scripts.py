@@ -109,3 +109,49 @@ def test_tuning_gain_refuses_bad_points(tunings, frequencies):
     tune = load(BENCHES / "tune.py")
     with pytest.raises(MeasurementError):
         tune.tuning_gains(np.array(tunings), np.array(frequencies))
+
+
+def write_drive(path: Path, frequency_hz: float, divider_toggles: bool = True):
+    """bufdrive record: tank, clocks at 0.45 duty, and dividers at half rate."""
+    time_s = np.arange(30e-9, 40e-9, 1e-12)
+    phase = (frequency_hz * time_s) % 1
+    half = 0.25 * np.sin(2 * np.pi * frequency_hz * time_s)
+    clock_p = np.where(phase < 0.45, 1.08, 0.0)
+    clock_n = np.where((phase + 0.5) % 1 < 0.45, 1.08, 0.0)
+    divided = np.where((frequency_hz * time_s / 2) % 1 < 0.5, 1.08, 0.0)
+    divider_p = divided if divider_toggles else np.zeros_like(time_s)
+    rows = np.column_stack([time_s, 0.26 + half, 0.26 - half, clock_p, clock_n, divider_p, divided])
+    header = "time v(tankp) v(tankn) v(ckp) v(ckn) v(divp) v(divn)"
+    np.savetxt(path, rows, header=header, comments="")
+
+
+def test_bufdrive_figures(tmp_path):
+    bufdrive = load(BENCHES / "bufdrive.py")
+    write_drive(tmp_path / "bufdrive.dat", 2.55e9)
+    values = bufdrive.figures(tmp_path / "bufdrive.dat")
+    assert values["tank_ghz"] == pytest.approx(2.55, rel=1e-4)
+    assert values["div_ratio_min"] == pytest.approx(0.5, abs=1e-4)
+    assert values["div_ratio_max"] == pytest.approx(0.5, abs=1e-4)
+    assert values["duty_min"] == pytest.approx(0.45, abs=2e-3)
+    assert values["duty_max"] == pytest.approx(0.45, abs=2e-3)
+    assert values["swing_min_v"] == pytest.approx(1.08)
+
+
+def test_bufdrive_stopped_divider_reads_zero(tmp_path):
+    bufdrive = load(BENCHES / "bufdrive.py")
+    write_drive(tmp_path / "bufdrive.dat", 2.55e9, divider_toggles=False)
+    values = bufdrive.figures(tmp_path / "bufdrive.dat")
+    assert values["div_ratio_min"] == 0
+    assert values["div_ratio_max"] == pytest.approx(0.5, abs=1e-4)
+
+
+def test_bufdrive_prints_both_runs(tmp_path, monkeypatch, capsys):
+    bufdrive = load(BENCHES / "bufdrive.py")
+    write_drive(tmp_path / "bufdrive.dat", 2.55e9)
+    write_drive(tmp_path / "bufdrive_fast5.dat", 1.05 * 2.55e9)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bufdrive.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["tank_ghz_fast5"]) == pytest.approx(1.05 * 2.55, rel=1e-4)
+    assert float(printed["div_ratio_min_fast5"]) == pytest.approx(0.5, abs=1e-4)
+    assert {"duty_min", "duty_max", "swing_min_v", "swing_min_v_fast5"} <= printed.keys()

@@ -85,6 +85,7 @@ make model-record   # the model at the corners and over VDDC and temperature, ou
 make plots          # the datasheet's curves into doc/plots
 make datasheet      # electrical characteristics from the last signoff run
 make wiring         # the core's wiring resistance and tank loss into build/wiring, outside CI
+make tank-replay    # the tank swing at the band's top at slow for the buffer bench, outside CI
 ```
 
 `make sim BENCH=wake CORNER=slow` runs one bench at one corner while working.
