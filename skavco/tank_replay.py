@@ -20,6 +20,7 @@ PERIODS            = 4
 SAMPLES            = 64
 HYSTERESIS_V       = 0.05
 MINIMUM_AMPLITUDE  = 0.1
+SETTLED_LIMIT      = 0.002
 PAIRS_A_LINE       = 4
 
 
@@ -37,14 +38,15 @@ class Replay:
 def cut(time_s, positive, negative, periods: int = PERIODS, samples: int = SAMPLES) -> Replay:
     """The last whole periods of a record, resampled uniformly.
 
-    The cut runs between rising zero crossings of positive - negative. The
+    The cut runs between rising zero crossings of positive - negative, and
+    its frequency must agree with that of as many periods before it. The
     last sample repeats the first, so that the sources close on themselves.
     """
     if periods < 1 or samples < 4:
         raise measure.MeasurementError("need at least one period and four samples a period")
     time_s, positive, negative = (np.asarray(column, dtype=float)
                                   for column in (time_s, positive, negative))
-    if not time_s.ndim == 1 or positive.shape != time_s.shape or negative.shape != time_s.shape:
+    if time_s.ndim != 1 or positive.shape != time_s.shape or negative.shape != time_s.shape:
         raise measure.MeasurementError("time and the two tank nodes must be 1-D of one length")
     difference = positive - negative
 
@@ -55,10 +57,15 @@ def cut(time_s, positive, negative, periods: int = PERIODS, samples: int = SAMPL
             f"differential amplitude {amplitude:.3g} V, the tank is not oscillating")
 
     crossings = measure.rising_crossings(time_s, difference, hysteresis=HYSTERESIS_V)
-    if crossings.size < periods + 1:
+    if crossings.size < 2 * periods + 1:
         raise measure.MeasurementError(
-            f"{max(crossings.size - 1, 0)} whole periods in the record, fewer than {periods}")
-    start, stop = float(crossings[-1 - periods]), float(crossings[-1])
+            f"{max(crossings.size - 1, 0)} whole periods in the record, fewer than {2 * periods}")
+    earlier, start, stop = (float(crossings[-1 - count * periods]) for count in (2, 1, 0))
+    drift = abs((stop - start) / (start - earlier) - 1)
+    if drift > SETTLED_LIMIT:
+        raise measure.MeasurementError(
+            f"the last {periods} periods differ by {100 * drift:.2f}% from the {periods} "
+            f"before them, more than {100 * SETTLED_LIMIT:.1f}%, so the tank has not settled")
 
     grid = np.linspace(start, stop, periods * samples + 1)
     resampled_p = np.interp(grid, time_s, positive)

@@ -33,8 +33,8 @@ def test_synthetic_record_cut_at_whole_periods():
     assert replay.frequency_hz == pytest.approx(FREQUENCY_HZ, rel=1e-5)
     assert (replay.periods, replay.samples) == (4, 64)
     assert replay.positive.size == replay.negative.size == 4 * 64 + 1
-    assert replay.stop_s == pytest.approx(3.2e-9, abs=1e-13)
-    assert replay.start_s == pytest.approx(1.6e-9, abs=1e-13)
+    assert replay.stop_s == pytest.approx(3.6e-9, abs=1e-13)
+    assert replay.start_s == pytest.approx(2.0e-9, abs=1e-13)
 
 
 def test_synthetic_record_shape_kept():
@@ -60,8 +60,16 @@ def test_dead_tank_refused():
 
 
 def test_too_few_periods_refused():
-    with pytest.raises(measure.MeasurementError, match="fewer than 9"):
-        tank_replay.read(SYNTHETIC, periods=9)
+    with pytest.raises(measure.MeasurementError, match="fewer than 10"):
+        tank_replay.read(SYNTHETIC, periods=5)
+
+
+def test_drifting_tank_refused():
+    time_s = np.arange(0, 6e-9, 2e-12)
+    phase = 2 * np.pi * 2.5e9 * (time_s + 0.02 * time_s ** 2 / 6e-9)
+    swing = 0.25 * np.sin(phase)
+    with pytest.raises(measure.MeasurementError, match="not settled"):
+        tank_replay.cut(time_s, 0.28 + swing, 0.28 - swing)
 
 
 # ----------------------------------------------------------------------------

@@ -17,9 +17,9 @@ FREQUENCY_HZ = 2.5e9
 MEAN_V       = 0.28
 SWING_V      = 0.25
 HARMONIC_V   = 0.05
-STOP_S       = 3.25e-9
+STOP_S       = 3.65e-9
 
-steps = np.resize([6e-12, 10e-12], 400)
+steps = np.resize([6e-12, 10e-12], 460)
 time_s = np.concatenate([[0.0], np.cumsum(steps)])
 time_s = time_s[time_s <= STOP_S]
 growth = 1 - np.exp(-time_s / 0.15e-9)
