@@ -79,13 +79,14 @@ XMPM  comp   active  vdd12 vdd12 sg13_lv_pmos  w=2u    l=0.13u ng=1  ad=0.68p  a
 
 * second stage, NOR of out1 and enb
 * It only drives the output inverter's input, so its series pull-up no
-* longer limits the clock swing at the top of the band. 2:1 with its
-* header in series keeps its trip point near out1's mean at the slow
-* corner, where 1.5:1 left the NOR short of VDD12 at the band's top.
-XMP2  nor    out1    head2 vdd12 sg13_lv_pmos  w=2u    l=0.13u ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+* longer limits the clock swing at the top of the band. 2.2:1 with its
+* header in series puts the clock's duty cycle near half at the band's top
+* at slow, where 2:1 gave 0.39 and the divider stopped 5% higher, and 2.35:1
+* gave 0.62 (buffer drive bench).
+XMP2  nor    out1    head2 vdd12 sg13_lv_pmos  w=2.2u  l=0.13u ng=1  ad=0.75p  as=0.75p  pd=5.08u  ps=5.08u
 XMN2  nor    out1    vss   vss   sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 * header twice MP2, so its drop stays small
-XMPH2 head2  enb     vdd12 vdd12 sg13_lv_pmos  w=4u    l=0.13u ng=2  ad=0.76p  as=1.36p  pd=4.76u  ps=9.36u
+XMPH2 head2  enb     vdd12 vdd12 sg13_lv_pmos  w=4.4u  l=0.13u ng=2  ad=0.84p  as=1.5p   pd=5.16u  ps=10.16u
 * weak, it only holds the NOR low while disabled
 XMNO  nor    enb     vss   vss   sg13_lv_nmos  w=0.3u  l=0.13u ng=1  ad=0.102p as=0.102p pd=1.28u  ps=1.28u
 * When BUF_EN falls with out1 high, head2 floats and the header's gate lifts
