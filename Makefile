@@ -105,6 +105,7 @@ unit:
 test: rtl layout extract flow unit
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/core.toml
+	$(SIGNOFF) run signoff/buffer.toml
 
 # one bench at one corner while working: make sim BENCH=wake CORNER=slow
 sim: rtl extract

@@ -19,7 +19,7 @@ layout, top = draw.begin("buffer_core")
 # schematic's two.
 L            = 0.13
 CB_SIDE      = 5.75         # coupling MIM
-CN_SIDE      = 1.62         # neutralising MIM
+CN_SIDE      = 1.9          # neutralising MIM
 CM_SIDE      = 2.45         # matching MIM
 CH_SIDE      = 2.6          # NOR header hold MIM
 R_W          = 0.5
@@ -225,7 +225,7 @@ hlink(mid(mp3.strips()[0]), drive_pad, width=0.5)
 drive_x = mid(mp3.strips()[0])
 
 # NOR header and hold-down, both on enb
-mph2, mno = pmos(4.4, 2, X_2B), nmos(0.3, 1, X_2B)
+mph2, mno = pmos(4.2, 2, X_2B), nmos(0.3, 1, X_2B)
 enb2_pad = joined(mph2, mno, X_2B + 1.32 + 0.4)
 for s in mph2.strips()[0::2]:
     to_vdd(s)
@@ -233,7 +233,7 @@ to_vss(mno.strips()[0])
 
 # The header's enb pad stands between the NOR and its header, so nor runs
 # back to the output inverter over the NMOS drains instead of along the gap.
-mp2, mn2 = pmos(2.2, 1, X_2), nmos(1.0, 1, X_2)
+mp2, mn2 = pmos(2.1, 1, X_2), nmos(1.0, 1, X_2)
 out1_pad = joined(mp2, mn2, X_2 + 0.81 + 0.4)
 to_vss(mn2.strips()[1])
 drain_link(mp2.strips()[0], mn2.strips()[0])

@@ -63,9 +63,10 @@ XRT   tie    tank    vss  rhigh    w=0.5u  l=4.405u b=7
 * the same delay, so a MIM of about the gate-drain capacitance from each
 * out1 to the other gate returns the charge. The MIM sits here, beside out1,
 * so that the wire between the buffers loads the other gate and not out1.
-* 1.62 um square, about 4 fF, twice the smallest MIM, as the first inverter
-* is twice the width it had with the smallest.
-XCN   cross  out1    cap_cmim      w=1.62u l=1.62u
+* 1.9 um square, about 5.4 fF, which leaves -8 MHz/V at tt with the first
+* inverter at 10 um. More MIM would cancel the rest, 2.2 um about all of
+* it, but loads out1 until the divider stops at the band's top at slow.
+XCN   cross  out1    cap_cmim      w=1.9u  l=1.9u
 
 * input capacitance matching
 * The first inverter's gate looks lighter when disabled, because it loses
@@ -79,14 +80,14 @@ XMPM  comp   active  vdd12 vdd12 sg13_lv_pmos  w=2u    l=0.13u ng=1  ad=0.68p  a
 
 * second stage, NOR of out1 and enb
 * It only drives the output inverter's input, so its series pull-up no
-* longer limits the clock swing at the top of the band. 2.2:1 with its
+* longer limits the clock swing at the top of the band. 2.1:1 with its
 * header in series puts the clock's duty cycle near half at the band's top
-* at slow, where 2:1 gave 0.39 and the divider stopped 5% higher, and 2.35:1
-* gave 0.62 (buffer drive bench).
-XMP2  nor    out1    head2 vdd12 sg13_lv_pmos  w=2.2u  l=0.13u ng=1  ad=0.75p  as=0.75p  pd=5.08u  ps=5.08u
+* at slow, and the divider still divides there 5% higher (buffer drive
+* bench). The duty cycle moves by about 0.08 for each 0.1 um of MP2.
+XMP2  nor    out1    head2 vdd12 sg13_lv_pmos  w=2.1u  l=0.13u ng=1  ad=0.71p  as=0.71p  pd=4.88u  ps=4.88u
 XMN2  nor    out1    vss   vss   sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 * header twice MP2, so its drop stays small
-XMPH2 head2  enb     vdd12 vdd12 sg13_lv_pmos  w=4.4u  l=0.13u ng=2  ad=0.84p  as=1.5p   pd=5.16u  ps=10.16u
+XMPH2 head2  enb     vdd12 vdd12 sg13_lv_pmos  w=4.2u  l=0.13u ng=2  ad=0.8p   as=1.43p  pd=4.96u  ps=9.76u
 * weak, it only holds the NOR low while disabled
 XMNO  nor    enb     vss   vss   sg13_lv_nmos  w=0.3u  l=0.13u ng=1  ad=0.102p as=0.102p pd=1.28u  ps=1.28u
 * When BUF_EN falls with out1 high, head2 floats and the header's gate lifts

@@ -79,7 +79,7 @@ The project needs the `signoff` sign-off command, KLayout with its Python module
 make          # builds the sequencer and runs the typical whole-macro simulation and report
 make layout   # draws the core into build/layout/core.gds
 make flow     # the sequencer through the OpenROAD flow, and its cell netlist for the pdown bench
-make test     # unit tests, then signoff run on signoff/skavco.toml and signoff/core.toml
+make test     # unit tests, then signoff run on signoff/skavco.toml, signoff/core.toml and signoff/buffer.toml
 make seq      # the sequencer's self-checking bench and reset test in Icarus
 make model-record   # the model at the corners and over VDDC and temperature, outside CI
 make plots          # the datasheet's curves into doc/plots

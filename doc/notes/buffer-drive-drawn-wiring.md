@@ -28,4 +28,19 @@ The NOR's pull-up then set the clock's duty cycle, and with it the margin. The b
 | 2.35 um | 0.62 | 0.69 | no |
 | 2.5 um | 0.68 | 0.75 | no |
 
-2.2 um with a 4.4 um header is kept. Widening the drive inverter or the output PMOS instead did not help at this point. The drawn buffer divides at 2.547 GHz with a duty cycle of 0.54 and at 2.675 GHz with 0.60.
+Widening the drive inverter or the output PMOS instead did not help at this point.
+
+## 3. With VDD12 pushing
+
+The wider first inverter draws twice the Miller charge, and with the neutralising MIM doubled to 1.62 um the report bench read -13.57 MHz/V of VDD12 pushing at tt, against 10. Copies of its two rail steps at tt gave -5.78 MHz/V with a 2.0 um MIM, +2.17 with 2.3 um and +10.22 with 2.6 um. The MIM also loads out1, and each size moves the NOR's best width. Copies of the buffer drive bench's deck, with the MIM and the NOR's PMOS and header changed by hand:
+
+| MIM | NOR pull-up | Duty, as played | Divides 5% faster |
+|---|---|---|---|
+| 2.2 um | 1.9 to 2.5 um | none divides | no |
+| 2.0 um | 2.1 um | 0.55 | no |
+| 2.0 um | 2.2 um | 0.67, divides by 8 | no |
+| 1.9 um | 2.1 um | 0.50 | yes, duty 0.57 |
+| 1.9 um | 2.15 um | 0.59 | no |
+| 1.8 um | 2.2 um | 0.60 | no |
+
+The MIM is 1.9 um and the NOR's PMOS 2.1 um with a 4.2 um header. The drawn buffer (`signoff sim signoff/buffer.toml bufdrive --corner slow --samples 0`) divides at 2.547 GHz with a duty cycle of 0.495 to 0.498 and at 2.675 GHz with 0.562 to 0.567.
