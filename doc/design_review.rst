@@ -267,9 +267,9 @@ The signed-off macro was read again block by block, bench by bench and layer
 by layer, and short ``.noise`` decks of the varactor block were run. The plan's
 new sections on frequency noise and on the band-select calibration were then
 reviewed against the requirements. The table gives each case, its severity,
-the repair and the run or row that covers it. R11 to R14 and C3 to C5 belong
-to the drawn core's wiring, the buffers' layout and the calibration, which
-are not built yet and stand as open items in the pending list. Unless named
+the repair and the run or row that covers it. R14 and C3 to C5 belong to
+the calibration, which is not built yet and stands as open items in the
+pending list. Unless named
 otherwise, figures come from ``signoff sim signoff/skavco.toml BENCH --corner
 CORNER`` on the extracted core.
 
@@ -316,18 +316,17 @@ CORNER`` on the extracted core.
        0.43 V of VTUNE at every corner and moves 35 mV per volt of VDD12 at
        slow. The report bench prints VDD12 pushing, and a project row holds
        it to 10 MHz/V; the tune bench prints the gain ratio.
-     - Row vdd12_pushing: 7.98, 4.43 and 5.00 MHz/V at tt, slow and fast
-       in the clean-clone sign-off run. The clock buffers' first inverters
-       drew a charge
-       that grows with VDD12 through their gate-drain capacitance, -12.7
-       MHz/V at tt. A minimum MIM from each buffer's first-inverter output
-       to the other buffer's gate neutralises it. The MIM sits beside its
-       out1, the wire between the buffers loads the other gate with an
-       estimated 5 fF, and the first inverter is 5 um over 3.33 um to drive
-       the band's top at slow (notes on VDD12 pushing from the clock buffers
-       and on buffer drive at the band's top at slow). Twice that wire stops
-       the divider there, listed as open. The gain ratio reads 105 to
-       193 against an aim of 5 and is listed as open.
+     - Row vdd12_pushing: 8.13, 0.53 and 5.82 MHz/V at tt, slow and fast
+       (``signoff sim`` on the report bench with the drawn buffer). The
+       clock buffers' first inverters drew a charge that grows with VDD12
+       through their gate-drain capacitance, -12.7 MHz/V at tt. A MIM from
+       each buffer's first-inverter output to the other buffer's gate
+       neutralises it. With the buffers drawn, the first inverter is 10 um
+       over 6.67 um to drive its drawn wiring at the band's top at slow,
+       and the MIM 1.9 um, the most that still lets the divider divide 5%
+       above that point (notes on VDD12 pushing from the clock buffers and
+       on the buffers stopping the divider on their drawn wiring). The gain
+       ratio reads 105 to 193 against an aim of 5 and is listed as open.
    * - C2
      - Adjacent codes overlapped by about 10 MHz, too little for a
        calibration with a 4 MHz count.
@@ -410,12 +409,48 @@ CORNER`` on the extracted core.
      - Two project rows hold the least and greatest divide ratio of the
        tune bench to 0.4975 and 0.5025 at every corner.
      - Rows divide_every_code_low and divide_every_code_high.
-   * - R11, R12, R13
-     - The core's wiring resistance and its asymmetry are not in the
-       capacitance-only extraction.
-     - high to low
-     - Repaired with the drawn core's wiring and the buffers' layout.
-     - Open items core_wiring_resistance and core_symmetry.
+   * - R11
+     - The whole core current returned through one VSS pin at the bottom
+       edge: 32 ohm from the footer's sources, 45 mV at 1.4 mA, and 175%
+       of the LEF's current a cut in the last stack.
+     - high
+     - The footer's sources rise through about 190 cuts a level to a plate
+       on Metal4, Metal5 and TopMetal1 over the footer, which runs on
+       TopMetal1 to a vss pin at the top edge between the coil pins. The
+       common-source MIM's upper plate is that plate.
+     - ``make wiring`` (note on the wiring resistance of the drawn core):
+       0.20 ohm and 0.3 mV at 1.4 mA; every cut on the high-current paths
+       under 10% of its limit.
+   * - R12
+     - Wiring that the extraction leaves out took tank Q: the fixed MIMs'
+       return loop, the array's single stacks and a 3.87 um tank run.
+       ``make wiring`` on the first drawing also found the coupling MIMs
+       reaching the pair gates through one cut a level (17 and 25 ohm),
+       and put the Q lost at 20.4% at code 0 and 24.9% at code 15.
+     - medium
+     - Fixed MIMs joined across the axis by a Metal5 bar, array rows
+       stacked along their length under TopMetal2 bars, 10 um tank runs
+       over TopMetal1, Metal5 risers from the coupling MIMs to 0.95 um gate
+       buses, a 2 um VTUNE bar and four contacts a varactor finger. The
+       band was re-centred with 8.2 um fixed MIMs.
+     - ``make wiring``: the Q lost reads 2.3% at code 0 and 4.0% at code
+       15, inside the 3% aimed at up to code 7; listed as open
+       (core_wiring_q). Row startup_margin_core of the core alone.
+   * - R13
+     - The gate buses lay on different metals (GATEP 13.7% heavier than
+       GATEN), the bias track ran under CC1, the drain rows were fed from
+       one end, and the replica had one dummy.
+     - low
+     - Both gate buses on Metal3 and Metal4 between two VSS shields, the
+       bias track right of CC1's plate, the drain rows strapped on Metal4
+       along their length, the common-source straps across both drain
+       rows, and the replica between two dummies of the pair's unit.
+     - Extraction of the core (``signoff extract signoff/core.toml core``,
+       before the fingers are merged): GATEP 54.02 fF against GATEN 52.57
+       fF (+2.8%, +6.8% on the first drawing by the same command), TANKP
+       103.31 fF against TANKN 105.88 fF (-2.4%), GATEP to TANKN 10.80 fF
+       against GATEN to TANKP 7.43 fF (7.01 against 2.10 before), bias to
+       GATEP 1.15 fF against 0.54 fF (1.62 against 0.35 before).
    * - R14, C3, C4, C5
      - READY at 485 ns, and the calibration's power, count crossing and
        reset.

@@ -35,3 +35,7 @@ The bench runs of the buffer as it now is (`signoff sim signoff/skavco.toml BENC
 The least duty cycle at slow, at code 0 and VTUNE 0.9 V, fell from 0.437 to 0.391, and the divider still divides by two at every code there. The stability bench now holds the other buffer as well, closed, with the two MIMs between them.
 
 That netlist joined each out1 to the other buffer's MIM by an ideal wire. Each MIM now sits beside its own out1, and the analog top holds 5 fF on each gate for the wire between the buffers. The first inverter is 5 um over 3.33 um, and VDD12 pushing reads 7.98, 4.43 and 5.00 MHz/V at tt, slow and fast (see the note on buffer drive at the band's top at slow with the wire between the buffers).
+
+## With the buffers drawn
+
+On its drawn wiring the buffer needed a first inverter of 10 um over 6.67 um to drive the divider at the band's top at slow, which doubles the charge to neutralise. The MIM is now 1.9 um square, and the report bench (`signoff sim signoff/skavco.toml report --corner C --samples 0`, drawn core and buffers) reads 8.13, 0.53 and 5.82 MHz/V at tt, slow and fast. A larger MIM would cancel more but loads out1 until the divider stops (note on the buffers stopping the divider on their drawn wiring).
