@@ -114,11 +114,11 @@ The state of each view is given below.
 | View | State |
 |---|---|
 | Schematic (hand-written SPICE in `spice/`) | first cut of every block |
-| Schematic simulation | coil model, buffers and dividers; the core's schematic sits about 4% higher in frequency than its extraction |
-| Layout | core drawn by `layout/core.py` (`make layout`), picture in `doc/core_layout.png` |
-| DRC and LVS | clean DRC and an LVS match in `signoff run signoff/core.toml` |
-| Extraction | capacitance only, 18293 um2 |
-| Extracted simulation | every bench of `signoff/skavco.toml`, and the start-up margin of the core alone in `signoff/core.toml` |
+| Schematic simulation | coil model and dividers; the core's schematic sits about 4% higher in frequency than its extraction |
+| Layout | core drawn by `layout/core.py` and the clock buffer by `layout/buffer.py` (`make layout`), pictures in `doc/core_layout.png` and `doc/buffer_layout.png`; the floorplan of the analog top without the coil, the core with the two buffers mirrored about the tank's axis, by `layout/analog.py` in `doc/analog_layout.png`, its supplies and outputs not routed and not itself checked |
+| DRC and LVS | clean DRC and an LVS match in `signoff run signoff/core.toml` and `signoff run signoff/buffer.toml` |
+| Extraction | capacitance only, core 18293 um2, buffer 399.15 um2; `make wiring` estimates the core's wiring resistance outside CI (note on the wiring resistance of the drawn core) |
+| Extracted simulation | every bench of `signoff/skavco.toml` (core and buffers), the start-up margin of the core alone in `signoff/core.toml`, and the buffers alone on a replayed tank swing in `signoff/buffer.toml` |
 | Model | `skavco/model.py`, parameters from block simulations of the extracted core by the bench model, described in "skavco frequency and phase-noise model" |
 | Sequencer RTL | in co-simulation in the function bench, self-checking bench and reset test in Icarus (bench seq) |
 | Sequencer layout | routed by the stock OpenROAD flow (`flow/run.sh`, bench flow); its cell netlist is simulated in the pdown bench |
@@ -132,8 +132,8 @@ The state of each view is given below.
 | `benches/` | ngspice decks and their measurement scripts |
 | `skavco/` | measurement code (zero crossings, peaks, envelope, wake-up time), the model, the flow's report reader and cell-netlist writer, the datasheet's readers, the wiring estimate of the drawn core |
 | `tests/` | unit tests, planted faults, and the test inputs in `tests/cases/` |
-| `signoff/` | sign-off configurations (macro and drawn core), the locked limits and the pending list |
-| `layout/` | the script that draws the core, and the configuration of its resistance extraction |
+| `signoff/` | sign-off configurations (macro, drawn core and drawn buffer), the locked limits and the pending list |
+| `layout/` | the scripts that draw the core, the clock buffer and the analog floorplan, their shared drawing module, and the configuration of the core's resistance extraction |
 | `flow/` | the OpenROAD flow script, its configuration and constraints |
 | `scripts/` | the datasheet's plot scripts, its table generator and the model record's collector |
 | `crossings/` | configuration and table script of `make crossings`, outside CI |
