@@ -42,4 +42,4 @@ The start-up benches' tank loss holds the coil and every device but not the wiri
 
 ## 5. Currents
 
-At 1.4 mA every cut on the high-current paths carries under 10% of its LEF limit. The most loaded wire by the cut-count method is the Metal1 pad under each footer drain strap's cuts, at 96% of 1 mA/um. That method divides an array's current by the narrower side of the wire it lands on (0.26 um here), while the current reaches these pads along the strap's 1.28 um, which gives about 0.19 mA/um, and each 0.16 um drain strip carries about 15 uA, about 0.1 mA/um. The last stack of the first drawing carried 175% of its cuts' limit.
+The fast corner's core current is 0.74 mA at code 15 (core power 0.221 mW at 0.30 V, `signoff sim signoff/skavco.toml power --corner fast --samples 0`), so the figures at 1.4 mA below hold nearly twice over. At 1.4 mA every cut on the high-current paths carries under 10% of its LEF limit. The most loaded wire by the cut-count method is the Metal1 pad under each footer drain strap's cuts, at 96% of 1 mA/um. That method divides an array's current by the narrower side of the wire it lands on (0.26 um here), while the current reaches these pads along the strap's 1.28 um, which gives about 0.19 mA/um, and each 0.16 um drain strip carries about 15 uA, about 0.1 mA/um. The last stack of the first drawing carried 175% of its cuts' limit.
