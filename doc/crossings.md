@@ -22,20 +22,20 @@ Each row below gives the figure that signoff judged at each crossing and its ver
 
 | Row | Limit | slow_cold | fast_hot_low | fast_cold_high | slow_fast_passives | fast_slow_passives |
 |---|---|---|---|---|---|---|
-| startup_margin | at least 2 | 2.6297 met | 2.3006 met | 2.8772 met | 2.447 met | 2.8338 met |
-| stress_vgs | at most 1.32 V | 0.78821 met | 0.58749 met | 0.7101 met | 0.75736 met | 0.68321 met |
-| stress_vds | at most 1.32 V | 0.56405 met | 0.54875 met | 0.65714 met | 0.60121 met | 0.61326 met |
-| stress_pair_gate_drain | at most 1.32 V | 0.78969 met | 0.58728 met | 0.71169 met | 0.75869 met | 0.68481 met |
-| stress_array | at most 1.32 V | 0.83712 met | 0.83264 met | 1.0393 met | 0.93435 met | 0.9386 met |
-| stress_varactor | at most 1.32 V | 0.82506 met | 0.58935 met | 0.72718 met | 0.7836 met | 0.68804 met |
-| stress_footer | at most 1.32 V | 0.86114 met | 0.85793 met | 1.0515 met | 0.953 met | 0.95747 met |
-| stress_buffer | at most 1.32 V | 1.1905 met | 1.1459 met | 1.3845 missed | 1.2983 met | 1.2753 met |
-| stress_amplitude | at least 0.5 V | 0.5307 met | 0.5183 met | 0.6304 met | 0.5722 met | 0.5807 met |
-| buffer_stability | at least 60 deg | 76.164 met | 80.837 met | 83.881 met | 81.14 met | 86.219 met |
-| power_down_current | at most 1 uA | 0.00056098 met | 0.59721 met | 0.025971 met | 0.0019424 met | 0.081418 met |
-| wake_up | at most 400 ns | 162.65 met | 67.12 met | 76.53 met | 88.01 met | 112.96 met |
-| wake_amplitude | at least 0.5 V | 0.5318 met | 0.5186 met | 0.632 met | 0.5729 met | 0.5819 met |
-| tuning_rise | at least 0 MHz | 0.08 met | 0.11 met | 0.13 met | 0.11 met | 0.11 met |
+| startup_margin | at least 2 | 2.6191 met | 2.268 met | 2.8346 met | 2.4128 met | 2.8519 met |
+| stress_vgs | at most 1.32 V | 0.78171 met | 0.58028 met | 0.70135 met | 0.74929 met | 0.67647 met |
+| stress_vds | at most 1.32 V | 0.56239 met | 0.54691 met | 0.65568 met | 0.59696 met | 0.61294 met |
+| stress_pair_gate_drain | at most 1.32 V | 0.78264 met | 0.57915 met | 0.70233 met | 0.74995 met | 0.67735 met |
+| stress_array | at most 1.32 V | 0.83673 met | 0.83197 met | 1.0381 met | 0.93358 met | 0.93799 met |
+| stress_varactor | at most 1.32 V | 0.82684 met | 0.58982 met | 0.72872 met | 0.78338 met | 0.68924 met |
+| stress_footer | at most 1.32 V | 0.86106 met | 0.85786 met | 1.0515 met | 0.95295 met | 0.95743 met |
+| stress_buffer | at most 1.32 V | 1.163 met | 1.1334 met | 1.3683 missed | 1.2778 met | 1.2595 met |
+| stress_amplitude | at least 0.5 V | 0.5304 met | 0.5162 met | 0.6281 met | 0.5707 met | 0.5802 met |
+| buffer_stability | at least 60 deg | 83.179 met | 90.587 met | 93.566 met | 85.246 met | 96.309 met |
+| power_down_current | at most 1 uA | 0.000573 met | 0.60184 met | 0.026047 met | 0.0019695 met | 0.081924 met |
+| wake_up | at most 400 ns | 165.22 met | 68.79 met | 78.38 met | 89.78 met | 114.86 met |
+| wake_amplitude | at least 0.5 V | 0.5313 met | 0.5163 met | 0.6294 met | 0.5713 met | 0.5811 met |
+| tuning_rise | at least 0 MHz | 0.08 met | 0.11 met | 0.12 met | 0.1 met | 0.11 met |
 | tuning_step_inside | at least 0.3, at most 0.8 V | 0.45 met | 0.35 met | 0.35 met | 0.35 met | 0.35 met |
 
 ## 3. Figures
@@ -44,73 +44,73 @@ Every figure that each bench printed is listed below, and a run that printed non
 
 | Figure | slow_cold | fast_hot_low | fast_cold_high | slow_fast_passives | fast_slow_passives |
 |---|---|---|---|---|---|
-| startup.fres | 2.13e+09 | 2.257e+09 | 2.245e+09 | 2.261e+09 | 2.125e+09 |
-| startup.g_active | 0.0020287 | 0.0016093 | 0.0019746 | 0.0016841 | 0.0021326 |
-| startup.g_tank | 0.0007715 | 0.0006995 | 0.0006863 | 0.0006882 | 0.0007525 |
-| startup.gm_ratio | 2.6297 | 2.3006 | 2.8772 | 2.447 | 2.8338 |
+| startup.fres | 2.144e+09 | 2.259e+09 | 2.247e+09 | 2.262e+09 | 2.141e+09 |
+| startup.g_active | 0.0019853 | 0.0015673 | 0.0019249 | 0.0016412 | 0.0020862 |
+| startup.g_tank | 0.000758 | 0.0006911 | 0.0006791 | 0.0006802 | 0.0007315 |
+| startup.gm_ratio | 2.6191 | 2.268 | 2.8346 | 2.4128 | 2.8519 |
 | startup.worst_code | 15 | 15 | 15 | 15 | 15 |
-| stress.vgs_peak_v | 0.78821 | 0.58749 | 0.7101 | 0.75736 | 0.68321 |
-| stress.vds_peak_v | 0.56405 | 0.54875 | 0.65714 | 0.60121 | 0.61326 |
-| stress.vgd_pair_v | 0.78969 | 0.58728 | 0.71169 | 0.75869 | 0.68481 |
-| stress.vgs_array_v | 0.83712 | 0.83264 | 1.0393 | 0.93435 | 0.9386 |
-| stress.vgs_varactor_v | 0.82506 | 0.58935 | 0.72718 | 0.7836 | 0.68804 |
-| stress.vgs_footer_v | 0.86114 | 0.85793 | 1.0515 | 0.953 | 0.95747 |
-| stress.vgs_buffer_v | 1.1905 | 1.1459 | 1.3845 | 1.2983 | 1.2753 |
-| stress.vgs_buffer_input_v | 1.012 | 0.99557 | 1.2259 | 1.1157 | 1.1215 |
-| stress.ck_disabled_max_v | 1.301e-05 | 1.377e-05 | 1.466e-05 | 1.134e-05 | 1.19e-05 |
-| stress.amp_code0_v | 0.5626 | 0.5431 | 0.6533 | 0.5961 | 0.6105 |
-| stress.amp_code15_v | 0.5307 | 0.5183 | 0.6304 | 0.5722 | 0.5807 |
-| stress.amp_min_v | 0.5307 | 0.5183 | 0.6304 | 0.5722 | 0.5807 |
-| stress.f_disabled_ghz | 2.4445 | 2.5381 | 2.5327 | 2.5419 | 2.4447 |
-| stress.f_enabled_ghz | 2.4469 | 2.5365 | 2.5286 | 2.5423 | 2.4431 |
-| stress.enable_step_mhz | 2.37 | -1.59 | -4.16 | 0.34 | -1.65 |
-| bufloop.dc_gain_db | 25.761 | 23.422 | 24.767 | 24.979 | 24.231 |
-| bufloop.ugf | 7.928e+07 | 1.901e+08 | 1.746e+08 | 1.772e+08 | 1.087e+08 |
-| bufloop.phase_ugf | -103.84 | -99.163 | -96.119 | -98.86 | -93.781 |
-| bufloop.pm_deg | 76.164 | 80.837 | 83.881 | 81.14 | 86.219 |
-| bufloop.ugf_mhz | 79.277 | 190.09 | 174.56 | 177.18 | 108.66 |
-| pdown.vddc_ua | -6.996e-06 | 0.13378 | -0.0011168 | 6.827e-05 | 0.011688 |
-| pdown.vdd12_ua | 0.0005649 | 0.43806 | 0.02688 | 0.0018218 | 0.067501 |
+| stress.vgs_peak_v | 0.78171 | 0.58028 | 0.70135 | 0.74929 | 0.67647 |
+| stress.vds_peak_v | 0.56239 | 0.54691 | 0.65568 | 0.59696 | 0.61294 |
+| stress.vgd_pair_v | 0.78264 | 0.57915 | 0.70233 | 0.74995 | 0.67735 |
+| stress.vgs_array_v | 0.83673 | 0.83197 | 1.0381 | 0.93358 | 0.93799 |
+| stress.vgs_varactor_v | 0.82684 | 0.58982 | 0.72872 | 0.78338 | 0.68924 |
+| stress.vgs_footer_v | 0.86106 | 0.85786 | 1.0515 | 0.95295 | 0.95743 |
+| stress.vgs_buffer_v | 1.163 | 1.1334 | 1.3683 | 1.2778 | 1.2595 |
+| stress.vgs_buffer_input_v | 0.97659 | 0.96435 | 1.1891 | 1.0844 | 1.0842 |
+| stress.ck_disabled_max_v | 6.793e-05 | 6.423e-05 | 4.955e-05 | 5.799e-05 | 5.73e-05 |
+| stress.amp_code0_v | 0.562 | 0.5411 | 0.6503 | 0.5945 | 0.6096 |
+| stress.amp_code15_v | 0.5304 | 0.5162 | 0.6281 | 0.5707 | 0.5802 |
+| stress.amp_min_v | 0.5304 | 0.5162 | 0.6281 | 0.5707 | 0.5802 |
+| stress.f_disabled_ghz | 2.4552 | 2.5293 | 2.5238 | 2.5328 | 2.4553 |
+| stress.f_enabled_ghz | 2.4598 | 2.5313 | 2.5223 | 2.5361 | 2.4577 |
+| stress.enable_step_mhz | 4.63 | 1.97 | -1.47 | 3.27 | 2.47 |
+| bufloop.dc_gain_db | 25.787 | 23.39 | 24.621 | 24.96 | 24.137 |
+| bufloop.ugf | 7.641e+07 | 1.485e+08 | 1.311e+08 | 1.441e+08 | 8.306e+07 |
+| bufloop.phase_ugf | -96.821 | -89.413 | -86.434 | -94.754 | -83.691 |
+| bufloop.pm_deg | 83.179 | 90.587 | 93.566 | 85.246 | 96.309 |
+| bufloop.ugf_mhz | 76.406 | 148.5 | 131.13 | 144.15 | 83.059 |
+| pdown.vddc_ua | -7.762e-06 | 0.10825 | -0.0014323 | 4.92e-05 | 0.0088893 |
+| pdown.vdd12_ua | 0.0005777 | 0.46822 | 0.027272 | 0.001868 | 0.070806 |
 | pdown.ibias_ua | 3.06e-06 | 0.025371 | 0.000208 | 5.226e-05 | 0.0022296 |
-| pdown.idd_ua | 0.000561 | 0.59721 | 0.025971 | 0.0019424 | 0.081418 |
-| wake.tank_f_hz | 2.203e+09 | 2.319e+09 | 2.329e+09 | 2.336e+09 | 2.194e+09 |
-| wake.tank_r_ohm | 1367.1 | 1549.4 | 1617.5 | 1572.5 | 1443 |
-| wake.tank_b_low_s | -0.0001176 | -0.0001063 | -0.0001055 | -0.0001048 | -0.0001187 |
-| wake.tank_b_high_s | 0.0001165 | 0.0001054 | 0.0001045 | 0.0001039 | 0.0001175 |
-| wake.tank_c_ff | 465.78 | 421.19 | 417.83 | 415.14 | 469.86 |
-| wake.kick_ua | 46.578 | 42.118 | 41.783 | 41.514 | 46.986 |
-| wake.noise_pa_rthz | 3.2108 | 3.7393 | 2.9616 | 3.26 | 3.4433 |
-| wake.noise_sigma_ua | 0.26728 | 0.31304 | 0.24805 | 0.27315 | 0.28651 |
+| pdown.idd_ua | 0.000573 | 0.60184 | 0.026047 | 0.0019695 | 0.081924 |
+| wake.tank_f_hz | 2.216e+09 | 2.318e+09 | 2.327e+09 | 2.335e+09 | 2.207e+09 |
+| wake.tank_r_ohm | 1371.9 | 1545 | 1615.4 | 1566.9 | 1453.4 |
+| wake.tank_b_low_s | -0.0001162 | -0.0001064 | -0.0001056 | -0.0001049 | -0.0001172 |
+| wake.tank_b_high_s | 0.0001151 | 0.0001055 | 0.0001046 | 0.000104 | 0.0001162 |
+| wake.tank_c_ff | 460.06 | 421.55 | 418.26 | 415.6 | 464.22 |
+| wake.kick_ua | 46.006 | 42.155 | 41.826 | 41.56 | 46.422 |
+| wake.noise_pa_rthz | 3.2084 | 3.7467 | 2.9648 | 3.2685 | 3.4341 |
+| wake.noise_sigma_ua | 0.26726 | 0.31365 | 0.2483 | 0.27385 | 0.28593 |
 | wake.ibias_pin_v | 1.08 | 1.0799 | 1.32 | 1.2 | 1.2 |
-| wake.release_bias_mv | 0 | 0.0237 | 0.0019 | 0.0001 | 0.0031 |
-| wake.release_gatep_mv | -0.005 | 0.0175 | -0.0038 | -0.0082 | -0.0023 |
-| wake.release_gaten_mv | 0.0052 | 0.0303 | 0.0078 | 0.0086 | 0.0089 |
-| wake.release_tankp_mv | 0.0062 | 0.0075 | 0.0072 | 0.0104 | 0.0068 |
-| wake.release_tankn_mv | -0.0061 | -0.0083 | -0.0071 | -0.0102 | -0.0068 |
+| wake.release_bias_mv | 0.0001 | 0.0237 | 0.0019 | 0.0001 | 0.0031 |
+| wake.release_gatep_mv | -0.0042 | 0.0177 | -0.0035 | -0.0079 | -0.0013 |
+| wake.release_gaten_mv | 0.0044 | 0.03 | 0.0075 | 0.0082 | 0.0079 |
+| wake.release_tankp_mv | 0.0053 | 0.0074 | 0.0069 | 0.0101 | 0.0057 |
+| wake.release_tankn_mv | -0.0053 | -0.0081 | -0.0069 | -0.01 | -0.0057 |
 | wake.release_ibias_mv | -0.0001 | -0.1476 | -0.0014 | -0.0004 | -0.0124 |
-| wake.t90_ns | 162.65 | 67.12 | 76.53 | 88.01 | 112.96 |
-| wake.final_amp_v | 0.5318 | 0.5186 | 0.632 | 0.5729 | 0.5819 |
-| wake.envelope_ripple_pct | 0.04 | 0.06 | 0.05 | 0.06 | 0.1 |
-| wake.freq_ghz | 2.1148 | 2.2376 | 2.2313 | 2.2416 | 2.1119 |
-| wake.bias_settle_ns | 82.19 | 54.95 | 57.03 | 57.38 | 84.23 |
-| wake.gate_settle_ns | 209.27 | 85.03 | 103.04 | 98.08 | 171.75 |
-| sweep.f_vtune200_ghz | 2.2569 | 2.3685 | 2.362 | 2.3734 | 2.2537 |
-| sweep.f_vtune300_ghz | 2.266 | 2.3826 | 2.3748 | 2.3842 | 2.2661 |
-| sweep.f_vtune400_ghz | 2.2832 | 2.4022 | 2.3931 | 2.402 | 2.2833 |
-| sweep.f_vtune500_ghz | 2.301 | 2.4191 | 2.4106 | 2.4197 | 2.2994 |
-| sweep.f_vtune600_ghz | 2.315 | 2.4296 | 2.4247 | 2.4333 | 2.3115 |
-| sweep.f_vtune700_ghz | 2.3212 | 2.4328 | 2.4319 | 2.4398 | 2.3169 |
-| sweep.f_vtune800_ghz | 2.3219 | 2.4332 | 2.433 | 2.4407 | 2.3177 |
-| sweep.f_vtune900_ghz | 2.322 | 2.4333 | 2.4331 | 2.4408 | 2.3178 |
-| sweep.range_mhz | 65.11 | 64.77 | 71.04 | 67.42 | 64.08 |
-| sweep.rise_min_mhz | 0.08 | 0.11 | 0.13 | 0.11 | 0.11 |
-| sweep.steepest_mhz | 17.82 | 19.56 | 18.31 | 17.86 | 17.13 |
+| wake.t90_ns | 165.22 | 68.79 | 78.38 | 89.78 | 114.86 |
+| wake.final_amp_v | 0.5313 | 0.5163 | 0.6294 | 0.5713 | 0.5811 |
+| wake.envelope_ripple_pct | 0.03 | 0.07 | 0.08 | 0.06 | 0.17 |
+| wake.freq_ghz | 2.1288 | 2.2395 | 2.2323 | 2.2429 | 2.1269 |
+| wake.bias_settle_ns | 82.97 | 55.57 | 57.66 | 58.02 | 85.03 |
+| wake.gate_settle_ns | 211.19 | 85.47 | 103.53 | 98.61 | 172.5 |
+| sweep.f_vtune200_ghz | 2.2725 | 2.3697 | 2.3623 | 2.3738 | 2.2707 |
+| sweep.f_vtune300_ghz | 2.2818 | 2.3837 | 2.3749 | 2.3845 | 2.2834 |
+| sweep.f_vtune400_ghz | 2.2993 | 2.4033 | 2.3932 | 2.4023 | 2.3009 |
+| sweep.f_vtune500_ghz | 2.3175 | 2.4204 | 2.4109 | 2.42 | 2.3175 |
+| sweep.f_vtune600_ghz | 2.3319 | 2.4308 | 2.4251 | 2.4338 | 2.3299 |
+| sweep.f_vtune700_ghz | 2.338 | 2.4339 | 2.4319 | 2.44 | 2.3352 |
+| sweep.f_vtune800_ghz | 2.3386 | 2.4343 | 2.4329 | 2.4409 | 2.3359 |
+| sweep.f_vtune900_ghz | 2.3387 | 2.4344 | 2.4331 | 2.441 | 2.3361 |
+| sweep.range_mhz | 66.17 | 64.67 | 70.8 | 67.14 | 65.33 |
+| sweep.rise_min_mhz | 0.08 | 0.11 | 0.12 | 0.1 | 0.11 |
+| sweep.steepest_mhz | 18.2 | 19.6 | 18.32 | 17.83 | 17.53 |
 | sweep.steepest_v | 0.45 | 0.35 | 0.35 | 0.35 | 0.35 |
 
 ## 4. Misses and failed runs
 
 signoff gave the verdicts below for the rows that were not met.
 
-- fast_cold_high: stress_buffer, missed on the schematic: 1.3845 V (at most 1.32) at fast_cold_high
+- fast_cold_high: stress_buffer, missed on the schematic: 1.36834 V (at most 1.32) at fast_cold_high
 
 No run stopped with an error.
