@@ -6,9 +6,9 @@ Class-D LC VCO hard macro for a 2.4 GHz Bluetooth Low Energy radio, IHP SG13G2
 
 skavco generates the local-oscillator clock of a duty-cycled 2.4 GHz Bluetooth Low Energy radio. A grounded-source cross-coupled NMOS pair switches each tank node to ground for half a period while the tank rings the other node up in a half sine. The pair's gates are AC-coupled through MIM capacitors and biased through rhigh resistors from a threshold-tracking replica, so the pair has gain from the low core rail. A 4-bit binary switched-capacitor array selects one of 16 bands, and an AC-coupled NMOS varactor tunes within a band. Each tank node drives an AC-coupled self-biased inverter buffer, followed by an enable NOR and two inverters, which delivers CKP and CKN at 1.2 V logic levels. A small MIM from each buffer's first-inverter output to the other buffer's input cancels the Miller charge that would otherwise make the tank follow VDD12.
 
-PD stops the core, the bias and the buffers at once. After PD falls, a SystemVerilog sequencer counts reference-clock cycles, then enables the buffers and asserts READY. The coil is a lumped differential model outside the drawn core. The drawn core holds the pair, the coupling capacitors, the replica, the footer, the array and the varactors, and is clean in DRC and LVS.
+PD stops the core, the bias and the buffers at once. After PD falls, a SystemVerilog sequencer counts reference-clock cycles, then enables the buffers and asserts READY. The coil is a lumped differential model outside the drawn core. The drawn core holds the pair, the coupling capacitors, the replica, the footer, the array and the varactors, and the clock buffer is drawn as a cell of its own. Both are clean in DRC and LVS.
 
-Figures in this datasheet come from the sign-off run of a clean clone of the present design (`.ci/run` on 8 cores, in which `signoff run signoff/skavco.toml` ended SIGNOFF OPEN with 31 of its 32 rows met and its three planted faults caught, and `signoff run signoff/core.toml` SIGNOFF PASS), unless a table or caption names another run. In every bench the core is simulated from its extraction (capacitance only), while the coil model, the buffers and the dividers are simulated from their schematics.
+Figures in this datasheet come from the sign-off run of a clean clone of the present design (`.ci/run` on 8 cores, in which `signoff run signoff/skavco.toml` ended SIGNOFF OPEN with 31 of its 32 rows met and its three planted faults caught, and `signoff run signoff/core.toml` SIGNOFF PASS), unless a table or caption names another run. In every bench the core and the buffers are simulated from their extractions (capacitance only), while the coil model and the dividers are simulated from their schematics.
 
 ### 1.1 Block diagram
 
@@ -251,8 +251,20 @@ Figure 3. Phase-noise estimate against offset, worst code at tt, slow and fast. 
 
 ### 6.4 Layout
 
-The figure below shows the drawn core, 18293 um2, with the tank's axis vertical, TANKP on the left and TANKN on the right. From the top edge down it holds the coil connections and the footer's MIM, the footer, the pair, the gate buses, the coupling MIMs, the varactors and fixed MIMs, the array and a logic row, with the pins along the bottom edge.
+The figure below shows the drawn core, 18293 um2, with the tank's axis vertical, TANKP on the left and TANKN on the right. From the top edge down it holds the vss pin between the coil connections, the footer's MIM over the VSS plate, the footer, the pair with its gate buses between two VSS shields, the coupling MIMs, the varactors and fixed MIMs, the array under its TopMetal2 bars and a logic row, with the other pins along the bottom edge. Each tank node runs to its coil pin on 10 um of TopMetal2 over TopMetal1. The wiring's resistance, which the extraction does not hold, takes 2.3% of the tank's Q at code 0 and 4.0% at code 15 (`make wiring`, note on the wiring resistance of the drawn core).
 
 ![Layout of the drawn core](core_layout.png)
 
 Figure 4. Layout of the drawn core, without the implant and marker layers. Drawn by `layout/core.py` (`make layout`), which writes the GDS and this picture. DRC and LVS are judged by `signoff run signoff/core.toml`.
+
+The clock buffer is drawn as its own cell, 399.15 um2, with its coupling MIM and tank pin at the bottom, the first inverter, NOR and output stages between the VDD12 and VSS rails, and the gate, feedback and cross pins on its right edge, which faces the tank's axis.
+
+![Layout of the clock buffer](buffer_layout.png)
+
+Figure 5. Layout of the clock buffer, without the implant and marker layers. Drawn by `layout/buffer.py` (`make layout`). DRC and LVS are judged by `signoff run signoff/buffer.toml`, which also holds the buffers alone on the tank swing of the band's top at slow.
+
+The analog top places the two buffers on the core's top edge, mirrored about the tank's axis, with short straps across the axis for each gate's feedback and each cross pin. Its supplies, BUF_EN and clock outputs are not routed yet, and the floorplan itself is not run through DRC or LVS.
+
+![Floorplan of the analog top](analog_layout.png)
+
+Figure 6. Floorplan of the analog top without the coil. Drawn by `layout/analog.py` (`make layout`) from the two cells' GDS.
