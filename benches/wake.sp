@@ -85,8 +85,11 @@ GNOISE  xdut.tankn  xdut.tankp  noise  0  1u
 * lets it reach its cap. On one seed at slow, with the earlier 10 um
 * replica, the two read the same t90
 * (132.25 and 132.24 ns) and final amplitude (0.5492 and 0.5488 V), and the
-* looser one ran 22% faster.
-.options reltol=1e-3
+* looser one ran 22% faster. With the drawn buffers, 4 of the 20 mismatch
+* seeds at slow stopped at the release's breakpoint (timestep too small on
+* VDD12's branch current) at the default abstol of 1 pA; 10 pA lets them
+* through and is far below the tank's 0.35 uA of noise current.
+.options reltol=1e-3 abstol=1e-11
 .control
 set wr_singlescale
 set wr_vecnames
