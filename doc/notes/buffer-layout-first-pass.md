@@ -2,7 +2,7 @@
 
 Two faults of the schematic and two of the layout were met while the open-loop buffer, `buffer_core`, was brought to a clean DRC and an LVS match with `signoff run signoff/buffer.toml --only drc,lvs,pex`.
 
-The neutralising MIM was a 1.14 um square, the kit's least MIM width, but that is 1.2996 um2 and the kit's least MIM area is 1.30 um2 (MIM.f). It became 1.14 um by 1.15 um in the schematic and the layout, 1.31 um2, which added 0.9% to its capacitance, and has since grown to a 1.62 um square with the first inverter.
+The neutralising MIM was a 1.14 um square, the kit's least MIM width, but that is 1.2996 um2 and the kit's least MIM area is 1.30 um2 (MIM.f). It became 1.14 um by 1.15 um in the schematic and the layout, 1.31 um2, which added 0.9% to its capacitance, and has since grown to a 1.9 um square with the first inverter (note on the buffers stopping the divider on their drawn wiring).
 
 Both 118 kohm rhigh were 40 um straight in the schematic, too long for a cell about 22 um wide. Drawn folded by the kit's PCell, LVS read them as 42.5 um and 43.5 um long, because the kit's deck counts 1.18 um for each bend. The schematic now gives each as the PCell draws it, the feedback rhigh as 6.1 um in six segments and the disabled-bias rhigh as 4.405 um in eight. The kit's model counts 0.677 um for each bend, so their bodies stay at 39.99 um and 39.98 um, within 0.05% of the old resistance.
 
@@ -10,9 +10,9 @@ In the layout, the PMOS implant of neighbouring columns left gaps under 0.31 um 
 
 ## Extraction
 
-The drawn cell is 23.93 um by 16.68 um (399.15 um2), with 45.1 fF of wiring capacitance in all. The first inverter and its header are drawn in four fingers each, since two would not fit between the VDD12 rail and the gap, and the cell grew 1.93 um to the left for them. The NOR stands beside the first inverter with its input 1.1 um from the nearer drain, and the neutralising MIM sits over the first inverter's NMOS, so no out1 run is longer than the 1.8 um to the feedback rhigh. The gate contact is on the other side, next to the tie switch and the gate pin.
+The drawn cell is 23.93 um by 16.68 um (399.15 um2), with 45.2 fF of wiring capacitance in all (after the NOR and neutralising MIM reached their present sizes). The first inverter and its header are drawn in four fingers each, since two would not fit between the VDD12 rail and the gap, and the cell grew 1.93 um to the left for them. The NOR stands beside the first inverter with its input 1.1 um from the nearer drain, and the neutralising MIM sits over the first inverter's NMOS, so no out1 run is longer than the 1.8 um to the feedback rhigh. The gate contact is on the other side, next to the tie switch and the gate pin.
 
-The gate node carries 6.23 fF: 2.05 fF to VSS, most of it the coupling MIM's bottom plate, 1.03 fF to the tank, 0.70 fF to VDD12, 0.54 fF to tie, 0.51 fF to out1 and 0.48 fF to comp. out1 carries 4.70 fF. Of that, 1.38 fF to head and 0.97 fF to foot lie mostly between the first inverter's own drain and source strips, 0.78 fF goes to VSS, 0.51 fF to the gate and 0.34 fF to cross, which adds to the neutralising MIM. The cross pin carries 1.19 fF and fb 0.25 fF. The drawing with devices half as wide read 5.64 fF on the gate and 4.77 fF on out1.
+The gate node carries 6.23 fF: 2.05 fF to VSS, most of it the coupling MIM's bottom plate, 1.03 fF to the tank, 0.70 fF to VDD12, 0.54 fF to tie, 0.51 fF to out1 and 0.48 fF to comp. out1 carries 4.78 fF. Of that, 1.38 fF to head and 0.97 fF to foot lie mostly between the first inverter's own drain and source strips, 0.83 fF goes to VSS, 0.51 fF to the gate and 0.35 fF to cross, which adds to the neutralising MIM. The cross pin carries 1.20 fF and fb 0.25 fF. The drawing with devices half as wide read 5.64 fF on the gate and 4.77 fF on out1.
 
 The buffer loop's phase margin on the extraction (`signoff sim signoff/skavco.toml bufloop --corner C --samples 0 -j 1`), and on the schematic from a copy of the configuration without the cell's layout:
 
