@@ -202,7 +202,8 @@ $(PLOTS)/phase_noise.png: scripts/plots/phase_noise.py scripts/plots/figure.py $
 	$(PYTHON) scripts/plots/phase_noise.py $(MODEL_NOISE) --run "$(MODEL_NOISE_RUN)" --out $@
 
 $(PLOTS)/wake_slow.png: scripts/plots/wake.py scripts/plots/figure.py benches/wake.sp \
-                        benches/wake.py build/extracted/core_merged.spice $(wildcard spice/*.sp)
+                        benches/wake.py build/extracted/core_merged.spice \
+                        build/extracted/buffer_core_merged.spice $(wildcard spice/*.sp)
 	$(WAKE_RUN) --out build/plots/wake_slow
 	$(PYTHON) scripts/plots/wake.py build/plots/wake_slow --run-command "$(WAKE_RUN)" --out $@
 

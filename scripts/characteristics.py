@@ -40,8 +40,7 @@ def main() -> int:
         "Max are taken over every corner, temperature and mismatch sample at which the row was "
         "run, with the place in parentheses, and Typ is the value at tt, blank for a row that is "
         "judged at other corners only. The source names the netlist of the block under test "
-        "and the bench figure. The coil model, buffers and dividers are schematics in every "
-        "bench.",
+        "and the bench figure. The coil model and dividers are schematics in every bench.",
         "",
         *datasheet.characteristics_table(summaries),
         "",

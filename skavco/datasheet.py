@@ -16,18 +16,18 @@ CODES         = 16
 TYPICAL       = "tt"
 VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
 
-# Benches of the macro simulate the drawn core's extraction, with the coil
-# model, buffers and dividers as schematics.
+# Benches of the macro simulate the drawn core's and buffers' extractions,
+# with the coil model and dividers as schematics.
 SOURCES = {
-    "func":    "extracted core",
-    "tune":    "extracted core",
-    "startup": "extracted core",
-    "stress":  "extracted core",
-    "wake":    "extracted core",
-    "power":   "extracted core",
-    "pdown":   "extracted core",
-    "bufloop": "schematic",
-    "report":  "extracted core",
+    "func":    "extracted core and buffers",
+    "tune":    "extracted core and buffers",
+    "startup": "extracted core and buffers",
+    "stress":  "extracted core and buffers",
+    "wake":    "extracted core and buffers",
+    "power":   "extracted core and buffers",
+    "pdown":   "extracted core and buffers",
+    "bufloop": "extracted buffers",
+    "report":  "extracted core and buffers",
     "model":   "model",
     "noise":   "model",
     "seq":     "RTL",

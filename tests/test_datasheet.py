@@ -171,7 +171,7 @@ def test_table_lines():
              for line in datasheet.characteristics_table(summaries)[2:]}
     assert lines["wake_up"] == ("| wake_up | time from power-down release to 90% of the final "
                                 "differential amplitude | 50 (fast) | 100 | 150 (slow) | at most 400 "
-                                "| ns | extracted core, `wake.t90_ns` |")
+                                "| ns | extracted core and buffers, `wake.t90_ns` |")
     assert "| not measured in this run |" in lines["fom"]
     assert lines["wake_up_mismatch"].split(" | ")[1] == (
         "20 fixed-seed mismatch samples, time from release to 90% amplitude")
