@@ -91,29 +91,29 @@ The rows of the specification are listed below with their limits. Min and Max ar
 
 | Row | Parameter | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| function_typical | divider output over tank frequency after READY, code 8, VTUNE 0.55 V | 0.5000 (tt) | 0.5000 | 0.5000 (tt) | 0.4975 to 0.5025 | | extracted core, bench func |
-| function | the same at every corner | 0.5000 (every corner) | 0.5000 | 0.5000 (every corner) | 0.4975 to 0.5025 | | extracted core, bench func |
-| tuning_low | lowest frequency over the 16 codes and the VTUNE range | 2.125 (slow) | 2.184 | 2.251 (fast) | at most 2.36 | GHz | extracted core, bench tune |
-| tuning_high | highest frequency over the 16 codes and the VTUNE range | 2.532 (slow) | 2.574 | 2.621 (fast) | at least 2.52 | GHz | extracted core, bench tune |
-| tuning_gap | least overlap of adjacent codes inside 2.36 to 2.52 GHz | 40.14 (fast) | 40.31 | 45.34 (slow) | at least 0 | MHz | extracted core, bench tune |
-| startup_margin | worst code's negative conductance over tank loss at 0.26 V | 2.19 (slow, 85 C) | | 2.63 (slow, -20 C) | at least 2 | | extracted core, bench startup |
-| stress_vgs | peak gate-source voltage of the pair | 0.632 (fast) | 0.718 | 0.788 (slow) | at most 1.32 | V | extracted core, bench stress |
-| stress_vds | peak drain-source voltage of the pair | 0.564 (slow) | 0.605 | 0.645 (fast) | at most 1.32 | V | extracted core, bench stress |
-| wake_up | PD release to 90% of the final differential amplitude | 63.5 (fast) | 100.9 | 162.7 (slow) | at most 400 | ns | extracted core, bench wake |
-| wake_up_mismatch | the same over 20 mismatch samples | 158.2 (slow, sample 19) | | 175.6 (slow, sample 17) | at most 400 | ns | extracted core, bench wake |
-| power | core, buffers and bias in steady oscillation, worse of codes 0 and 15 | 0.693 (tt, code 0) | 0.693 | 0.693 (tt, code 0) | at most 1.4 | mW | extracted core, bench power |
-| power_down_current | every supply and IBIAS with PD high, REFCLK running, sequencer as the flow's cell netlist | 0.701 (fast) | | 0.701 (fast) | at most 1 | uA | extracted core and routed sequencer's cells, bench pdown |
-| buffer_stability | phase margin of the buffer's feedback loop, loaded by its next stage and the other buffer | 76.2 (slow) | 82.3 | 84.7 (fast) | at least 60 | deg | buffer schematic, bench bufloop |
-| model_frequency | model against transistors, worst frequency error over the 16 codes at VTUNE 0.55 V | 0.156 (fast) | 0.262 | 0.438 (slow) | at most 1.5 | % | model and extracted core, bench model |
-| phase_noise | worst code and VTUNE's phase-noise estimate at 2.5 MHz offset, with every frequency-modulation term | -120.06 (slow) | -119.85 | -119.40 (fast) | at most -118 | dBc/Hz | model, bench model |
-| fom | figure of merit on core power at 2.5 MHz offset, worst code, tt | | 187.28, unmet | | at least 188 (stretch) | dBc/Hz | model, bench model |
+| function_typical | divider output over tank frequency after READY, code 8, VTUNE 0.55 V | 0.5000 (tt) | 0.5000 | 0.5000 (tt) | 0.4975 to 0.5025 | | extracted core and buffers, bench func |
+| function | the same at every corner | 0.5000 (every corner) | 0.5000 | 0.5000 (every corner) | 0.4975 to 0.5025 | | extracted core and buffers, bench func |
+| tuning_low | lowest frequency over the 16 codes and the VTUNE range | 2.139 (slow) | 2.193 | 2.252 (fast) | at most 2.36 | GHz | extracted core and buffers, bench tune |
+| tuning_high | highest frequency over the 16 codes and the VTUNE range | 2.547 (slow) | 2.580 | 2.614 (fast) | at least 2.52 | GHz | extracted core and buffers, bench tune |
+| tuning_gap | least overlap of adjacent codes inside 2.36 to 2.52 GHz | 41.81 (fast) | 46.07 | 46.07 (tt) | at least 0 | MHz | extracted core and buffers, bench tune |
+| startup_margin | worst code's negative conductance over tank loss at 0.26 V | 2.19 (slow, 85 C) | | 2.62 (slow, -20 C) | at least 2 | | extracted core and buffers, bench startup |
+| stress_vgs | peak gate-source voltage of the pair | 0.623 (fast) | 0.716 | 0.782 (slow) | at most 1.32 | V | extracted core and buffers, bench stress |
+| stress_vds | peak drain-source voltage of the pair | 0.562 (slow) | 0.611 | 0.640 (fast) | at most 1.32 | V | extracted core and buffers, bench stress |
+| wake_up | PD release to 90% of the final differential amplitude | 65.0 (fast) | 102.5 | 165.2 (slow) | at most 400 | ns | extracted core and buffers, bench wake |
+| wake_up_mismatch | the same over 20 mismatch samples | 159.2 (slow, sample 19) | | 173.8 (slow, sample 9) | at most 400 | ns | extracted core and buffers, bench wake |
+| power | core, buffers and bias in steady oscillation, worse of codes 0 and 15 | 0.804 (tt, code 0) | 0.804 | 0.804 (tt, code 0) | at most 1.4 | mW | extracted core and buffers, bench power |
+| power_down_current | every supply and IBIAS with PD high, REFCLK running, sequencer as the flow's cell netlist | 0.707 (fast) | | 0.707 (fast) | at most 1 | uA | extracted core and buffers and routed sequencer's cells, bench pdown |
+| buffer_stability | phase margin of the buffer's feedback loop, loaded by its next stage and the other buffer | 83.2 (slow) | 92.0 | 93.1 (fast) | at least 60 | deg | extracted buffers, bench bufloop |
+| model_frequency | model against transistors, worst frequency error over the 16 codes at VTUNE 0.55 V | 0.107 (fast) | 0.268 | 0.439 (slow) | at most 1.5 | % | model and extracted core and buffers, bench model |
+| phase_noise | worst code and VTUNE's phase-noise estimate at 2.5 MHz offset, with every frequency-modulation term | -119.95 (slow) | -119.80 | -119.41 (fast) | at most -118 | dBc/Hz | model, bench model |
+| fom | figure of merit on core power at 2.5 MHz offset, worst code, tt | | 187.33, unmet | | at least 188 (stretch) | dBc/Hz | model, bench model |
 | sequencer_bench | failures of the self-checking bench | | 0 | | at most 0 | | RTL in Icarus, bench seq |
 | sequencer_reset | outputs unknown after reset in Icarus | | 0 | | at most 0 | | RTL in Icarus, bench seq |
 | sequencer_slack_slow | worst setup or hold slack at the flow's slow corner (1.08 V, 125 C), 5% derate | | 0.380 | | at least 0 | ns | routed sequencer, bench flow |
 | sequencer_slack_fast | worst setup or hold slack at the flow's fast corner (1.32 V, -40 C), 5% derate | | 0.129 | | at least 0 | ns | routed sequencer, bench flow |
 | sequencer_route | routing and DRC violations | | 0 | | at most 0 | | routed sequencer, bench flow |
 
-The power row is judged at tt alone. The report bench reads 0.683 mW at tt, 0.498 mW at slow and 0.989 mW at fast at code 8 and VTUNE 0.55 V in the same run. The model's rows and the sequencer's come from the same sign-off run, and `signoff sim signoff/skavco.toml seq flow --corner tt` reads the same sequencer figures. The phase noise is an estimate built from .noise at the pair's operating points and at the offset, not from a periodic noise analysis, which ngspice lacks (section 4.3). The figure of merit misses its stretch goal at tt by 0.7 dB and is listed as open.
+The power row is judged at tt alone. The report bench reads 0.792 mW at tt, 0.518 mW at slow and 1.245 mW at fast at code 8 and VTUNE 0.55 V in the same run. The buffers draw most of the rise over the earlier 0.683 mW at tt, since their first inverters, biased at their trip point, are twice as wide to drive their drawn wiring. The model's rows and the sequencer's come from the same sign-off run, and `signoff sim signoff/skavco.toml seq flow --corner tt` reads the same sequencer figures. The phase noise is an estimate built from .noise at the pair's operating points and at the offset, not from a periodic noise analysis, which ngspice lacks (section 4.3). The figure of merit misses its stretch goal at tt by 0.7 dB and is listed as open.
 
 ### 4.1 Project rows
 
@@ -121,65 +121,65 @@ The project holds the thin-oxide devices other than the pair at the same 1.32 V,
 
 | Row | Parameter | Min | Max | Limit | Unit |
 |---|---|---|---|---|---|
-| stress_pair_gate_drain | peak gate-drain voltage of the pair | | 0.790 (slow) | at most 1.32 | V |
-| stress_array | peak gate-channel voltage of the array switches | | 1.036 (fast) | at most 1.32 | V |
-| stress_varactor | peak gate-channel voltage of the varactors | | 0.825 (slow) | at most 1.32 | V |
+| stress_pair_gate_drain | peak gate-drain voltage of the pair | | 0.783 (slow) | at most 1.32 | V |
+| stress_array | peak gate-channel voltage of the array switches | | 1.035 (fast) | at most 1.32 | V |
+| stress_varactor | peak gate-channel voltage of the varactors | | 0.827 (slow) | at most 1.32 | V |
 | stress_footer | peak gate-source and gate-drain voltage of the footer | | 1.050 (fast) | at most 1.32 | V |
-| stress_buffer | peak voltage across any terminal pair of the buffers' devices, BUF_EN at the sequencer's time | | 1.374 (fast), unmet | at most 1.32 | V |
-| stress_amplitude | steady differential amplitude at codes 0 and 15 | 0.531 (slow) | | at least 0.5 | V |
-| vdd12_pushing | frequency change per volt of VDD12, 50 mV either side, code 8, VTUNE 0.55 V | 4.43 (slow) | 7.98 (tt) | at most 10 | MHz/V |
-| divide_every_code_low | least divider output over tank frequency, 16 codes at both VTUNE ends | 0.49994 (slow) | | at least 0.4975 | |
-| divide_every_code_high | greatest divider output over tank frequency, 16 codes at both VTUNE ends | | 0.50002 (tt) | at most 0.5025 | |
-| phase_noise_estimate | the phase-noise estimate of the short noise bench at its worst corner | -119.40 (fast) | -119.40 (fast) | at most -118 | dBc/Hz |
-| wake_amplitude | flat differential amplitude 435 to 465 ns after release | 0.532 (slow) | | at least 0.5 | V |
-| wake_amplitude_mismatch | the same over 20 mismatch samples | 0.526 (slow, sample 17) | | at least 0.5 | V |
+| stress_buffer | peak voltage across any terminal pair of the buffers' devices, BUF_EN at the sequencer's time | | 1.362 (fast), unmet | at most 1.32 | V |
+| stress_amplitude | steady differential amplitude at codes 0 and 15 | 0.530 (slow) | | at least 0.5 | V |
+| vdd12_pushing | frequency change per volt of VDD12, 50 mV either side, code 8, VTUNE 0.55 V | 0.53 (slow) | 8.13 (tt) | at most 10 | MHz/V |
+| divide_every_code_low | least divider output over tank frequency, 16 codes at both VTUNE ends | 0.49955 (slow) | | at least 0.4975 | |
+| divide_every_code_high | greatest divider output over tank frequency, 16 codes at both VTUNE ends | | 0.50163 (slow) | at most 0.5025 | |
+| phase_noise_estimate | the phase-noise estimate of the short noise bench at its worst corner | -119.41 (fast) | -119.41 (fast) | at most -118 | dBc/Hz |
+| wake_amplitude | flat differential amplitude 435 to 465 ns after release | 0.531 (slow) | | at least 0.5 | V |
+| wake_amplitude_mismatch | the same over 20 mismatch samples | 0.526 (slow, sample 9) | | at least 0.5 | V |
 
 stress_buffer is not met and stands on the pending list, out of reach after three recorded attempts. The buffers' gates stay within about 1.26 V when BUF_EN rises into a running tank, but the rail-to-rail output stages overshoot the 1.32 V rail at the fast corner by the Miller step of each inverter.
 
 ### 4.2 Further figures
 
-The tune bench also runs every code at both VTUNE ends into the dividers. The divide ratio reads 0.49994 to 0.50002 at every corner, and the buffers' duty cycle reads as below.
+The tune bench also runs every code at both VTUNE ends into the dividers. The divide ratio reads 0.49955 to 0.50163 at slow, where the buffers' self-bias is still settling in the 8 ns window, and 0.49997 to 0.50004 at tt and fast. The buffers' duty cycle reads as below.
 
 | Corner | Duty cycle of the buffer output |
 |---|---|
-| slow | 0.378 to 0.450 |
-| tt | 0.476 to 0.478 |
-| fast | 0.476 to 0.480 |
+| slow | 0.425 to 0.478 |
+| tt | 0.485 to 0.489 |
+| fast | 0.480 to 0.482 |
 
 The same bench reads the least overlap of adjacent codes over the whole band, which the band-select calibration needs to be about 30 MHz, and the tuning range of code 15 in units of the mean step between codes (LSB).
 
 | Corner | Least overlap | Code 15's range | Mean LSB | Code 15's range in LSB |
 |---|---|---|---|---|
-| slow | 45.34 MHz | 54.01 MHz | 22.59 MHz | 2.39 |
-| tt | 40.31 MHz | 55.28 MHz | 21.42 MHz | 2.58 |
-| fast | 40.14 MHz | 55.07 MHz | 20.16 MHz | 2.73 |
+| slow | 44.98 MHz | 54.84 MHz | 22.52 MHz | 2.44 |
+| tt | 46.07 MHz | 55.74 MHz | 21.15 MHz | 2.64 |
+| fast | 41.81 MHz | 54.96 MHz | 19.64 MHz | 2.80 |
 
-At tt the drain peaks at 2.11 times VDDC (report bench), rather than about 3.5 for a class-D tank with ideal switches, because the AC-coupled gate turns each switch off before the opposite drain returns to ground. The drawn core alone with the coil model, judged by `signoff run signoff/core.toml` in the same sign-off run, has a start-up margin of 2.30 at the slow corner and 85 C, and 2.74 at -20 C.
+At tt the drain peaks at 2.11 times VDDC (report bench), rather than about 3.5 for a class-D tank with ideal switches, because the AC-coupled gate turns each switch off before the opposite drain returns to ground. The drawn core alone with the coil model, judged by `signoff run signoff/core.toml` in the same sign-off run, has a start-up margin of 2.28 at the slow corner and 85 C, and 2.72 at -20 C. The drawn buffers alone, judged by `signoff run signoff/buffer.toml` in the same run on the tank swing that the tune bench recorded at slow, code 0 and VTUNE 0.9 V (2.547 GHz), divide by exactly 2 with a duty cycle of 0.495 to 0.498, and still do with that swing played 5% faster (0.560 to 0.565).
 
-The five crossings of the corner ranges (`make crossings`, outside CI) are tabled in "skavco at the crossings", section 2. Every row holds at each of them except stress_buffer, which reads 1.385 V at fast and cold with the 1.32 V rail. The power-down current at the slow, cold crossing is 0.00056 uA.
+The five crossings of the corner ranges (`make crossings`, outside CI) are tabled in "skavco at the crossings", section 2. Every row holds at each of them except stress_buffer, which reads 1.368 V at fast and cold with the 1.32 V rail. The power-down current at the slow, cold crossing is 0.00057 uA.
 
 The macro's sensitivity to the inputs whose noise is the user's is given below, so that the radio's designer can budget it. The report bench reads each at code 8, VTUNE 0.55 V, with the input stepped either side of its nominal value (the sign-off run's report bench at each corner).
 
 | Input | Step | tt | slow | fast |
 |---|---|---|---|---|
-| VTUNE | 0.50 to 0.60 V | 128.9 MHz/V | 140.1 MHz/V | 114.0 MHz/V |
-| VDDC | 0.26 to 0.30 V | 15.7 MHz/V | 23.2 MHz/V | 15.2 MHz/V |
-| VDD12 | 50 mV either side | -7.98 MHz/V | -4.43 MHz/V | -5.00 MHz/V |
-| IBIAS | 36 to 44 uA | 0.212 MHz/uA | 0.212 MHz/uA | 0.187 MHz/uA |
+| VTUNE | 0.50 to 0.60 V | 131.0 MHz/V | 143.6 MHz/V | 114.2 MHz/V |
+| VDDC | 0.26 to 0.30 V | 6.0 MHz/V | 22.4 MHz/V | 2.9 MHz/V |
+| VDD12 | 50 mV either side | -8.13 MHz/V | 0.53 MHz/V | -5.82 MHz/V |
+| IBIAS | 36 to 44 uA | 0.204 MHz/uA | 0.215 MHz/uA | 0.172 MHz/uA |
 
-VTUNE's gain at code 0 is steepest near 0.4 V, 210 to 220 MHz/V over 0.3 to 0.5 V at the three corners, and falls to 1.1 to 2.0 MHz/V between 0.8 and 0.9 V (tune bench), so a noisy VTUNE matters most in the lower half of its range. The two clock buffers neutralise each other's Miller charge, which keeps VDD12 pushing low (see the note on VDD12 pushing from the clock buffers).
+VTUNE's gain at code 0 is steepest near 0.4 V, 191 to 224 MHz/V over 0.3 to 0.5 V at the three corners, and falls to 1.1 to 1.9 MHz/V between 0.8 and 0.9 V (tune bench), so a noisy VTUNE matters most in the lower half of its range. The two clock buffers neutralise each other's Miller charge, which keeps VDD12 pushing low (see the note on VDD12 pushing from the clock buffers).
 
-The phase-noise estimate at fast, the worst corner, reads -119.40 dBc/Hz at code 0 and VTUNE 0.50 V (model bench at fast in the same run). Its terms at that point are listed below.
+The phase-noise estimate at fast, the worst corner, reads -119.41 dBc/Hz at code 0 and VTUNE 0.50 V (model bench at fast in the same run). Its terms at that point are listed below.
 
 | Term | dBc/Hz at 2.5 MHz |
 |---|---|
-| Leeson, noise at the carrier | -119.83 |
-| Varactor gates, each its own | -131.94 |
-| Varactor shared level | -152.16 |
-| Pair gates, own and bias together | -133.79 |
-| Array switch nodes | -147.00 |
-| Common source | -160.28 |
-| All frequency-modulation terms | -129.65 |
+| Leeson, noise at the carrier | -119.82 |
+| Varactor gates, each its own | -131.99 |
+| Varactor shared level | -152.64 |
+| Pair gates, own and bias together | -134.19 |
+| Array switch nodes | -147.76 |
+| Common source | -160.60 |
+| All frequency-modulation terms | -129.85 |
 
 ### 4.3 Model
 
@@ -187,9 +187,9 @@ The model of "skavco frequency and phase-noise model" takes the tank's capacitan
 
 | Corner | Worst frequency error | Phase noise at 2.5 MHz, worst point | Leeson term | Frequency-modulation terms | Figure of merit, worst code | Noise factor, code 0 | Loaded Q, code 0 | Differential amplitude | Core power |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.262% (code 0) | -119.85 dBc/Hz (code 0, 0.50 V) | -120.28 dBc/Hz | -130.12 dBc/Hz | 187.28 dBc/Hz | 3.68 dB | 5.34 | 0.597 V | 0.191 mW |
-| slow | 0.438% (code 0) | -120.06 dBc/Hz (code 0, 0.50 V) | -120.48 dBc/Hz | -130.38 dBc/Hz | 187.89 dBc/Hz | 3.86 dB | 5.37 | 0.555 V | 0.172 mW |
-| fast | 0.156% (code 0) | -119.40 dBc/Hz (code 0, 0.50 V) | -119.83 dBc/Hz | -129.65 dBc/Hz | 186.46 dBc/Hz | 3.58 dB | 5.26 | 0.635 V | 0.214 mW |
+| tt | 0.268% (code 0) | -119.80 dBc/Hz (code 0, 0.50 V) | -120.22 dBc/Hz | -130.16 dBc/Hz | 187.33 dBc/Hz | 3.79 dB | 5.43 | 0.596 V | 0.188 mW |
+| slow | 0.439% (code 0) | -119.95 dBc/Hz (code 0, 0.50 V) | -120.38 dBc/Hz | -130.31 dBc/Hz | 187.94 dBc/Hz | 3.99 dB | 5.48 | 0.555 V | 0.169 mW |
+| fast | 0.107% (code 0) | -119.41 dBc/Hz (code 0, 0.50 V) | -119.82 dBc/Hz | -129.85 dBc/Hz | 186.51 dBc/Hz | 3.63 dB | 5.31 | 0.633 V | 0.211 mW |
 
 The phase noise is a Leeson estimate whose noise factor comes from .noise at the pair's DC point and at its zero crossing, with every device counted as if that point held for the whole cycle, plus the frequency-modulation terms, each a node's noise density at the offset times the frequency's sensitivity to that node. It errs high, and ngspice has no periodic noise analysis. The loaded Q includes the switches and the footer through the energy balance of the steady swing.
 
@@ -205,21 +205,21 @@ The phase noise is a Leeson estimate whose noise factor comes from .noise at the
 | 0.28 V | 85 C | 2.194 GHz | 2.572 GHz | -119.3 dBc/Hz | 0.09% |
 | 0.30 V | 27 C | 2.189 GHz | 2.566 GHz | -120.3 dBc/Hz | 0.35% |
 
-The model's own pushing at code 8 reads -49 to -55 MHz/V over that range. It counts only the swing's effect on the varactor's large-signal capacitance and on the harmonics, while VDDC also moves the tank's DC level against the varactor's gates, and the report bench's transistors read +15.7 MHz/V at tt (section 4.2). The transistor figure is the one to budget with.
+The model's own pushing at code 8 reads -49 to -55 MHz/V over that range. It counts only the swing's effect on the varactor's large-signal capacitance and on the harmonics, while VDDC also moves the tank's DC level against the varactor's gates, and the report bench's transistors read +6.0 MHz/V at tt (section 4.2). The transistor figure is the one to budget with.
 
 ## 5. Power-down and wake-up timing
 
-With PD high the footer is off, the pair's gates are pulled to VSS, the IBIAS path is open, the varactor bias is off, the buffers are disabled with their outputs low, and the sequencer's clock gate is closed, so REFCLK may keep running. PD acts asynchronously, and the stress rows of section 4 include power-down entry while the core oscillates. In power-down the macro draws 0.701 uA at fast with REFCLK running (row power_down_current): 0.136 uA from VDDC, 0.538 uA from VDD12 and 0.027 uA into IBIAS.
+With PD high the footer is off, the pair's gates are pulled to VSS, the IBIAS path is open, the varactor bias is off, the buffers are disabled with their outputs low, and the sequencer's clock gate is closed, so REFCLK may keep running. PD acts asynchronously, and the stress rows of section 4 include power-down entry while the core oscillates. In power-down the macro draws 0.707 uA at fast with REFCLK running (row power_down_current): 0.107 uA from VDDC, 0.573 uA from VDD12 and 0.027 uA into IBIAS.
 
-After PD falls, IBIAS charges the bias node, the gates follow through Rg, and the tank grows from its own noise to its final amplitude. The sequencer's reset is released through two flops on REFCLK, and its count then raises BUF_EN and, two cycles later, READY. The events below are measured from the fall of PD, and every run in the table simulates the extracted core.
+After PD falls, IBIAS charges the bias node, the gates follow through Rg, and the tank grows from its own noise to its final amplitude. The sequencer's reset is released through two flops on REFCLK, and its count then raises BUF_EN and, two cycles later, READY. The events below are measured from the fall of PD, and every run in the table simulates the extracted core and buffers.
 
 | Event | Time after PD falls | Condition | Run |
 |---|---|---|---|
-| bias node within 2% of its final value | 82.19 ns | slow, code 15, VTUNE 0.2 V | sign-off run, bench wake |
+| bias node within 2% of its final value | 82.97 ns | slow, code 15, VTUNE 0.2 V | sign-off run, bench wake |
 | tank at 90% of its final amplitude | row wake_up, section 4 | slow, code 15, VTUNE 0.2 V | sign-off run |
-| gates' mean over a period within 2% of its final value | 209.27 ns | slow, code 15, VTUNE 0.2 V | sign-off run, bench wake |
+| gates' mean over a period within 2% of its final value | 211.63 ns | slow, code 15, VTUNE 0.2 V | sign-off run, bench wake |
 | BUF_EN rises | 422.92 ns, 14th rising REFCLK edge | tt, code 8, VTUNE 0.55 V, PD falling while REFCLK is high | sign-off run, bench func |
-| READY rises | 485.43 ns, 16th rising REFCLK edge | tt, code 8, VTUNE 0.55 V, PD falling while REFCLK is high | sign-off run, bench func |
+| READY rises | 485.42 ns, 16th rising REFCLK edge | tt, code 8, VTUNE 0.55 V, PD falling while REFCLK is high | sign-off run, bench func |
 
 When PD falls while REFCLK is high, as in the function bench, the gate that PD closes on REFCLK at the pin opens into a high clock, and the synchroniser takes that rise as an edge. When PD falls while REFCLK is low, BUF_EN and READY rise one REFCLK period later, on the 15th and 17th rising edges. The wake bench raises BUF_EN through its 1 kohm input 423 ns after the release, the function bench's time at tt, so its buffers and dividers stay static through the growth, while the function bench lets the sequencer raise BUF_EN. The clock on CKP and CKN is valid once READY is high.
 

@@ -98,3 +98,5 @@ This machine is not the one of the earlier runs. Benches whose decks did not cha
 After the buffers' cross wire was modelled (5 fF on each buffer gate, first inverter 5 um over 3.33 um) and two project rows were added to hold the dividers at every code, a clean clone ran `.ci/run` from 02:42 UTC on the same machine. It took 1139 s of wall time and 7069 s of user plus 86 s of system CPU time, 1.99 CPU-hours, and its runs' durations add up to 7187 s. For about the first minute of the run, a 55 s build of the flow shared the machine. The run ended SIGNOFF OPEN with 31 of 32 rows met, only stress_buffer open, three faults caught, and `signoff/core.toml` SIGNOFF PASS. The longest runs were again the tune bench (388 to 399 s a corner) and the stress bench (320 to 327 s). Both aims, 30 minutes and 3.5 CPU-hours, are met on this machine.
 
 A clean clone of the next landing, which changed only the flow recipe's make flags, the plot's prerequisites and documents, ran `.ci/run` from 03:24 UTC on the idle machine. It took 1017 s of wall time and 6406 s of user plus 79 s of system CPU time, 1.80 CPU-hours, and its runs' durations add up to 6499 s. It read every row's figure the same as the run before and ended the same way.
+
+With the core's wiring rebuilt, the buffers drawn and simulated from their extraction, and the buffer's own configuration added to `make test`, a clean-clone `.ci/run` on 8 cores with an empty HOME took 1103 s and 6033 CPU-s (1.68 h, user and system time of the whole run), with SIGNOFF OPEN on signoff/skavco.toml (31 of 32 rows) and SIGNOFF PASS on signoff/core.toml and signoff/buffer.toml.
