@@ -435,7 +435,9 @@ CORNER`` on the extracted core.
        band was re-centred with 8.2 um fixed MIMs.
      - ``make wiring``: the Q lost reads 2.3% at code 0 and 4.0% at code
        15, inside the 3% aimed at up to code 7; listed as open
-       (core_wiring_q). Row startup_margin_core of the core alone.
+       (core_wiring_q). Row startup_margin_core of the core alone reads
+       2.28 at slow and 85 C in the clean-clone sign-off run, at least 2.19
+       with the wiring's loss added.
    * - R13
      - The gate buses lay on different metals (GATEP 13.7% heavier than
        GATEN), the bias track ran under CC1, the drain rows were fed from
