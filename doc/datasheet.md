@@ -199,13 +199,13 @@ The phase noise is a Leeson estimate whose noise factor comes from .noise at the
 
 | VDDC | Temperature | Lowest | Highest | Phase noise at 2.5 MHz, worst | Model error, worst code |
 |---|---|---|---|---|---|
-| 0.26 V | 27 C | 2.188 GHz | 2.566 GHz | -119.3 dBc/Hz | 0.17% |
-| 0.28 V | -20 C | 2.183 GHz | 2.560 GHz | -120.4 dBc/Hz | 0.41% |
-| 0.28 V | 27 C | 2.188 GHz | 2.566 GHz | -119.8 dBc/Hz | 0.26% |
-| 0.28 V | 85 C | 2.194 GHz | 2.572 GHz | -119.3 dBc/Hz | 0.09% |
-| 0.30 V | 27 C | 2.189 GHz | 2.566 GHz | -120.3 dBc/Hz | 0.35% |
+| 0.26 V | 27 C | 2.195 GHz | 2.572 GHz | -119.3 dBc/Hz | 0.19% |
+| 0.28 V | -20 C | 2.190 GHz | 2.565 GHz | -120.3 dBc/Hz | 0.42% |
+| 0.28 V | 27 C | 2.196 GHz | 2.572 GHz | -119.8 dBc/Hz | 0.27% |
+| 0.28 V | 85 C | 2.202 GHz | 2.578 GHz | -119.2 dBc/Hz | 0.08% |
+| 0.30 V | 27 C | 2.197 GHz | 2.572 GHz | -120.3 dBc/Hz | 0.35% |
 
-The model's own pushing at code 8 reads -49 to -55 MHz/V over that range. It counts only the swing's effect on the varactor's large-signal capacitance and on the harmonics, while VDDC also moves the tank's DC level against the varactor's gates, and the report bench's transistors read +6.0 MHz/V at tt (section 4.2). The transistor figure is the one to budget with.
+The model's own pushing at code 8 reads -49 to -56 MHz/V over that range. It counts only the swing's effect on the varactor's large-signal capacitance and on the harmonics, while VDDC also moves the tank's DC level against the varactor's gates, and the report bench's transistors read +6.0 MHz/V at tt (section 4.2). The transistor figure is the one to budget with.
 
 ## 5. Power-down and wake-up timing
 
