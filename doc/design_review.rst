@@ -145,7 +145,8 @@ shortest bench that shows it.
        a floating capacitor counts twice per side. The array is sized on
        transients of the whole tank, so its figures include the effect
        either way, and the model will take its capacitances from the same
-       kind of block simulation.
+       kind of block simulation. On the core with its rebuilt wiring the
+       same bench reads 2.5591, 2.2493 and 2.2559 GHz, a ratio of 0.979.
 
 3. Review of the first working macro
 ====================================
