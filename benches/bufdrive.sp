@@ -40,8 +40,9 @@ Xdivn   ckn  divn  vdd12  0  tspc
 * ----------------------------------------------------------------------------
 * The buffers are enabled from time zero. On the schematic at slow their
 * duty cycle came within 0.0002 of its final value by 10 ns and the divide
-* ratio read 0.5000 from 5 ns on, so each run lasts 40 ns and keeps its last
-* 10 ns. The second run plays the same swing 5% faster: replay_speed = 1.05
+* ratio read 0.5000 from 5 ns on. The drawn buffer, with its wider first
+* inverter, reads the same duty cycle over 30 to 35 ns and 35 to 40 ns, so
+* each run lasts 40 ns and keeps its last 10 ns. The second run plays the same swing 5% faster: replay_speed = 1.05
 * divides every time point of the replay's sources by 1.05.
 .control
 set wr_singlescale
