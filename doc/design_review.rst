@@ -460,3 +460,27 @@ CORNER`` on the extracted core.
      - medium
      - Repaired with the calibration.
      - Open items ready_time and band_calibration.
+
+5. Findings after sign-off
+==========================
+
+The released datasheet and the power-down sequence were read again against
+the benches. The table keeps one row for each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Label
+     - Failing case
+     - Severity
+     - Repair
+     - Covered by, and state
+   * - R18
+     - Slow: 400 ns of PD on a running tank, or release 100 ns after the
+       rail ramp, and the tank never starts.
+     - high
+     - PD high during the ramp and at least 1 us each time, in the
+       datasheet.
+     - Rows wake_after_powerup and wake_after_pd_pulse, both cases as listed
+       misses.

@@ -48,7 +48,7 @@ The rows of the specification are judged by `signoff run signoff/skavco.toml` (t
 | sequencer_slack_fast, 5% derate | at least 0 ns | 0.129 ns | flow's fast corner | routed sequencer, bench flow |
 | sequencer_route, routing and DRC violations | 0 | 0 | once | routed sequencer, bench flow |
 
-The tune bench also checks every code at both VTUNE ends for the divider: its ratio reads 0.49955 to 0.50163 at slow and 0.49997 to 0.50004 at tt and fast, which two project rows hold, and the buffers' duty cycle 0.425 to 0.478 at slow, 0.485 to 0.489 at tt and 0.480 to 0.482 at fast. The project adds rows of its own to the same run. The thin-oxide devices other than the pair are held at 1.32 V, the settled wake-up amplitude must reach 0.5 V differential peak, so that a die that never oscillates cannot pass the wake-up row on its noise floor, and VDD12 may push the tank by at most 10 MHz/V, so that a regulator's 100 nV/sqrt(Hz) adds under -130 dBc/Hz at 2.5 MHz. The short noise bench repeats the phase-noise estimate at its worst corner for the planted faults.
+The tune bench also checks every code at both VTUNE ends for the divider: its ratio reads 0.49955 to 0.50163 at slow and 0.49997 to 0.50004 at tt and fast, which two project rows hold, and the buffers' duty cycle 0.425 to 0.478 at slow, 0.485 to 0.489 at tt and 0.480 to 0.482 at fast. The project adds rows of its own to the same run. The thin-oxide devices other than the pair are held at 1.32 V, the settled wake-up amplitude must reach 0.5 V differential peak, so that a die that never oscillates cannot pass the wake-up row on its noise floor, and VDD12 may push the tank by at most 10 MHz/V, so that a regulator's 100 nV/sqrt(Hz) adds under -130 dBc/Hz at 2.5 MHz. The short noise bench repeats the phase-noise estimate at its worst corner for the planted faults. Two more benches hold the wake-up after the power-up and power-down sequence that the datasheet, section 5, requires (PD high while the rails rise and for at least 1 us each time), and keep two shorter sequences, which fail, as listed misses.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
@@ -64,6 +64,10 @@ The tune bench also checks every code at both VTUNE ends for the divider: its ra
 | phase_noise_estimate, short noise bench | at most -118 dBc/Hz | -119.41 dBc/Hz | fast |
 | wake_amplitude | at least 0.5 V | 0.531 V | slow |
 | wake_amplitude_mismatch, 20 seeds | at least 0.5 V | 0.526 V | slow, sample 9 |
+| wake_after_powerup, PD released 1 us after a 10 ns ramp of the rails | at most 400 ns | 165.15 ns | slow |
+| wake_after_pd_pulse, PD high for 1 us on a running tank | at most 400 ns | 165.68 ns | slow |
+| wake_after_powerup_100ns, PD released 100 ns after the ramp | at most 400 ns | no start by the end of the 475 ns record, a listed miss | slow |
+| wake_after_pd_pulse_400ns, PD high for 400 ns on a running tank | at most 400 ns | no start by the end of the 475 ns record, a listed miss | slow |
 
 The buffers' gates stay within about 1.26 V when BUF_EN rises into a running tank, but their rail-to-rail output stages overshoot the 1.32 V rail by the Miller step of each inverter. The drawn core alone with the coil model has its own configuration, `signoff/core.toml`, which the same run ends SIGNOFF PASS: DRC clean in the kit's KLayout deck, an LVS match, 18293 um2, and a start-up margin of the core alone of 2.28 at slow and 85 C (2.72 at -20 C), against the limit of 2. So does the drawn buffer's, `signoff/buffer.toml`: DRC clean, an LVS match, 399.15 um2, and the two buffers alone, on the tank swing that the tune bench recorded at slow, code 0 and VTUNE 0.9 V (2.547 GHz), divide by exactly 2 with a duty cycle of 0.495 to 0.498 (rows buffer_divides_low and buffer_divides_high), and still do with the swing played 5% faster (duty cycle 0.560 to 0.565). The five crossings of the corner ranges (`make crossings`, outside CI, on the present design) are tabled in "skavco at the crossings", section 2: every row holds at each of them except stress_buffer at fast and cold with a 1.32 V rail (1.368 V).
 
@@ -100,12 +104,12 @@ The macro has the ports below. Logic levels are those of the 1.2 V rail.
 | VDD12 | supply | 1.08 to 1.32 V | bias, switches, buffers and sequencer |
 | VSS | ground | 0 V | |
 | IBIAS | input | 40 uA into the pin, which sits at 0.574, 0.473 and 0.372 V at slow, tt and fast in steady oscillation, 36, 17 and 9 mV above the bias node (`signoff sim signoff/skavco.toml power --corner C`), so the bias generator keeps at least 0.5 V of the 1.08 V rail | replica reference from the chip's bias generator |
-| PD | input | logic | power-down when high, asynchronous |
+| PD | input | logic | power-down when high, asynchronous; must be high while VDDC and VDD12 rise, and each time it is raised, the first time after power-up included, must stay high for at least 1 us ([the skavco datasheet](doc/datasheet.md), section 5) |
 | REFCLK | input | 32 MHz logic clock | sequencer clock, may run in power-down |
 | CODE[3:0] | input | logic | band select, binary, CODE = 15 is the lowest band |
 | VTUNE | input | 0.2 to 0.9 V | fine tune, frequency rises with VTUNE |
 | CKP, CKN | output | logic | buffered clock, each loaded by a TSPC divider input |
-| READY | output | logic | clock valid |
+| READY | output | logic | clock valid, raised by a REFCLK count that does not see the tank ([the skavco datasheet](doc/datasheet.md), section 5) |
 
 ## 5. Views
 

@@ -39,12 +39,12 @@ The macro has the ports below. Logic levels are those of the 1.2 V rail.
 | VDD12 | supply | section 3 | bias, switches, buffers and sequencer |
 | VSS | ground | 0 V | |
 | IBIAS | input | current into the pin, section 3 | replica reference from the chip's bias generator |
-| PD | input | logic | power-down when high, asynchronous |
+| PD | input | logic | power-down when high, asynchronous; must be high while VDDC and VDD12 rise, and each time it is raised, the first time after power-up included, must stay high for at least 1 us (section 5) |
 | REFCLK | input | logic clock | sequencer clock, may keep running in power-down |
 | CODE[3:0] | input | logic | band select, binary, CODE = 15 is the lowest band |
 | VTUNE | input | section 3 | fine tune, frequency rises with VTUNE |
 | CKP, CKN | output | logic | buffered clock, each loaded by a TSPC divider input |
-| READY | output | logic | clock valid |
+| READY | output | logic | clock valid, raised by a REFCLK count that does not see the tank (section 5) |
 
 ## 3. Operating conditions
 
@@ -117,7 +117,7 @@ The power row is judged at tt alone. The report bench reads 0.792 mW at tt, 0.51
 
 ### 4.1 Project rows
 
-The project holds the thin-oxide devices other than the pair at the same 1.32 V, asks for a settled amplitude of at least 0.5 V differential peak, so that a die that never oscillates cannot pass the wake-up row on its noise floor, holds the dividers at every code and both VTUNE ends, which the function rows check at code 8 alone, and holds VDD12 pushing to 10 MHz/V, so that a regulator's 100 nV/sqrt(Hz) of rail noise adds under -130 dBc/Hz at 2.5 MHz. These rows are judged in the same run.
+The project holds the thin-oxide devices other than the pair at the same 1.32 V, asks for a settled amplitude of at least 0.5 V differential peak, so that a die that never oscillates cannot pass the wake-up row on its noise floor, holds the dividers at every code and both VTUNE ends, which the function rows check at code 8 alone, holds VDD12 pushing to 10 MHz/V, so that a regulator's 100 nV/sqrt(Hz) of rail noise adds under -130 dBc/Hz at 2.5 MHz, and holds the wake-up after the power-up and power-down sequence of section 5, with two shorter sequences kept as listed misses. These rows are judged in the same run.
 
 | Row | Parameter | Min | Max | Limit | Unit |
 |---|---|---|---|---|---|
@@ -133,8 +133,14 @@ The project holds the thin-oxide devices other than the pair at the same 1.32 V,
 | phase_noise_estimate | the phase-noise estimate of the short noise bench at its worst corner | -119.41 (fast) | -119.41 (fast) | at most -118 | dBc/Hz |
 | wake_amplitude | flat differential amplitude 435 to 465 ns after release | 0.531 (slow) | | at least 0.5 | V |
 | wake_amplitude_mismatch | the same over 20 mismatch samples | 0.526 (slow, sample 9) | | at least 0.5 | V |
+| wake_after_powerup | PD released 1 us after a 10 ns ramp of the rails, to 90% of the final amplitude | 64.86 (fast) | 165.15 (slow) | at most 400 | ns |
+| wake_after_pd_pulse | PD high for 1 us on a running tank, release to 90% of the final amplitude | 64.93 (fast) | 165.68 (slow) | at most 400 | ns |
+| wake_after_powerup_100ns | PD released 100 ns after the ramp | | no start in the 475 ns record (slow), unmet | at most 400 | ns |
+| wake_after_pd_pulse_400ns | PD high for 400 ns on a running tank | | no start in the 475 ns record (slow), unmet | at most 400 | ns |
 
 stress_buffer is not met and stands on the pending list, out of reach after three recorded attempts. The buffers' gates stay within about 1.26 V when BUF_EN rises into a running tank, but the rail-to-rail output stages overshoot the 1.32 V rail at the fast corner by the Miller step of each inverter.
+
+wake_after_powerup_100ns and wake_after_pd_pulse_400ns are sequences that section 5 forbids, kept as listed misses, and their bench reads the record's 475 ns after release as t90 when the swing never reaches 90% of the 0.5 V that the settled window needs.
 
 ### 4.2 Further figures
 
@@ -209,7 +215,14 @@ The model's own pushing at code 8 reads -49 to -56 MHz/V over that range. It cou
 
 ## 5. Power-down and wake-up timing
 
-With PD high the footer is off, the pair's gates are pulled to VSS, the IBIAS path is open, the varactor bias is off, the buffers are disabled with their outputs low, and the sequencer's clock gate is closed, so REFCLK may keep running. PD acts asynchronously, and the stress rows of section 4 include power-down entry while the core oscillates. In power-down the macro draws 0.707 uA at fast with REFCLK running (row power_down_current): 0.107 uA from VDDC, 0.573 uA from VDD12 and 0.027 uA into IBIAS.
+With PD high the footer is off, the pair's gates are pulled to VSS once the release bypass has closed, the IBIAS path is open, the varactor bias is off, the buffers are disabled with their outputs low, and the sequencer's clock gate is closed, so REFCLK may keep running. PD acts asynchronously, and the stress rows of section 4 include power-down entry while the core oscillates. In power-down the macro draws 0.707 uA at fast with REFCLK running (row power_down_current): 0.107 uA from VDDC, 0.573 uA from VDD12 and 0.027 uA into IBIAS.
+
+PD must be high while VDDC and VDD12 rise, and each time PD is raised, the first time after power-up included, it must stay high for at least 1 us. PD also resets the sequencer, whose flops have no other reset. The release bypass, which ties the pair's gates to the bias node and the varactors' gates to their level, takes its timing from a node that PD charges through about 600 kohm and 0.37 pF. It closes only once that node has charged past an inverter's threshold, 322 ns after PD rises at slow, 211 ns at tt and 126 ns at fast, and after release it stays closed while the node discharges. A shorter PD-high time leaves the gates away from their bias and the bypass opening early, and the gates then recover only through their megohm feeds, in microseconds (section 5.1). The rows below hold the wake-up at the shortest time, at code 15 and VTUNE 0.2 V with the 1 mV kick and the tank's noise at release, and BUF_EN raised 423 ns after release.
+
+| Row | Sequence | slow | tt | fast | Limit |
+|---|---|---|---|---|---|
+| wake_after_powerup | VDDC, VDD12, IBIAS and the control inputs ramped from zero in 10 ns with PD high, PD released 1 us later | 165.15 ns | 102.42 ns | 64.86 ns | at most 400 ns |
+| wake_after_pd_pulse | PD high for 1 us on a running tank | 165.68 ns | 103.07 ns | 64.93 ns | at most 400 ns |
 
 After PD falls, IBIAS charges the bias node, the gates follow through Rg, and the tank grows from its own noise to its final amplitude. The sequencer's reset is released through two flops on REFCLK, and its count then raises BUF_EN and, two cycles later, READY. The events below are measured from the fall of PD, and every run in the table simulates the extracted core and buffers.
 
@@ -221,7 +234,23 @@ After PD falls, IBIAS charges the bias node, the gates follow through Rg, and th
 | BUF_EN rises | 422.92 ns, 14th rising REFCLK edge | tt, code 8, VTUNE 0.55 V, PD falling while REFCLK is high | sign-off run, bench func |
 | READY rises | 485.42 ns, 16th rising REFCLK edge | tt, code 8, VTUNE 0.55 V, PD falling while REFCLK is high | sign-off run, bench func |
 
-When PD falls while REFCLK is high, as in the function bench, the gate that PD closes on REFCLK at the pin opens into a high clock, and the synchroniser takes that rise as an edge. When PD falls while REFCLK is low, BUF_EN and READY rise one REFCLK period later, on the 15th and 17th rising edges. The wake bench raises BUF_EN through its 1 kohm input 423 ns after the release, the function bench's time at tt, so its buffers and dividers stay static through the growth, while the function bench lets the sequencer raise BUF_EN. The clock on CKP and CKN is valid once READY is high.
+When PD falls while REFCLK is high, as in the function bench, the gate that PD closes on REFCLK at the pin opens into a high clock, and the synchroniser takes that rise as an edge. When PD falls while REFCLK is low, BUF_EN and READY rise one REFCLK period later, on the 15th and 17th rising edges. The wake bench raises BUF_EN through its 1 kohm input 423 ns after the release, the function bench's time at tt, so its buffers and dividers stay static through the growth, while the function bench lets the sequencer raise BUF_EN. The clock on CKP and CKN is valid once READY is high. READY counts REFCLK cycles from the fall of PD and does not see the tank, so it is valid only when the power-up and power-down sequence above is kept.
+
+### 5.1 Sequences that break the wake-up
+
+The sequences below break the rule above and fail. Each was run on the extracted core and buffers at code 15 and VTUNE 0.2 V with the 1 mV kick and the tank's noise, by the benches powerup and pdpulse (`signoff sim signoff/skavco.toml BENCH --corner CORNER --samples 0 --at NAME=VALUE`). The first two stay as rows of the sign-off, listed as misses.
+
+| Sequence | Corner | Result | Row or run |
+|---|---|---|---|
+| PD high for 400 ns on a running tank | slow | no start in the 475 ns after release: the bypass closed 322 ns after PD rose and pulled the gates only to 108 mV, and opened again 91 ns after release | wake_after_pd_pulse_400ns |
+| PD released 100 ns after the ramp | slow | no start in the 475 ns after release: the bypass never closed and the gates sat at 223 mV, where the rising tank left them | wake_after_powerup_100ns |
+| PD released 100 ns after the ramp | tt and fast | no start in the 475 ns after release, gates at 237 and 249 mV | powerup, release_ns=100 |
+| PD released 500 ns after the ramp | slow | the tank settles at 0.498 V, under the 0.5 V of the wake-up's settled window | powerup, release_ns=500 |
+| PD high for 500 ns on a running tank | slow | the tank settles at 0.494 V | pdpulse, pd_high_ns=500 |
+| Whole macro, PD released too soon after the ramp | any | READY still rises on its REFCLK count while the tank is silent | follows from the rows above and the sequencer's count |
+| Whole macro, PD low while the rails rise | any | the sequencer's flops are never reset, so BUF_EN and READY are undefined, and the bypass never closes | follows from the sequencer's reset |
+
+PD pulses that end before the bypass closes, 200 and 300 ns at slow, leave the gates at their running level, and the tank restarts within 32 ns. They are not covered by the rule and are not specified. The runs that chose 1 us are tabled in the note on the wake-up after a short power-down.
 
 ## 6. Curves
 
