@@ -478,9 +478,15 @@ the benches. The table keeps one row for each finding.
      - Covered by, and state
    * - R18
      - Slow: 400 ns of PD on a running tank, or release 100 ns after the
-       rail ramp, and the tank never starts.
+       rail ramp: no start.
      - high
-     - PD high during the ramp and at least 1 us each time, in the
-       datasheet.
-     - Rows wake_after_powerup and wake_after_pd_pulse, both cases as listed
+     - PD high during the ramp and for at least 1 us.
+     - Rows wake_after_powerup, wake_after_pd_pulse; cases kept as listed
        misses.
+   * - R19
+     - The datasheet offered settled VDDC pushing for budgeting rail noise
+       at 2.5 MHz, and gave IBIAS no bound.
+     - medium
+     - VDDC figures limited to slow changes; rows judged at 40 uA, never
+       less.
+     - Datasheet, sections 3, 4.2 and 4.4.

@@ -103,7 +103,7 @@ The macro has the ports below. Logic levels are those of the 1.2 V rail.
 | VDDC | supply | 0.26 to 0.30 V, 0.28 V nominal | core rail, coil centre tap |
 | VDD12 | supply | 1.08 to 1.32 V | bias, switches, buffers and sequencer |
 | VSS | ground | 0 V | |
-| IBIAS | input | 40 uA into the pin, which sits at 0.574, 0.473 and 0.372 V at slow, tt and fast in steady oscillation, 36, 17 and 9 mV above the bias node (`signoff sim signoff/skavco.toml power --corner C`), so the bias generator keeps at least 0.5 V of the 1.08 V rail | replica reference from the chip's bias generator |
+| IBIAS | input | 40 uA into the pin and not less ([the skavco datasheet](doc/datasheet.md), section 3), which sits at 0.574, 0.473 and 0.372 V at slow, tt and fast in steady oscillation, 36, 17 and 9 mV above the bias node (`signoff sim signoff/skavco.toml power --corner C`), so the bias generator keeps at least 0.5 V of the 1.08 V rail | replica reference from the chip's bias generator |
 | PD | input | logic | power-down when high, asynchronous; must be high while VDDC and VDD12 rise, and each time it is raised, the first time after power-up included, must stay high for at least 1 us ([the skavco datasheet](doc/datasheet.md), section 5) |
 | REFCLK | input | 32 MHz logic clock | sequencer clock, may run in power-down |
 | CODE[3:0] | input | logic | band select, binary, CODE = 15 is the lowest band |

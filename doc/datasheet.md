@@ -48,14 +48,14 @@ The macro has the ports below. Logic levels are those of the 1.2 V rail.
 
 ## 3. Operating conditions
 
-The macro is specified over the conditions below.
+The macro is specified over the conditions below. Every row of section 4 is judged with IBIAS at 40 uA alone, and no row was run at another current. Less current lowers the pair's bias and with it the start-up margin at slow, so the chip's bias generator must not deliver less than 40 uA.
 
 | Condition | Min | Typ | Max | Unit |
 |---|---|---|---|---|
 | VDDC | 0.26 | 0.28 | 0.30 | V |
 | VDD12 | 1.08 | 1.20 | 1.32 | V |
 | Temperature | -20 | 27 | 85 | C |
-| IBIAS, into the pin | | 40 | | uA |
+| IBIAS, into the pin | 40 | 40 | | uA |
 | REFCLK frequency | | 32 | | MHz |
 | VTUNE | 0.2 | | 0.9 | V |
 | CODE | 0 | | 15 | |
@@ -164,12 +164,12 @@ At tt the drain peaks at 2.11 times VDDC (report bench), rather than about 3.5 f
 
 The five crossings of the corner ranges (`make crossings`, outside CI) are tabled in "skavco at the crossings", section 2. Every row holds at each of them except stress_buffer, which reads 1.368 V at fast and cold with the 1.32 V rail. The power-down current at the slow, cold crossing is 0.00057 uA.
 
-The macro's sensitivity to the inputs whose noise is the user's is given below, so that the radio's designer can budget it. The report bench reads each at code 8, VTUNE 0.55 V, with the input stepped either side of its nominal value (the sign-off run's report bench at each corner).
+The macro's sensitivity to the inputs whose noise is the user's is given below. The report bench reads each at code 8, VTUNE 0.55 V, with the input stepped either side of its nominal value and the circuit at its new operating point (the sign-off run's report bench at each corner). The VDDC figures are therefore settled ones, with the pair's and the varactors' gates re-biased through their megohm feeds, whose poles lie near 20 to 60 kHz. They hold only for changes of VDDC slower than those feeds and must not be used to budget VDDC noise at the 2.5 MHz offset. At the offset the gates follow the tank's DC level through their coupling MIMs, and VDDC pushes the tank far harder, by an amount that no bench of the project measures. The VTUNE, VDD12 and IBIAS figures can be used to budget the noise of those inputs.
 
 | Input | Step | tt | slow | fast |
 |---|---|---|---|---|
 | VTUNE | 0.50 to 0.60 V | 131.0 MHz/V | 143.6 MHz/V | 114.2 MHz/V |
-| VDDC | 0.26 to 0.30 V | 6.0 MHz/V | 22.4 MHz/V | 2.9 MHz/V |
+| VDDC, settled, slow changes only | 0.26 to 0.30 V | 6.0 MHz/V | 22.4 MHz/V | 2.9 MHz/V |
 | VDD12 | 50 mV either side | -8.13 MHz/V | 0.53 MHz/V | -5.82 MHz/V |
 | IBIAS | 36 to 44 uA | 0.204 MHz/uA | 0.215 MHz/uA | 0.172 MHz/uA |
 
@@ -211,7 +211,7 @@ The phase noise is a Leeson estimate whose noise factor comes from .noise at the
 | 0.28 V | 85 C | 2.202 GHz | 2.578 GHz | -119.2 dBc/Hz | 0.08% |
 | 0.30 V | 27 C | 2.197 GHz | 2.572 GHz | -120.3 dBc/Hz | 0.35% |
 
-The model's own pushing at code 8 reads -49 to -56 MHz/V over that range. It counts only the swing's effect on the varactor's large-signal capacitance and on the harmonics, while VDDC also moves the tank's DC level against the varactor's gates, and the report bench's transistors read +6.0 MHz/V at tt (section 4.2). The transistor figure is the one to budget with.
+The model's own pushing at code 8 reads -49 to -56 MHz/V over that range. It counts only the swing's effect on the varactor's large-signal capacitance and on the harmonics, while VDDC also moves the tank's DC level against the varactor's gates, and the report bench's transistors read +6.0 MHz/V at tt (section 4.2). The transistor figure is the one to use for slow changes of VDDC, and neither figure holds for VDDC noise at the offset (section 4.2).
 
 ## 5. Power-down and wake-up timing
 
