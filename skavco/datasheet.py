@@ -24,6 +24,8 @@ SOURCES = {
     "startup": "extracted core and buffers",
     "stress":  "extracted core and buffers",
     "wake":    "extracted core and buffers",
+    "powerup": "extracted core and buffers",
+    "pdpulse": "extracted core and buffers",
     "power":   "extracted core and buffers",
     "pdown":   "extracted core and buffers",
     "bufloop": "extracted buffers",
@@ -165,6 +167,7 @@ class Row:
     unit:    str = ""
     about:   str = ""
     stretch: bool = False
+    fixed:   tuple[str, ...] = ()
 
     @property
     def bench(self) -> str:
@@ -209,9 +212,14 @@ def read_rows(config: str | Path, root: str | Path = ".") -> list[Row]:
             raise DatasheetError(f"{config}: a [[spec]] row lacks its name or its BENCH.NAME figure")
         if "min" not in entry and "max" not in entry:
             raise DatasheetError(f"{config}: row {name} has no limit")
+        # A condition with one value holds at every run of the row, so the
+        # row's typical value is its run at tt under that condition.
+        fixed = tuple(sorted(key for key, value in entry.get("at", {}).items()
+                             if not isinstance(value, list)))
         rows.append(Row(name=name, figure=entry["figure"], minimum=entry.get("min"),
                         maximum=entry.get("max"), unit=entry.get("unit", ""),
-                        about=entry.get("about", ""), stretch=bool(entry.get("stretch", False))))
+                        about=entry.get("about", ""), stretch=bool(entry.get("stretch", False)),
+                        fixed=fixed))
     if len({row.name for row in rows}) != len(rows):
         raise DatasheetError(f"{config}: a row name is repeated")
     return rows
@@ -270,12 +278,21 @@ def _worst(row: Row, values: list[Value]) -> Value:
     return min(values, key=lambda value: value.value)
 
 
+def _is_typical(row: Row, value: Value) -> bool:
+    """A value at tt with nothing changed but the row's own fixed conditions."""
+    corner, *conditions = value.where.split()
+    names = [condition.split("=", 1)[0] for condition in conditions]
+    return corner == TYPICAL and all("=" in condition for condition in conditions) \
+        and set(names) <= set(row.fixed)
+
+
 def summarise(rows: Sequence[Row], values: Sequence[Value]) -> list[Summary]:
     """Least, typical and greatest value of every row, in the rows' order.
 
-    The typical value is the one at the tt corner with nothing changed. A
-    row measured more than once there takes its worst value against its
-    limit. A row with no values has none of the three.
+    The typical value is the one at the tt corner with nothing changed but
+    the row's own fixed conditions. A row measured more than once there takes
+    its worst value against its limit. A row with no values has none of the
+    three.
     """
     by_name = {row.name: row for row in rows}
     unknown = sorted({value.row for value in values} - set(by_name))
@@ -294,7 +311,7 @@ def summarise(rows: Sequence[Row], values: Sequence[Value]) -> list[Summary]:
         if not found:
             summaries.append(Summary(row, None, None, None))
             continue
-        typical = [value for value in found if value.where == TYPICAL]
+        typical = [value for value in found if _is_typical(row, value)]
         summaries.append(Summary(
             row=row,
             least=min(found, key=lambda value: value.value),

@@ -147,6 +147,28 @@ def test_typical_measured_twice_takes_its_worst(limits, values, expected):
     assert datasheet.summarise([row], found)[0].typical.value == expected
 
 
+def test_typical_under_the_rows_own_fixed_condition():
+    row = Row(name="row", figure="powerup.t90_ns", maximum=400, unit="ns", fixed=("release_ns",))
+    found = [Value("row", "slow release_ns=1000.0", 165.0, "ns", "schematic"),
+             Value("row", "tt release_ns=1000.0", 102.0, "ns", "schematic")]
+    summary = datasheet.summarise([row], found)[0]
+    assert summary.typical.value == 102.0
+    assert summary.greatest.where == "slow release_ns=1000.0"
+
+
+def test_typical_not_taken_under_a_swept_condition():
+    row = Row(name="row", figure="startup.gm_ratio", minimum=2, fixed=())
+    found = [Value("row", "tt temp=85", 2.5, "", "schematic"),
+             Value("row", "tt temp=-20", 3.0, "", "schematic")]
+    assert datasheet.summarise([row], found)[0].typical is None
+
+
+def test_fixed_conditions_read_from_the_configuration():
+    found = {row.name: row for row in datasheet.read_rows(ROOT / "signoff" / "skavco.toml", ROOT)}
+    assert found["wake_after_powerup"].fixed == ("release_ns",)
+    assert found["startup_margin"].fixed == ()
+
+
 def test_value_of_unknown_row_fails():
     found = [Value("nosuchrow", "tt", 1.0, "", "schematic")]
     with pytest.raises(DatasheetError, match="nosuchrow"):
