@@ -14,8 +14,8 @@
 * ----------------------------------------------------------------------------
 * The tank starts at its running operating point, long after an earlier
 * release, and a large kick brings it to its steady swing within 20 ns. PD
-* then rises for pd_high_ns, which each row sets. BUF_EN falls with PD and rises 423 ns
-* after the release, where the sequencer raises it at tt.
+* then rises for pd_high_ns, which each row sets. BUF_EN falls with PD and
+* rises 423 ns after the release, where the sequencer raises it at tt.
 .param high_ns   = {pd_high_ns}
 .param runup_s   = 60n
 .param release_s = {runup_s + high_ns * 1n}
@@ -92,7 +92,7 @@ GNOISE  xdut.tankn  xdut.tankp  noise  0  1u
 .csparam release_s = {release_s}
 .csparam stop_s    = {stop_s}
 
-* step and tolerances of the wake bench
+* step and tolerances of the wake bench, as in the powerup bench
 .options reltol=1e-3 abstol=1e-11
 .include benches/excitation.sp
 .control

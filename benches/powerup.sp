@@ -88,9 +88,10 @@ GNOISE  xdut.tankn  xdut.tankp  noise  0  1u
 .csparam release_s = {release_s}
 .csparam stop_s    = {stop_s}
 
-* Step and tolerances are the wake bench's. A 20 ps cap on the release 700
-* ns after the ramp at slow moved t90 from 165.1 to 167.2 ns and the settled
-* amplitude from 0.522 to 0.517 V, near the 0.5 V that it must reach.
+* Step and tolerances are the wake bench's. On the release 1 us after the
+* ramp at slow, a 20 ps cap halved the run time but moved t90 from 165.1 to
+* 167.2 ns and the settled amplitude from 0.529 to 0.523 V, nearer the 0.5 V
+* that it must reach.
 .options reltol=1e-3 abstol=1e-11
 .include benches/excitation.sp
 .control
