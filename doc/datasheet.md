@@ -8,7 +8,7 @@ skavco generates the local-oscillator clock of a duty-cycled 2.4 GHz Bluetooth L
 
 PD stops the core, the bias and the buffers at once. After PD falls, a SystemVerilog sequencer counts reference-clock cycles, then enables the buffers and asserts READY. The coil is a lumped differential model outside the drawn core. The drawn core holds the pair, the coupling capacitors, the replica, the footer, the array and the varactors, and the clock buffer is drawn as a cell of its own. Both are clean in DRC and LVS.
 
-Figures in this datasheet come from the sign-off run of a clean clone of the present design (`.ci/run` on 8 cores, in which `signoff run signoff/skavco.toml` ended SIGNOFF OPEN with 31 of its 32 rows met and its three planted faults caught, and `signoff run signoff/core.toml` SIGNOFF PASS), unless a table or caption names another run. In every bench the core and the buffers are simulated from their extractions (capacitance only), while the coil model and the dividers are simulated from their schematics.
+Figures in this datasheet come from the sign-off run of a clean clone of the present design (`.ci/run` on 8 cores, in which `signoff run signoff/skavco.toml` ended SIGNOFF OPEN with 33 of its 36 rows met and its three planted faults caught, and `signoff run signoff/core.toml` and `signoff run signoff/buffer.toml` SIGNOFF PASS), unless a table or caption names another run. In every bench the core and the buffers are simulated from their extractions (capacitance only), while the coil model and the dividers are simulated from their schematics.
 
 ### 1.1 Block diagram
 

@@ -100,3 +100,22 @@ After the buffers' cross wire was modelled (5 fF on each buffer gate, first inve
 A clean clone of the next landing, which changed only the flow recipe's make flags, the plot's prerequisites and documents, ran `.ci/run` from 03:24 UTC on the idle machine. It took 1017 s of wall time and 6406 s of user plus 79 s of system CPU time, 1.80 CPU-hours, and its runs' durations add up to 6499 s. It read every row's figure the same as the run before and ended the same way.
 
 With the core's wiring rebuilt, the buffers drawn and simulated from their extraction, and the buffer's own configuration added to `make test`, a clean-clone `.ci/run` on 8 cores with an empty HOME took 1103 s and 6033 CPU-s (1.68 h, user and system time of the whole run), with SIGNOFF OPEN on signoff/skavco.toml (31 of 32 rows) and SIGNOFF PASS on signoff/core.toml and signoff/buffer.toml.
+
+## Wake-up after power-up and a short power-down
+
+The benches powerup and pdpulse add eight runs: the release 1 us after the rail ramp and the 1 us power-down of a running tank at each corner, and the two failing cases at slow. Each holds the wake bench's 10 ps step over records of 0.6 to 1.5 us, most of it with PD high. A 20 ps cap halved a run but moved the settled amplitude at slow from 0.529 to 0.523 V (comment in the powerup deck), so the cap was kept.
+
+A clean clone of that design ran `.ci/run` with an empty HOME on 8 cores from 18:32 UTC on 2026-12-25. It took 2892 s of wall time and 17307 s of user plus 161 s of system CPU time, 4.85 CPU-hours, with 2329 s for the spec check of `signoff/skavco.toml` and 194 s for its faults. It ended SIGNOFF OPEN with 33 of 36 rows met (stress_buffer open, and the two failing sequences as listed misses), three faults caught, and SIGNOFF PASS on `signoff/core.toml` and `signoff/buffer.toml`. Every figure of the rows that were in the run before read the same as in the last landing's run.
+
+| Bench | Runs | Sum of run times (s) | This run against the landing's |
+|---|---|---|---|
+| wake | 23 | 4998 | 2.01 |
+| tune | 3 | 2359 | 1.94 |
+| stress | 3 | 1855 | 1.91 |
+| pdpulse | 4 | 1751 | new |
+| model | 3 | 1639 | 2.20 |
+| powerup | 4 | 1568 | new |
+| func | 3 | 1351 | 1.99 |
+| every other bench and fault | | 1760 | |
+
+The sums hold each run's deck and its script. The benches whose decks did not change ran 1.9 to 2.2 times as long as in the last landing's run, so this machine, not the change, sets most of the rise. Without the two new benches the run would have used about 13960 CPU seconds, 3.9 CPU-hours, already over the 3.5 aimed at. Scaled by the same ratio, the whole run would take about 8600 CPU seconds on the earlier machine, 2.4 CPU-hours, which was not run there. Both aims stay on the pending list.
