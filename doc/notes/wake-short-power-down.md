@@ -14,6 +14,8 @@ The bypass that ties the pair's gates to the bias node, and the varactor gates t
 
 No circuit change. "The skavco datasheet", section 5, and the port tables of the datasheet and the README now require PD to be high while VDDC and VDD12 rise and to stay high for at least 1 us each time, the first time after power-up included. Two benches hold that rule at every corner: powerup (release a set time after the ramp) and pdpulse (PD high for a set time on a tank started at its running operating point), with rows wake_after_powerup and wake_after_pd_pulse at 1 us. The two failing cases stay as rows wake_after_powerup_100ns and wake_after_pd_pulse_400ns at slow, listed as misses in the pending list.
 
+A first bench, not kept, released PD after the ramp, let the tank run 475 ns and then raised PD again for the pulse. At slow its 400 ns pulse restarted the tank in 166 ns, because the delay node had discharged for only about one time constant since the first release and still held about a third of its charge, so the bypass closed early and pulled the gates down. A tank that has run for microseconds starts its power-down with the node empty, which is the worst case. pdpulse therefore starts from the running operating point, where the delay node sits at VSS, and that bench fails at 400 ns as described above.
+
 The runs below chose the time. Each is `signoff sim signoff/skavco.toml BENCH --corner CORNER --samples 0 --at NAME=VALUE` on the extracted core and buffers, code 15, VTUNE 0.2 V, with the 1 mV kick and the tank's noise at release. The pdpulse runs below 1 us had an earlier run-up of 150 ns in place of 60 ns; the 400 ns case at slow read the same figures with both.
 
 | Bench, time | Corner | Gates at release | Bypass opens after release | Result |
