@@ -151,13 +151,14 @@ stack(right_exit[0], PAIR_Y + TANKN_ROW[0], right_exit[1], PAIR_Y + TANKP_ROW[1]
 
 # drain rows strapped on Metal4 along their whole length, through Metal3
 # pads between the common-source straps, so the far switches see no more
-# wiring than the near ones
+# wiring than the near ones; each pad stands 0.25 um clear of the 0.8 um
+# straps, which are wider than 0.39 um beside it over its 1.3 um (M3.e)
 for row, x1, x2 in ((TANKP_ROW, left_exit[1] + 0.3, last + 0.1),
                     (TANKN_ROW, first - 0.1, right_exit[0] - 0.3)):
     y1, y2 = PAIR_Y + row[0], PAIR_Y + row[1]
     box("m4", left_exit[0] if row is TANKP_ROW else x1, y1, x2 if row is TANKP_ROW else right_exit[1], y2)
     for k in range(-5, 5):
-        a, b = max(x1, k * 4.3 + 0.61), min(x2, (k + 1) * 4.3 - 0.61)
+        a, b = max(x1, k * 4.3 + 0.65), min(x2, (k + 1) * 4.3 - 0.65)
         if b - a > 0.6:
             stack(a, y1, b, y2, "m2", "m4")
 
@@ -850,8 +851,10 @@ box("m3", TRUNK["vgb"] - 0.15, -70.15, TRUNK["vgb"] + 0.15, -44.6)
 # ----------------------------------------------------------------------------
 # Release delay
 # ----------------------------------------------------------------------------
-# MIM above the bias block, rhigh below the varactors beside the array
-xch = Device("cmim", {"w": HOLD_C_W, "l": HOLD_C_L}, -46.6, -40.6)
+# MIM above the bias block, rhigh below the varactors beside the array; the
+# MIM's lower plate stands 0.65 um from the coupling MIM's beside it, both
+# wider than 10 um along more than 10 um (M5.f)
+xch = Device("cmim", {"w": HOLD_C_W, "l": HOLD_C_L}, -46.75, -40.6)
 plate = xch.shapes["tm1"][0]
 box("tm1", plate.left, plate.top - 2.0, plate.left + 1.8, -13.6)
 stack(plate.left, -15.3, plate.left + 1.8, -13.6, "m3", "tm1")
@@ -881,9 +884,11 @@ UNIT_X = 7.5                                # inner MIM edge of each side
 UNIT_STEP = UNIT_SIDE + 0.6
 ARRAY_TIE_X = 5.3
 ARRAY_VSS_Y = (ARRAY_Y[0] - 1.8, ARRAY_Y[0] - 1.4)
-# Metal3 tracks that cross the array rows: substrate spine, VDDC, bias
-ARRAY_KEEPOUT = [(SPINE_X - 0.71, SPINE_X + 0.71), (VDDC_X - 0.51, VDDC_X + 0.51),
-                 (TRACK_BIAS_RIGHT - 0.51, TRACK_BIAS_RIGHT + 0.51)]
+# Metal3 tracks that cross the array rows: substrate spine, VDDC, bias; the
+# rows' Metal3 stops 0.25 um short of them, since both are wider than 0.39 um
+# over the row's height (M3.e)
+ARRAY_KEEPOUT = [(SPINE_X - 0.75, SPINE_X + 0.75), (VDDC_X - 0.55, VDDC_X + 0.55),
+                 (TRACK_BIAS_RIGHT - 0.55, TRACK_BIAS_RIGHT + 0.55)]
 
 
 def switch_band(sign, inner, outer, y1, y2):

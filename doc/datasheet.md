@@ -6,7 +6,7 @@ Class-D LC VCO hard macro for a 2.4 GHz Bluetooth Low Energy radio, IHP SG13G2
 
 skavco generates the local-oscillator clock of a duty-cycled 2.4 GHz Bluetooth Low Energy radio. A grounded-source cross-coupled NMOS pair switches each tank node to ground for half a period while the tank rings the other node up in a half sine. The pair's gates are AC-coupled through MIM capacitors and biased through rhigh resistors from a threshold-tracking replica, so the pair has gain from the low core rail. A 4-bit binary switched-capacitor array selects one of 16 bands, and an AC-coupled NMOS varactor tunes within a band. Each tank node drives an AC-coupled self-biased inverter buffer, followed by an enable NOR and two inverters, which delivers CKP and CKN at 1.2 V logic levels. A small MIM from each buffer's first-inverter output to the other buffer's input cancels the Miller charge that would otherwise make the tank follow VDD12.
 
-PD stops the core, the bias and the buffers at once. After PD falls, a SystemVerilog sequencer counts reference-clock cycles, then enables the buffers and asserts READY. The coil is a lumped differential model outside the drawn core. The drawn core holds the pair, the coupling capacitors, the replica, the footer, the array and the varactors, and the clock buffer is drawn as a cell of its own. Both are clean in DRC and LVS.
+PD stops the core, the bias and the buffers at once. After PD falls, a SystemVerilog sequencer counts reference-clock cycles, then enables the buffers and asserts READY. The coil is a lumped differential model outside the drawn core. The drawn core holds the pair, the coupling capacitors, the replica, the footer, the array and the varactors, and the clock buffer is drawn as a cell of its own. Both are clean in the kit's KLayout DRC deck and in LVS; the deck does not report two wide lines too close together, so their wide-line spacings were read apart from it (section 6.4).
 
 Figures in this datasheet come from the sign-off run of a clean clone of the present design (`.ci/run` on 8 cores, in which `signoff run signoff/skavco.toml` ended SIGNOFF OPEN with 33 of its 36 rows met and its three planted faults caught, and `signoff run signoff/core.toml` and `signoff run signoff/buffer.toml` SIGNOFF PASS), unless a table or caption names another run. In every bench the core and the buffers are simulated from their extractions (capacitance only), while the coil model and the dividers are simulated from their schematics.
 
@@ -284,7 +284,7 @@ The figure below shows the drawn core, 18293 um2, with the tank's axis vertical,
 
 ![Layout of the drawn core](core_layout.png)
 
-Figure 4. Layout of the drawn core, without the implant and marker layers. Drawn by `layout/core.py` (`make layout`), which writes the GDS and this picture. DRC and LVS are judged by `signoff run signoff/core.toml`.
+Figure 4. Layout of the drawn core, without the implant and marker layers. Drawn by `layout/core.py` (`make layout`), which writes the GDS and this picture. DRC and LVS are judged by `signoff run signoff/core.toml`. The kit's deck as run there reports the wide-line spacing rules of Metal2 to Metal5 (Mn.e, Mn.f) only beside a narrower line, so the spacings between two wide lines, on Metal1 to Metal5 of the core and the buffer, were read by a KLayout script outside the project on the present layout, with none under the rules' 0.24 um and 0.6 um (0.22 um and 0.6 um on Metal1); CI does not run that script.
 
 The clock buffer is drawn as its own cell, 399.15 um2, with its coupling MIM and tank pin at the bottom, the first inverter, NOR and output stages between the VDD12 and VSS rails, and the gate, feedback and cross pins on its right edge, which faces the tank's axis.
 

@@ -22,7 +22,7 @@ The first column is the core as first drawn, the second the core as it now stand
 | Pair coupling MIMs to the pair gates | 17.0 and 24.8 ohm, 66.7 uS | 1.92 ohm each, 6.12 uS |
 | Varactor coupling MIMs to the varactor gates | 11.7 ohm, and 4.1 ohm across VTUNE | 4.16 ohm, and 1.45 ohm across VTUNE, 4.41 uS |
 | Tank run to the coil pin, code 15 | 0.32 ohm, 20.0 uS | 0.097 ohm, 4.85 uS |
-| Wiring in all, code 0 and code 15 | 129 uS and 167 uS | 12.0 uS and 20.8 uS |
+| Wiring in all, code 0 and code 15 | 129 uS and 167 uS | 12.0 uS and 20.7 uS |
 | Tank Q lost to the wiring, code 0 and code 15 | 20.4% and 24.9% | 2.3% and 4.0% |
 
 The changes that made the difference are these. The footer's sources rise through about 190 cuts a level to a plate on Metal4, Metal5 and TopMetal1 over the footer, which runs on TopMetal1 to a vss pin at the top edge between the coil pins, and the common-source MIM's upper plate is that plate. The fixed MIMs' lower plates are joined across the axis by a Metal5 bar as tall as the MIMs. Each array bit's switch row is stacked to the units' lower plates along its whole length, and each strip of upper plates lies under a TopMetal2 bar with TopVia2 along it. Each coupling MIM's lower plate rises on Metal5 as wide as the gate bus allows and lands along its width on the bus, now 0.95 um of Metal3 with Metal4 over it. The varactors join on a 2 um VTUNE bar and take four contacts a finger. The tank runs are 10 um of TopMetal2 over 9 um of TopMetal1.
@@ -31,7 +31,7 @@ The changes that made the difference are these. The footer's sources rise throug
 
 | Code | 0 | 4 | 8 | 12 | 15 |
 |---|---|---|---|---|---|
-| Wiring G, uS | 12.0 | 13.9 | 16.8 | 19.1 | 20.8 |
+| Wiring G, uS | 12.0 | 13.9 | 16.8 | 19.1 | 20.7 |
 | Q lost, % | 2.3 | 2.7 | 3.2 | 3.6 | 4.0 |
 
 The aim of 3% is met at codes 0 to 7 and missed at codes 8 to 15, by up to 1.0 point. The pair gates' row (6.12 uS, an upper bound) and the tank run at the high codes (4.85 uS) are the largest terms left. What remains of the pair gates' figure is mostly their cuts and contacts, one contact a 0.13 um finger.
