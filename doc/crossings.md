@@ -22,20 +22,20 @@ Each row below gives the figure that signoff judged at each crossing and its ver
 
 | Row | Limit | slow_cold | fast_hot_low | fast_cold_high | slow_fast_passives | fast_slow_passives |
 |---|---|---|---|---|---|---|
-| startup_margin | at least 2 | 2.6191 met | 2.268 met | 2.8346 met | 2.4128 met | 2.8519 met |
-| stress_vgs | at most 1.32 V | 0.78171 met | 0.58028 met | 0.70135 met | 0.74929 met | 0.67647 met |
-| stress_vds | at most 1.32 V | 0.56239 met | 0.54691 met | 0.65568 met | 0.59696 met | 0.61294 met |
-| stress_pair_gate_drain | at most 1.32 V | 0.78264 met | 0.57915 met | 0.70233 met | 0.74995 met | 0.67735 met |
-| stress_array | at most 1.32 V | 0.83673 met | 0.83197 met | 1.0381 met | 0.93358 met | 0.93799 met |
-| stress_varactor | at most 1.32 V | 0.82684 met | 0.58982 met | 0.72872 met | 0.78338 met | 0.68924 met |
-| stress_footer | at most 1.32 V | 0.86106 met | 0.85786 met | 1.0515 met | 0.95295 met | 0.95743 met |
-| stress_buffer | at most 1.32 V | 1.163 met | 1.1334 met | 1.3683 missed | 1.2778 met | 1.2595 met |
-| stress_amplitude | at least 0.5 V | 0.5304 met | 0.5162 met | 0.6281 met | 0.5707 met | 0.5802 met |
+| startup_margin | at least 2 | 2.622 met | 2.2709 met | 2.8384 met | 2.4159 met | 2.8554 met |
+| stress_vgs | at most 1.32 V | 0.78524 met | 0.58632 met | 0.70132 met | 0.753 met | 0.67939 met |
+| stress_vds | at most 1.32 V | 0.56852 met | 0.55386 met | 0.6544 met | 0.6033 met | 0.61657 met |
+| stress_pair_gate_drain | at most 1.32 V | 0.78479 met | 0.58102 met | 0.70249 met | 0.74999 met | 0.67743 met |
+| stress_array | at most 1.32 V | 0.83673 met | 0.832 met | 1.0381 met | 0.93358 met | 0.93791 met |
+| stress_varactor | at most 1.32 V | 0.82929 met | 0.59041 met | 0.72823 met | 0.78628 met | 0.69179 met |
+| stress_footer | at most 1.32 V | 0.86106 met | 0.85786 met | 1.0515 met | 0.95296 met | 0.95744 met |
+| stress_buffer | at most 1.32 V | 1.163 met | 1.1334 met | 1.3682 missed | 1.2779 met | 1.2586 met |
+| stress_amplitude | at least 0.5 V | 0.5305 met | 0.5163 met | 0.6282 met | 0.5708 met | 0.5803 met |
 | buffer_stability | at least 60 deg | 83.179 met | 90.587 met | 93.566 met | 85.246 met | 96.309 met |
-| power_down_current | at most 1 uA | 0.000573 met | 0.60184 met | 0.026047 met | 0.0019695 met | 0.081924 met |
-| wake_up | at most 400 ns | 165.22 met | 68.79 met | 78.38 met | 89.78 met | 114.86 met |
-| wake_amplitude | at least 0.5 V | 0.5313 met | 0.5163 met | 0.6294 met | 0.5713 met | 0.5811 met |
-| tuning_rise | at least 0 MHz | 0.08 met | 0.11 met | 0.12 met | 0.1 met | 0.11 met |
+| power_down_current | at most 1 uA | 0.0005734 met | 0.60184 met | 0.026047 met | 0.0019702 met | 0.081924 met |
+| wake_up | at most 400 ns | 165.17 met | 68.73 met | 78.35 met | 89.56 met | 114.85 met |
+| wake_amplitude | at least 0.5 V | 0.5314 met | 0.5165 met | 0.6296 met | 0.5714 met | 0.5812 met |
+| tuning_rise | at least 0 MHz | 0.08 met | 0.11 met | 0.12 met | 0.11 met | 0.11 met |
 | tuning_step_inside | at least 0.3, at most 0.8 V | 0.45 met | 0.35 met | 0.35 met | 0.35 met | 0.35 met |
 
 ## 3. Figures
@@ -44,73 +44,73 @@ Every figure that each bench printed is listed below, and a run that printed non
 
 | Figure | slow_cold | fast_hot_low | fast_cold_high | slow_fast_passives | fast_slow_passives |
 |---|---|---|---|---|---|
-| startup.fres | 2.144e+09 | 2.259e+09 | 2.247e+09 | 2.262e+09 | 2.141e+09 |
-| startup.g_active | 0.0019853 | 0.0015673 | 0.0019249 | 0.0016412 | 0.0020862 |
-| startup.g_tank | 0.000758 | 0.0006911 | 0.0006791 | 0.0006802 | 0.0007315 |
-| startup.gm_ratio | 2.6191 | 2.268 | 2.8346 | 2.4128 | 2.8519 |
+| startup.fres | 2.146e+09 | 2.26e+09 | 2.249e+09 | 2.263e+09 | 2.142e+09 |
+| startup.g_active | 0.0019858 | 0.0015678 | 0.0019255 | 0.0016417 | 0.0020867 |
+| startup.g_tank | 0.0007574 | 0.0006904 | 0.0006784 | 0.0006795 | 0.0007308 |
+| startup.gm_ratio | 2.622 | 2.2709 | 2.8384 | 2.4159 | 2.8554 |
 | startup.worst_code | 15 | 15 | 15 | 15 | 15 |
-| stress.vgs_peak_v | 0.78171 | 0.58028 | 0.70135 | 0.74929 | 0.67647 |
-| stress.vds_peak_v | 0.56239 | 0.54691 | 0.65568 | 0.59696 | 0.61294 |
-| stress.vgd_pair_v | 0.78264 | 0.57915 | 0.70233 | 0.74995 | 0.67735 |
-| stress.vgs_array_v | 0.83673 | 0.83197 | 1.0381 | 0.93358 | 0.93799 |
-| stress.vgs_varactor_v | 0.82684 | 0.58982 | 0.72872 | 0.78338 | 0.68924 |
-| stress.vgs_footer_v | 0.86106 | 0.85786 | 1.0515 | 0.95295 | 0.95743 |
-| stress.vgs_buffer_v | 1.163 | 1.1334 | 1.3683 | 1.2778 | 1.2595 |
-| stress.vgs_buffer_input_v | 0.97659 | 0.96435 | 1.1891 | 1.0844 | 1.0842 |
-| stress.ck_disabled_max_v | 6.793e-05 | 6.423e-05 | 4.955e-05 | 5.799e-05 | 5.73e-05 |
-| stress.amp_code0_v | 0.562 | 0.5411 | 0.6503 | 0.5945 | 0.6096 |
-| stress.amp_code15_v | 0.5304 | 0.5162 | 0.6281 | 0.5707 | 0.5802 |
-| stress.amp_min_v | 0.5304 | 0.5162 | 0.6281 | 0.5707 | 0.5802 |
-| stress.f_disabled_ghz | 2.4552 | 2.5293 | 2.5238 | 2.5328 | 2.4553 |
-| stress.f_enabled_ghz | 2.4598 | 2.5313 | 2.5223 | 2.5361 | 2.4577 |
-| stress.enable_step_mhz | 4.63 | 1.97 | -1.47 | 3.27 | 2.47 |
+| stress.vgs_peak_v | 0.78524 | 0.58632 | 0.70132 | 0.753 | 0.67939 |
+| stress.vds_peak_v | 0.56852 | 0.55386 | 0.6544 | 0.6033 | 0.61657 |
+| stress.vgd_pair_v | 0.78479 | 0.58102 | 0.70249 | 0.74999 | 0.67743 |
+| stress.vgs_array_v | 0.83673 | 0.832 | 1.0381 | 0.93358 | 0.93791 |
+| stress.vgs_varactor_v | 0.82929 | 0.59041 | 0.72823 | 0.78628 | 0.69179 |
+| stress.vgs_footer_v | 0.86106 | 0.85786 | 1.0515 | 0.95296 | 0.95744 |
+| stress.vgs_buffer_v | 1.163 | 1.1334 | 1.3682 | 1.2779 | 1.2586 |
+| stress.vgs_buffer_input_v | 0.97532 | 0.9626 | 1.1891 | 1.0857 | 1.0842 |
+| stress.ck_disabled_max_v | 6.81e-05 | 6.438e-05 | 4.968e-05 | 5.814e-05 | 5.743e-05 |
+| stress.amp_code0_v | 0.5621 | 0.5412 | 0.6505 | 0.5947 | 0.6097 |
+| stress.amp_code15_v | 0.5305 | 0.5163 | 0.6282 | 0.5708 | 0.5803 |
+| stress.amp_min_v | 0.5305 | 0.5163 | 0.6282 | 0.5708 | 0.5803 |
+| stress.f_disabled_ghz | 2.4579 | 2.5321 | 2.5266 | 2.5357 | 2.458 |
+| stress.f_enabled_ghz | 2.4625 | 2.5341 | 2.5251 | 2.5389 | 2.4604 |
+| stress.enable_step_mhz | 4.64 | 1.98 | -1.47 | 3.28 | 2.48 |
 | bufloop.dc_gain_db | 25.787 | 23.39 | 24.621 | 24.96 | 24.137 |
 | bufloop.ugf | 7.641e+07 | 1.485e+08 | 1.311e+08 | 1.441e+08 | 8.306e+07 |
 | bufloop.phase_ugf | -96.821 | -89.413 | -86.434 | -94.754 | -83.691 |
 | bufloop.pm_deg | 83.179 | 90.587 | 93.566 | 85.246 | 96.309 |
 | bufloop.ugf_mhz | 76.406 | 148.5 | 131.13 | 144.15 | 83.059 |
-| pdown.vddc_ua | -7.762e-06 | 0.10825 | -0.0014323 | 4.92e-05 | 0.0088893 |
-| pdown.vdd12_ua | 0.0005777 | 0.46822 | 0.027272 | 0.001868 | 0.070806 |
+| pdown.vddc_ua | -7.778e-06 | 0.10825 | -0.0014323 | 4.918e-05 | 0.0088892 |
+| pdown.vdd12_ua | 0.0005781 | 0.46822 | 0.027271 | 0.0018688 | 0.070806 |
 | pdown.ibias_ua | 3.06e-06 | 0.025371 | 0.000208 | 5.226e-05 | 0.0022296 |
-| pdown.idd_ua | 0.000573 | 0.60184 | 0.026047 | 0.0019695 | 0.081924 |
-| wake.tank_f_hz | 2.216e+09 | 2.318e+09 | 2.327e+09 | 2.335e+09 | 2.207e+09 |
-| wake.tank_r_ohm | 1371.9 | 1545 | 1615.4 | 1566.9 | 1453.4 |
-| wake.tank_b_low_s | -0.0001162 | -0.0001064 | -0.0001056 | -0.0001049 | -0.0001172 |
-| wake.tank_b_high_s | 0.0001151 | 0.0001055 | 0.0001046 | 0.000104 | 0.0001162 |
-| wake.tank_c_ff | 460.06 | 421.55 | 418.26 | 415.6 | 464.22 |
-| wake.kick_ua | 46.006 | 42.155 | 41.826 | 41.56 | 46.422 |
-| wake.noise_pa_rthz | 3.2084 | 3.7467 | 2.9648 | 3.2685 | 3.4341 |
-| wake.noise_sigma_ua | 0.26726 | 0.31365 | 0.2483 | 0.27385 | 0.28593 |
+| pdown.idd_ua | 0.0005734 | 0.60184 | 0.026047 | 0.0019702 | 0.081924 |
+| wake.tank_f_hz | 2.218e+09 | 2.32e+09 | 2.329e+09 | 2.336e+09 | 2.209e+09 |
+| wake.tank_r_ohm | 1372.8 | 1546.9 | 1617.2 | 1568.8 | 1454.9 |
+| wake.tank_b_low_s | -0.000116 | -0.0001062 | -0.0001054 | -0.0001047 | -0.0001171 |
+| wake.tank_b_high_s | 0.000115 | 0.0001053 | 0.0001045 | 0.0001039 | 0.000116 |
+| wake.tank_c_ff | 459.43 | 420.93 | 417.64 | 414.98 | 463.59 |
+| wake.kick_ua | 45.943 | 42.093 | 41.764 | 41.498 | 46.359 |
+| wake.noise_pa_rthz | 3.2076 | 3.7446 | 2.9634 | 3.2663 | 3.4325 |
+| wake.noise_sigma_ua | 0.26721 | 0.31349 | 0.24821 | 0.27368 | 0.28582 |
 | wake.ibias_pin_v | 1.08 | 1.0799 | 1.32 | 1.2 | 1.2 |
 | wake.release_bias_mv | 0.0001 | 0.0237 | 0.0019 | 0.0001 | 0.0031 |
-| wake.release_gatep_mv | -0.0042 | 0.0177 | -0.0035 | -0.0079 | -0.0013 |
-| wake.release_gaten_mv | 0.0044 | 0.03 | 0.0075 | 0.0082 | 0.0079 |
-| wake.release_tankp_mv | 0.0053 | 0.0074 | 0.0069 | 0.0101 | 0.0057 |
-| wake.release_tankn_mv | -0.0053 | -0.0081 | -0.0069 | -0.01 | -0.0057 |
+| wake.release_gatep_mv | -0.0042 | 0.0174 | -0.0038 | -0.0082 | -0.0012 |
+| wake.release_gaten_mv | 0.0043 | 0.0303 | 0.0077 | 0.0085 | 0.0078 |
+| wake.release_tankp_mv | 0.0052 | 0.0077 | 0.0073 | 0.0105 | 0.0055 |
+| wake.release_tankn_mv | -0.0052 | -0.0085 | -0.0072 | -0.0104 | -0.0056 |
 | wake.release_ibias_mv | -0.0001 | -0.1476 | -0.0014 | -0.0004 | -0.0124 |
-| wake.t90_ns | 165.22 | 68.79 | 78.38 | 89.78 | 114.86 |
-| wake.final_amp_v | 0.5313 | 0.5163 | 0.6294 | 0.5713 | 0.5811 |
-| wake.envelope_ripple_pct | 0.03 | 0.07 | 0.08 | 0.06 | 0.17 |
-| wake.freq_ghz | 2.1288 | 2.2395 | 2.2323 | 2.2429 | 2.1269 |
-| wake.bias_settle_ns | 82.97 | 55.57 | 57.66 | 58.02 | 85.03 |
-| wake.gate_settle_ns | 211.19 | 85.47 | 103.53 | 98.61 | 172.5 |
-| sweep.f_vtune200_ghz | 2.2725 | 2.3697 | 2.3623 | 2.3738 | 2.2707 |
-| sweep.f_vtune300_ghz | 2.2818 | 2.3837 | 2.3749 | 2.3845 | 2.2834 |
-| sweep.f_vtune400_ghz | 2.2993 | 2.4033 | 2.3932 | 2.4023 | 2.3009 |
-| sweep.f_vtune500_ghz | 2.3175 | 2.4204 | 2.4109 | 2.42 | 2.3175 |
-| sweep.f_vtune600_ghz | 2.3319 | 2.4308 | 2.4251 | 2.4338 | 2.3299 |
-| sweep.f_vtune700_ghz | 2.338 | 2.4339 | 2.4319 | 2.44 | 2.3352 |
-| sweep.f_vtune800_ghz | 2.3386 | 2.4343 | 2.4329 | 2.4409 | 2.3359 |
-| sweep.f_vtune900_ghz | 2.3387 | 2.4344 | 2.4331 | 2.441 | 2.3361 |
-| sweep.range_mhz | 66.17 | 64.67 | 70.8 | 67.14 | 65.33 |
-| sweep.rise_min_mhz | 0.08 | 0.11 | 0.12 | 0.1 | 0.11 |
-| sweep.steepest_mhz | 18.2 | 19.6 | 18.32 | 17.83 | 17.53 |
+| wake.t90_ns | 165.17 | 68.73 | 78.35 | 89.56 | 114.85 |
+| wake.final_amp_v | 0.5314 | 0.5165 | 0.6296 | 0.5714 | 0.5812 |
+| wake.envelope_ripple_pct | 0.05 | 0.06 | 0.08 | 0.06 | 0.19 |
+| wake.freq_ghz | 2.1302 | 2.241 | 2.2338 | 2.2445 | 2.1283 |
+| wake.bias_settle_ns | 82.95 | 55.55 | 57.65 | 58 | 85.01 |
+| wake.gate_settle_ns | 211.59 | 85.44 | 103.91 | 98.85 | 171.88 |
+| sweep.f_vtune200_ghz | 2.2742 | 2.3715 | 2.3641 | 2.3757 | 2.2724 |
+| sweep.f_vtune300_ghz | 2.2834 | 2.3856 | 2.3768 | 2.3864 | 2.285 |
+| sweep.f_vtune400_ghz | 2.301 | 2.4053 | 2.3951 | 2.4043 | 2.3026 |
+| sweep.f_vtune500_ghz | 2.3193 | 2.4223 | 2.4128 | 2.422 | 2.3192 |
+| sweep.f_vtune600_ghz | 2.3337 | 2.4328 | 2.427 | 2.4358 | 2.3317 |
+| sweep.f_vtune700_ghz | 2.3398 | 2.4359 | 2.4339 | 2.442 | 2.337 |
+| sweep.f_vtune800_ghz | 2.3404 | 2.4363 | 2.4349 | 2.4429 | 2.3377 |
+| sweep.f_vtune900_ghz | 2.3405 | 2.4364 | 2.4351 | 2.443 | 2.3378 |
+| sweep.range_mhz | 66.32 | 64.83 | 70.97 | 67.3 | 65.48 |
+| sweep.rise_min_mhz | 0.08 | 0.11 | 0.12 | 0.11 | 0.11 |
+| sweep.steepest_mhz | 18.24 | 19.65 | 18.36 | 17.87 | 17.57 |
 | sweep.steepest_v | 0.45 | 0.35 | 0.35 | 0.35 | 0.35 |
 
 ## 4. Misses and failed runs
 
 signoff gave the verdicts below for the rows that were not met.
 
-- fast_cold_high: stress_buffer, missed on the schematic: 1.36834 V (at most 1.32) at fast_cold_high
+- fast_cold_high: stress_buffer, missed on the schematic: 1.36825 V (at most 1.32) at fast_cold_high
 
 No run stopped with an error.

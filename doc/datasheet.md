@@ -72,9 +72,9 @@ The IBIAS pin sits at the voltages below in steady oscillation (`signoff sim sig
 
 | Corner | IBIAS pin | Pin above the bias node |
 |---|---|---|
-| slow | 0.574 V | 36 mV |
+| slow | 0.575 V | 36 mV |
 | tt | 0.473 V | 17 mV |
-| fast | 0.372 V | 9 mV |
+| fast | 0.371 V | 9 mV |
 
 The benches apply the external parts and loads below.
 
@@ -93,27 +93,27 @@ The rows of the specification are listed below with their limits. Min and Max ar
 |---|---|---|---|---|---|---|---|
 | function_typical | divider output over tank frequency after READY, code 8, VTUNE 0.55 V | 0.5000 (tt) | 0.5000 | 0.5000 (tt) | 0.4975 to 0.5025 | | extracted core and buffers, bench func |
 | function | the same at every corner | 0.5000 (every corner) | 0.5000 | 0.5000 (every corner) | 0.4975 to 0.5025 | | extracted core and buffers, bench func |
-| tuning_low | lowest frequency over the 16 codes and the VTUNE range | 2.139 (slow) | 2.193 | 2.252 (fast) | at most 2.36 | GHz | extracted core and buffers, bench tune |
-| tuning_high | highest frequency over the 16 codes and the VTUNE range | 2.547 (slow) | 2.580 | 2.614 (fast) | at least 2.52 | GHz | extracted core and buffers, bench tune |
-| tuning_gap | least overlap of adjacent codes inside 2.36 to 2.52 GHz | 41.81 (fast) | 46.07 | 46.07 (tt) | at least 0 | MHz | extracted core and buffers, bench tune |
+| tuning_low | lowest frequency over the 16 codes and the VTUNE range | 2.141 (slow) | 2.195 | 2.254 (fast) | at most 2.36 | GHz | extracted core and buffers, bench tune |
+| tuning_high | highest frequency over the 16 codes and the VTUNE range | 2.550 (slow) | 2.583 | 2.617 (fast) | at least 2.52 | GHz | extracted core and buffers, bench tune |
+| tuning_gap | least overlap of adjacent codes inside 2.36 to 2.52 GHz | 41.90 (fast) | 45.83 | 45.83 (tt) | at least 0 | MHz | extracted core and buffers, bench tune |
 | startup_margin | worst code's negative conductance over tank loss at 0.26 V | 2.19 (slow, 85 C) | | 2.62 (slow, -20 C) | at least 2 | | extracted core and buffers, bench startup |
-| stress_vgs | peak gate-source voltage of the pair | 0.623 (fast) | 0.716 | 0.782 (slow) | at most 1.32 | V | extracted core and buffers, bench stress |
-| stress_vds | peak drain-source voltage of the pair | 0.562 (slow) | 0.611 | 0.640 (fast) | at most 1.32 | V | extracted core and buffers, bench stress |
-| wake_up | PD release to 90% of the final differential amplitude | 65.0 (fast) | 102.5 | 165.2 (slow) | at most 400 | ns | extracted core and buffers, bench wake |
-| wake_up_mismatch | the same over 20 mismatch samples | 159.2 (slow, sample 19) | | 173.8 (slow, sample 9) | at most 400 | ns | extracted core and buffers, bench wake |
-| power | core, buffers and bias in steady oscillation, worse of codes 0 and 15 | 0.804 (tt, code 0) | 0.804 | 0.804 (tt, code 0) | at most 1.4 | mW | extracted core and buffers, bench power |
+| stress_vgs | peak gate-source voltage of the pair | 0.630 (fast) | 0.711 | 0.785 (slow) | at most 1.32 | V | extracted core and buffers, bench stress |
+| stress_vds | peak drain-source voltage of the pair | 0.569 (slow) | 0.603 | 0.649 (fast) | at most 1.32 | V | extracted core and buffers, bench stress |
+| wake_up | PD release to 90% of the final differential amplitude | 64.9 (fast) | 102.2 | 165.2 (slow) | at most 400 | ns | extracted core and buffers, bench wake |
+| wake_up_mismatch | the same over 20 mismatch samples | 159.1 (slow, sample 19) | | 173.7 (slow, sample 9) | at most 400 | ns | extracted core and buffers, bench wake |
+| power | core, buffers and bias in steady oscillation, worse of codes 0 and 15 | 0.805 (tt, code 0) | 0.805 | 0.805 (tt, code 0) | at most 1.4 | mW | extracted core and buffers, bench power |
 | power_down_current | every supply and IBIAS with PD high, REFCLK running, sequencer as the flow's cell netlist | 0.707 (fast) | | 0.707 (fast) | at most 1 | uA | extracted core and buffers and routed sequencer's cells, bench pdown |
 | buffer_stability | phase margin of the buffer's feedback loop, loaded by its next stage and the other buffer | 83.2 (slow) | 92.0 | 93.1 (fast) | at least 60 | deg | extracted buffers, bench bufloop |
-| model_frequency | model against transistors, worst frequency error over the 16 codes at VTUNE 0.55 V | 0.107 (fast) | 0.268 | 0.439 (slow) | at most 1.5 | % | model and extracted core and buffers, bench model |
-| phase_noise | worst code and VTUNE's phase-noise estimate at 2.5 MHz offset, with every frequency-modulation term | -119.95 (slow) | -119.80 | -119.41 (fast) | at most -118 | dBc/Hz | model, bench model |
-| fom | figure of merit on core power at 2.5 MHz offset, worst code, tt | | 187.33, unmet | | at least 188 (stretch) | dBc/Hz | model, bench model |
+| model_frequency | model against transistors, worst frequency error over the 16 codes at VTUNE 0.55 V | 0.109 (fast) | 0.271 | 0.441 (slow) | at most 1.5 | % | model and extracted core and buffers, bench model |
+| phase_noise | worst code and VTUNE's phase-noise estimate at 2.5 MHz offset, with every frequency-modulation term | -119.93 (slow) | -119.78 | -119.38 (fast) | at most -118 | dBc/Hz | model, bench model |
+| fom | figure of merit on core power at 2.5 MHz offset, worst code, tt | | 187.32, unmet | | at least 188 (stretch) | dBc/Hz | model, bench model |
 | sequencer_bench | failures of the self-checking bench | | 0 | | at most 0 | | RTL in Icarus, bench seq |
 | sequencer_reset | outputs unknown after reset in Icarus | | 0 | | at most 0 | | RTL in Icarus, bench seq |
 | sequencer_slack_slow | worst setup or hold slack at the flow's slow corner (1.08 V, 125 C), 5% derate | | 0.380 | | at least 0 | ns | routed sequencer, bench flow |
 | sequencer_slack_fast | worst setup or hold slack at the flow's fast corner (1.32 V, -40 C), 5% derate | | 0.129 | | at least 0 | ns | routed sequencer, bench flow |
 | sequencer_route | routing and DRC violations | | 0 | | at most 0 | | routed sequencer, bench flow |
 
-The power row is judged at tt alone. The report bench reads 0.792 mW at tt, 0.518 mW at slow and 1.245 mW at fast at code 8 and VTUNE 0.55 V in the same run. The buffers draw most of the rise over the earlier 0.683 mW at tt, since their first inverters, biased at their trip point, are twice as wide to drive their drawn wiring. The model's rows and the sequencer's come from the same sign-off run, and `signoff sim signoff/skavco.toml seq flow --corner tt` reads the same sequencer figures. The phase noise is an estimate built from .noise at the pair's operating points and at the offset, not from a periodic noise analysis, which ngspice lacks (section 4.3). The figure of merit misses its stretch goal at tt by 0.7 dB and is listed as open.
+The power row is judged at tt alone. The report bench reads 0.792 mW at tt, 0.518 mW at slow and 1.246 mW at fast at code 8 and VTUNE 0.55 V in the same run. The buffers draw most of the rise over the earlier 0.683 mW at tt, since their first inverters, biased at their trip point, are twice as wide to drive their drawn wiring. The model's rows and the sequencer's come from the same sign-off run, and `signoff sim signoff/skavco.toml seq flow --corner tt` reads the same sequencer figures. The phase noise is an estimate built from .noise at the pair's operating points and at the offset, not from a periodic noise analysis, which ngspice lacks (section 4.3). The figure of merit misses its stretch goal at tt by 0.7 dB and is listed as open.
 
 ### 4.1 Project rows
 
@@ -121,20 +121,20 @@ The project holds the thin-oxide devices other than the pair at the same 1.32 V,
 
 | Row | Parameter | Min | Max | Limit | Unit |
 |---|---|---|---|---|---|
-| stress_pair_gate_drain | peak gate-drain voltage of the pair | | 0.783 (slow) | at most 1.32 | V |
+| stress_pair_gate_drain | peak gate-drain voltage of the pair | | 0.785 (slow) | at most 1.32 | V |
 | stress_array | peak gate-channel voltage of the array switches | | 1.035 (fast) | at most 1.32 | V |
-| stress_varactor | peak gate-channel voltage of the varactors | | 0.827 (slow) | at most 1.32 | V |
+| stress_varactor | peak gate-channel voltage of the varactors | | 0.829 (slow) | at most 1.32 | V |
 | stress_footer | peak gate-source and gate-drain voltage of the footer | | 1.050 (fast) | at most 1.32 | V |
-| stress_buffer | peak voltage across any terminal pair of the buffers' devices, BUF_EN at the sequencer's time | | 1.362 (fast), unmet | at most 1.32 | V |
+| stress_buffer | peak voltage across any terminal pair of the buffers' devices, BUF_EN at the sequencer's time | | 1.366 (fast), unmet | at most 1.32 | V |
 | stress_amplitude | steady differential amplitude at codes 0 and 15 | 0.530 (slow) | | at least 0.5 | V |
-| vdd12_pushing | frequency change per volt of VDD12, 50 mV either side, code 8, VTUNE 0.55 V | 0.53 (slow) | 8.13 (tt) | at most 10 | MHz/V |
-| divide_every_code_low | least divider output over tank frequency, 16 codes at both VTUNE ends | 0.49955 (slow) | | at least 0.4975 | |
-| divide_every_code_high | greatest divider output over tank frequency, 16 codes at both VTUNE ends | | 0.50163 (slow) | at most 0.5025 | |
-| phase_noise_estimate | the phase-noise estimate of the short noise bench at its worst corner | -119.41 (fast) | -119.41 (fast) | at most -118 | dBc/Hz |
+| vdd12_pushing | frequency change per volt of VDD12, 50 mV either side, code 8, VTUNE 0.55 V | 0.55 (slow) | 8.12 (tt) | at most 10 | MHz/V |
+| divide_every_code_low | least divider output over tank frequency, 16 codes at both VTUNE ends | 0.49997 (tt) | | at least 0.4975 | |
+| divide_every_code_high | greatest divider output over tank frequency, 16 codes at both VTUNE ends | | 0.50161 (slow) | at most 0.5025 | |
+| phase_noise_estimate | the phase-noise estimate of the short noise bench at its worst corner | -119.38 (fast) | -119.38 (fast) | at most -118 | dBc/Hz |
 | wake_amplitude | flat differential amplitude 435 to 465 ns after release | 0.531 (slow) | | at least 0.5 | V |
 | wake_amplitude_mismatch | the same over 20 mismatch samples | 0.526 (slow, sample 9) | | at least 0.5 | V |
-| wake_after_powerup | PD released 1 us after a 10 ns ramp of the rails, to 90% of the final amplitude | 64.86 (fast) | 165.15 (slow) | at most 400 | ns |
-| wake_after_pd_pulse | PD high for 1 us on a running tank, release to 90% of the final amplitude | 64.93 (fast) | 165.68 (slow) | at most 400 | ns |
+| wake_after_powerup | PD released 1 us after a 10 ns ramp of the rails, to 90% of the final amplitude | 64.83 (fast) | 165.09 (slow) | at most 400 | ns |
+| wake_after_pd_pulse | PD high for 1 us on a running tank, release to 90% of the final amplitude | 64.88 (fast) | 165.63 (slow) | at most 400 | ns |
 | wake_after_powerup_100ns | PD released 100 ns after the ramp | | no start in the 475 ns record (slow), unmet | at most 400 | ns |
 | wake_after_pd_pulse_400ns | PD high for 400 ns on a running tank | | no start in the 475 ns record (slow), unmet | at most 400 | ns |
 
@@ -144,11 +144,11 @@ wake_after_powerup_100ns and wake_after_pd_pulse_400ns are sequences that sectio
 
 ### 4.2 Further figures
 
-The tune bench also runs every code at both VTUNE ends into the dividers. The divide ratio reads 0.49955 to 0.50163 at slow, where the buffers' self-bias is still settling in the 8 ns window, and 0.49997 to 0.50004 at tt and fast. The buffers' duty cycle reads as below.
+The tune bench also runs every code at both VTUNE ends into the dividers. The divide ratio reads 0.50023 to 0.50161 at slow, where the buffers' self-bias is still settling in the 8 ns window, and 0.49997 to 0.50003 at tt and fast. The buffers' duty cycle reads as below.
 
 | Corner | Duty cycle of the buffer output |
 |---|---|
-| slow | 0.425 to 0.478 |
+| slow | 0.426 to 0.478 |
 | tt | 0.485 to 0.489 |
 | fast | 0.480 to 0.482 |
 
@@ -156,11 +156,11 @@ The same bench reads the least overlap of adjacent codes over the whole band, wh
 
 | Corner | Least overlap | Code 15's range | Mean LSB | Code 15's range in LSB |
 |---|---|---|---|---|
-| slow | 44.98 MHz | 54.84 MHz | 22.52 MHz | 2.44 |
-| tt | 46.07 MHz | 55.74 MHz | 21.15 MHz | 2.64 |
-| fast | 41.81 MHz | 54.96 MHz | 19.64 MHz | 2.80 |
+| slow | 45.12 MHz | 54.94 MHz | 22.61 MHz | 2.43 |
+| tt | 45.83 MHz | 55.85 MHz | 21.24 MHz | 2.63 |
+| fast | 41.90 MHz | 55.08 MHz | 19.73 MHz | 2.79 |
 
-At tt the drain peaks at 2.11 times VDDC (report bench), rather than about 3.5 for a class-D tank with ideal switches, because the AC-coupled gate turns each switch off before the opposite drain returns to ground. The drawn core alone with the coil model, judged by `signoff run signoff/core.toml` in the same sign-off run, has a start-up margin of 2.28 at the slow corner and 85 C, and 2.72 at -20 C. The drawn buffers alone, judged by `signoff run signoff/buffer.toml` in the same run on the tank swing that the tune bench recorded at slow, code 0 and VTUNE 0.9 V (2.547 GHz), divide by exactly 2 with a duty cycle of 0.495 to 0.498, and still do with that swing played 5% faster (0.560 to 0.565).
+At tt the drain peaks at 2.11 times VDDC (report bench), rather than about 3.5 for a class-D tank with ideal switches, because the AC-coupled gate turns each switch off before the opposite drain returns to ground. The drawn core alone with the coil model, judged by `signoff run signoff/core.toml` in the same sign-off run, has a start-up margin of 2.28 at the slow corner and 85 C, and 2.72 at -20 C. The drawn buffers alone, judged by `signoff run signoff/buffer.toml` in the same run on the tank swing that the tune bench recorded at slow, code 0 and VTUNE 0.9 V (2.550 GHz), divide by exactly 2 with a duty cycle of 0.495 to 0.498, and still do with that swing played 5% faster (0.561 to 0.566).
 
 The five crossings of the corner ranges (`make crossings`, outside CI) are tabled in "skavco at the crossings", section 2. Every row holds at each of them except stress_buffer, which reads 1.368 V at fast and cold with the 1.32 V rail. The power-down current at the slow, cold crossing is 0.00057 uA.
 
@@ -168,24 +168,24 @@ The macro's sensitivity to the inputs whose noise is the user's is given below. 
 
 | Input | Step | tt | slow | fast |
 |---|---|---|---|---|
-| VTUNE | 0.50 to 0.60 V | 131.0 MHz/V | 143.6 MHz/V | 114.2 MHz/V |
-| VDDC, settled, slow changes only | 0.26 to 0.30 V | 6.0 MHz/V | 22.4 MHz/V | 2.9 MHz/V |
-| VDD12 | 50 mV either side | -8.13 MHz/V | 0.53 MHz/V | -5.82 MHz/V |
-| IBIAS | 36 to 44 uA | 0.204 MHz/uA | 0.215 MHz/uA | 0.172 MHz/uA |
+| VTUNE | 0.50 to 0.60 V | 131.3 MHz/V | 143.9 MHz/V | 114.4 MHz/V |
+| VDDC, settled, slow changes only | 0.26 to 0.30 V | 6.1 MHz/V | 22.4 MHz/V | 3.0 MHz/V |
+| VDD12 | 50 mV either side | -8.12 MHz/V | 0.55 MHz/V | -5.86 MHz/V |
+| IBIAS | 36 to 44 uA | 0.205 MHz/uA | 0.216 MHz/uA | 0.173 MHz/uA |
 
-VTUNE's gain at code 0 is steepest near 0.4 V, 191 to 224 MHz/V over 0.3 to 0.5 V at the three corners, and falls to 1.1 to 1.9 MHz/V between 0.8 and 0.9 V (tune bench), so a noisy VTUNE matters most in the lower half of its range. The two clock buffers neutralise each other's Miller charge, which keeps VDD12 pushing low (see the note on VDD12 pushing from the clock buffers).
+VTUNE's gain at code 0 is steepest near 0.4 V, 192 to 225 MHz/V over 0.3 to 0.5 V at the three corners, and falls to 1.1 to 1.9 MHz/V between 0.8 and 0.9 V (tune bench), so a noisy VTUNE matters most in the lower half of its range. The two clock buffers neutralise each other's Miller charge, which keeps VDD12 pushing low (see the note on VDD12 pushing from the clock buffers).
 
-The phase-noise estimate at fast, the worst corner, reads -119.41 dBc/Hz at code 0 and VTUNE 0.50 V (model bench at fast in the same run). Its terms at that point are listed below.
+The phase-noise estimate at fast, the worst corner, reads -119.38 dBc/Hz at code 0 and VTUNE 0.50 V (model bench at fast in the same run). Its terms at that point are listed below.
 
 | Term | dBc/Hz at 2.5 MHz |
 |---|---|
-| Leeson, noise at the carrier | -119.82 |
-| Varactor gates, each its own | -131.99 |
-| Varactor shared level | -152.64 |
-| Pair gates, own and bias together | -134.19 |
-| Array switch nodes | -147.76 |
-| Common source | -160.60 |
-| All frequency-modulation terms | -129.85 |
+| Leeson, noise at the carrier | -119.79 |
+| Varactor gates, each its own | -131.96 |
+| Varactor shared level | -152.61 |
+| Pair gates, own and bias together | -134.16 |
+| Array switch nodes | -147.70 |
+| Common source | -160.57 |
+| All frequency-modulation terms | -129.81 |
 
 ### 4.3 Model
 
@@ -193,9 +193,9 @@ The model of "skavco frequency and phase-noise model" takes the tank's capacitan
 
 | Corner | Worst frequency error | Phase noise at 2.5 MHz, worst point | Leeson term | Frequency-modulation terms | Figure of merit, worst code | Noise factor, code 0 | Loaded Q, code 0 | Differential amplitude | Core power |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.268% (code 0) | -119.80 dBc/Hz (code 0, 0.50 V) | -120.22 dBc/Hz | -130.16 dBc/Hz | 187.33 dBc/Hz | 3.79 dB | 5.43 | 0.596 V | 0.188 mW |
-| slow | 0.439% (code 0) | -119.95 dBc/Hz (code 0, 0.50 V) | -120.38 dBc/Hz | -130.31 dBc/Hz | 187.94 dBc/Hz | 3.99 dB | 5.48 | 0.555 V | 0.169 mW |
-| fast | 0.107% (code 0) | -119.41 dBc/Hz (code 0, 0.50 V) | -119.82 dBc/Hz | -129.85 dBc/Hz | 186.51 dBc/Hz | 3.63 dB | 5.31 | 0.633 V | 0.211 mW |
+| tt | 0.271% (code 0) | -119.78 dBc/Hz (code 0, 0.50 V) | -120.20 dBc/Hz | -130.13 dBc/Hz | 187.32 dBc/Hz | 3.79 dB | 5.43 | 0.596 V | 0.188 mW |
+| slow | 0.441% (code 0) | -119.93 dBc/Hz (code 0, 0.50 V) | -120.35 dBc/Hz | -130.28 dBc/Hz | 187.93 dBc/Hz | 4.00 dB | 5.48 | 0.555 V | 0.169 mW |
+| fast | 0.109% (code 0) | -119.38 dBc/Hz (code 0, 0.50 V) | -119.79 dBc/Hz | -129.81 dBc/Hz | 186.50 dBc/Hz | 3.64 dB | 5.31 | 0.633 V | 0.211 mW |
 
 The phase noise is a Leeson estimate whose noise factor comes from .noise at the pair's DC point and at its zero crossing, with every device counted as if that point held for the whole cycle, plus the frequency-modulation terms, each a node's noise density at the offset times the frequency's sensitivity to that node. It errs high, and ngspice has no periodic noise analysis. The loaded Q includes the switches and the footer through the energy balance of the steady swing.
 
@@ -205,32 +205,32 @@ The phase noise is a Leeson estimate whose noise factor comes from .noise at the
 
 | VDDC | Temperature | Lowest | Highest | Phase noise at 2.5 MHz, worst | Model error, worst code |
 |---|---|---|---|---|---|
-| 0.26 V | 27 C | 2.195 GHz | 2.572 GHz | -119.3 dBc/Hz | 0.19% |
-| 0.28 V | -20 C | 2.190 GHz | 2.565 GHz | -120.3 dBc/Hz | 0.42% |
-| 0.28 V | 27 C | 2.196 GHz | 2.572 GHz | -119.8 dBc/Hz | 0.27% |
-| 0.28 V | 85 C | 2.202 GHz | 2.578 GHz | -119.2 dBc/Hz | 0.08% |
-| 0.30 V | 27 C | 2.197 GHz | 2.572 GHz | -120.3 dBc/Hz | 0.35% |
+| 0.26 V | 27 C | 2.197 GHz | 2.575 GHz | -119.2 dBc/Hz | 0.19% |
+| 0.28 V | -20 C | 2.192 GHz | 2.568 GHz | -120.3 dBc/Hz | 0.43% |
+| 0.28 V | 27 C | 2.198 GHz | 2.575 GHz | -119.8 dBc/Hz | 0.27% |
+| 0.28 V | 85 C | 2.204 GHz | 2.581 GHz | -119.2 dBc/Hz | 0.08% |
+| 0.30 V | 27 C | 2.198 GHz | 2.575 GHz | -120.3 dBc/Hz | 0.35% |
 
-The model's own pushing at code 8 reads -49 to -56 MHz/V over that range. It counts only the swing's effect on the varactor's large-signal capacitance and on the harmonics, while VDDC also moves the tank's DC level against the varactor's gates, and the report bench's transistors read +6.0 MHz/V at tt (section 4.2). The transistor figure is the one to use for slow changes of VDDC, and neither figure holds for VDDC noise at the offset (section 4.2).
+The model's own pushing at code 8 reads -50 to -56 MHz/V over that range. It counts only the swing's effect on the varactor's large-signal capacitance and on the harmonics, while VDDC also moves the tank's DC level against the varactor's gates, and the report bench's transistors read +6.1 MHz/V at tt (section 4.2). The transistor figure is the one to use for slow changes of VDDC, and neither figure holds for VDDC noise at the offset (section 4.2).
 
 ## 5. Power-down and wake-up timing
 
 With PD high the footer is off, the pair's gates are pulled to VSS once the release bypass has closed, the IBIAS path is open, the varactor bias is off, the buffers are disabled with their outputs low, and the sequencer's clock gate is closed, so REFCLK may keep running. PD acts asynchronously, and the stress rows of section 4 include power-down entry while the core oscillates. In power-down the macro draws 0.707 uA at fast with REFCLK running (row power_down_current): 0.107 uA from VDDC, 0.573 uA from VDD12 and 0.027 uA into IBIAS.
 
-PD must be high while VDDC and VDD12 rise, and each time PD is raised, the first time after power-up included, it must stay high for at least 1 us. PD also resets the sequencer, whose flops have no other reset. The release bypass, which ties the pair's gates to the bias node and the varactors' gates to their level, takes its timing from a node that PD charges through about 600 kohm and 0.37 pF. It closes only once that node has charged past an inverter's threshold, 322 ns after PD rises at slow, 211 ns at tt and 126 ns at fast, and after release it stays closed while the node discharges. A shorter PD-high time leaves the gates away from their bias and the bypass opening early, and the gates then recover only through their megohm feeds, in microseconds (section 5.1). The rows below hold the wake-up at the shortest time, at code 15 and VTUNE 0.2 V with the 1 mV kick and the tank's noise at release, and BUF_EN raised 423 ns after release.
+PD must be high while VDDC and VDD12 rise, and each time PD is raised, the first time after power-up included, it must stay high for at least 1 us. PD also resets the sequencer, whose flops have no other reset. The release bypass, which ties the pair's gates to the bias node and the varactors' gates to their level, takes its timing from a node that PD charges through about 600 kohm and 0.37 pF. It closes only once that node has charged past an inverter's threshold, 321 ns after PD rises at slow, 211 ns at tt and 126 ns at fast, and after release it stays closed while the node discharges. A shorter PD-high time leaves the gates away from their bias and the bypass opening early, and the gates then recover only through their megohm feeds, in microseconds (section 5.1). The rows below hold the wake-up at the shortest time, at code 15 and VTUNE 0.2 V with the 1 mV kick and the tank's noise at release, and BUF_EN raised 423 ns after release.
 
 | Row | Sequence | slow | tt | fast | Limit |
 |---|---|---|---|---|---|
-| wake_after_powerup | VDDC, VDD12, IBIAS and the control inputs ramped from zero in 10 ns with PD high, PD released 1 us later | 165.15 ns | 102.42 ns | 64.86 ns | at most 400 ns |
-| wake_after_pd_pulse | PD high for 1 us on a running tank | 165.68 ns | 103.07 ns | 64.93 ns | at most 400 ns |
+| wake_after_powerup | VDDC, VDD12, IBIAS and the control inputs ramped from zero in 10 ns with PD high, PD released 1 us later | 165.09 ns | 102.23 ns | 64.83 ns | at most 400 ns |
+| wake_after_pd_pulse | PD high for 1 us on a running tank | 165.63 ns | 102.88 ns | 64.88 ns | at most 400 ns |
 
 After PD falls, IBIAS charges the bias node, the gates follow through Rg, and the tank grows from its own noise to its final amplitude. The sequencer's reset is released through two flops on REFCLK, and its count then raises BUF_EN and, two cycles later, READY. The events below are measured from the fall of PD, and every run in the table simulates the extracted core and buffers.
 
 | Event | Time after PD falls | Condition | Run |
 |---|---|---|---|
-| bias node within 2% of its final value | 82.97 ns | slow, code 15, VTUNE 0.2 V | sign-off run, bench wake |
+| bias node within 2% of its final value | 82.95 ns | slow, code 15, VTUNE 0.2 V | sign-off run, bench wake |
 | tank at 90% of its final amplitude | row wake_up, section 4 | slow, code 15, VTUNE 0.2 V | sign-off run |
-| gates' mean over a period within 2% of its final value | 211.63 ns | slow, code 15, VTUNE 0.2 V | sign-off run, bench wake |
+| gates' mean over a period within 2% of its final value | 211.59 ns | slow, code 15, VTUNE 0.2 V | sign-off run, bench wake |
 | BUF_EN rises | 422.92 ns, 14th rising REFCLK edge | tt, code 8, VTUNE 0.55 V, PD falling while REFCLK is high | sign-off run, bench func |
 | READY rises | 485.42 ns, 16th rising REFCLK edge | tt, code 8, VTUNE 0.55 V, PD falling while REFCLK is high | sign-off run, bench func |
 
@@ -242,11 +242,11 @@ The sequences below break the rule above and fail. Each was run on the extracted
 
 | Sequence | Corner | Result | Row or run |
 |---|---|---|---|
-| PD high for 400 ns on a running tank | slow | no start in the 475 ns after release: the bypass closed 322 ns after PD rose and pulled the gates only to 108 mV, and opened again 91 ns after release | wake_after_pd_pulse_400ns |
+| PD high for 400 ns on a running tank | slow | no start in the 475 ns after release: the bypass closed 321 ns after PD rose and pulled the gates only to 108 mV, and opened again 91 ns after release | wake_after_pd_pulse_400ns |
 | PD released 100 ns after the ramp | slow | no start in the 475 ns after release: the bypass never closed and the gates sat at 223 mV, where the rising tank left them | wake_after_powerup_100ns |
 | PD released 100 ns after the ramp | tt and fast | no start in the 475 ns after release, gates at 237 and 249 mV | powerup, release_ns=100 |
 | PD released 500 ns after the ramp | slow | the tank settles at 0.498 V, under the 0.5 V of the wake-up's settled window | powerup, release_ns=500 |
-| PD high for 500 ns on a running tank | slow | the tank settles at 0.494 V | pdpulse, pd_high_ns=500 |
+| PD high for 500 ns on a running tank | slow | the tank settles at 0.495 V | pdpulse, pd_high_ns=500 |
 | Whole macro, PD released too soon after the ramp | any | READY still rises on its REFCLK count while the tank is silent | follows from the rows above and the sequencer's count |
 | Whole macro, PD low while the rails rise | any | the sequencer's flops are never reset, so BUF_EN and READY are undefined, and the bypass never closes | follows from the sequencer's reset |
 
@@ -256,7 +256,7 @@ PD pulses that end before the bypass closes, 200 and 300 ns at slow, leave the g
 
 ### 6.1 Frequency against VTUNE
 
-The figure below shows the model's frequency of each of the 16 codes against VTUNE at tt, with the band of 2.36 to 2.52 GHz shaded. At the VTUNE ends the model's band edges lie within 0.5% of the tune bench's transistor figures (2.520 against 2.532 GHz at the slow corner's top, 2.257 against 2.251 GHz at the fast corner's bottom). The same curves at the other corners, supplies and temperatures are summed up in "skavco model record".
+The figure below shows the model's frequency of each of the 16 codes against VTUNE at tt, with the band of 2.36 to 2.52 GHz shaded. At the VTUNE ends the model's band edges lie within 0.51% of the tune bench's transistor figures in the sign-off run, the largest gap at the slow corner's top (2.537 against 2.550 GHz, model low), and 2.259 against 2.254 GHz at the fast corner's bottom. The same curves at the other corners, supplies and temperatures are summed up in "skavco model record".
 
 ![Frequency against VTUNE](plots/frequency.png)
 

@@ -90,20 +90,20 @@ Each run of the bench simulates the blocks below at its corner, in the order giv
 
 ### 3.1 Phase noise with the frequency-modulation terms
 
-The terms below come from the model bench at fast in the clean-clone sign-off run, on the extracted core, at its worst point, code 0 with VTUNE = 0.50 V. The gates' sensitivities there are -68.6 and -68.8 MHz/V, and their noise at 2.5 MHz is 9.2 nV/sqrt(Hz) each and 13.0 nV/sqrt(Hz) between them.
+The terms below come from the model bench at fast in the clean-clone sign-off run, on the extracted core, at its worst point, code 0 with VTUNE = 0.50 V. The gates' sensitivities there are -68.6 and -68.9 MHz/V, and their noise at 2.5 MHz is 9.2 nV/sqrt(Hz) each and 13.0 nV/sqrt(Hz) between them.
 
 | Term | At 2.5 MHz |
 |---|---|
-| Leeson | -119.83 dBc/Hz |
-| Varactor gates, each its own | -131.94 dBc/Hz |
-| Varactor shared level | -152.16 dBc/Hz |
-| Pair gates, own and bias together | -133.79 dBc/Hz |
-| Common source | -160.28 dBc/Hz |
-| Array switch nodes | -147.00 dBc/Hz |
-| Frequency-modulation terms together | -129.65 dBc/Hz |
-| Total | -119.40 dBc/Hz |
+| Leeson | -119.79 dBc/Hz |
+| Varactor gates, each its own | -131.96 dBc/Hz |
+| Varactor shared level | -152.61 dBc/Hz |
+| Pair gates, own and bias together | -134.16 dBc/Hz |
+| Common source | -160.57 dBc/Hz |
+| Array switch nodes | -147.70 dBc/Hz |
+| Frequency-modulation terms together | -129.81 dBc/Hz |
+| Total | -119.38 dBc/Hz |
 
-The frequency-modulation terms together stay under -126 dBc/Hz at every corner (-130.12 at tt, -130.38 at slow), and the Leeson term sets the total. At slow the shared level's term is folded into the gates' own, because its noise there is anti-correlated with theirs.
+The frequency-modulation terms together stay under -126 dBc/Hz at every corner (-130.13 at tt, -130.28 at slow), and the Leeson term sets the total. At slow the shared level's term is folded into the gates' own, because its noise there is anti-correlated with theirs.
 
 The buffers' gates are not among the terms. Their noise was estimated once, on the design with the 4 um first inverter, from copies of the model bench's offset-noise deck and the report bench's deck at fast. The gate's noise at 2.5 MHz read 15.3 nV/sqrt(Hz). A source in series with each buffer's feedback resistor, stepped from -50 to +50 mV, moved both gates by 33 mV and the tank by 0.83 MHz at code 8 and VTUNE 0.55 V, about 12.6 MHz/V for each gate. That gives about -145 dBc/Hz for each buffer, -142 dBc/Hz for the two, which would move the total at fast by under 0.05 dB. It was not rerun on the present buffer.
 
@@ -113,9 +113,9 @@ The figures below come from the model bench at the three corners in the same run
 
 | Corner | Worst frequency error | Phase noise, worst point | Figure of merit, worst code | F, code 0 | Loaded Q, code 0 | Amplitude | Core power |
 |---|---|---|---|---|---|---|---|
-| tt | 0.262% (code 0) | -119.85 dBc/Hz (code 0, 0.50 V) | 187.28 dBc/Hz | 3.68 dB | 5.34 | 0.597 V | 0.191 mW |
-| slow | 0.438% (code 0) | -120.06 dBc/Hz (code 0, 0.50 V) | 187.89 dBc/Hz | 3.86 dB | 5.37 | 0.555 V | 0.172 mW |
-| fast | 0.156% (code 0) | -119.40 dBc/Hz (code 0, 0.50 V) | 186.46 dBc/Hz | 3.58 dB | 5.26 | 0.635 V | 0.214 mW |
+| tt | 0.271% (code 0) | -119.78 dBc/Hz (code 0, 0.50 V) | 187.32 dBc/Hz | 3.79 dB | 5.43 | 0.596 V | 0.188 mW |
+| slow | 0.441% (code 0) | -119.93 dBc/Hz (code 0, 0.50 V) | 187.93 dBc/Hz | 4.00 dB | 5.48 | 0.555 V | 0.169 mW |
+| fast | 0.109% (code 0) | -119.38 dBc/Hz (code 0, 0.50 V) | 186.50 dBc/Hz | 3.64 dB | 5.31 | 0.633 V | 0.211 mW |
 
 The specification's limits are 1.5% for the frequency error and -118 dBc/Hz for the phase noise at the worst corner, and the stretch goal for the figure of merit is 188 dBc/Hz at tt. The figure of merit misses that goal at tt by 0.7 dB with this noise factor. The noise factor of the pair alone, 1 + gamma with gamma from the same .noise referred to the pair's transconductance, read 2.4 dB at every corner in runs of an earlier version of the bench, which were not kept, which would put the figure of merit near 189 at tt. The model keeps the larger noise factor, which counts every device.
 

@@ -119,3 +119,20 @@ A clean clone of that design ran `.ci/run` with an empty HOME on 8 cores from 18
 | every other bench and fault | | 1760 | |
 
 The sums hold each run's deck and its script. The benches whose decks did not change ran 1.9 to 2.2 times as long as in the last landing's run, so this machine, not the change, sets most of the rise. Without the two new benches the run would have used about 13960 CPU seconds, 3.9 CPU-hours, already over the 3.5 aimed at. Scaled by the same ratio, the whole run would take about 8600 CPU seconds on the earlier machine, 2.4 CPU-hours, which was not run there. Both aims stay on the pending list.
+
+## Wide-line spacings of the drawn core
+
+After the core's Metal3 and Metal5 wide-line spacings were drawn to the kit's rules, which moved the extraction's wiring capacitance from 949.95 to 945.82 fF, a clean clone ran `.ci/run` with an empty HOME on 8 cores from 08:59 UTC on 2026-12-26. It took 1341 s of wall time and 8048 s of user plus 95 s of system CPU time (`/usr/bin/time` around `.ci/run`), 2.26 CPU-hours, with 1072 s for the spec check of `signoff/skavco.toml` and 79 s for its faults. It ended SIGNOFF OPEN with 33 of 36 rows met (stress_buffer open, and the two failing sequences as listed misses), three faults caught, and SIGNOFF PASS on `signoff/core.toml` and `signoff/buffer.toml`. Both aims, 30 minutes and 3.5 CPU-hours, are met in this run.
+
+| Bench | Runs | Sum of run times (s) | This run against the one before |
+|---|---|---|---|
+| wake | 23 | 2159 | 0.43 |
+| tune | 3 | 1122 | 0.48 |
+| stress | 3 | 895 | 0.48 |
+| pdpulse | 4 | 865 | 0.49 |
+| powerup | 4 | 800 | 0.51 |
+| model | 3 | 786 | 0.48 |
+| func | 3 | 628 | 0.46 |
+| every other bench and fault | | 762 | |
+
+The decks did not change, so the machine sets the fall: its runs took 0.43 to 0.51 times as long as on the machine of the run before, near the times of the landing before that one (wake 2486 s, tune 1215 s). On the slower machine the same run took 4.85 CPU-hours, so the aims hold on a machine of about this speed, not on every machine that CI may get.

@@ -10,4 +10,4 @@ A copy of the stress bench's deck at fast, which counts every terminal pair of t
 
 ## On the drawn buffer
 
-With the buffers drawn and simulated from their extraction, the first inverter is 10 um over 6.67 um and the NOR's pull-up 2.1 um (note on the buffers stopping the divider on their drawn wiring). The stress row reads 1.362 V at fast in the clean-clone sign-off run and 1.368 V at the fast, cold crossing (`make crossings`), against 1.374 V and 1.385 V before, still over 1.32 V by the output stages' Miller step. The three recorded attempts stand.
+With the buffers drawn and simulated from their extraction, the first inverter is 10 um over 6.67 um and the NOR's pull-up 2.1 um (note on the buffers stopping the divider on their drawn wiring). The stress row reads 1.366 V at fast in the clean-clone sign-off run and 1.368 V at the fast, cold crossing (`make crossings`), against 1.374 V and 1.385 V before, still over 1.32 V by the output stages' Miller step. The three recorded attempts stand.

@@ -38,7 +38,7 @@ The aim of 3% is met at codes 0 to 7 and missed at codes 8 to 15, by up to 1.0 p
 
 ## 4. Start-up ratio
 
-The start-up benches' tank loss holds the coil and every device but not the wiring's resistance, so the wiring lowers the ratio by the share it adds to that loss. Against the coil's loss alone, the smallest the tank loss can be, the ratio falls by at most 2.3% at code 0 and 3.9% at code 15. At slow and 85 C the core alone reads 2.279 and the analog top 2.188 in the clean-clone sign-off run (rows startup_margin_core and startup_margin), which with the wiring would be at least 2.19 and 2.10, above the 2.0 of both rows.
+The start-up benches' tank loss holds the coil and every device but not the wiring's resistance, so the wiring lowers the ratio by the share it adds to that loss. Against the coil's loss alone, the smallest the tank loss can be, the ratio falls by at most 2.3% at code 0 and 3.9% at code 15. At slow and 85 C the core alone reads 2.281 and the analog top 2.190 in the clean-clone sign-off run (rows startup_margin_core and startup_margin), which with the wiring would be at least 2.19 and 2.10, above the 2.0 of both rows.
 
 ## 5. Currents
 
