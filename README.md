@@ -23,7 +23,7 @@ Every transistor row of the specification has its bench. The core is drawn, clea
 
 ## 2. Results
 
-The rows of the specification are judged by `signoff run signoff/skavco.toml` (the sign-off step of `make test`) at the corners of the lock: tt (0.28 V, 1.2 V, 27 C), slow (ss, 0.26 V, 1.08 V, -20 C, worst-case passives) and fast (ff, 0.30 V, 1.32 V, 85 C, best-case passives). The table below gives the worst corner of each row in a clean-clone `.ci/run` of the present design on 8 cores with an empty HOME, which ended SIGNOFF OPEN with 33 of 36 rows met, the project's own stress_buffer row unmet and pending, the two power-down sequences that the datasheet forbids kept as listed misses, and every planted fault caught. The whole `.ci/run` took 1341 s of wall time and 2.26 CPU-hours (note on bench run times). The core and the buffers are simulated from their extractions (capacitance only) and the coil and dividers from their schematics, so the sign-off prints every row "on the schematic". Each row's minimum, typical and maximum over its corners are in "skavco electrical characteristics", which `make datasheet` generated from the same run, and in [the skavco datasheet](doc/datasheet.md), section 4.
+The rows of the specification are judged by `signoff run signoff/skavco.toml` (the sign-off step of `make test`) at the corners of the lock: tt (0.28 V, 1.2 V, 27 C), slow (ss, 0.26 V, 1.08 V, -20 C, worst-case passives) and fast (ff, 0.30 V, 1.32 V, 85 C, best-case passives). The table below gives the worst corner of each row in a clean-clone `.ci/run` of the present design on 8 cores with an empty HOME, which ended SIGNOFF OPEN with 33 of 36 rows met, the project's own stress_buffer row unmet and pending, the two power-down sequences that the datasheet forbids kept as listed misses, and every planted fault caught. The whole `.ci/run` took 1346 s of wall time and 2.34 CPU-hours (note on bench run times). The core and the buffers are simulated from their extractions (capacitance only) and the coil and dividers from their schematics, so the sign-off prints every row "on the schematic". Each row's minimum, typical and maximum over its corners are in "skavco electrical characteristics", which `make datasheet` generated from the same run, and in [the skavco datasheet](doc/datasheet.md), section 4.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|

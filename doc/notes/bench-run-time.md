@@ -136,3 +136,5 @@ After the core's Metal3 and Metal5 wide-line spacings were drawn to the kit's ru
 | every other bench and fault | | 762 | |
 
 The decks did not change, so the machine sets the fall: its runs took 0.43 to 0.51 times as long as on the machine of the run before, near the times of the landing before that one (wake 2486 s, tune 1215 s). On the slower machine the same run took 4.85 CPU-hours, so the aims hold on a machine of about this speed, not on every machine that CI may get.
+
+A clean clone of the next landing, which retook the buffer configuration's replayed tank swing from the tune bench on that core and changed documents, ran `.ci/run` the same way from 09:54 UTC. It took 1346 s of wall time and 8349 s of user plus 91 s of system CPU time, 2.34 CPU-hours, with 1093 s for the spec check and 82 s for its faults, ended the same way, and read every row of `signoff/skavco.toml` the same as the run before.
