@@ -465,7 +465,8 @@ CORNER`` on the extracted core.
 ==========================
 
 The released datasheet and the power-down sequence were read again against
-the benches. The table keeps one row for each finding.
+the benches, and the drawn core against the kit's rules. The table keeps one
+row for each finding.
 
 .. list-table::
    :header-rows: 1
@@ -490,3 +491,14 @@ the benches. The table keeps one row for each finding.
      - VDDC figures limited to slow changes; rows judged at 40 uA, never
        less.
      - Datasheet, sections 3, 4.2 and 4.4.
+   * - R20
+     - The drawn core held 46 Metal3 spacings of 0.21 um between two lines
+       wider than 0.39 um (M3.e) and one Metal5 spacing of 0.5 um between
+       two plates wider than 10 um (M5.f), which the kit's deck as the
+       sign-off runs it does not report.
+     - medium
+     - Pads, array rows and the release delay's MIM drawn 0.25 and
+       0.65 um clear.
+     - Read by a KLayout script outside the project, none left on Metal1 to
+       Metal5 of the core and the buffer; not checked in CI (note on the
+       wide-line spacings of the core).

@@ -120,7 +120,7 @@ The state of each view is given below.
 | Schematic (hand-written SPICE in `spice/`) | first cut of every block |
 | Schematic simulation | coil model and dividers; the core's schematic sits about 4% higher in frequency than its extraction |
 | Layout | core drawn by `layout/core.py` and the clock buffer by `layout/buffer.py` (`make layout`), pictures in `doc/core_layout.png` and `doc/buffer_layout.png`; the floorplan of the analog top without the coil, the core with the two buffers mirrored about the tank's axis, by `layout/analog.py` in `doc/analog_layout.png`, its supplies and outputs not routed and not itself checked |
-| DRC and LVS | clean DRC in the kit's KLayout deck and an LVS match in `signoff run signoff/core.toml` and `signoff run signoff/buffer.toml`; that deck, as the sign-off runs it, reports the wide-line spacing rules of Metal2 to Metal5 (Mn.e: 0.24 um beside a line wider than 0.39 um over more than 1 um; Mn.f: 0.6 um beside one wider than 10 um over more than 10 um) only where the other line is narrower, not between two wide lines, so the core's and the buffer's spacings to those two rules, and to Metal1's alike, were read by a KLayout script outside the project on the present layout (none broken) and are not checked in CI |
+| DRC and LVS | clean DRC in the kit's KLayout deck and an LVS match in `signoff run signoff/core.toml` and `signoff run signoff/buffer.toml`; that deck, as the sign-off runs it, reports the wide-line spacing rules of Metal2 to Metal5 (Mn.e: 0.24 um beside a line wider than 0.39 um over more than 1 um; Mn.f: 0.6 um beside one wider than 10 um over more than 10 um) only where the other line is narrower, not between two wide lines, so the core's and the buffer's spacings to those two rules, and to Metal1's alike, were read by a KLayout script outside the project on the present layout (none broken) and are not checked in CI (note on the wide-line spacings of the core) |
 | Extraction | capacitance only, core 18293 um2, buffer 399.15 um2; `make wiring` estimates the core's wiring resistance outside CI (note on the wiring resistance of the drawn core) |
 | Extracted simulation | every bench of `signoff/skavco.toml` (core and buffers), the start-up margin of the core alone in `signoff/core.toml`, and the buffers alone on a replayed tank swing in `signoff/buffer.toml` |
 | Model | `skavco/model.py`, parameters from block simulations of the extracted core by the bench model, described in "skavco frequency and phase-noise model" |
